@@ -1,0 +1,49 @@
+* startup -- reference and LDO start-up from a 1 us ramp of VRECT to 1.6 V, 100 uA
+* Row startup: time from the start of the ramp until VOUT stays within 2 % of
+* its final value. The final value is not the run's own end: it is the
+* started operating point at the same corner and code, found separately and
+* accepted only if VREF lies on the started branch (a run that settles in a
+* wrong state never meets it and reports the whole run as its settling time).
+.include cells/nanoharvest.spice
+.include benches/fixture.spice
+.include benches/trim_code.spice
+.include benches/started.spice
+.param vfin=1.6 s0=0
+XDUT RFP RFN VRECT VOUT T4 T3 T2 T1 T0 0 nanoharvest
+XRF RFP RFN 0 rfidle
+* supply: 10 Ohm, 0 -> 1.6 V in 1 us (s0 = 1 holds it at 1.6 V for the operating point)
+VSUP VS 0 PWL(0 {s0*vfin} 1u {vfin})
+RSUP VS VRECT 10
+* next stage: 100 pF and 100 uA at 1.20 V
+CL VOUT 0 100p
+RLOAD VOUT 0 12k
+XF VOUT T4 T3 T2 T1 T0 0 fuses code={code_typ}
+.save v(vout) v(vrect) v(xdut.vref) v(xdut.rdy)
+.control
+* the verified started solution
+alterparam s0=1
+reset
+op
+let vfinal = v(vout)
+let vref_op = v(xdut.vref)
+let started = (vref_op > 0.55) & (vref_op < 0.65)
+echo "final_started = $&started"
+echo "vout_final_v = $&vfinal"
+* the start-up from zero
+alterparam s0=0
+reset
+tran 10n 30u 0 20n
+let err = abs(v(vout) - vfinal) / vfinal
+let n = length(err)
+let ef = err[n-1] * 100
+echo "vout_end_dev_pct = $&ef"
+if (ef < 2) & (started > 0.5)
+  meas tran tset when err=0.02 cross=last
+  let settle = tset * 1e6
+else
+  let settle = 30
+end
+* row startup
+echo "settle_us = $&settle"
+.endc
+.end

@@ -1,0 +1,42 @@
+* startup_slow -- self-biased start-up from a 1 ms ramp of VRECT to the corner's supply, 100 uA
+* Row startup_slow: |VOUT - final| 50 us after the ramp ends, where the final
+* value is the started operating point at the same corner and code, found
+* separately and accepted only if VREF lies on the started branch.
+.include cells/nanoharvest.spice
+.include benches/fixture.spice
+.include benches/trim_code.spice
+.include benches/started.spice
+.param s0=0
+XDUT RFP RFN VRECT VOUT T4 T3 T2 T1 T0 0 nanoharvest
+XRF RFP RFN 0 rfidle
+* supply: 10 Ohm, 0 -> vdd in 1 ms (s0 = 1 holds it at vdd for the operating point)
+VSUP VS 0 PWL(0 {s0*vdd} 1m {vdd})
+RSUP VS VRECT 10
+* next stage: 100 pF and 100 uA at 1.20 V
+CL VOUT 0 100p
+RLOAD VOUT 0 12k
+XF VOUT T4 T3 T2 T1 T0 0 fuses code={code_typ}
+.save v(vout) v(vrect) v(xdut.vref) v(xdut.rdy)
+.control
+* the verified started solution
+alterparam s0=1
+reset
+op
+let vfinal = v(vout)
+let vref_op = v(xdut.vref)
+let started = (vref_op > 0.55) & (vref_op < 0.65)
+echo "final_started = $&started"
+echo "vout_final_v = $&vfinal"
+* the slow ramp
+alterparam s0=0
+reset
+tran 1u 1.05m 0 0.5u
+meas tran vend find v(vout) at=1.05m
+let err = abs(vend - vfinal) / vfinal * 100
+if started < 0.5
+  let err = 100
+end
+* row startup_slow
+echo "vout_err_pct = $&err"
+.endc
+.end
