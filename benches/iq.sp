@@ -22,7 +22,7 @@ meas tran isup avg i(vsup) from=40u to=50u
 * from VOUT, so it is the macro's too; row iq
 let iq = -isup * 1e6
 * a reference that did not start draws little and must not pass
-if vref_v < 0.55
+if vref_v lt 0.55
   let iq = 999
 end
 echo "iq_ua = $&iq"

@@ -1,5 +1,10 @@
-* started.spice -- the macro's started state, as .nodeset hints for the
-* operating point that the start-up benches take as their verified final value
-* (instance XDUT, code at typical). The operating point is accepted only if
-* VREF lands within 0.55-0.65 V, the started branch of the bandgap.
-.nodeset v(xdut.vref)=0.6 v(vout)=1.2
+* started.spice -- the reference run of the start-up benches: the macro held
+* near its started state at t = 0 (core nodes A and B at a conducting VBE,
+* the mirror gate bus one source-gate drop below the supply, VREF and VOUT
+* at their targets) and then let go at a constant supply for 40 us. Its end
+* is the final value the start-up runs must reach, accepted only when VREF
+* lies within 0.55-0.65 V and the dVBE resistor R1 carries at least 20 mV
+* (the PNP branch conducts). With s0 = 0 every preset is 0 V, the state of an
+* unpowered macro, so the ramp runs are untouched. Decks set s0 and vsup.
+.ic v(xdut.xbg.x1.va)={0.66*s0} v(xdut.xbg.x1.vb)={0.66*s0} v(xdut.xbg.pg)={s0*(vsup-0.88)}
++ v(xdut.vref)={0.6*s0} v(vout)={1.2*s0}

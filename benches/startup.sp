@@ -8,36 +8,41 @@
 .include benches/fixture.spice
 .include benches/trim_code.spice
 .include benches/started.spice
-.param vfin=1.6 s0=0
+.param vsup=1.6 s0=0
 XDUT RFP RFN VRECT VOUT T4 T3 T2 T1 T0 0 nanoharvest
 XRF RFP RFN 0 rfidle
 * supply: 10 Ohm, 0 -> 1.6 V in 1 us (s0 = 1 holds it at 1.6 V for the operating point)
-VSUP VS 0 PWL(0 {s0*vfin} 1u {vfin})
+VSUP VS 0 PWL(0 {s0*vsup} 1u {vsup})
 RSUP VS VRECT 10
 * next stage: 100 pF and 100 uA at 1.20 V
 CL VOUT 0 100p
 RLOAD VOUT 0 12k
 XF VOUT T4 T3 T2 T1 T0 0 fuses code={code_typ}
-.save v(vout) v(vrect) v(xdut.vref) v(xdut.rdy)
+.save v(vout) v(vrect) v(xdut.vref) v(xdut.rdy) v(xdut.xbg.x1.va) v(xdut.xbg.x1.vc)
 .control
-* the verified started solution
+* the verified started solution (benches/started.spice)
 alterparam s0=1
 reset
-op
-let vfinal = v(vout)
-let vref_op = v(xdut.vref)
-let started = (vref_op > 0.55) & (vref_op < 0.65)
-echo "final_started = $&started"
-echo "vout_final_v = $&vfinal"
+tran 50n 40u 0 50n
+meas tran vf avg v(vout) from=35u to=40u
+meas tran vref_op avg v(xdut.vref) from=35u to=40u
+let vr1v = v(xdut.xbg.x1.va) - v(xdut.xbg.x1.vc)
+meas tran vr1 avg vr1v from=35u to=40u
+let st = (vref_op gt 0.55) and (vref_op lt 0.65) and (vr1 gt 0.02)
+echo "final_started = $&st"
+echo "vout_final_v = $&vf"
+* kept as variables: vectors stay with their run's plot
+set vfinal = "$&vf"
+set started = "$&st"
 * the start-up from zero
 alterparam s0=0
 reset
 tran 10n 30u 0 20n
-let err = abs(v(vout) - vfinal) / vfinal
+let err = abs(v(vout) - $vfinal) / $vfinal
 let n = length(err)
 let ef = err[n-1] * 100
 echo "vout_end_dev_pct = $&ef"
-if (ef < 2) & (started > 0.5)
+if (ef lt 2) and ($started gt 0.5)
   meas tran tset when err=0.02 cross=last
   let settle = tset * 1e6
 else

@@ -6,7 +6,7 @@
 .include benches/fixture.spice
 .include benches/trim_code.spice
 .include benches/started.spice
-.param s0=0
+.param vsup={vdd} s0=0
 XDUT RFP RFN VRECT VOUT T4 T3 T2 T1 T0 0 nanoharvest
 XRF RFP RFN 0 rfidle
 * supply: 10 Ohm, 0 -> vdd in 1 ms (s0 = 1 holds it at vdd for the operating point)
@@ -16,24 +16,29 @@ RSUP VS VRECT 10
 CL VOUT 0 100p
 RLOAD VOUT 0 12k
 XF VOUT T4 T3 T2 T1 T0 0 fuses code={code_typ}
-.save v(vout) v(vrect) v(xdut.vref) v(xdut.rdy)
+.save v(vout) v(vrect) v(xdut.vref) v(xdut.rdy) v(xdut.xbg.x1.va) v(xdut.xbg.x1.vc)
 .control
-* the verified started solution
+* the verified started solution (benches/started.spice)
 alterparam s0=1
 reset
-op
-let vfinal = v(vout)
-let vref_op = v(xdut.vref)
-let started = (vref_op > 0.55) & (vref_op < 0.65)
-echo "final_started = $&started"
-echo "vout_final_v = $&vfinal"
+tran 50n 40u 0 50n
+meas tran vf avg v(vout) from=35u to=40u
+meas tran vref_op avg v(xdut.vref) from=35u to=40u
+let vr1v = v(xdut.xbg.x1.va) - v(xdut.xbg.x1.vc)
+meas tran vr1 avg vr1v from=35u to=40u
+let st = (vref_op gt 0.55) and (vref_op lt 0.65) and (vr1 gt 0.02)
+echo "final_started = $&st"
+echo "vout_final_v = $&vf"
+* kept as variables: vectors stay with their run's plot
+set vfinal = "$&vf"
+set started = "$&st"
 * the slow ramp
 alterparam s0=0
 reset
 tran 1u 1.05m 0 0.5u
 meas tran vend find v(vout) at=1.05m
-let err = abs(vend - vfinal) / vfinal * 100
-if started < 0.5
+let err = abs(vend - $vfinal) / $vfinal * 100
+if $started lt 0.5
   let err = 100
 end
 * row startup_slow

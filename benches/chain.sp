@@ -1,0 +1,80 @@
+* chain -- the whole macro from the carrier: +3 dBm available at 915 MHz, 100 uA + 100 pF, code chosen at typical
+* Rows chain_vout_typ, chain_vout (worst |VOUT - 1.20 V| over cycles 201-300)
+* and chain_vrect (highest VRECT over cycles 201-300).
+* Presets: the transient starts from the DC solution of the same netlist in
+* which the rectifier's settled output stands in as a current source (IPRE,
+* the rectifier's mean output current at the clamp) and its inner storage
+* nodes S1, S2 sit at their settled share of the clamp level (.ic). That
+* solution sets every slow node (shunt gate, error-amplifier output,
+* compensation caps, VREF, op-amp output, RDY delay). The stand-in is gone
+* within 1 ns of the carrier's start; the carrier starts at t = 0.
+* The VRECT and VOUT slopes over the window are printed beside the figures.
+.include cells/nanoharvest.spice
+.include benches/lmatch.spice
+.include benches/fixture.spice
+.include benches/trim_code.spice
+.param f0=915e6 arf=0.894
+* the rectifier's mean output current at VRECT = 1.85 V, +3 dBm, S1 and S2
+* preset (a rectifier-alone run with VRECT held, cycles 201-300): 547 uA at tt,
+* 512 uA at ss_cold, 579 uA at ff_hot; the corner is told by its vdd
+.param ipre={vdd < 1.5 ? 512u : (vdd > 1.7 ? 579u : 547u)}
+* settled shares of VRECT on the rectifier's storage nodes S1, S2 (same run,
+* tt), taken of the clamp level pvr
+.param fs1=0.342 fs2=0.678 pvr=1.85
+* differential 50 Ohm source: 0.894 V peak open circuit is +3 dBm available
+VP SP0 0 SIN(0 {arf/2} {f0})
+VN SN0 0 SIN(0 {-arf/2} {f0})
+RSP SP0 SP 25
+RSN SN0 SN 25
+XM SP SN RFP RFN lmatch
+XDUT RFP RFN VRECT VOUT T4 T3 T2 T1 T0 0 nanoharvest
+* next stage: 100 pF and 100 uA at 1.20 V
+CL VOUT 0 100p
+RLOAD VOUT 0 12k
+XF VOUT T4 T3 T2 T1 T0 0 fuses code={code_typ}
+* the rectifier's settled output, for the preset only
+IPRE 0 VRECT PWL(0 {ipre} 1n 0)
+.ic v(xdut.xrect.s1)={fs1*pvr} v(xdut.xrect.s2)={fs2*pvr}
+* the start-up released (comparator output D at its low level, 0.2-0.26 V
+* for VRECT 1.6-1.95 V at tt after a ramp) and its ready delay charged (CD at
+* the supply), so RDY is high: a DC solution alone can leave this hysteretic
+* path at a balance point between its two states (D 0.69 V was seen)
+.ic v(xdut.xbg.x1.xsu.d)=0.24 v(xdut.xbg.x1.xsu.cd)={pvr}
+.save v(vout) v(vrect) v(xdut.rdy) v(xdut.vref)
+.control
+* the transient's own operating point is the DC solution with IPRE and the
+* S1, S2 presets: 300 cycles of 1.0929 ns at 1/50 cycle steps
+tran 21.86p 327.87n 0 21.86p
+let tp = 1/915e6
+let t1 = 200*tp
+let t1b = 220*tp
+let t2a = 280*tp
+let t2 = 300*tp
+let pv = v(vrect)[0]
+let pvo = v(vout)[0]
+let prdy = v(xdut.rdy)[0]
+let pvref = v(xdut.vref)[0]
+echo "preset_vrect_v = $&pv"
+echo "preset_vout_v = $&pvo"
+echo "preset_rdy_v = $&prdy"
+echo "preset_vref_v = $&pvref"
+meas tran vo_max max v(vout) from=$&t1 to=$&t2
+meas tran vo_min min v(vout) from=$&t1 to=$&t2
+meas tran vrect_max_v max v(vrect) from=$&t1 to=$&t2
+meas tran vr_a avg v(vrect) from=$&t1 to=$&t1b
+meas tran vr_b avg v(vrect) from=$&t2a to=$&t2
+meas tran vo_a avg v(vout) from=$&t1 to=$&t1b
+meas tran vo_b avg v(vout) from=$&t2a to=$&t2
+* rows chain_vout_typ and chain_vout: the larger of the two excursions
+let e1 = abs(vo_max - 1.2)
+let e2 = abs(vo_min - 1.2)
+let err = 100 * (e1 + e2 + abs(e1 - e2)) / 2 / 1.2
+echo "vout_err_pct = $&err"
+* slopes between the mean of cycles 201-220 and of 281-300, in V/us (R6)
+let dt = (t2a - t1) * 1e6
+let sr = (vr_b - vr_a) / dt
+let so = (vo_b - vo_a) / dt
+echo "vrect_slope_v_per_us = $&sr"
+echo "vout_slope_v_per_us = $&so"
+.endc
+.end

@@ -1,0 +1,84 @@
+* bgr_startup.spice -- start-up and ready flag of the bandgap core
+* Ports:
+*   VDD  supply VRECT 0-1.85 V
+*   VB   top of R1 (the dVBE resistor), 0-0.8 V
+*   VC   bottom of R1 (emitter of the 8x PNP), 0-0.8 V
+*   NB   gate of the core's NMOS bias diode (0.5 uA reference), 0-0.75 V
+*   VA   node A of the core (1x PNP, op-amp inverting input): kicked with
+*        ~0.3 uA while the core is off
+*   PG   gate bus of the core's PMOS mirrors (ready-delay current copy)
+*   RDY  VDD-level CMOS out: high once VREF is valid, low when unpowered
+*   VSS  ground
+* Release rule: the core is "on" only when the PNP branch conducts, sensed as
+*   V(R1) = VB - VC > VTH, VTH = n VT ln(3/2) + n VT ln((It+Ipu)/(It-Ipu))
+*   (weak-inversion pair with a 2:3 width ratio, plus the keeper current Ipu
+*   against the tail It); VTH is PTAT like V(R1) = VT ln 8 and stays between
+*   the op-amp's worst offset (3 sigma = 3 mV) and V(R1) at regulation:
+*   tt ~25 mV of 54, ss -20 C ~15 mV of 46, ff 85 C ~45 mV of 65.
+*   On the off line of equilibria (PNPs off) VB = VC, so the kick stays on.
+*   With no bias at all the comparator is off and the keeper holds the kick on.
+* Ready rule: RDY rises a delay after release, t = CD * VDD/2 / Idl,
+*   CD 1 pF, Idl ~56 nA from the core mirror -> ~14 us, several times the
+*   core's settling after release; any loss of V(R1) (brown-out) drops K,
+*   discharges CD and pulls RDY low at once, so it re-arms by itself.
+* Current once released: tail It 0.15 uA (the keeper flows inside it).
+* MOSFET junctions: ad = as = 0.29*w, pd = ps = 2*(w+0.29) per finger.
+.subckt bgr_startup VDD VA VB VC NB PG RDY VSS
+* --- V(R1) comparator -------------------------------------------------------
+* pair: lvt, weak inversion at 75 nA a side; VB side 2 units, VC side 3 units
+XMS1A D  VB S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS1B D  VB S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2A E  VC S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2B E  VC S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2C E  VC S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail: 0.15 uA copy of the 0.5 uA NB diode (w=1 l=4): (0.42/5.6)/(1/4) = 0.3;
+*   no core current -> no tail -> the keeper holds D high (kick on)
+XMST S  NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* mirror load: VC-side current copied onto D
+XMPE E  E VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPD D  E VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* keeper: bias-free pull-up of D, 8 x l=20 in series (160 um) -> 40 nA at tt,
+*   21 nA at ss -20 C, 67 nA at ff 85 C; needs nothing from the core
+XMK1 D  VSS K1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK2 K1 VSS K2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK3 K2 VSS K3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK4 K3 VSS K4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK5 K4 VSS K5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK6 K5 VSS K6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK7 K6 VSS K7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK8 K7 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* --- kick --------------------------------------------------------------------
+* D (high = off) squared up by two inverters; l=1 limits crowbar while D moves
+XI1P DN D  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI1N DN D  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI2P K  DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI2N K  DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* kick: a current into node A (the op-amp's inverting input), not a pull on
+*   the mirror gates: pfet w=0.42 l=20 switched by DN (low = off), ~0.3 uA.
+*   On the off line (PNPs off) it lifts VA by I*R2 (hundreds of mV), far beyond
+*   any op-amp offset, so the loop itself lowers the gates and raises the
+*   current; the loop stays in control, so nothing winds up at release.
+XMKK VA DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* --- ready delay -------------------------------------------------------------
+* Idl: copy of the core mirror (w=2 l=8 at 1 uA), two l=15 in series (the
+*   models stop at l=20): (0.42/30)/(2/8) -> 56 nA
+XMDL1 P0 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDL2 P1 PG P0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* switch: charges CD only while released (K low)
+XMSW CD K  P1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* discharge: empties CD while the kick is on (start-up, brown-out)
+XMDS CD K  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* CD 1 pF: 22.4 um square MIM
+XCD  CD VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=1
+* output buffer: l=2 on the first stage limits crowbar while CD ramps
+XI3P RN CD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI3N RN CD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI4P RDY RN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI4N RDY RN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* estimated wire loads
+CWD  D   VSS 3f
+CWK  K   VSS 5f
+CWS  S   VSS 3f
+CWCD CD  VSS 3f
+CWR  RDY VSS 10f
+.ends bgr_startup

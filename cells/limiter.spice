@@ -1,0 +1,120 @@
+* limiter.spice -- shunt limiter: clamps VRECT at 1.85 V (fine loop), coarse clamp before RDY
+*
+* Ports
+*   VRECT  rectified node, clamped; 30 pF storage and the rectifier outside
+*   VREF   0.600 V from the bandgap (valid only once RDY is high)
+*   IB     bias input: the bandgap sinks 0.5 uA out of this pin
+*   RDY    VRECT-level logic from the bandgap: high once VREF has settled
+*   VSS    ground and substrate
+*   limiter_core adds FBOUT (divider tap) and FBIN (OTA input); the wrapper ties
+*   them, the loop bench puts a probe between.
+*
+* Equations
+*   Fine loop (RDY high): VRECT = VREF (RT + RB)/RB = 0.600 V x 37/12 = 1.850 V
+*     RT = 25 units, RB = 12 units of one 50 kOhm geometry (ratio 12/37 = 0.3243)
+*     Miller CC from VRECT to the shunt gate: UGF = 0.324 gm1/(2 pi CC),
+*     p2 = gmS/(2 pi CRECT), CRECT = 30 pF outside, gmS at 10 uA ~ 250 uS.
+*   Coarse clamp (needs no bias or reference): diode stack PD1-PD2-ND; MP2 mirrors
+*     PD2 x5 into the shunt gate against a ~0.2 uA sink XPD; trips at
+*     5 I_stack = I_XPD, so VCLAMP = VSG(PD2) + VGS(ND) at I_stack ~40 nA with RDY
+*     low (PD1 bypassed by PBY): 1.39-1.82 V over the corners; with RDY high PD1
+*     adds ~0.9 V and the stack stays off at 1.85 V.
+*   RDY low: XSW cuts the OTA from the shunt gate, so a low VREF cannot pull it.
+*   Quiescent below the clamp: divider 1.0 + IB 0.5 + tail 1.0 uA = 2.5 uA.
+*
+* Device junctions: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) per finger.
+
+.subckt limiter VRECT VREF IB RDY VSS
+X1 VRECT VREF IB RDY VSS FB FB limiter_core
+.ends limiter
+
+.subckt limiter_core VRECT VREF IB RDY VSS FBOUT FBIN
+
+* ---- divider: 37 equal units (0.35 x 50 um, ~50.7 kOhm), 1.0 uA at 1.85 V
+XRT1 VRECT RT1 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT2 RT1 RT2 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT3 RT2 RT3 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT4 RT3 RT4 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT5 RT4 RT5 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT6 RT5 RT6 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT7 RT6 RT7 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT8 RT7 RT8 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT9 RT8 RT9 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT10 RT9 RT10 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT11 RT10 RT11 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT12 RT11 RT12 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT13 RT12 RT13 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT14 RT13 RT14 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT15 RT14 RT15 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT16 RT15 RT16 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT17 RT16 RT17 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT18 RT17 RT18 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT19 RT18 RT19 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT20 RT19 RT20 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT21 RT20 RT21 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT22 RT21 RT22 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT23 RT22 RT23 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT24 RT23 RT24 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRT25 RT24 FBOUT VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRB1 FBOUT RB1 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRB5 RB4 RB5 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRB6 RB5 RB6 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRB7 RB6 RB7 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRB8 RB7 RB8 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRB9 RB8 RB9 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRB10 RB9 RB10 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRB11 RB10 RB11 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+XRB12 RB11 VSS VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+
+* ---- OTA: PMOS input five-transistor OTA, 1.0 uA tail (slew at the RDY handover)
+* IB diode one lvt unit, tail two (W/L 2/2, weak inversion, IB pin ~VRECT-0.5 V)
+XMBI IB IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1 TAIL IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2 TAIL IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pair lvt W/L 4/1: VREF 0.6 + VSG 0.6 + tail 0.15 fits at 1.45 V, ss -20 C
+XM1 DA FBIN TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 OTAO VREF TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS mirror load W/L 1/2: tap above VREF -> less current in DA -> OTAO rises -> shunt on
+XM3 DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 OTAO DA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- RDY gating: the OTA reaches the shunt gate only with RDY high
+* series switch W/L 2/0.15: ~10 kOhm at VGS 1.3 V, pole with the shunt gate > 10 MHz
+XSW OTAO RDY SG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* shunt gate pull-down while RDY is low: a ~0.2 uA sink kept in saturation, so the
+* trip does not move with the shunt gate voltage. XBP (gate RDY) feeds it only while
+* RDY is low: no bias or reference needed, no current once RDY is high.
+XBP PB RDY VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPB PB PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPD SG PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- shunt: W/L 200/0.5 sinks >= 2 mA at VGS 0.9 V (ff 85 C) and 0.8 V (ss -20 C);
+* L 0.5 keeps its off-leakage at 85 C in the nA range
+XMS VRECT SG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ---- coarse clamp: diode stack VRECT -> PD1 -> PD2 -> ND, no bias, no reference
+* PD1 is bypassed by PBY while RDY is low (gate RDY: on when RDY = 0)
+XPD1 K1 K1 VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPBY K1 RDY VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD2 S S K1 VRECT sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND S S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MP2 mirrors the stack current x5 into the shunt gate against the weak pull-down
+* XPD: the shunt turns on once 5 I_stack > I_XPD (~0.2 uA), a single high-impedance
+* node, so the coarse loop is a two-pole loop (SG, VRECT) split by CC
+XMP2 SG S K1 VRECT sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Miller across the shunt, for both loops: the fine loop (through XSW) needs
+* CC > 3 x 0.324 gm1 CRECT/gmS ~ 0.5 pF, the coarse one CC > 3 gSG CRECT/gmS,
+* gSG = I_XPD/(2 n Vt); 1 pF. On SG, not on the OTA output: with RDY low the
+* OTA is cut off from it.
+XCC SG VRECT sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+
+* ---- estimated wire loads
+CW1 SG VSS 20f $ estimated wire load
+CW2 OTAO VSS 10f $ estimated wire load
+CW3 FBOUT VSS 10f $ estimated wire load
+CW4 FBIN VSS 5f $ estimated wire load
+CW5 S VSS 5f $ estimated wire load
+.ends limiter_core
