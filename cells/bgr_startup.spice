@@ -12,28 +12,31 @@
 * Release rule: the core is "on" only when the PNP branch conducts, sensed as
 *   V(R1) = VB - VC > VTH, VTH = n VT ln(3/2) + n VT ln((It+Ipu)/(It-Ipu))
 *   (weak-inversion pair with a 2:3 width ratio, plus the keeper current Ipu
-*   against the tail It); VTH is PTAT like V(R1) = VT ln 8 and stays between
-*   the op-amp's worst offset (3 sigma = 3 mV) and V(R1) at regulation:
-*   tt ~25 mV of 54, ss -20 C ~15 mV of 46, ff 85 C ~45 mV of 65.
+*   against the tail It); VTH must stay between the op-amp's worst offset
+*   (3 sigma = 3 mV) and V(R1) at regulation, VT ln 8 (46 mV at -20 C,
+*   54 mV at 27 C, 65 mV at 85 C). The keeper grows with VDD and in the cold
+*   while It (PTAT) shrinks, so It is sized for -20 C at VRECT 1.75 V.
 *   On the off line of equilibria (PNPs off) VB = VC, so the kick stays on.
 *   With no bias at all the comparator is off and the keeper holds the kick on.
 * Ready rule: RDY rises a delay after release, t = CD * VDD/2 / Idl,
 *   CD 1 pF, Idl ~56 nA from the core mirror -> ~14 us, several times the
 *   core's settling after release; any loss of V(R1) (brown-out) drops K,
 *   discharges CD and pulls RDY low at once, so it re-arms by itself.
-* Current once released: tail It 0.15 uA (the keeper flows inside it).
+* Current once released: tail It 0.6 uA (the keeper flows inside it).
 * MOSFET junctions: ad = as = 0.29*w, pd = ps = 2*(w+0.29) per finger.
 .subckt bgr_startup VDD VA VB VC NB PG RDY VSS
 * --- V(R1) comparator -------------------------------------------------------
-* pair: lvt, weak inversion at 75 nA a side; VB side 2 units, VC side 3 units
+* pair: lvt, weak inversion at 300 nA a side; VB side 2 units, VC side 3 units
 XMS1A D  VB S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS1B D  VB S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS2A E  VC S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS2B E  VC S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS2C E  VC S VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* tail: 0.15 uA copy of the 0.5 uA NB diode (w=1 l=4): (0.42/5.6)/(1/4) = 0.3;
+* tail: 0.6 uA copy of the 0.5 uA NB diode (w=1 l=4): (0.42/1.4)/(1/4) = 1.2;
+*   at 0.15 uA the keeper beat the pair at -20 C, VRECT 1.75 V (K half on),
+*   and 0.3 uA still let one mismatch sample in 20 do so at tt;
 *   no core current -> no tail -> the keeper holds D high (kick on)
-XMST S  NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMST S  NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * mirror load: VC-side current copied onto D
 XMPE E  E VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPD D  E VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
