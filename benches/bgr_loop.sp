@@ -19,17 +19,17 @@ RP0 t0 0 10k
 XPL il il vrect vrect sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPM im im vrect vrect sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CL vref 0 0.2p
-XB vrect vref il im rdy t4 t3 t2 t1 t0 0 oaout oain bandgap_core
+XB vrect vref il im rdy t4 t3 t2 t1 t0 0 oaout oain vb vb bandgap_core
 * Tian probe: x = oaout (driver), y = oain (load)
 VI oain oaout DC 0 AC 1
 II 0 oain DC 0 AC 0
 * operating point hint near the wanted state (the off line is a solution too)
-.nodeset v(xb.va)=0.62 v(xb.vb)=0.62 v(xb.vc)=0.57 v(oain)=0.85 v(vref)=0.6
+.nodeset v(xb.va)=0.62 v(vb)=0.62 v(xb.vc)=0.57 v(oain)=0.85 v(vref)=0.6
 .control
 op
 * the core must sit in its wanted state (VREF near 0.6 V, V(R1) = dVBE)
 let vref_op = v(vref)
-let vr1_op = v(xb.vb) - v(xb.vc)
+let vr1_op = v(vb) - v(xb.vc)
 echo "vref_op = $&vref_op"
 echo "vr1_op_v = $&vr1_op"
 ac dec 40 10 1g

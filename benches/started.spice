@@ -6,5 +6,5 @@
 * lies within 0.55-0.65 V and the dVBE resistor R1 carries at least 20 mV
 * (the PNP branch conducts). With s0 = 0 every preset is 0 V, the state of an
 * unpowered macro, so the ramp runs are untouched. Decks set s0 and vsup.
-.ic v(xdut.xbg.x1.va)={0.66*s0} v(xdut.xbg.x1.vb)={0.66*s0} v(xdut.xbg.pg)={s0*(vsup-0.88)}
+.ic v(xdut.xbg.x1.va)={0.66*s0} v(xdut.xbg.vb)={0.66*s0} v(xdut.xbg.pg)={s0*(vsup-0.88)}
 + v(xdut.vref)={0.6*s0} v(vout)={1.2*s0}

@@ -12,11 +12,20 @@
 *   output pole gm6 / C(OUT) with C(OUT) = the core's mirror gates (~1 pF)
 *   systematic offset ~0 when VSG6 = VSG3: (W/L)6 / (W/L)3 = I6 / I3 = 3 at tt;
 *   the stage-1 gain (~300) divides what is left over corners
-* Supply current 0.25 + 0.5 + 0.6..1.1 uA (budget 2 uA).
+* Supply current 0.25 + 0.5 + 0.6..1.1 uA, trickle ~0.08 uA (budget 2 uA).
 * MOSFET junctions: ad = as = 0.29*w, pd = ps = 2*(w+0.29) per finger.
 .subckt bgr_opamp INP INN OUT VDD VSS IB
 * bias diode: 0.25 uA, long so the tail and sink copy it well over VDS
 XMB  IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* trickle: a bias-free pull-up into the bias diode (4 x l=20 in series, gate
+*   at VSS; ~80 nA at tt), so the pair keeps a tail while the core, its own
+*   bias source, is off. Without it the first stage floated with the core off
+*   and the output stage could hold the gate bus high: at ss -20 C with +3 mV
+*   of offset the core stayed off (VA kicked to 0.25 V, VB = 18 mV).
+XMT1 IB VSS K1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT2 K1 VSS K2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT3 K2 VSS K3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT4 K3 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * tail 0.5 uA: two units of MB, separate instances
 XM5A TL IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM5B TL IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -5,7 +5,7 @@
 *   VC   bottom of R1 (emitter of the 8x PNP), 0-0.8 V
 *   NB   gate of the core's NMOS bias diode (0.5 uA reference), 0-0.75 V
 *   VA   node A of the core (1x PNP, op-amp inverting input): kicked with
-*        ~0.3 uA while the core is off
+*        ~1 uA while the core is off
 *   PG   gate bus of the core's PMOS mirrors (ready-delay current copy)
 *   RDY  VDD-level CMOS out: high once VREF is valid, low when unpowered
 *   VSS  ground
@@ -57,11 +57,13 @@ XI1N DN D  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 XI2P K  DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI2N K  DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * kick: a current into node A (the op-amp's inverting input), not a pull on
-*   the mirror gates: pfet w=0.42 l=20 switched by DN (low = off), ~0.3 uA.
-*   On the off line (PNPs off) it lifts VA by I*R2 (hundreds of mV), far beyond
+*   the mirror gates: pfet w=0.42 l=5 switched by DN (low = off), ~1 uA.
+*   (At l=20, 0.3 uA, it lifted VA only to 0.25 V at ss -20 C, where the
+*   op-amp's lvt pair does not conduct, and the core stayed off.)
+*   On the off line (PNPs off) it lifts VA toward a conducting VBE, far beyond
 *   any op-amp offset, so the loop itself lowers the gates and raises the
 *   current; the loop stays in control, so nothing winds up at release.
-XMKK VA DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKK VA DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * --- ready delay -------------------------------------------------------------
 * Idl: copy of the core mirror (w=2 l=8 at 1 uA), two l=15 in series (the
 *   models stop at l=20): (0.42/30)/(2/8) -> 56 nA

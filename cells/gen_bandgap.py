@@ -50,15 +50,18 @@ w(f"""* bandgap.spice -- current-mode bandgap reference with 5-bit trim, bias ou
 *   pins enter through ratioed level shifters: pin NMOS against a 50 nA pull-up,
 *   a 50 nA pull-down on the pin (both from the core's bias, <= 0.1 uA a bit).
 * Supply current at tt 1.6 V: core 3 x 1 uA, op-amp 1.5 uA, bias reference
-*   0.5 uA, bias outputs 1.5 uA, start-up 0.15 uA, shifters <= 0.04 uA a set bit.
-* Wrapper bandgap closes the op-amp loop; bandgap_core breaks it out:
-*   OAOUT = op-amp output, OAIN = the mirror gate bus it drives.
+*   0.5 uA, bias outputs 1.5 uA, start-up 0.6 uA, shifters <= 0.04 uA a set bit.
+* Wrapper bandgap closes the op-amp loop and ties the op-amp's VB input to
+*   node B; bandgap_core breaks both out for the benches:
+*   OAOUT = op-amp output, OAIN = the mirror gate bus it drives,
+*   VB = node B (R1 top), OAP = the op-amp's non-inverting input (VB side),
+*   where the start-up offset bench puts its offset source.
 * MOSFET junctions: ad = as = 0.29*w, pd = ps = 2*(w+0.29) per finger.
 .subckt bandgap VRECT VREF IB_LDO IB_LIM RDY TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS
-X1 VRECT VREF IB_LDO IB_LIM RDY TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS PG PG bandgap_core
+X1 VRECT VREF IB_LDO IB_LIM RDY TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS PG PG VB VB bandgap_core
 .ends bandgap
 
-.subckt bandgap_core VRECT VREF IB_LDO IB_LIM RDY TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS OAOUT OAIN
+.subckt bandgap_core VRECT VREF IB_LDO IB_LIM RDY TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS OAOUT OAIN VB OAP
 * --- PMOS mirror on the gate bus OAIN ---------------------------------------
 * unit: lvt (|VT| ~0.45 V, so VSG ~0.8 V at ss -20 C leaves VA 0.8 V headroom
 *   at 1.45 V), w=2 l=8 at 1 uA: long for output resistance and matching""")
@@ -75,7 +78,7 @@ w(fet("XMNL1", "IB_LDO", "NB", "VSS", "VSS", "nfet_01v8", 1, 4) + " ; IB_LDO 2 x
 w(fet("XMNL2", "IB_LDO", "NB", "VSS", "VSS", "nfet_01v8", 1, 4))
 w(fet("XMNM", "IB_LIM", "NB", "VSS", "VSS", "nfet_01v8", 1, 4) + " ; IB_LIM 0.5 uA")
 w("""* --- op-amp: INP = VB (higher node impedance: net negative feedback) -----
-XOA VB VA OAOUT VRECT VSS IBO bgr_opamp
+XOA OAP VA OAOUT VRECT VSS IBO bgr_opamp
 * --- start-up and RDY ---------------------------------------------------------
 XSU VRECT VA VB VC NB OAIN RDY VSS bgr_startup
 * --- PNP array: 3x3 common centroid, Q1 (branch A) the centre, Q2 the ring of 8

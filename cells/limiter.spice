@@ -17,7 +17,8 @@
 *   Coarse clamp (needs no bias or reference): diode stack PD1-PD2-ND; MP2 mirrors
 *     PD2 x5 into the shunt gate against a ~0.2 uA sink XPD; trips at
 *     5 I_stack = I_XPD, so VCLAMP = VSG(PD2) + VGS(ND) at I_stack ~40 nA with RDY
-*     low (PD1 bypassed by PBY): 1.39-1.82 V over the corners; with RDY high PD1
+*     low (PD1 bypassed by PBY): 1.47 (ff_hot), 1.67 (tt), 1.83 V (ss_cold),
+*     within 4 mV from 10 uA to 1 mA; with RDY high PD1
 *     adds ~0.9 V and the stack stays off at 1.85 V.
 *   RDY low: XSW cuts the OTA from the shunt gate, so a low VREF cannot pull it.
 *   Quiescent below the clamp: divider 1.0 + IB 0.5 + tail 1.0 uA = 2.5 uA.
@@ -87,7 +88,11 @@ XSW OTAO RDY SG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * shunt gate pull-down while RDY is low: a ~0.2 uA sink kept in saturation, so the
 * trip does not move with the shunt gate voltage. XBP (gate RDY) feeds it only while
 * RDY is low: no bias or reference needed, no current once RDY is high.
-XBP PB RDY VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XBP is lvt and long (l=16), so it
+* still conducts at VRECT ~0.9 V in the cold. As a regular pfet (l=10) it gave
+* only nA there, and at onset the Miller capacitor lifted the shunt gate with
+* VRECT: a 0.2 mA source stalled at 0.89-1.15 V for 50 us at ss_cold.
+XBP PB RDY VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPB PB PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPD SG PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

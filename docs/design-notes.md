@@ -73,3 +73,74 @@ from the schematic (ngspice, SKY130 models) unless stated.
   30 and 40 um devices failed. Fix: series stacks of shorter devices.
 - **VREF slow to settle (bandgap).** With a 1 pF filter on VREF it settled
   within 2 % in 5.22 us at tt. Fix: 0.5 pF, 3.73 us at tt.
+- **Start-up kick held half on in the cold (bgr_startup; trim row).** The
+  trim bench missed by up to 11.2 % (ss_cold sample 17): at -20 C and VRECT
+  1.75 V VOUT rose 4-9 %. The comparator's bias-free keeper grows with VRECT
+  and in the cold while its tail (a copy of the PTAT core current) shrinks;
+  the keeper beat the pair and held D mid-rail, K half on, and the kick's
+  current into node A offset the core. A tail of 0.3 uA still let one sample
+  in 20 through (3.9 % at tt). Fix: a 0.6 uA tail; the trim row is met at
+  every corner (worst 1.20 %, ss_cold, run of the whole configuration).
+- **Core left off with the kick on (bgr_startup, bgr_opamp; row
+  startup_offset).** With +3 mV of op-amp offset at ss_cold, -20 C, the
+  bench's started reference, knocked off its preset, stayed off for 40 us:
+  the 0.3 uA kick lifted VA only to 0.25 V, where the op-amp's lvt pair does
+  not conduct, the op-amp had no tail (its bias comes from the core) and its
+  output stage held the gate bus at VDD - 0.61 V. Fix: a kick of about 1 uA
+  (l=5 for l=20), which takes VA to a conducting VBE, and a bias-free trickle
+  of about 80 nA into the op-amp's bias diode, so the pair has a tail while
+  the core is off. The row is met at every corner.
+- **Onset stalled with a weak source (limiter; row onset_reach).** With the
+  rectifier's output as a 0.2 mA source at ss_cold, VRECT sat at 0.89-1.15 V
+  for 50 us and never started the reference: at onset the Miller capacitor
+  lifted the shunt gate with VRECT, and the gate's pull-down (a regular pfet
+  at VSG = VRECT) gave only nA at 0.9 V in the cold, so the shunt ate the
+  source. Fix: the pull-down's pfet is lvt and longer (l=16). VOUT now
+  reaches regulation at every corner from both sources; the RDY-low clamp
+  moved to 1.47-1.83 V (it was 1.39-1.82 V).
+
+## Open: start-up at ff_hot and the onset peak (three attempts)
+
+The `startup` row misses at ff_hot only (13.9 us against 10 us, whole run
+before these attempts; 13.3 us after the start-up and trim changes above).
+At ff_hot the RDY-low coarse clamp sits below the bench's 1.6 V, so VRECT
+waits at the clamp until RDY (about 10 us), then rises about 0.19 V in 1 us
+as the limiter lets go. The reference follows that rise: VREF gains 56 mV
+(the op-amp's second stage, a resistor to VSS, holds the mirror gate bus to
+ground, so every mirror's VSG grows with VRECT until the loop, crossing
+near 0.25 MHz, catches up), and VOUT = 2 VREF overshoots to 1.34 V. The same
+coupling, VREF moving with VRECT while the limiter regulates VRECT to
+3.08 VREF, makes the hand-over ring in the project's `onset_peak` row
+(VRECT to 2.07 V at ff_hot, 1.97 V at tt, against 1.95 V).
+
+1. One-stage OTA driving the gate bus (bgr_opamp). VREF's overshoot fell to
+   7 mV, but the LDO's own line step then lifted VOUT to 1.285 V (settling
+   11.8 us), the loop gain fell to 38 dB, the core needed a pull on the
+   gate bus to start, and the ss_cold start-up run stopped with a time step
+   too small. Reverted.
+2. Second stage into a current sink fed from a bias-free chain, so that the
+   gate bus follows VDD. The sink's own current grows with VDD and pulled
+   the gate bus down as VRECT rose: VREF gained 28 % during onset at ff_hot,
+   `startup` 16.1 us. Reverted.
+3. A 10 pF capacitor from the gate bus to VRECT (with a 1 pF one the
+   overshoot only fell from 1.337 to 1.328 V), and a 3x Miller capacitor to
+   win back the phase margin (31 to 54 degrees): `startup` 22.4 us, onset
+   peaks 2.17 V (tt) and 2.60 V (ff_hot). Reverted.
+
+Next, not tried: keep the limiter's hand-over from stepping VRECT (a
+setpoint that ramps after RDY), or a reference whose gate bus is held to
+VRECT by design (a cascoded or VDD-referenced output stage) with the loop
+re-compensated. The rows stay on the pending list with their best figures.
+
+## Chain presets and benches
+
+- **RDY preset at mid-rail (chain).** The DC solution left the start-up's
+  comparator output D at 0.689 V, a balance point between its two states,
+  with RDY undecided. Fix: the chain presets D (0.24 V, its released level
+  after a ramp) and the ready-delay capacitor (at the clamp level) by .ic.
+- **D preset at 0 V (chain).** With D forced to 0 the solution swung D to
+  1.08 V at t = 0+. Fix: preset 0.24 V, the level it takes after a ramp.
+- **Control-language scoping (start-up benches).** Vectors made by `meas`
+  or `let` live in their run's plot and vanish after the next `tran`; a `>`
+  inside `let` is taken as output redirection. Fix: values carried across
+  runs in `set` variables, comparisons written with `gt`, `lt` and `and`.
