@@ -36,10 +36,16 @@ XF VOUT T4 T3 T2 T1 T0 0 fuses code={code_typ}
 IPRE 0 VRECT PWL(0 {ipre} 1n 0)
 .ic v(xdut.xrect.s1)={fs1*pvr} v(xdut.xrect.s2)={fs2*pvr}
 * the start-up released (comparator output D at its low level, 0.2-0.26 V
-* for VRECT 1.6-1.95 V at tt after a ramp) and its ready delay charged (CD at
-* the supply), so RDY is high: a DC solution alone can leave this hysteretic
-* path at a balance point between its two states (D 0.69 V was seen)
-.ic v(xdut.xbg.x1.xsu.d)=0.24 v(xdut.xbg.x1.xsu.cd)={pvr}
+* for VRECT 1.6-1.95 V at tt after a ramp) and its ready delay charged (CD
+* well above the buffer's threshold), so RDY is high: a DC solution alone can
+* leave this hysteretic path at a balance point between its two states (D
+* 0.69 V was seen). CD at 0.9 of the clamp level, not at it: with CD at the
+* clamp level the DC solution failed at ss_cold and ngspice fell back to a
+* transient operating point with RDY low. The hints on the core (started
+* levels) help the DC solution; they fix nothing.
+.ic v(xdut.xbg.x1.xsu.d)=0.24 v(xdut.xbg.x1.xsu.cd)={0.9*pvr}
+.nodeset v(xdut.xbg.x1.va)=0.7 v(xdut.xbg.vb)=0.7 v(xdut.xbg.x1.vc)=0.65 v(xdut.xbg.pg)={pvr-0.9}
++ v(xdut.vref)=0.6 v(vout)=1.2
 .save v(vout) v(vrect) v(xdut.rdy) v(xdut.vref)
 .control
 * the transient's own operating point is the DC solution with IPRE and the
@@ -69,6 +75,13 @@ meas tran vo_b avg v(vout) from=$&t2a to=$&t2
 let e1 = abs(vo_max - 1.2)
 let e2 = abs(vo_min - 1.2)
 let err = 100 * (e1 + e2 + abs(e1 - e2)) / 2 / 1.2
+* a preset that is not the regulating state (RDY low, or VREF off the
+* started branch) measures something else: the run reports 100 %
+let pok = (prdy gt 0.9 * pv) and (pvref gt 0.55) and (pvref lt 0.65)
+echo "preset_ok = $&pok"
+if pok lt 0.5
+  let err = 100
+end
 echo "vout_err_pct = $&err"
 * slopes between the mean of cycles 201-220 and of 281-300, in V/us (R6)
 let dt = (t2a - t1) * 1e6

@@ -140,6 +140,15 @@ re-compensated. The rows stay on the pending list with their best figures.
   after a ramp) and the ready-delay capacitor (at the clamp level) by .ic.
 - **D preset at 0 V (chain).** With D forced to 0 the solution swung D to
   1.08 V at t = 0+. Fix: preset 0.24 V, the level it takes after a ramp.
+- **Chain preset not a DC solution at ss_cold (chain).** After the start-up
+  comparator's tail grew to 0.6 uA, the chain's operating point failed at
+  ss_cold (gmin and source stepping) and ngspice fell back to a transient
+  operating point that left RDY low: the row was still met (0.67 %), with
+  VRECT on the coarse clamp instead of the fine loop. Cause: the ready-delay
+  capacitor preset at the clamp level, above VRECT at that corner. Fix: CD
+  preset at 0.9 of the clamp level, core hints by .nodeset, and the bench
+  now reports 100 % whenever the preset has RDY low or VREF off 0.55-0.65 V
+  (ss_cold: 0.023 %, RDY high).
 - **Control-language scoping (start-up benches).** Vectors made by `meas`
   or `let` live in their run's plot and vanish after the next `tran`; a `>`
   inside `let` is taken as output redirection. Fix: values carried across
