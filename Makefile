@@ -4,7 +4,7 @@ CONFIG  := signoff/nanoharvest.toml
 OUTSIDE := benches/outside_ci.toml
 PYTHON  ?= python3
 
-.PHONY: chain test pytest signoff sim-% corners-% onset brownout tune-lmatch clean
+.PHONY: chain test pytest signoff sim-% corners-% onset brownout plots minutes tune-lmatch clean
 
 # The main job: the whole chain, carrier in, 1.20 V out, at typical.
 chain:
@@ -37,6 +37,24 @@ onset:
 
 brownout:
 	signoff sim $(OUTSIDE) brownout --corner tt
+
+# The datasheet's curves from the schematic (docs/plots.py), into docs/plots/.
+plots:
+	test -x build/venv/bin/python || python3 -m venv build/venv
+	build/venv/bin/pip install -q --disable-pip-version-check matplotlib
+	signoff sim $(OUTSIDE) plots
+	mkdir -p docs/plots
+	cp build/signoff/outside_ci.sim.plots/spec/plots/*/*.png docs/plots/
+
+# Minutes per bench (design review R8): each bench of the configuration alone,
+# at every corner and sample that signoff runs, one bench at a time; a bench
+# whose row is missed is timed all the same and marked.
+minutes:
+	@for b in $$($(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))"); do \
+	  s=$$(date +%s); \
+	  if signoff sim $(CONFIG) $$b > build/minutes-$$b.log 2>&1; then m=""; else m=" (a row missed or the run failed: build/minutes-$$b.log)"; fi; \
+	  e=$$(date +%s); echo "$$b: $$(( e - s )) s$$m"; \
+	done
 
 # The L-match values (benches/lmatch.spice) come from this sweep, run once at tt.
 tune-lmatch:

@@ -38,6 +38,9 @@ set started = "$&st"
 alterparam s0=0
 reset
 tran 10n 30u 0 20n
+* peaks of the start-up (design review R2: recorded at code 31 too)
+meas tran vout_peak_v max v(vout)
+meas tran vrect_peak_v max v(vrect)
 let err = abs(v(vout) - $vfinal) / $vfinal
 let n = length(err)
 let ef = err[n-1] * 100

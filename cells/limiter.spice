@@ -18,9 +18,12 @@
 *     PD2 x5 into the shunt gate against a ~0.2 uA sink XPD; trips at
 *     5 I_stack = I_XPD, so VCLAMP = VSG(PD2) + VGS(ND) at I_stack ~40 nA with RDY
 *     low (PD1 bypassed by PBY): 1.47 (ff_hot), 1.67 (tt), 1.83 V (ss_cold),
-*     within 4 mV from 10 uA to 1 mA; with RDY high PD1
-*     adds ~0.9 V and the stack stays off at 1.85 V.
+*     within 4 mV from 10 uA to 1 mA; once PD1 is back in the stack it stays
+*     off at 1.85 V (the fine loop holds 2.13-2.16 V when asked for it).
 *   RDY low: XSW cuts the OTA from the shunt gate, so a low VREF cannot pull it.
+*   Hand-over: at RDY the OTA is connected at once, but PBY's gate RG rises
+*     at ~26 mV/us, so the clamp level climbs to the fine level over tens of
+*     us (VRECT at ~0.02 V/us) instead of VRECT jumping by up to 0.4 V.
 *   Quiescent below the clamp: divider 1.0 + IB 0.5 + tail 1.0 uA = 2.5 uA.
 *
 * Device junctions: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) per finger.
@@ -103,7 +106,17 @@ XMS VRECT SG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=20 ad=2.9 as=2.9 pd=20
 * ---- coarse clamp: diode stack VRECT -> PD1 -> PD2 -> ND, no bias, no reference
 * PD1 is bypassed by PBY while RDY is low (gate RDY: on when RDY = 0)
 XPD1 K1 K1 VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPBY K1 RDY VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPBY K1 RG VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* slow hand-over: the bypass's gate RG follows RDY up slowly, so the coarse
+*   level climbs from its RDY-low value to above the fine level over ~10 us
+*   instead of letting VRECT jump (a fast jump moved VREF, and VOUT, with it).
+*   Up: ~26 nA from the IB mirror (lvt W/L 0.42/8 against the 2/2 diode) into
+*   1 pF, about 26 mV/us; PBY turns off over the last ~0.3 V below VRECT.
+*   Down: XRD (gate PB, high only while RDY is low) empties RG at once, so a
+*   fall of RDY (brown-out) brings the low clamp back at once.
+XRC RG IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRD RG PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCRG RG VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=1
 XPD2 S S K1 VRECT sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND S S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MP2 mirrors the stack current x5 into the shunt gate against the weak pull-down
@@ -122,4 +135,5 @@ CW2 OTAO VSS 10f $ estimated wire load
 CW3 FBOUT VSS 10f $ estimated wire load
 CW4 FBIN VSS 5f $ estimated wire load
 CW5 S VSS 5f $ estimated wire load
+CW6 RG VSS 5f $ estimated wire load
 .ends limiter_core

@@ -35,15 +35,30 @@ def test_divider_and_alterparam():
     assert float(vals["b"]) == pytest.approx(0.75, rel=1e-6)
 
 
+def test_sweep_vector():
+    r = run("""
+        s.cmd("dc v1 0 1.5 0.5")
+        print("v", *s.vector("v(b)"))
+        print("x", *s.vector("v-sweep"))
+    """)
+    assert r.returncode == 0, r.stderr
+    rows = {line.split()[0]: [float(x) for x in line.split()[1:]]
+            for line in r.stdout.splitlines() if line[:2] in ("v ", "x ")}
+    # v(b) = V1 / 3 at each point, in sweep order (a swapped or halved divider fails)
+    assert rows["x"] == pytest.approx([0.0, 0.5, 1.0, 1.5], abs=1e-9)
+    assert rows["v"] == pytest.approx([0.0, 0.5 / 3, 1.0 / 3, 0.5], abs=1e-9)
+
+
 def test_missing_vector_raises():
     r = run("""
         s.cmd("op")
-        try:
-            s.value("v(nonexistent)")
-        except SpiceError:
-            print("raised")
+        for get in (s.value, s.vector):
+            try:
+                get("v(nonexistent)")
+            except SpiceError:
+                print("raised")
     """)
-    assert "raised" in r.stdout, r.stderr
+    assert r.stdout.count("raised") == 2, r.stderr
 
 
 def test_failed_measure_raises():

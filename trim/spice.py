@@ -85,6 +85,17 @@ class Session:
     def load(self, deck_path):
         self.cmd(f"source {deck_path}")
 
+    def vector(self, name):
+        """Every value of a real vector of the current plot (a sweep or a
+        waveform); raise if absent, empty or not finite anywhere."""
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or info.contents.v_length < 1 or not info.contents.v_realdata:
+            raise SpiceError(f"no vector {name!r}")
+        data = [info.contents.v_realdata[i] for i in range(info.contents.v_length)]
+        if not all(math.isfinite(x) for x in data):
+            raise SpiceError(f"{name!r} has values that are not finite")
+        return data
+
     def value(self, name):
         """Last value of a real vector of the current plot; raise if absent or not finite."""
         info = self.lib.ngGet_Vec_Info(name.encode())

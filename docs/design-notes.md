@@ -99,19 +99,19 @@ from the schematic (ngspice, SKY130 models) unless stated.
   reaches regulation at every corner from both sources; the RDY-low clamp
   moved to 1.47-1.83 V (it was 1.39-1.82 V).
 
-## Open: start-up at ff_hot and the onset peak (three attempts)
+## Start-up at ff_hot and the onset peak (four attempts)
 
-The `startup` row misses at ff_hot only (13.9 us against 10 us, whole run
-before these attempts; 13.3 us after the start-up and trim changes above).
-At ff_hot the RDY-low coarse clamp sits below the bench's 1.6 V, so VRECT
-waits at the clamp until RDY (about 10 us), then rises about 0.19 V in 1 us
-as the limiter lets go. The reference follows that rise: VREF gains 56 mV
-(the op-amp's second stage, a resistor to VSS, holds the mirror gate bus to
-ground, so every mirror's VSG grows with VRECT until the loop, crossing
-near 0.25 MHz, catches up), and VOUT = 2 VREF overshoots to 1.34 V. The same
-coupling, VREF moving with VRECT while the limiter regulates VRECT to
-3.08 VREF, makes the hand-over ring in the project's `onset_peak` row
-(VRECT to 2.07 V at ff_hot, 1.97 V at tt, against 1.95 V).
+The `startup` row missed at ff_hot only (13.9 us against 10 us in the whole
+run before these attempts; 12.9 us after the start-up and limiter changes
+above). At ff_hot the RDY-low coarse clamp sits below the bench's 1.6 V, so
+VRECT waited at the clamp until RDY (about 10 us), then rose about 0.19 V in
+1 us as the limiter let go. The reference follows such a rise: VREF gained
+56 mV (the op-amp's second stage, a resistor to VSS, holds the mirror gate
+bus to ground, so every mirror's VSG grows with VRECT until the loop,
+crossing near 0.25 MHz, catches up), and VOUT = 2 VREF overshot to 1.34 V.
+The same coupling, VREF moving with VRECT while the limiter regulates VRECT
+to 3.08 VREF, made the hand-over ring in the project's `onset_peak` row
+(VRECT to 2.07 V at ff_hot and 1.97 V at tt, against 1.95 V).
 
 1. One-stage OTA driving the gate bus (bgr_opamp). VREF's overshoot fell to
    7 mV, but the LDO's own line step then lifted VOUT to 1.285 V (settling
@@ -126,11 +126,26 @@ coupling, VREF moving with VRECT while the limiter regulates VRECT to
    overshoot only fell from 1.337 to 1.328 V), and a 3x Miller capacitor to
    win back the phase margin (31 to 54 degrees): `startup` 22.4 us, onset
    peaks 2.17 V (tt) and 2.60 V (ff_hot). Reverted.
+4. Kept: no step at the hand-over (limiter). At RDY the fine loop is
+   connected at once, but the coarse stack's bypass is released slowly: its
+   gate RG is charged by ~26 nA into 1 pF and emptied at once when RDY
+   falls, so the clamp level climbs to the fine level at about 0.02 V/us.
+   `startup` at ff_hot 6.4 us, onset peaks 1.68-1.84 V at every corner
+   (runs of the single benches; the whole run is in the README). With the
+   hand-over at 52 nA the ramp was twice as fast and VOUT rose to 1.235 V
+   at ff_hot (`startup` 23.9 us), so the slower one stays.
 
-Next, not tried: keep the limiter's hand-over from stepping VRECT (a
-setpoint that ramps after RDY), or a reference whose gate bus is held to
-VRECT by design (a cascoded or VDD-referenced output stage) with the loop
-re-compensated. The rows stay on the pending list with their best figures.
+What it costs, and what is still open:
+- The hand-over now ends 30-50 us after RDY. The chain's preset sets RG
+  near VRECT (its DC solution failed at tt and ss_cold without it), and the
+  trim instrument's first level lasts 80 us, not 20 us: with the 10 Ohm
+  tester supply at 1.6 V above the ff clamp, the clamp otherwise still sank
+  current at the first reading and the trim row missed (3.7 % at ff_hot).
+- VOUT still follows a slow VRECT ramp: during the hand-over at ff_hot with
+  a 0.2 mA source VOUT reached 1.233 V (+3.5 %) for a few us. Cause: the
+  LDO's supply rejection at low frequency (21-23 dB at 10 kHz, the
+  `psrr_stretch` row): a ramp of 0.02 V/us gives about 25 mV. Listed in the
+  pending list with the supply-rejection work.
 
 ## Chain presets and benches
 
