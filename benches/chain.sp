@@ -42,10 +42,10 @@ IPRE 0 VRECT PWL(0 {ipre} 1n 0)
 * 0.69 V was seen). CD at 0.9 of the clamp level, not at it: with CD at the
 * clamp level the DC solution failed at ss_cold and ngspice fell back to a
 * transient operating point with RDY low. The limiter's hand-over node RG
-* (charged to VRECT once RDY is high) is preset near its settled level for
-* the same reason. The hints on the core (started levels) help the DC
+* (charged to VRECT once RDY is high) is preset at the clamp level for the
+* same reason (0.95 of it failed at ss_cold once RG's charge was 13 nA). The hints on the core (started levels) help the DC
 * solution; they fix nothing.
-.ic v(xdut.xbg.x1.xsu.d)=0.24 v(xdut.xbg.x1.xsu.cd)={0.9*pvr} v(xdut.xlim.x1.rg)={0.95*pvr}
+.ic v(xdut.xbg.x1.xsu.d)=0.24 v(xdut.xbg.x1.xsu.cd)={0.9*pvr} v(xdut.xlim.x1.rg)={pvr}
 .nodeset v(xdut.xbg.x1.va)=0.7 v(xdut.xbg.vb)=0.7 v(xdut.xbg.x1.vc)=0.65 v(xdut.xbg.pg)={pvr-0.9}
 + v(xdut.vref)=0.6 v(vout)=1.2
 .save v(vout) v(vrect) v(xdut.rdy) v(xdut.vref)

@@ -7,7 +7,7 @@
 .include benches/lmatch.spice
 .include benches/fixture.spice
 .include benches/trim_code.spice
-.param f0=915e6 arf=0.894 tstop=40u
+.param f0=915e6 arf=0.894
 VP SP0 0 SIN(0 {arf/2} {f0})
 VN SN0 0 SIN(0 {-arf/2} {f0})
 RSP SP0 SP 25
@@ -20,11 +20,19 @@ XF VOUT T4 T3 T2 T1 T0 0 fuses code={code_typ}
 .save v(vout) v(vrect) v(xdut.vref) v(xdut.rdy)
 .control
 let tp = 1/915e6
-let tstep = tp/40
-tran $&tstep 40u 0 $&tstep uic
+* 25 steps a cycle (the chain bench takes 50 for its millivolt figure; here
+* the peak and the times are wanted, over a run 370 times longer)
+let tstep = tp/25
+* 120 us: RDY comes 10-25 us after onset; the limiter's hand-over from its
+* coarse clamp to the fine loop then takes 50-100 us
+tran $&tstep 120u 0 $&tstep uic
 meas tran vrect_peak_v max v(vrect)
-meas tran vrect_end_v avg v(vrect) from=35u to=40u
-meas tran vref_end_v avg v(xdut.vref) from=35u to=40u
+meas tran vout_peak_v max v(vout)
+meas tran vrect_end_v avg v(vrect) from=115u to=120u
+meas tran vout_end_v avg v(vout) from=115u to=120u
+meas tran vref_end_v avg v(xdut.vref) from=115u to=120u
+let vout_end_err_pct = abs(vout_end_v - 1.2) / 1.2 * 100
+echo "vout_end_err_pct = $&vout_end_err_pct"
 meas tran t_rdy when v(xdut.rdy)=0.8 rise=1
 let err = abs(v(vout) - 1.2) / 1.2
 meas tran t_on when err=0.02 cross=last

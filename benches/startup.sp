@@ -23,11 +23,11 @@ XF VOUT T4 T3 T2 T1 T0 0 fuses code={code_typ}
 * the verified started solution (benches/started.spice)
 alterparam s0=1
 reset
-tran 50n 40u 0 50n
-meas tran vf avg v(vout) from=35u to=40u
-meas tran vref_op avg v(xdut.vref) from=35u to=40u
+tran 50n 150u 0 50n
+meas tran vf avg v(vout) from=145u to=150u
+meas tran vref_op avg v(xdut.vref) from=145u to=150u
 let vr1v = v(xdut.xbg.x1.va) - v(xdut.xbg.x1.vc)
-meas tran vr1 avg vr1v from=35u to=40u
+meas tran vr1 avg vr1v from=145u to=150u
 let st = (vref_op gt 0.55) and (vref_op lt 0.65) and (vr1 gt 0.02)
 echo "final_started = $&st"
 echo "vout_final_v = $&vf"
@@ -37,10 +37,17 @@ set started = "$&st"
 * the start-up from zero
 alterparam s0=0
 reset
-tran 10n 30u 0 20n
+tran 10n 100u 0 20n
 * peaks of the start-up (design review R2: recorded at code 31 too)
 meas tran vout_peak_v max v(vout)
 meas tran vrect_peak_v max v(vrect)
+* the ready flag's time from the start of the ramp (-1: never)
+let rdy_us = -1
+if vecmax(v(xdut.rdy)) gt 0.8
+  meas tran t_rdy when v(xdut.rdy)=0.8 rise=1
+  let rdy_us = t_rdy * 1e6
+end
+echo "rdy_us = $&rdy_us"
 let err = abs(v(vout) - $vfinal) / $vfinal
 let n = length(err)
 let ef = err[n-1] * 100
@@ -49,7 +56,7 @@ if (ef lt 2) and ($started gt 0.5)
   meas tran tset when err=0.02 cross=last
   let settle = tset * 1e6
 else
-  let settle = 30
+  let settle = 100
 end
 * row startup
 echo "settle_us = $&settle"

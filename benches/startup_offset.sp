@@ -43,11 +43,11 @@ foreach os -0.003 0.003
   alterparam vos = $os
   alterparam s0=1
   reset
-  tran 50n 40u 0 50n
-  meas tran vf avg v(vout) from=35u to=40u
-  meas tran vref_op avg v(vref) from=35u to=40u
+  tran 50n 150u 0 50n
+  meas tran vf avg v(vout) from=145u to=150u
+  meas tran vref_op avg v(vref) from=145u to=150u
   let vr1v = v(xbg.va) - v(xbg.vc)
-  meas tran vr1 avg vr1v from=35u to=40u
+  meas tran vr1 avg vr1v from=145u to=150u
   let st = (vref_op gt 0.55) and (vref_op lt 0.65) and (vr1 gt 0.02)
   set vfinal = "$&vf"
   set started = "$&st"

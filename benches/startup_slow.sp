@@ -21,11 +21,11 @@ XF VOUT T4 T3 T2 T1 T0 0 fuses code={code_typ}
 * the verified started solution (benches/started.spice)
 alterparam s0=1
 reset
-tran 50n 40u 0 50n
-meas tran vf avg v(vout) from=35u to=40u
-meas tran vref_op avg v(xdut.vref) from=35u to=40u
+tran 50n 150u 0 50n
+meas tran vf avg v(vout) from=145u to=150u
+meas tran vref_op avg v(xdut.vref) from=145u to=150u
 let vr1v = v(xdut.xbg.x1.va) - v(xdut.xbg.x1.vc)
-meas tran vr1 avg vr1v from=35u to=40u
+meas tran vr1 avg vr1v from=145u to=150u
 let st = (vref_op gt 0.55) and (vref_op lt 0.65) and (vr1 gt 0.02)
 echo "final_started = $&st"
 echo "vout_final_v = $&vf"

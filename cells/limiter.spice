@@ -22,8 +22,8 @@
 *     off at 1.85 V (the fine loop holds 2.13-2.16 V when asked for it).
 *   RDY low: XSW cuts the OTA from the shunt gate, so a low VREF cannot pull it.
 *   Hand-over: at RDY the OTA is connected at once, but PBY's gate RG rises
-*     at ~26 mV/us, so the clamp level climbs to the fine level over tens of
-*     us (VRECT at ~0.02 V/us) instead of VRECT jumping by up to 0.4 V.
+*     at ~13 mV/us, so the clamp level climbs to the fine level over 50-100 us
+*     (VRECT at ~0.01 V/us) instead of VRECT jumping by up to 0.4 V.
 *   Quiescent below the clamp: divider 1.0 + IB 0.5 + tail 1.0 uA = 2.5 uA.
 *
 * Device junctions: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) per finger.
@@ -110,11 +110,14 @@ XPBY K1 RG VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * slow hand-over: the bypass's gate RG follows RDY up slowly, so the coarse
 *   level climbs from its RDY-low value to above the fine level over ~10 us
 *   instead of letting VRECT jump (a fast jump moved VREF, and VOUT, with it).
-*   Up: ~26 nA from the IB mirror (lvt W/L 0.42/8 against the 2/2 diode) into
-*   1 pF, about 26 mV/us; PBY turns off over the last ~0.3 V below VRECT.
+*   Up: ~13 nA from the IB mirror (lvt W/L 0.42/16 against the 2/2 diode) into
+*   1 pF, about 13 mV/us; PBY turns off over the last ~0.3 V below VRECT.
+*   At twice that rate VOUT left its 2 % band during the hand-over at ff_hot
+*   (+2.06 %, from the LDO's supply rejection at low frequency); at this rate
+*   +1.05 %, the hand-over ending 67 us after power-up at 1.6 V.
 *   Down: XRD (gate PB, high only while RDY is low) empties RG at once, so a
 *   fall of RDY (brown-out) brings the low clamp back at once.
-XRC RG IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRC RG IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRD RG PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCRG RG VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=1
 XPD2 S S K1 VRECT sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

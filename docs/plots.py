@@ -84,12 +84,12 @@ def main():
     s.load(deck)
     code = code_typ()
     n = 0
-    t, vr, vo, rdy = waveform(s, 0, code, 30e-6)
+    t, vr, vo, rdy = waveform(s, 0, code, 120e-6)
     plot_wave(os.path.join(work, f"startup_{corner}.png"),
               f"Start-up, {corner}: VRECT ramped to 1.6 V in 1 us (10 Ohm), 100 uA, code {code}",
               t, vr, vo, rdy)
     n += 1
-    t, vr, vo, rdy = waveform(s, 1, code, 80e-6)
+    t, vr, vo, rdy = waveform(s, 1, code, 150e-6)
     plot_wave(os.path.join(work, f"onset_{corner}.png"),
               f"Onset, {corner}: 1 mA into VRECT from zero, 100 uA, code {code}",
               t, vr, vo, rdy)

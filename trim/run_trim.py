@@ -19,10 +19,10 @@ TRIM_TEMP, TRIM_VRECT = 27, 1.6
 SWEEP_TEMPS = (-20, 27, 85)
 SWEEP_VRECT = (1.45, 1.6, 1.75)
 # measurement windows at the end of each level of the staircase (seconds); the
-# first level lasts 80 us: RDY comes 10-25 us after power-up and the limiter's
-# hand-over from its coarse clamp (which the 10 Ohm tester supply would
-# otherwise be fighting at ff) takes up to about 50 us more
-WINDOWS = ((78e-6, 80e-6), (88e-6, 90e-6), (98e-6, 100e-6))
+# first level lasts 150 us: RDY comes 10-25 us after power-up and the
+# limiter's hand-over from its coarse clamp (which the 10 Ohm tester supply
+# would otherwise be fighting at ff) takes up to about 100 us more
+WINDOWS = ((148e-6, 150e-6), (158e-6, 160e-6), (168e-6, 170e-6))
 VREF_STARTED = 0.45   # below this the reference has not started
 
 

@@ -128,24 +128,27 @@ to 3.08 VREF, made the hand-over ring in the project's `onset_peak` row
    peaks 2.17 V (tt) and 2.60 V (ff_hot). Reverted.
 4. Kept: no step at the hand-over (limiter). At RDY the fine loop is
    connected at once, but the coarse stack's bypass is released slowly: its
-   gate RG is charged by ~26 nA into 1 pF and emptied at once when RDY
-   falls, so the clamp level climbs to the fine level at about 0.02 V/us.
-   `startup` at ff_hot 6.4 us, onset peaks 1.68-1.84 V at every corner
-   (runs of the single benches; the whole run is in the README). With the
-   hand-over at 52 nA the ramp was twice as fast and VOUT rose to 1.235 V
-   at ff_hot (`startup` 23.9 us), so the slower one stays.
+   gate RG is charged by ~13 nA into 1 pF and emptied at once when RDY
+   falls, so the clamp level climbs to the fine level at about 0.01 V/us.
+   Onset peaks 1.68-1.84 V at every corner; `startup` met at every corner
+   (the whole run is in the README). The hand-over rate was set by a 200 us
+   run at ff_hot with the 1.6 V, 10 Ohm supply: with the charge at 26 nA
+   VOUT rose 2.06 % above its final value during the hand-over (outside the
+   2 % band of the `startup` row, which the bench's first 30 us window did
+   not see), at 13 nA 1.05 %.
 
 What it costs, and what is still open:
-- The hand-over now ends 30-50 us after RDY. The chain's preset sets RG
-  near VRECT (its DC solution failed at tt and ss_cold without it), and the
-  trim instrument's first level lasts 80 us, not 20 us: with the 10 Ohm
-  tester supply at 1.6 V above the ff clamp, the clamp otherwise still sank
-  current at the first reading and the trim row missed (3.7 % at ff_hot).
-- VOUT still follows a slow VRECT ramp: during the hand-over at ff_hot with
-  a 0.2 mA source VOUT reached 1.233 V (+3.5 %) for a few us. Cause: the
+- The hand-over now ends 50-100 us after RDY. The start-up benches' started
+  references run 150 us and the ramp run of `startup` 100 us, so that the
+  final value and the band hold after it; the chain's preset sets RG near
+  VRECT (its DC solution failed at tt and ss_cold without it); the trim
+  instrument's first level lasts 150 us, not 20 us: with the 10 Ohm tester
+  supply at 1.6 V above the ff clamp, the clamp otherwise still sank current
+  at the first reading and the trim row missed (3.7 % at ff_hot).
+- VOUT still follows a VRECT ramp: about 25 mV for 0.02 V/us, from the
   LDO's supply rejection at low frequency (21-23 dB at 10 kHz, the
-  `psrr_stretch` row): a ramp of 0.02 V/us gives about 25 mV. Listed in the
-  pending list with the supply-rejection work.
+  `psrr_stretch` row). The slow hand-over keeps this within 1.05 % at
+  ff_hot; the rejection itself is on the pending list.
 
 ## Chain presets and benches
 
@@ -163,7 +166,11 @@ What it costs, and what is still open:
   capacitor preset at the clamp level, above VRECT at that corner. Fix: CD
   preset at 0.9 of the clamp level, core hints by .nodeset, and the bench
   now reports 100 % whenever the preset has RDY low or VREF off 0.55-0.65 V
-  (ss_cold: 0.023 %, RDY high).
+  (ss_cold: 0.023 %, RDY high). The limiter's hand-over node RG, added
+  later, made the solution fail again at ss_cold with RG preset at 0.95 of
+  the clamp level (found by that check, and noted by signoff as a transient
+  fallback); preset at the clamp level it solves at every corner. The
+  solution stays sensitive to these presets: the check is what guards it.
 - **Control-language scoping (start-up benches).** Vectors made by `meas`
   or `let` live in their run's plot and vanish after the next `tran`; a `>`
   inside `let` is taken as output redirection. Fix: values carried across
