@@ -4,7 +4,7 @@ CONFIG  := signoff/nanoharvest.toml
 OUTSIDE := benches/outside_ci.toml
 PYTHON  ?= python3
 
-.PHONY: chain test pytest signoff sim-% corners-% onset brownout plots minutes tune-lmatch clean
+.PHONY: chain test pytest signoff sim-% corners-% onset brownout crossings plots minutes tune-lmatch clean
 
 # The main job: the whole chain, carrier in, 1.20 V out, at typical.
 chain:
@@ -38,6 +38,11 @@ onset:
 
 brownout:
 	signoff sim $(OUTSIDE) brownout --corner tt
+
+# The plan's crossed corners (benches/crossings.toml), outside CI, no mismatch.
+CROSSED := ss_cold_rclow,ff_hot_rchigh,ff_hot_145
+crossings:
+	signoff sim benches/crossings.toml chain startup startup_slow dropout iq trim_dc onset_dc ldo_loop bgr_loop lim_loop psrr --corner $(CROSSED) --samples 0
 
 # The datasheet's curves from the schematic (docs/plots.py), into docs/plots/.
 plots:

@@ -32,6 +32,11 @@ let vref_op = v(vref)
 let vr1_op = v(vb) - v(xb.vc)
 echo "vref_op = $&vref_op"
 echo "vr1_op_v = $&vr1_op"
+* the op-amp's systematic input offset as the loop leaves it: VB - VA at the
+* operating point, no mismatch (design review R4 budgets its drift over the
+* corners at 0.3 mV)
+let vos_mv = (v(vb) - v(xb.va)) * 1000
+echo "opamp_offset_mv = $&vos_mv"
 ac dec 40 10 1g
 alter VI acmag = 0
 alter II acmag = 1

@@ -19,7 +19,7 @@ loses its supply and the cycle repeats.
 
 Now: ``bgr_startup`` releases its kick on the voltage across R1 and raises
 RDY only after a delay (a 1 pF capacitor charged by a copy of the core
-current: 14 us at tt, 19.5 us at ss_cold, 9.8 us at ff_hot), several times
+current: 13.7 us at tt, 18.8 us at ss_cold, 9.7 us at ff_hot), several times
 the reference's settling after release; any loss of V(R1) empties the
 capacitor and drops RDY at once. The limiter's error amplifier reaches the
 shunt gate only through a switch that RDY closes. Rows: ``onset_peak`` and
@@ -35,12 +35,12 @@ ff_hot it sits above the devices' 1.95 V limit at ss_cold, and every
 strong onset reaches it before the reference is up.
 
 Now: while RDY is low a switch bypasses one element of the stack, so the
-coarse clamp holds VRECT at 1.39 V (ff_hot) to 1.82 V (ss_cold), above the
+coarse clamp holds VRECT at 1.47 V (ff_hot) to 1.83 V (ss_cold), above the
 reference's start-up supply and below 1.95 V; with RDY high the full stack
-is off at 1.85 V. Row ``onset_peak`` gates the peak. The spread of the
-bypassed clamp still costs time at ff_hot: its 1.39 V level is below the
-1.6 V of the ``startup`` row, and the hand-over at RDY disturbs VOUT (see
-the pending list).
+is off at 1.85 V. The switch is released slowly after RDY, so the clamp
+level climbs to the fine loop's 1.85 V at about 0.01 V/us: a fast release
+made VRECT jump and, through the reference, VOUT overshoot. Row
+``onset_peak`` gates the peak (1.84 V worst, ss_cold).
 
 3. A fixed release threshold on VA fails in the cold
 ----------------------------------------------------
