@@ -4,6 +4,7 @@
 * Chosen by: the production procedure (trim/procedure.py) on the schematic
 * without mismatch at tt, 27 C, VRECT 1.6 V, 100 uA:
 *   signoff sim signoff/nanoharvest.toml trim --corner tt --samples 0
-* which printed code = 16 (VOUT 1.19792 V at mid code, -0.17 %; the smallest
-* bit step 7.2 mV, so no other code is nearer 1.20 V).
+* which printed code = 16 (VOUT at mid code -0.24 %, 2.9 mV low; the smallest
+* bit step 7.2 mV, so no other code is nearer 1.20 V). Run again after the
+* bandgap's mirrors grew to w=4 l=16: still 16.
 .param code_typ=16

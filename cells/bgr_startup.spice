@@ -78,6 +78,10 @@ XCD  CD VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=1
 * output buffer: l=2 on the first stage limits crowbar while CD ramps
 XI3P RN CD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI3N RN CD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* RDY held to VSS by 100 fF (7 um square MIM): at power-up, before the
+*   buffer's first stage can lift RN, the output pfet's weak current only
+*   charges this slowly, so RDY stays low until the delay ends
+XCRY RDY VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1
 XI4P RDY RN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XI4N RDY RN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * estimated wire loads

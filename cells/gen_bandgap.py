@@ -64,13 +64,17 @@ X1 VRECT VREF IB_LDO IB_LIM RDY TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS PG PG VB VB ba
 .subckt bandgap_core VRECT VREF IB_LDO IB_LIM RDY TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS OAOUT OAIN VB OAP
 * --- PMOS mirror on the gate bus OAIN ---------------------------------------
 * unit: lvt (|VT| ~0.45 V, so VSG ~0.8 V at ss -20 C leaves VA 0.8 V headroom
-*   at 1.45 V), w=2 l=8 at 1 uA: long for output resistance and matching""")
-w(fet("XMPA", "VA", "OAIN", "VRECT", "VRECT", "pfet_01v8_lvt", 2, 8) + " ; branch A, 1 uA")
-w(fet("XMPB", "VB", "OAIN", "VRECT", "VRECT", "pfet_01v8_lvt", 2, 8) + " ; branch B, 1 uA")
-w(fet("XMPR", "VREF", "OAIN", "VRECT", "VRECT", "pfet_01v8_lvt", 2, 8) + " ; into R3, 1 uA")
+*   at 1.45 V), w=4 l=16 at 1 uA: long for output resistance and matching.
+*   At 1 uA the unit is in weak inversion, where its current mismatch is
+*   about A_VT/(sqrt(WL) n VT): with w=2 l=8 the spread of VOUT before trim
+*   reached 3.4 % sigma (a sample at -10 %, beyond the trim's 9 % reach);
+*   4x the area halves it (same W/L, so the same VSG and headroom).""")
+w(fet("XMPA", "VA", "OAIN", "VRECT", "VRECT", "pfet_01v8_lvt", 4, 16) + " ; branch A, 1 uA")
+w(fet("XMPB", "VB", "OAIN", "VRECT", "VRECT", "pfet_01v8_lvt", 4, 16) + " ; branch B, 1 uA")
+w(fet("XMPR", "VREF", "OAIN", "VRECT", "VRECT", "pfet_01v8_lvt", 4, 16) + " ; into R3, 1 uA")
 w("* op-amp bias 0.25 uA (w/4), bias reference 0.5 uA (w/2)")
-w(fet("XMPO", "IBO", "OAIN", "VRECT", "VRECT", "pfet_01v8_lvt", 0.5, 8))
-w(fet("XMPN", "NB", "OAIN", "VRECT", "VRECT", "pfet_01v8_lvt", 1, 8))
+w(fet("XMPO", "IBO", "OAIN", "VRECT", "VRECT", "pfet_01v8_lvt", 1, 16))
+w(fet("XMPN", "NB", "OAIN", "VRECT", "VRECT", "pfet_01v8_lvt", 2, 16))
 w("""* --- bias outputs -------------------------------------------------------------
 * NB diode 0.5 uA, l=4 so the sinks copy it well over their 0.4-1.5 V pins""")
 w(fet("XMNR", "NB", "NB", "VSS", "VSS", "nfet_01v8", 1, 4))

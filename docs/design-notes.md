@@ -99,6 +99,25 @@ from the schematic (ngspice, SKY130 models) unless stated.
   reaches regulation at every corner from both sources; the RDY-low clamp
   moved to 1.47-1.83 V (it was 1.39-1.82 V).
 
+- **RDY high for 0.2 us at the start of a fast ramp (bgr_startup).** At
+  ff_hot, 1 us ramp, RDY followed VRECT up to 0.435 V at 0.44 us: the ready
+  buffer's first inverter (l=2, weak) could not yet lift its output RN, so
+  the output pfet saw a low gate. Widening the output nfet made it worse
+  (0.61 V: more load on RN). 50 fF from RN to VDD cut it to 0.16 V, but
+  couples every fast rise of VRECT into RN, which is low while RDY is high.
+  Fix: 100 fF from RDY to VSS instead; RDY now stays below 0.22 V during the
+  ramp at every corner (first 3 us of a 1 us ramp to 1.6 V).
+- **Spread before trim too wide for the trim's reach (bandgap; trim row).**
+  After a device was added to the start-up, the fixed-seed mismatch draws
+  fell differently and one sample at ss_cold read -10.1 % before trim, past
+  the 9.05 % reach up: trim row 2.61 %. The spread (sigma 3.0-3.4 % over
+  the 20 samples) came mostly from the core's PMOS mirror units, w=2 l=8 at
+  1 uA, in weak inversion where current mismatch is largest. Fix: units of
+  w=4 l=16 (same W/L, so the same VSG and headroom; bias copies scaled
+  alike): sigma 2.25 % (tt), 2.4 % (ss_cold), worst trimmed sample 1.52 %;
+  the bandgap loop's phase margin fell from 72-77 to 57-64 degrees, and the
+  trim code chosen at typical stayed 16.
+
 ## Start-up at ff_hot and the onset peak (four attempts)
 
 The `startup` row missed at ff_hot only (13.9 us against 10 us in the whole
