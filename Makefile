@@ -30,7 +30,7 @@ sim-%:
 corners-%:
 	for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) $* --corner $$c --samples 0 || exit 1; done
 
-# Outside CI (results recorded in docs/): the whole chain from zero at +3 dBm
+# Outside CI (results recorded in the design review record): the whole chain from zero at +3 dBm
 # at every corner (about an hour each, side by side),
 # and a brown-out of VRECT.
 onset:

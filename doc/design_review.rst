@@ -19,7 +19,7 @@ loses its supply and the cycle repeats.
 
 Now: ``bgr_startup`` releases its kick on the voltage across R1 and raises
 RDY only after a delay (a 1 pF capacitor charged by a copy of the core
-current: 13.7 us at tt, 18.8 us at ss_cold, 9.7 us at ff_hot), several times
+current: 13.9 us at tt, 19.5 us at ss_cold, 9.7 us at ff_hot), several times
 the reference's settling after release; any loss of V(R1) empties the
 capacitor and drops RDY at once. The limiter's error amplifier reaches the
 shunt gate only through a switch that RDY closes. Rows: ``onset_peak`` and

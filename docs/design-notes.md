@@ -188,8 +188,12 @@ What it costs, and what is still open:
   (ss_cold: 0.023 %, RDY high). The limiter's hand-over node RG, added
   later, made the solution fail again at ss_cold with RG preset at 0.95 of
   the clamp level (found by that check, and noted by signoff as a transient
-  fallback); preset at the clamp level it solves at every corner. The
-  solution stays sensitive to these presets: the check is what guards it.
+  fallback); preset at the clamp level it solved at the three corners, but
+  not at the crossed corner ss_cold with R and C low. Fix: the bench tries
+  RG presets of 1, 0.97, 0.93, 0.9 and 0.85 of the clamp level, each by a
+  2 ps run, and runs the chain from the first whose solution is the
+  regulating state (1 at the three corners, 0.97 at that crossing); if none
+  is, it reports 100 %.
 - **Control-language scoping (start-up benches).** Vectors made by `meas`
   or `let` live in their run's plot and vanish after the next `tran`; a `>`
   inside `let` is taken as output redirection. Fix: values carried across
