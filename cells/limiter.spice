@@ -15,12 +15,16 @@
 *     Miller CC from VRECT to the shunt gate: UGF = 0.324 gm1/(2 pi CC),
 *     p2 = gmS/(2 pi CRECT), CRECT = 30 pF outside, gmS at 10 uA ~ 250 uS.
 *   Coarse clamp (needs no bias or reference): diode stack PD1-PD2-ND; MP2 mirrors
-*     PD2 x5 into the shunt gate against a ~0.2 uA sink XPD; trips at
+*     PD2 x5 into the shunt gate against the sink XPD (XBP's current, which
+*     grows with VRECT and is largest cold and slow); trips at
 *     5 I_stack = I_XPD, so VCLAMP = VSG(PD2) + VGS(ND) at I_stack ~40 nA with RDY
 *     low (PD1 bypassed by PBY): 1.47 (ff_hot), 1.67 (tt), 1.83 V (ss_cold),
 *     within 4 mV from 10 uA to 1 mA; once PD1 is back in the stack it stays
 *     off at 1.85 V (the fine loop holds 2.13-2.16 V when asked for it).
 *   RDY low: XSW cuts the OTA from the shunt gate, so a low VREF cannot pull it.
+*   At ss_cold XPD's sink near the clamp is stronger than the OTA's 1 uA, so
+*     when RDY hands the shunt gate to the OTA the coarse level first falls
+*     (1.83 to 1.71 V in a 0.55 mA onset run) until RG has risen.
 *   Hand-over: at RDY the OTA is connected at once, but PBY's gate RG rises
 *     at ~13 mV/us, so the clamp level climbs to the fine level over 50-100 us
 *     (VRECT at ~0.01 V/us) instead of VRECT jumping by up to 0.4 V.
@@ -88,7 +92,7 @@ XM4 OTAO DA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 * ---- RDY gating: the OTA reaches the shunt gate only with RDY high
 * series switch W/L 2/0.15: ~10 kOhm at VGS 1.3 V, pole with the shunt gate > 10 MHz
 XSW OTAO RDY SG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* shunt gate pull-down while RDY is low: a ~0.2 uA sink kept in saturation, so the
+* shunt gate pull-down while RDY is low: a sink kept in saturation, so the
 * trip does not move with the shunt gate voltage. XBP (gate RDY) feeds it only while
 * RDY is low: no bias or reference needed, no current once RDY is high.
 * XBP is lvt and long (l=16), so it
@@ -123,7 +127,7 @@ XCRG RG VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=1
 XPD2 S S K1 VRECT sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND S S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MP2 mirrors the stack current x5 into the shunt gate against the weak pull-down
-* XPD: the shunt turns on once 5 I_stack > I_XPD (~0.2 uA), a single high-impedance
+* XPD: the shunt turns on once 5 I_stack > I_XPD, a single high-impedance
 * node, so the coarse loop is a two-pole loop (SG, VRECT) split by CC
 XMP2 SG S K1 VRECT sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Miller across the shunt, for both loops: the fine loop (through XSW) needs

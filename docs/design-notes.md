@@ -164,6 +164,12 @@ What it costs, and what is still open:
   instrument's first level lasts 150 us, not 20 us: with the 10 Ohm tester
   supply at 1.6 V above the ff clamp, the clamp otherwise still sank current
   at the first reading and the trim row missed (3.7 % at ff_hot).
+- At ss_cold the coarse level falls at RDY before it climbs (1.83 to
+  1.71 V, onset with a 0.55 mA source): the RDY-low sink on the shunt gate,
+  since its pfet became lvt, is stronger there than the OTA's 1 uA that
+  takes over. VOUT is not disturbed (1.199-1.203 V) and no row fails; the
+  RF onset at ss_cold showed VRECT at 1.72 V at 120 us for the same reason.
+  Open; a larger OTA tail or a weaker sink would remove the dip.
 - VOUT still follows a VRECT ramp: about 25 mV for 0.02 V/us, from the
   LDO's supply rejection at low frequency (21-23 dB at 10 kHz, the
   `psrr_stretch` row). The slow hand-over keeps this within 1.05 % at

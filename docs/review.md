@@ -46,21 +46,21 @@ RESULT_ONSET
 Wall time of each bench alone at the three corners (`make minutes`, one
 bench at a time, signoff running each bench's corners and samples side by
 side on this 8-core machine while three onset runs took three of the
-cores; 2026-12-23, sources of commit 0e12dad, iq re-timed after its window
-moved to 140-150 us):
+cores; 2026-12-24, sources of commit 94a266b with the chain's preset
+retries of commit 3a6eecc):
 
 | Bench | Seconds | Bench | Seconds |
 |---|---|---|---|
-| pce | 5 | iq | 16 |
-| chain | 23 | ldo_loop | 2 |
-| startup | 8 | bgr_loop | 3 |
-| startup_slow | 6 | lim_loop | 3 |
-| startup_offset | 11 | psrr | 2 |
-| onset_dc | 7 | trim_dc | 12 |
-| dropout | 4 | trim (60 samples) | 389 |
+| pce | 4 | iq | 10 |
+| chain | 22 | ldo_loop | 3 |
+| startup | 8 | bgr_loop | 1 |
+| startup_slow | 7 | lim_loop | 2 |
+| startup_offset | 14 | psrr | 1 |
+| onset_dc | 6 | trim_dc | 6 |
+| dropout | 4 | trim (60 samples) | 351 |
 
 The trim bench is the longest: each of its 60 runs trims from a 150 us
-staircase, waiting for the limiter's hand-over. The whole run
-(`signoff run`, with its planted fault) took 6.8 minutes with 5 workers
-(build of commit 0e12dad). The model bench, the one the plan expected to be
-longest, is not built yet.
+staircase, waiting for the limiter's hand-over. The whole run in CI
+(`.ci/run` in a fresh clone of commit 3a6eecc, pytest included, with its
+planted fault) took 7.9 minutes, with three other runs on the machine. The
+model bench, the one the plan expected to be longest, is not built yet.
