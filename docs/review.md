@@ -39,7 +39,21 @@ RDY-low clamp; it now reads at 140-150 us.
 
 ## Carrier onset from zero (`make onset`, outside CI)
 
-RESULT_ONSET
+The whole macro from zero with a +3 dBm carrier switched on at t = 0
+(L-match, 50 Ohm source, 100 uA + 100 pF, code 16), 120 us at 25 steps a
+cycle, no preset (`make onset`; rows onset_rf_peak and onset_rf_reach of
+benches/outside_ci.toml, both met), on the sources of commit 94a266b; about
+67 minutes for the three corners side by side:
+
+| Corner | Peak VRECT | RDY at | Turn-on (VOUT within 2 % of 1.20 V from) | VRECT at 115-120 us | VOUT at 115-120 us |
+|---|---|---|---|---|---|
+| tt | 1.818 V | 14.9 us | 17.4 us | 1.806 V (hand-over still climbing) | 1.2060 V (+0.50 %) |
+| ss_cold | 1.833 V (coarse clamp, before RDY) | 22.9 us | 25.6 us | 1.720 V (coarse level dipped at RDY) | 1.2000 V (0.00 %) |
+| ff_hot | 1.845 V | 9.9 us | 7.4 us | 1.842 V | 1.1915 V (-0.71 %) |
+
+VOUT's highest value over the run was 1.210 V (tt, ff_hot) and 1.206 V
+(ss_cold). An earlier run on commit 0e12dad (before the bandgap's mirrors
+grew and RDY's capacitor) gave the same picture within 3 mV and 0.5 us.
 
 ## Minutes per bench (`make minutes`)
 
