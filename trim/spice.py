@@ -85,23 +85,26 @@ class Session:
     def load(self, deck_path):
         self.cmd(f"source {deck_path}")
 
-    def vector(self, name):
-        """Every value of a real vector of the current plot (a sweep or a
-        waveform); raise if absent, empty or not finite anywhere."""
-        info = self.lib.ngGet_Vec_Info(name.encode())
-        if not info or info.contents.v_length < 1 or not info.contents.v_realdata:
-            raise SpiceError(f"no vector {name!r}")
-        data = [info.contents.v_realdata[i] for i in range(info.contents.v_length)]
-        if not all(math.isfinite(x) for x in data):
-            raise SpiceError(f"{name!r} has values that are not finite")
-        return data
-
-    def value(self, name):
-        """Last value of a real vector of the current plot; raise if absent or not finite."""
+    def _real(self, name):
+        """The real data of a vector of the current plot; raise if absent or empty."""
         info = self.lib.ngGet_Vec_Info(name.encode())
         if not info or info.contents.v_length < 1 or not info.contents.v_realdata:
             raise SpiceError(f"no value for {name!r}")
-        x = info.contents.v_realdata[info.contents.v_length - 1]
+        return info.contents.v_realdata, info.contents.v_length
+
+    def vector(self, name):
+        """Every value of a real vector of the current plot (a sweep or a
+        waveform); raise if absent, empty or not finite anywhere."""
+        data, n = self._real(name)
+        values = [data[i] for i in range(n)]
+        if not all(math.isfinite(x) for x in values):
+            raise SpiceError(f"{name!r} has values that are not finite")
+        return values
+
+    def value(self, name):
+        """Last value of a real vector of the current plot; raise if absent or not finite."""
+        data, n = self._real(name)
+        x = data[n - 1]
         if not math.isfinite(x):
             raise SpiceError(f"{name!r} is not finite: {x}")
         return x
