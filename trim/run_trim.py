@@ -29,7 +29,9 @@ VREF_STARTED = 0.45   # below this the reference has not started
 def build_deck(root, out):
     parts = [open(os.environ["SIGNOFF_HEADER"]).read(), open(os.environ["SIGNOFF_NETLIST"]).read(),
              f".include {root}/cells/nanoharvest.spice\n", f".include {root}/benches/fixture.spice\n",
-             open(f"{root}/trim/instrument.sp").read()]
+             open(f"{root}/trim/instrument.sp").read(),
+             # the staircase's level ends are the measurement windows' ends
+             ".param " + " ".join(f"t{k + 1}={b}" for k, (_, b) in enumerate(WINDOWS)) + "\n"]
     with open(out, "w") as f:
         f.write("* nanoharvest trim instrument\n" + "\n".join(parts) + "\n.end\n")
 
