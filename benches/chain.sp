@@ -43,17 +43,18 @@ IPRE 0 VRECT PWL(0 {ipre} 1n 0)
 * clamp level the DC solution failed at ss_cold and ngspice fell back to a
 * transient operating point with RDY low. The limiter's hand-over node RG
 * (charged to VRECT once RDY is high) is preset at the clamp level for the
-* same reason (0.95 of it failed at ss_cold once RG's charge was 13 nA). The hints on the core (started levels) help the DC
-* solution; they fix nothing.
-.param fcd=0.9 frg=1
-.ic v(xdut.xbg.x1.xsu.d)=0.24 v(xdut.xbg.x1.xsu.cd)={fcd*pvr} v(xdut.xlim.x1.rg)={frg*pvr}
+* same reason (0.95 of it failed at ss_cold once RG's charge was 13 nA).
+* The hints on the core (started levels) help the DC solution; they fix
+* nothing.
+.param frg=1
+.ic v(xdut.xbg.x1.xsu.d)=0.24 v(xdut.xbg.x1.xsu.cd)={0.9*pvr} v(xdut.xlim.x1.rg)={frg*pvr}
 .nodeset v(xdut.xbg.x1.va)=0.7 v(xdut.xbg.vb)=0.7 v(xdut.xbg.x1.vc)=0.65 v(xdut.xbg.pg)={pvr-0.9}
 + v(xdut.vref)=0.6 v(vout)=1.2
 .save v(vout) v(vrect) v(xdut.rdy) v(xdut.vref)
 .control
 * The DC solution with these presets is sensitive to them: where it fails,
 * ngspice falls back to a transient operating point that can leave RDY low.
-* So the presets of the two slow hysteretic nodes are tried in turn, each by
+* So RG's preset is tried at several fractions of the clamp level, each by
 * a 2 ps run, until the solution is the regulating state (RDY high, VREF
 * within 0.55-0.65 V); the full run below uses the first that is, and
 * reports 100 % if none is.
@@ -61,7 +62,6 @@ set pfound = 0
 foreach fr 1 0.97 0.93 0.9 0.85
   if $pfound lt 1
     alterparam frg = $fr
-    alterparam fcd = 0.9
     reset
     tran 1p 2p
     let r0 = v(xdut.rdy)[0]
