@@ -38,9 +38,10 @@ everything passed but the model row, which is not built) on the sources of
 commit 94a266b, 2026-12-23: figures from the schematic (ngspice, sky130A
 models, estimated wire loads), no layout extracted. The table is the run's
 spec/table.md; the trim row is 20 mismatch samples at each corner.
-`.ci/run` in a fresh clone of commit 0af7def (the same circuits; the chain
-bench with its preset retries; later records), with an empty HOME, printed
-the same table and ended SIGNOFF OPEN in 4.8 minutes on 8 cores.
+`.ci/run` in a fresh clone of commit 0ae914e (the same circuits; the chain
+bench with its preset retries; later records and tidying of the trim
+instrument), with an empty HOME, printed the same table and ended
+SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
