@@ -30,7 +30,7 @@ sim-%:
 corners-%:
 	for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) $* --corner $$c --samples 0 || exit 1; done
 
-# Outside CI (results recorded in the design review record): the whole chain from zero at +3 dBm
+# Outside CI (results in the run records): the whole chain from zero at +3 dBm
 # at every corner (about an hour each, side by side),
 # and a brown-out of VRECT.
 onset:
@@ -44,13 +44,13 @@ CROSSED := ss_cold_rclow,ff_hot_rchigh,ff_hot_145
 crossings:
 	signoff sim benches/crossings.toml chain startup startup_slow dropout iq trim_dc onset_dc ldo_loop bgr_loop lim_loop psrr --corner $(CROSSED) --samples 0
 
-# The datasheet's curves from the schematic (docs/plots.py), into docs/plots/.
+# The datasheet's curves from the schematic (doc/plots.py), into doc/plots/.
 plots:
 	test -x build/venv/bin/python || python3 -m venv build/venv
 	build/venv/bin/pip install -q --disable-pip-version-check matplotlib
 	signoff sim $(OUTSIDE) plots
-	mkdir -p docs/plots
-	cp build/signoff/outside_ci.sim.plots/spec/plots/*/*.png docs/plots/
+	mkdir -p doc/plots
+	cp build/signoff/outside_ci.sim.plots/spec/plots/*/*.png doc/plots/
 
 # Minutes per bench (design review R8): each bench of the configuration alone,
 # at every corner and sample that signoff runs, one bench at a time; a bench

@@ -1,11 +1,11 @@
-"""The datasheet table (docs/datasheet_table.py): known answers and bad input."""
+"""The datasheet table (doc/datasheet_table.py): known answers and bad input."""
 import os
 import re
 import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "docs"))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "doc"))
 import datasheet_table  # noqa: E402
 
 HEAD = "row,where,value,unit,netlist\n"

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Prints the datasheet's table of characteristics from a sign-off run.
 
-    python3 docs/datasheet_table.py build/signoff/nanoharvest/spec/values.csv
+    python3 doc/datasheet_table.py build/signoff/nanoharvest/spec/values.csv
 
 Reads the rows' limits from signoff/nanoharvest.toml and the files it
 includes, and each row's figure per corner from the run's values.csv; where

@@ -8,7 +8,7 @@ typical, 100 uA + 100 pF:
   onset_CORNER.png    VRECT fed by a 1 mA current source from zero (the
                       rectifier's output at carrier onset, as onset_dc)
   trim_tt.png         VOUT against the trim code at 1.6 V (tt only)
-PNGs are written to $SIGNOFF_DIR; make plots copies them to docs/plots/.
+PNGs are written to $SIGNOFF_DIR; make plots copies them to doc/plots/.
 Prints `plots = N`; exits non-zero when a simulation fails.
 """
 import os

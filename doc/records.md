@@ -1,0 +1,64 @@
+# Run records
+
+Runs kept outside CI, each with the sources it ran on. Figures are from the
+schematic (ngspice, SKY130 models) unless a line says otherwise.
+
+## Crossed corners (`make crossings`, outside CI)
+
+The plan's crossed corners, once, no mismatch (benches/crossings.toml:
+ss_cold with R and C low, ff_hot with R and C high, ff_hot at 1.45 V), on
+the sources of commit 94a266b: every row built is met at each of them but
+the stretch goal `psrr_stretch` (20.9-23.0 dB), and `chain` at
+ss_cold_rclow, whose preset fell to ngspice's transient fallback with RDY
+low; the chain bench now tries its presets in turn (design notes, chain
+presets) and reads 0.27 % there (`signoff sim benches/crossings.toml chain
+--corner ss_cold_rclow`). Worst figures of the others: chain 0.71 %
+(ff_hot), VRECT 1.855 V, startup 9.48 us (ff_hot_rchigh), dropout 1.188 V,
+iq 23.6 uA, LDO phase margin 52.1 degrees, bandgap phase margin 47.2
+degrees (ss_cold_rclow: the thinnest margin seen, after the mirror units
+grew), onset peak 1.840 V. An earlier run of these corners on commit
+0e12dad read iq at 10-13.5 mA at both ff crossings, because the bench then
+read at 40-50 us while its 1.6 V, 10 Ohm supply was still held by the
+RDY-low clamp; it now reads at 140-150 us.
+
+## Carrier onset from zero (`make onset`, outside CI)
+
+The whole macro from zero with a +3 dBm carrier switched on at t = 0
+(L-match, 50 Ohm source, 100 uA + 100 pF, code 16), 120 us at 25 steps a
+cycle, no preset (`make onset`; rows onset_rf_peak and onset_rf_reach of
+benches/outside_ci.toml, both met), on the sources of commit 94a266b; about
+67 minutes for the three corners side by side:
+
+| Corner | Peak VRECT | RDY at | Turn-on (VOUT within 2 % of 1.20 V from) | VRECT at 115-120 us | VOUT at 115-120 us |
+|---|---|---|---|---|---|
+| tt | 1.818 V | 14.9 us | 17.4 us | 1.806 V (hand-over still climbing) | 1.2060 V (+0.50 %) |
+| ss_cold | 1.833 V (coarse clamp, before RDY) | 22.9 us | 25.6 us | 1.720 V (coarse level dipped at RDY) | 1.2000 V (0.00 %) |
+| ff_hot | 1.845 V | 9.9 us | 7.4 us | 1.842 V | 1.1915 V (-0.71 %) |
+
+VOUT's highest value over the run was 1.210 V (tt, ff_hot) and 1.206 V
+(ss_cold). An earlier run on commit 0e12dad (before the bandgap's mirrors
+grew and RDY's capacitor) gave the same picture within 3 mV and 0.5 us.
+
+## Minutes per bench (`make minutes`)
+
+Wall time of each bench alone at the three corners (`make minutes`, one
+bench at a time, signoff running each bench's corners and samples side by
+side on this 8-core machine while three onset runs took three of the
+cores; 2026-12-24, sources of commit 94a266b with the chain's preset
+retries of commit 3a6eecc):
+
+| Bench | Seconds | Bench | Seconds |
+|---|---|---|---|
+| pce | 4 | iq | 10 |
+| chain | 22 | ldo_loop | 3 |
+| startup | 8 | bgr_loop | 1 |
+| startup_slow | 7 | lim_loop | 2 |
+| startup_offset | 14 | psrr | 1 |
+| onset_dc | 6 | trim_dc | 6 |
+| dropout | 4 | trim (60 samples) | 351 |
+
+The trim bench is the longest: each of its 60 runs trims from a 150 us
+staircase, waiting for the limiter's hand-over. The whole run in CI
+(`.ci/run` in a fresh clone of commit 3a6eecc, pytest included, with its
+planted fault) took 7.9 minutes, with three other runs on the machine. The
+model bench, the one the plan expected to be longest, is not built yet.
