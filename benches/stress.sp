@@ -1,0 +1,67 @@
+* stress -- largest voltage across any terminal pair of the rectifier's devices, whole chain in operation
+* Row rectifier_stress (project's own; second design review, R9): the chain
+* bench as it stands (fixture, presets, 300 cycles), at +3 and +6 dBm
+* (arf 0.894 and 1.262 V peak open circuit), read over cycles 201-300.
+* Pairs: every pair of every MOSFET's four terminals (drain, gate, source,
+* body), the cross-coupled gate-to-drain pairs among them, every MIM's two
+* plates, and the p-well, deep n-well and substrate junctions.
+.include benches/chain.sp
+
+* rectifier's mean output current at the 1.85 V clamp, per power
+* at +6 dBm a rectifier-alone run with VRECT held (cycles 201-300, tt)
+.param ipre={arf > 1 ? 0.90m : (vdd < 1.5 ? 512u : (vdd > 1.7 ? 579u : 547u))}
+
+.save v(xdut.xrect.x1p) v(xdut.xrect.x1n) v(xdut.xrect.x2p) v(xdut.xrect.x2n)
++ v(xdut.xrect.x3p) v(xdut.xrect.x3n) v(xdut.xrect.s1) v(xdut.xrect.s2) v(rfp) v(rfn)
+
+.control
+let tps = 1/915e6
+let ta = 200*tps
+let tb = 300*tps
+
+* node voltages of the rectifier, VSS = 0
+let n_vss = 0*v(vrect)
+let n_vrect = v(vrect)
+let n_rfp = v(rfp)
+let n_rfn = v(rfn)
+let n_s1 = v(xdut.xrect.s1)
+let n_s2 = v(xdut.xrect.s2)
+let n_x1p = v(xdut.xrect.x1p)
+let n_x1n = v(xdut.xrect.x1n)
+let n_x2p = v(xdut.xrect.x2p)
+let n_x2n = v(xdut.xrect.x2n)
+let n_x3p = v(xdut.xrect.x3p)
+let n_x3n = v(xdut.xrect.x3n)
+
+* terminal pairs, each once. Stage k: low node L, high node H, half-cell
+* node X (its devices' drain), the opposite node Y (their gate), NMOS body B.
+* NMOS X-L Y-L Y-X X-B L-B Y-B; PMOS (body H) X-H Y-H; coupling MIM X-RF;
+* storage MIMs S-VSS; deep n-well (VRECT) to substrate and to each p-well.
+set na = ( x1p x1n x1p x1p x1n x1p x1n )
+set nb = ( vss vss x1n s1 s1 rfp rfn )
+set na = ( $na x2p x2n x2p x2p x2n x2p x2n x2p x2n )
+set nb = ( $nb s1 s1 x2n s2 s2 rfp rfn vss vss )
+set na = ( $na x3p x3n x3p x3p x3n x3p x3n x3p x3n s2 )
+set nb = ( $nb s2 s2 x3n vrect vrect rfp rfn vss vss vss )
+set na = ( $na s1 vrect s1 s2 )
+set nb = ( $nb vss vss vrect vrect )
+
+* largest |difference| of each pair over the window, and the worst pair
+let k = 1
+let worst = 0
+set wa = none
+set wb = none
+foreach a $na
+  set b = $nb[$&k]
+  let d = abs(n_{$a} - n_{$b})
+  meas tran pairmax max d from=$&ta to=$&tb
+  if pairmax gt worst
+    let worst = pairmax
+    set wa = $a
+    set wb = $b
+  end
+  let k = k + 1
+end
+echo "worst pair: $wa $wb"
+echo "stress_max_v = $&worst"
+.endc
