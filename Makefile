@@ -4,7 +4,7 @@ CONFIG  := signoff/nanoharvest.toml
 OUTSIDE := benches/outside_ci.toml
 PYTHON  ?= python3
 
-.PHONY: chain test pytest signoff sim-% corners-% onset brownout crossings plots minutes tune-lmatch clean
+.PHONY: chain test pytest signoff layout layout-plot sim-% corners-% onset brownout crossings plots minutes tune-lmatch clean
 
 # The main job: the whole chain, carrier in, 1.20 V out, at typical.
 chain:
@@ -16,11 +16,24 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The pending list first, so that the verdict is the last line.
-signoff:
+# The pending list first, so that the verdict is the last line; the drawn
+# rectifier's own configuration, then the macro's.
+signoff: layout
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
+	signoff run signoff/rectifier.toml
 	signoff run $(CONFIG)
+
+# The rectifier's layout from its Magic script, into build/layout/.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	mkdir -p build && rm -f build/layout/rectifier.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rectifier.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@test -s build/layout/rectifier.gds || { echo "no layout written: build/layout.log"; exit 1; }
+
+# The layout's picture (KLayout's Python module of $PYTHON_EXE).
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/rectifier.gds doc/plots/rectifier_layout.png
 
 # One bench at typical while designing: make sim-pce
 sim-%:

@@ -4,12 +4,16 @@
 * (arf 0.894 and 1.262 V peak open circuit), read over cycles 201-300.
 * Pairs: every pair of every MOSFET's four terminals (drain, gate, source,
 * body), the cross-coupled gate-to-drain pairs among them, every MIM's two
-* plates, and the p-well, deep n-well and substrate junctions.
+* plates, and the p-well, deep n-well and substrate junctions. Before the
+* stage-2 and stage-3 NMOS moved into p-wells, their bodies sat on VSS and
+* X2-VSS, X3-VSS, S1-VSS and S2-VSS were body pairs too.
 .include benches/chain.sp
 
-* rectifier's mean output current at the 1.85 V clamp, per power
-* at +6 dBm a rectifier-alone run with VRECT held (cycles 201-300, tt)
-.param ipre={arf > 1 ? 0.90m : (vdd < 1.5 ? 512u : (vdd > 1.7 ? 579u : 547u))}
+* the rectifier's mean output current at the 1.85 V clamp for the preset:
+* at +6 dBm from a rectifier-alone run with VRECT held, S1 and S2 preset,
+* cycles 201-300, extracted (859 uA tt, 817 uA ss_cold, 893 uA ff_hot);
+* at +3 dBm the chain's own values
+.param ipre={arf > 1 ? (vdd < 1.5 ? 817u : (vdd > 1.7 ? 893u : 859u)) : (vdd < 1.5 ? 512u : (vdd > 1.7 ? 579u : 547u))}
 
 .save v(xdut.xrect.x1p) v(xdut.xrect.x1n) v(xdut.xrect.x2p) v(xdut.xrect.x2n)
 + v(xdut.xrect.x3p) v(xdut.xrect.x3n) v(xdut.xrect.s1) v(xdut.xrect.s2) v(rfp) v(rfn)
@@ -34,17 +38,19 @@ let n_x3p = v(xdut.xrect.x3p)
 let n_x3n = v(xdut.xrect.x3n)
 
 * terminal pairs, each once. Stage k: low node L, high node H, half-cell
-* node X (its devices' drain), the opposite node Y (their gate), NMOS body B.
-* NMOS X-L Y-L Y-X X-B L-B Y-B; PMOS (body H) X-H Y-H; coupling MIM X-RF;
-* storage MIMs S-VSS; deep n-well (VRECT) to substrate and to each p-well.
+* node X (its devices' drain), the opposite node Y (their gate). Every body
+* sits on its device's source: the stage-1 NMOS on VSS, the stage-2 and
+* stage-3 NMOS in p-wells on L, each PMOS in an n-well on H.
+* MOSFET X-L Y-L Y-X (NMOS) and X-H Y-H (PMOS); coupling MIM X-RF; storage
+* MIMs S-VSS; deep n-well (VRECT) to the substrate and to each p-well.
 set na = ( x1p x1n x1p x1p x1n x1p x1n )
 set nb = ( vss vss x1n s1 s1 rfp rfn )
-set na = ( $na x2p x2n x2p x2p x2n x2p x2n x2p x2n )
-set nb = ( $nb s1 s1 x2n s2 s2 rfp rfn vss vss )
-set na = ( $na x3p x3n x3p x3p x3n x3p x3n x3p x3n s2 )
-set nb = ( $nb s2 s2 x3n vrect vrect rfp rfn vss vss vss )
-set na = ( $na s1 vrect s1 s2 )
-set nb = ( $nb vss vss vrect vrect )
+set na = ( $na x2p x2n x2p x2p x2n x2p x2n )
+set nb = ( $nb s1 s1 x2n s2 s2 rfp rfn )
+set na = ( $na x3p x3n x3p x3p x3n x3p x3n )
+set nb = ( $nb s2 s2 x3n vrect vrect rfp rfn )
+set na = ( $na s1 s2 vrect s1 s2 )
+set nb = ( $nb vss vss vss vrect vrect )
 
 * largest |difference| of each pair over the window, and the worst pair
 let k = 1
