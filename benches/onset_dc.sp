@@ -8,8 +8,11 @@
 * carrier that the limiter's 2 mA shunt could pull down if it were enabled
 * while VREF is still low. Figures: the highest VRECT over both runs, and
 * the worse |VOUT - 1.20 V| averaged over the last 5 us (the chain must have
-* reached regulation). The carrier's own onset, with the rectifier pumping
-* from zero, runs outside CI (benches/onset.sp).
+* reached regulation), and the worse |VOUT - 1.20 V| from the moment VOUT
+* first enters its 2 % band to the end of the run, 200 us, past the
+* limiter's hand-over from its coarse clamp: a rail that has come up must
+* stay up. The carrier's own onset, with the rectifier pumping from zero,
+* runs outside CI (benches/onset.sp).
 .include cells/nanoharvest.spice
 .include benches/fixture.spice
 .include benches/trim_code.spice
@@ -25,10 +28,12 @@ XF VOUT T4 T3 T2 T1 T0 0 fuses code={code_typ}
 * worst values kept in variables: vectors stay with their run's plot
 set peak = 0
 set errw = 0
+set holdw = 0
+set rdyw = 0
 foreach cur 1e-3 2e-4
   alterparam isrc = $cur
   reset
-  tran 20n 50u 0 20n uic
+  tran 20n 200u 0 20n uic
   meas tran vpk max v(vrect)
   meas tran vo avg v(vout) from=45u to=50u
   let err = abs(vo - 1.2) / 1.2 * 100
@@ -40,22 +45,45 @@ foreach cur 1e-3 2e-4
     let trdyu = trdy * 1e6
   end
   let tonu = -1
+  let errv = abs(v(vout) - 1.2) / 1.2
   if err lt 2
-    let errv = abs(v(vout) - 1.2) / 1.2
     meas tran ton when errv=0.02 cross=last
     let tonu = ton * 1e6
   end
-  echo "source $cur A: peak VRECT $&vpk V, RDY at $&trdyu us, VOUT within 2 % from $&tonu us (-1: never), end error $&err %"
+  * worst |VOUT - 1.20 V| from the first entry into the band (just under
+  * 2 % when VOUT never leaves it; 100: never inside), and from RDY on
+  let hold = 100
+  if vecmin(errv) lt 0.02
+    meas tran tin when errv=0.02 cross=1
+    meas tran holdm max errv from=$&tin to=200u
+    let hold = holdm * 100
+  end
+  let rdyerr = 100
+  if trdyu gt 0
+    meas tran rdym max errv from=$&trdy to=200u
+    let rdyerr = rdym * 100
+  end
+  echo "source $cur A: peak VRECT $&vpk V, RDY at $&trdyu us, VOUT within 2 % from $&tonu us (-1: never), end error $&err %, worst once in the band $&hold %, from RDY on $&rdyerr %"
   if vpk gt $peak
     set peak = "$&vpk"
   end
   if err gt $errw
     set errw = "$&err"
   end
+  if hold gt $holdw
+    set holdw = "$&hold"
+  end
+  if rdyerr gt $rdyw
+    set rdyw = "$&rdyerr"
+  end
 end
 * row onset_peak
 echo "vrect_peak_v = $peak"
 * row onset_reach
 echo "vout_end_err_pct = $errw"
+* row onset_hold
+echo "vout_hold_err_pct = $holdw"
+* the same from RDY on: the hand-over's own excursion
+echo "vout_after_rdy_err_pct = $rdyw"
 .endc
 .end
