@@ -18,7 +18,7 @@ CSV vrv 0 30p
 RRDYV vrv rdyv 10k
 RREFV vrefs vrefv 600k
 IBV ibv 0 0.5u
-XV vrv vrefv ibv rdyv 0 fboutv fbinv limiter_core
+XV vrv vrefv ibv rdyv 0 fboutv fbinv sgv sgv limiter_core
 VPRV fbinv fboutv dc 0 ac 1
 
 * copy I: current injection
@@ -28,7 +28,7 @@ CSI vri 0 30p
 RRDYI vri rdyi 10k
 RREFI vrefs vrefi 600k
 IBI ibi 0 0.5u
-XI vri vrefi ibi rdyi 0 fbouti fbini limiter_core
+XI vri vrefi ibi rdyi 0 fbouti fbini sgi sgi limiter_core
 VPRI fbini fbouti dc 0 ac 0
 IPRI 0 fbouti dc 0 ac 1
 

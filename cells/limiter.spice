@@ -57,40 +57,17 @@ XM2 OTAO VREF TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=
 XM3 DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4 OTAO DA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- hand-over from the coarse clamp to the fine loop
-* RG rises slowly once RDY is high, and every step of the hand-over follows it:
-* the OTA is let onto the shunt gate, the coarse sink fades, the bypass lets go.
-* Cutting the coarse sink at RDY itself, as the first cut did, dropped the
-* coarse level by 0.09 V (tt) to 0.17 V (ss_cold) within 1 us, and VOUT with it
-* to 1.127 V, since the OTA's 1 uA sink is weaker than the coarse one.
-
-* RG: charged slowly, emptied at once
-* up: ~13 nA from the IB mirror (lvt 0.42/16 against the 2/2 diode) into 1 pF
-XRC RG IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCRG RG VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=1
-* down: RDY low (power-up, brown-out) empties RG, so the coarse clamp is back at once
-XIRP RDYB RDY VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIRN RDYB RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRD RG RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* OTA switch
-* nfet on in weak inversion as RG passes its threshold, so the OTA's sink
-* comes in over several us; the pfet, on once RG is past mid-rail, passes the
-* OTA's high levels (an nfet on a rising RG could not lift the shunt gate, and
-* VRECT ran to 2.15 V when the bypass let go). Both off while RG is low, so a
-* low VREF cannot pull the shunt gate.
-XSW OTAO RG SGOUT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSWP SGOUT RGB OTAO VRECT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* RGB: RG inverted; long devices, since RG crosses mid-rail slowly
-XGP RGB RG VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XGN RGB RG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* coarse sink on the shunt gate
-* kept in saturation, so the trip does not move with the gate voltage; fed by
-* XBP, which needs no bias and fades as RG rises toward VRECT.
-* XBP is lvt and long (l=16), so it still conducts at VRECT ~0.9 V in the cold;
-* as a regular pfet a 0.2 mA source stalled at 0.89-1.15 V at ss_cold.
-XBP PB RG VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- RDY gating: the OTA reaches the shunt gate only with RDY high
+* series switch W/L 2/0.15: ~10 kOhm at VGS 1.3 V, pole with the shunt gate > 10 MHz
+XSW OTAO RDY SGOUT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* shunt gate pull-down while RDY is low: a sink kept in saturation, so the
+* trip does not move with the shunt gate voltage. XBP (gate RDY) feeds it only while
+* RDY is low: no bias or reference needed, no current once RDY is high.
+* XBP is lvt and long (l=16), so it
+* still conducts at VRECT ~0.9 V in the cold. As a regular pfet (l=10) it gave
+* only nA there, and at onset the Miller capacitor lifted the shunt gate with
+* VRECT: a 0.2 mA source stalled at 0.89-1.15 V for 50 us at ss_cold.
+XBP PB RDY VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPB PB PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPD SGOUT PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -99,17 +76,32 @@ XPD SGOUT PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 
 XMS VRECT SGIN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---- coarse clamp: diode stack VRECT -> PD1 -> PD2 -> ND, no bias, no reference
-* PD1 bypassed by PBY while RG is low; PBY lets go over the last ~0.3 V of RG
+* PD1 is bypassed by PBY while RDY is low (gate RDY: on when RDY = 0)
 XPD1 K1 K1 VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPBY K1 RG VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* slow hand-over: the bypass's gate RG follows RDY up slowly, so the coarse
+*   level climbs from its RDY-low value to above the fine level over ~10 us
+*   instead of letting VRECT jump (a fast jump moved VREF, and VOUT, with it).
+*   Up: ~13 nA from the IB mirror (lvt W/L 0.42/16 against the 2/2 diode) into
+*   1 pF, about 13 mV/us; PBY turns off over the last ~0.3 V below VRECT.
+*   At twice that rate VOUT left its 2 % band during the hand-over at ff_hot
+*   (+2.06 %, from the LDO's supply rejection at low frequency); at this rate
+*   +1.05 %, the hand-over ending 67 us after power-up at 1.6 V.
+*   Down: XRD (gate PB, high only while RDY is low) empties RG at once, so a
+*   fall of RDY (brown-out) brings the low clamp back at once.
+XRC RG IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRD RG PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCRG RG VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=1
 XPD2 S S K1 VRECT sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND S S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack current x5 into the shunt gate against XPD: one high-impedance node,
-* so the coarse loop has two poles (SG, VRECT), split by CC
+* MP2 mirrors the stack current x5 into the shunt gate against the weak pull-down
+* XPD: the shunt turns on once 5 I_stack > I_XPD, a single high-impedance
+* node, so the coarse loop is a two-pole loop (SG, VRECT) split by CC
 XMP2 SGOUT S K1 VRECT sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* ---- Miller capacitor across the shunt, for both loops
-* on SG, not on the OTA output: before the hand-over the OTA is cut off from it
+* Miller across the shunt, for both loops: the fine loop (through XSW) needs
+* CC > 3 x 0.324 gm1 CRECT/gmS ~ 0.5 pF, the coarse one CC > 3 gSG CRECT/gmS,
+* gSG = I_XPD/(2 n Vt); 1 pF. On SG, not on the OTA output: with RDY low the
+* OTA is cut off from it.
 XCC SGOUT VRECT sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 
 * ---- estimated wire loads
@@ -119,6 +111,4 @@ CW3 FBOUT VSS 10f $ estimated wire load
 CW4 FBIN VSS 5f $ estimated wire load
 CW5 S VSS 5f $ estimated wire load
 CW6 RG VSS 5f $ estimated wire load
-CW7 RDYB VSS 2f $ estimated wire load
-CW8 RGB VSS 2f $ estimated wire load
 .ends limiter_core

@@ -1,0 +1,85 @@
+# Notes: loop fixtures, the coarse clamp, the hand-over
+
+Figures are from the schematic (ngspice, SKY130 models), run with
+`signoff sim`, no mismatch.
+
+## Limiter hand-over: VOUT leaves its band at RDY (open)
+
+- **Seen.** onset_dc now runs for 200 us and prints the worst
+  |VOUT - 1.20 V| from VOUT's first entry into its 2 % band (row
+  `onset_hold`). With the limiter as it stands: 6.07 % at tt, 10.45 % at
+  ss_cold (0.2 mA source; 5.76 % and 9.90 % at 1 mA); ff_hot is within the
+  band (1.34 % worst from RDY on). VOUT is in band 7-11 us after power-up,
+  then falls at RDY.
+- **Cause.** At RDY the coarse sink on the shunt gate (XPD, fed by XBP) is
+  cut at once and the OTA's sink, at most its 1 uA tail, takes over. The
+  coarse sink is stronger (about 1.3 uA at tt, more at ss_cold), so the
+  coarse level drops 0.09 V (tt) to 0.17 V (ss_cold) within about 1 us.
+  VREF follows a fast VRECT step (0.5992 to 0.5829 V at tt), and VOUT with
+  it, to 1.13 V.
+- **Attempt kept aside** (`build` copy only, not committed): every step
+  follows RG. An inverter RDYB empties RG; the OTA switch is an lvt nfet
+  (w=8 l=0.5) on RG, so the OTA's sink comes in in weak inversion, plus a pfet
+  on RG inverted (RGB) to pass the OTA's high levels; XBP's gate on RG, so
+  the coarse sink fades as RG rises. onset_dc: VOUT stayed in band at tt,
+  ss_cold and ff_hot, both sources (`onset_hold` 1.998 %, just under 2 % by
+  construction: the figure includes the entry point); worst from RDY on
+  0.83 % tt, 0.51 % ss_cold. VRECT fell to 1.41 V at ff_hot and 1.40 V at ss
+  85 C during the fade. But `startup` at ff_hot read 51.9 us: with the
+  1.6 V, 10 Ohm supply VOUT rose to 1.2164 V (+2.24 % on 1.1897 V) at 51 us
+  as the OTA's sink came in. Reverted, so `startup` is met again (9.54 us
+  worst, ss_cold).
+- **Dead ends on the way.** (a) An nfet switch on a slowly rising RG cannot
+  lift the shunt gate: once the bypass let go, VRECT ran to 2.15 V. (b) A
+  series pfet (w=1 l=0.15) that cuts XBP late left the coarse sink
+  stronger than the OTA's 1 uA source: VRECT overshot to 2.01 V. (c) The
+  same pfet weaker (w=0.5 or 1, l=1) cut the sink within 4-8 us, which
+  dropped VRECT by 40-65 mV quickly and VOUT to 1.149-1.164 V. (d) Scaling
+  XPD and MP2 down 4x lowered the ff_hot coarse level to 1.35 V.
+- **Next.** The step is the ratio of the two sinks on the shunt gate.
+  Ways out: an OTA tail that comes in slowly with RG (a current, not a
+  switch, so no edge), or a coarse sink that is a copy of the OTA's tail
+  current while RDY is high. Either must keep `startup` at ff_hot, where
+  the stiff 10 Ohm supply sits above the coarse level.
+
+## Rectifier output resistance at the clamp
+
+- Rectifier and L-match alone at +3 dBm, VRECT held by a source at 1.80 V
+  and at 1.90 V, S1 and S2 preset, mean current over cycles 801-900 (the
+  same as over 201-300 at tt, so settled). Mean output current 548.6 and
+  544.7 uA at tt, 512.8 and 509.3 uA at ss_cold, 581.9 and 573.7 uA at
+  ff_hot. dV/dI: **25.5 kOhm tt, 29.0 kOhm ss_cold, 12.1 kOhm ff_hot**
+  (schematic). The loop benches' stand-in still uses 10 kOhm (see below).
+
+## Honest loop fixtures (not done)
+
+- A lim_loop with a started bandgap and the LDO on each copy's VRECT, the
+  rectifier's stand-in as a current source with 25.5 kOhm and 29.8 pF, the
+  coarse clamp probed at a new shunt-gate break (limiter_core's SGOUT,
+  SGIN) and a third copy for the shunt's reach at 1.85 V, was drafted but
+  not finished: the operating point found the start-up's RDY low (or VRECT
+  on the coarse clamp with RDY high) for most shunt currents despite
+  nodesets on the start-up's D, CD and RN, and one corner took 2 min 50 s.
+  The next try should start each point from a transient (as the chain
+  bench does) rather than from `.op`.
+- Margins of the existing fixtures (ideal VREF and bias): `lim_loop`
+  79.0-80.6 deg, `ldo_loop` 53.5-58.4 deg, `bgr_loop` 57.4-63.5 deg.
+
+## Crossings of process and temperature (benches/crossings.toml)
+
+Two corners added: `ss_hot_145` (ss, 85 C, 1.45 V, R and C high) and
+`ff_cold_175` (ff, -20 C, 1.75 V, R and C low). With the limiter as it
+stands, `startup` and `onset_dc` only (the rest of the crossings target was
+not run):
+
+| Corner | startup | onset peak | onset_reach | onset_hold | RDY (1 mA) |
+|---|---|---|---|---|---|
+| ss_hot_145 | 10.30 us (missed) | 1.793 V | 0.42 % | 1.99 % (met) | 20.4 us |
+| ff_cold_175 | 6.02 us | 1.918 V (0.2 mA source) | 0.34 % | 11.79 % (missed) | 10.2 us |
+
+Not mended: both follow the hand-over above (at ss 85 C the RDY-low clamp
+holds the 1.6 V, 10 Ohm feed at 1.52 V until RDY; at ff -20 C VOUT falls
+11.8 % after RDY). The hand-over attempt held `onset_hold` at ss_hot_145
+(VRECT 1.40 V lowest); it was not run at ff_cold_175 with the final switch
+sizes, where VREF overshot to 0.80 V at 4 us before RDY and VOUT reached
+1.2242 V (+2.02 %) with the 0.2 mA source.
