@@ -1,26 +1,15 @@
-* chain -- the whole macro from the carrier: +3 dBm available at 915 MHz, 100 uA + 100 pF, code chosen at typical
-* Rows chain_vout_typ, chain_vout (worst |VOUT - 1.20 V| over cycles 201-300)
-* and chain_vrect (highest VRECT over cycles 201-300).
-* Presets: the transient starts from the DC solution of the same netlist in
-* which the rectifier's settled output stands in as a current source (IPRE,
-* the rectifier's mean output current at the clamp) and its inner storage
-* nodes S1, S2 sit at their settled share of the clamp level (.ic). That
-* solution sets every slow node (shunt gate, error-amplifier output,
-* compensation caps, VREF, op-amp output, RDY delay). The stand-in is gone
-* within 1 ns of the carrier's start; the carrier starts at t = 0.
-* The VRECT and VOUT slopes over the window are printed beside the figures.
+* Whole chain at +3 dBm
 .include cells/nanoharvest.spice
 .include benches/lmatch.spice
 .include benches/fixture.spice
 .include benches/trim_code.spice
 .param f0=915e6 arf=0.894
-* the rectifier's mean output current at VRECT = 1.85 V, +3 dBm, S1 and S2
-* preset (a rectifier-alone run with VRECT held, cycles 201-300): 547 uA at tt,
-* 512 uA at ss_cold, 579 uA at ff_hot; the corner is told by its vdd
-.param ipre={vdd < 1.5 ? 512u : (vdd > 1.7 ? 579u : 547u)}
-* settled shares of VRECT on the rectifier's storage nodes S1, S2 (same run,
-* tt), taken of the clamp level pvr
-.param fs1=0.342 fs2=0.678 pvr=1.85
+* presets from the settled DC solution of this netlist
+* The rectifier stands in as its mean output current at the 1.85 V clamp,
+* and S1, S2 sit at their settled shares of it (a rectifier-alone run of the
+* extracted layout, VRECT held, cycles 201-300); the corner is told by vdd.
+.param ipre={vdd < 1.5 ? 488u : (vdd > 1.7 ? 551u : 523u)}
+.param fs1=0.346 fs2=0.684 pvr=1.85
 * differential 50 Ohm source: 0.894 V peak open circuit is +3 dBm available
 VP SP0 0 SIN(0 {arf/2} {f0})
 VN SN0 0 SIN(0 {-arf/2} {f0})
