@@ -36,20 +36,55 @@ from the schematic (ngspice, SKY130 models) unless stated.
 
 ## Rectifier
 
-- **Static gate bias did not pump (rectifier, first wiring).** With each NMOS
-  gate on its stage's highest DC node and each PMOS gate on its lowest, the
-  three stages could not share the voltage: at a fixed swing a stage's output
-  current rises with its own voltage up to about 0.6-0.65 V (with S1 and
-  VRECT held, the net current into S2 grows by about 770 uA/V as S2 rises),
-  so the split is unstable, and above about 0.65 V a stage's lvt NMOS leaks
-  backwards. The stable states left one stage dead: VRECT 0.75-1.17 V and
-  PCE under 6 % with the match at tt, 0 dBm, 10 kOhm, whatever the sizes or
-  presets. Fix: the differential drive of the differential SVC rectifier in
-  De Gannes' thesis, chapter 2 (each gate on the opposite half-cell's node,
-  resting at the stage's mid level and swinging in antiphase), which drives
-  each device hard forward and cuts it off hard in reverse. This departs from
-  the specification's sentence on gate wiring and is listed in
-  signoff/pending.
+- **Static gate bias did not pump (first wiring).** With each NMOS gate on
+  its stage's highest DC node and each PMOS gate on its lowest, a stage
+  conducts only while its own node swings past that level by a threshold,
+  the stage voltage biases the lvt NMOS on in reverse, and the three stages
+  cannot share the voltage: in every settled state one inner node sits below
+  VSS (S1 down to -0.6 V) or a stage gives nothing. Three attempts, each run
+  4000 cycles at tt, 0 dBm, 10 kOhm with the tuned match (schematic; every
+  end slope under 0.002 V/us), from presets of 2.59 V and 1.2 V and from
+  zero:
+
+  | Attempt | Devices | From 2.59 V | From 1.2 V | From zero |
+  |---|---|---|---|---|
+  | 1 | product sizes, L 0.15 um | 0.629 V, 3.95 % | 0.647 V, 4.19 % | 0.043 V, 0.02 % |
+  | 2 | product widths, L 0.5 um | 0.137 V, 0.19 % | 0.099 V, 0.10 % | 0.099 V, 0.10 % |
+  | 3 | twice the widths, NMOS L 1 um, PMOS L 0.35 um | 0.739 V, 5.46 % | 0.739 V, 5.46 % | 0.084 V, 0.07 % |
+
+  The best, 5.5 %, is a third of the pce row's 15 %. An earlier figure of
+  VRECT 0.75-1.17 V came from a 300-cycle run that was still falling. Fix:
+  the differential drive of the differential SVC rectifier (De Gannes'
+  thesis, chapter 2): each gate on the opposite half-cell's node, resting at
+  the stage's mid level and swinging in antiphase, so each device is driven
+  hard forward and cut off hard in reverse. This departs from the
+  specification's gate wiring and is listed in signoff/pending.
+- **Stage-3 NMOS above its rating (R9).** In the whole chain at +3 dBm the
+  X3 nodes swing 0.2-0.5 V above the clamped VRECT while the stage-3 NMOS
+  bodies sat at VSS: drain to body 2.17 V (tt), 2.28 V (ss_cold), 2.05 V
+  (ff_hot), and 2.10-2.32 V at +6 dBm (stress bench, schematic, commit
+  a840b4c). Fix: the stage-2 and stage-3 NMOS sit in isolated p-wells over
+  one deep n-well on VRECT, each p-well on its stage's low node, which also
+  removes their body effect. With the drawn rectifier extracted the largest
+  pair is 1.841-1.851 V at +3 dBm and 1.850-1.858 V at +6 dBm, the storage
+  and the deep n-well against the substrate at the clamp level (row
+  `rectifier_stress`).
+- **Deep n-well's net invisible to LVS (R13).** Magic extracts no device on
+  a deep n-well, so a ring strapped to the wrong net would still match.
+  Fix: the stage-3 PMOS columns are filled with n-well up to the ring, so
+  the ring is their body (VRECT) and LVS checks it. The layout fault
+  `dnw_ring_strap.patch` straps it to S2, and LVS fails.
+- **First DRC of the drawn rectifier.** Magic's via.5a on every via1 whose
+  metal 1 was a 0.23 um finger strip or bar, m1.2 between the end strip and
+  the gate bar, and difftap.3 between the deep n-well's tap ring and the
+  stage-3 PMOS guard ring. Fix: 0.03 um of metal 1 around each via1 on the
+  open side, gate bars 0.05 um out, the well 0.5 um wider.
+- **Presets after extraction (chain, stress, pce).** The extracted
+  rectifier gives 523, 488 and 551 uA at the clamp (tt, ss_cold, ff_hot),
+  about 5 % under the chain's presets, which were taken before the p-wells,
+  and S1, S2 settle at 0.346 and 0.684 of VRECT. The rows were met either
+  way; the presets now use the extracted figures (chain at tt 0.13 %, VRECT
+  slope -0.0005 V/us).
 - **PCE of 126 % (pce bench, first cut).** ngspice node names ignore case, so
   the source node `sp` and the L-match port `SP` were one node and the 25 Ohm
   source resistance was shorted. Fix: the open-circuit nodes are OCP and OCN.
