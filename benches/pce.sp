@@ -1,15 +1,7 @@
-* pce -- rectifier power conversion efficiency at 0 dBm, 915 MHz, into 10 kOhm
-*
-* Fixture: differential 50 Ohm port modelled as two 25 Ohm halves in
-* antiphase with their centre at VSS, 0.632 V peak open circuit in all
-* (0 dBm available = 1 mW); the tuned L-match (benches/lmatch.spice, fixed at
-* every corner); the rectifier; 10 kOhm on VRECT and nothing else.
-* 300 carrier cycles, storage preset near its final value: VRECT = 2.59 V,
-* S1 = 0.334 x VRECT and S2 = 0.669 x VRECT, the settled values of a run at
-* tt from these presets (slope over cycles 201-300 printed below).
-* Window: cycles 201-300. Max step 1/100 cycle.
+PCE at 0 dBm into 10 kOhm
+* storage preset near its settled level (extracted layout at tt)
 .include benches/lmatch.spice
-.param f0=915e6 vpre=2.59
+.param f0=915e6 vpre=2.53
 VP OCP 0 sin(0 0.316 {f0})
 VN OCN 0 sin(0 -0.316 {f0})
 RSP OCP SP 25
