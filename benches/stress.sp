@@ -1,12 +1,6 @@
-* stress -- largest voltage across any terminal pair of the rectifier's devices, whole chain in operation
-* Row rectifier_stress (project's own; second design review, R9): the chain
-* bench as it stands (fixture, presets, 300 cycles), at +3 and +6 dBm
-* (arf 0.894 and 1.262 V peak open circuit), read over cycles 201-300.
-* Pairs: every pair of every MOSFET's four terminals (drain, gate, source,
-* body), the cross-coupled gate-to-drain pairs among them, every MIM's two
-* plates, and the p-well, deep n-well and substrate junctions. Before the
-* stage-2 and stage-3 NMOS moved into p-wells, their bodies sat on VSS and
-* X2-VSS, X3-VSS, S1-VSS and S2-VSS were body pairs too.
+Rectifier device stress in the whole chain
+* The chain bench is included whole (fixture, presets, its run); this deck
+* adds the +6 dBm preset and reads every terminal pair over cycles 201-300.
 .include benches/chain.sp
 
 * the rectifier's mean output current at the 1.85 V clamp for the preset:
