@@ -4,43 +4,75 @@
 * paths (negative through node B, positive through node A) both close
 * through OAIN, so the probe sees the net loop. T is positive for negative
 * feedback; phase margin = 180 deg + phase of T at |T| = 1.
-* Fixture: VRECT from a 10 Ohm source at the corner's {vdd}; bias outputs
-* into the next stages' diode-connected pfets; code 16 through 10 kOhm pins.
+* Fixture (design review R12): the bandgap's own loads, not stand-ins: the
+* LDO (bias IB_LDO, VREF, 100 pF and 100 uA on VOUT) and the limiter (bias
+* IB_LIM, VREF, RDY) on the same VRECT, the fuse bank setting code 16 from
+* VOUT, the top level's wire loads. VRECT from a 10 Ohm source at the
+* corner's {vdd}. The start-up is released and RDY high (the started state):
+* the bench checks it and prints a margin of 0 where the operating point is
+* another state.
+.include benches/fixture.spice
+.include benches/trim_code.spice
 VS vs 0 {vdd}
 RS vs vrect 10
-VO vo 0 1.2
-RP4 t4 vo 10k
-RP3 t3 0 10k
-RP2 t2 0 10k
-RP1 t1 0 10k
-RP0 t0 0 10k
-* next stages: LDO and limiter bias inputs (diode-connected pfets), and the
-* VREF input gates of the LDO and limiter pairs (~0.2 pF)
-XPL il il vrect vrect sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPM im im vrect vrect sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-CL vref 0 0.2p
-XB vrect vref il im rdy t4 t3 t2 t1 t0 0 oaout oain vb vb bandgap_core
+XB vrect vref ibl ibm rdy t4 t3 t2 t1 t0 0 oaout oain vb vb bandgap_core
+XL vrect vref vout ibl 0 ldo
+XLIM vrect vref ibm rdy 0 limiter
+CL vout 0 100p
+RLOAD vout 0 12k
+XF vout t4 t3 t2 t1 t0 0 fuses code={code_typ}
+* wire loads of the top level (cells/nanoharvest.spice)
+CWVREF vref 0 30f
+CWIBL ibl 0 20f
+CWIBM ibm 0 20f
+CWRDY rdy 0 20f
+CWVOUT vout 0 50f
 * Tian probe: x = oaout (driver), y = oain (load)
 VI oain oaout DC 0 AC 1
 II 0 oain DC 0 AC 0
-* operating point hint near the wanted state (the off line is a solution too)
-.nodeset v(xb.va)=0.62 v(vb)=0.62 v(xb.vc)=0.57 v(oain)=0.85 v(vref)=0.6
+* operating point hints near the started state (the off line is a solution
+* too): core levels, start-up released (D low), ready delay charged (CD
+* high, RN low, RDY high), the limiter's hand-over node RG charged
+.nodeset v(xb.va)=0.62 v(vb)=0.62 v(xb.vc)=0.57 v(oain)={vdd-0.75} v(vref)=0.6
++ v(vout)=1.2 v(xb.xsu.d)=0.24 v(xb.xsu.cd)={0.9*vdd} v(xb.xsu.rn)=0 v(rdy)={vdd}
++ v(xlim.x1.rg)={vdd}
 .control
 op
 * the core must sit in its wanted state (VREF near 0.6 V, V(R1) = dVBE)
 let vref_op = v(vref)
 let vr1_op = v(vb) - v(xb.vc)
+let rdy_op = v(rdy)
+let vrect_op = v(vrect)
+let vout_op = v(vout)
 echo "vref_op = $&vref_op"
 echo "vr1_op_v = $&vr1_op"
+echo "rdy_op_v = $&rdy_op"
+echo "vout_op_v = $&vout_op"
+* the started state: VREF on its branch, RDY high, the PNP branch on
+let ok = (vref_op gt 0.55) and (vref_op lt 0.65) and (rdy_op gt 0.9 * vrect_op) and (vr1_op gt 0.02)
+set okv = "$&ok"
+echo "started_ok = $&ok"
 * the op-amp's systematic input offset as the loop leaves it: VB - VA at the
 * operating point, no mismatch (design review R4 budgets its drift over the
 * corners at 0.3 mV)
 let vos_mv = (v(vb) - v(xb.va)) * 1000
 echo "opamp_offset_mv = $&vos_mv"
+let fp1 = @m.xb.xmpr.msky130_fd_pr__pfet_01v8_lvt[id]
+let fp2 = @m.xb.xsu.xi4n.msky130_fd_pr__nfet_01v8[vgs]
+set fp1 = "$&fp1"
+set fp2 = "$&fp2"
 ac dec 40 10 1g
 alter VI acmag = 0
 alter II acmag = 1
 ac dec 40 10 1g
+* each ac finds its operating point again: it must be the one checked
+let gp1 = @m.xb.xmpr.msky130_fd_pr__pfet_01v8_lvt[id]
+let gp2 = @m.xb.xsu.xi4n.msky130_fd_pr__nfet_01v8[vgs]
+let same = (abs(gp1 - $fp1) lt 0.01 * abs($fp1)) and (abs(gp2 - $fp2) lt 0.01)
+if same lt 0.5
+  echo "bgr_loop: the ac analysis found another operating point"
+  set okv = 0
+end
 let vy1 = ac1.v(oain)
 let iv1 = ac1.i(vi)
 let vy2 = v(oain)
@@ -54,6 +86,10 @@ echo "t0_db = $&t0_db"
 meas ac ugf_hz when tmag=0 fall=1
 meas ac ph_ugf find tph when tmag=0 fall=1
 let pm_deg = 180 + ph_ugf
+* not the started state: the margin of another state is no figure
+if $okv lt 0.5
+  let pm_deg = 0
+end
 echo "pm_deg = $&pm_deg"
 .endc
 .end

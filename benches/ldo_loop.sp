@@ -1,78 +1,122 @@
-LDO loop gain: Tian probe at the divider tap, 100 pF, loads 0 to 300 uA
+LDO loop gain: Tian probe at the divider tap, 100 pF, loads 0 to 300 uA, VREF and bias from the started bandgap
 * Serves the specification row "LDO phase margin of at least 45 degrees from
-* zero to 300 uA" (ldo_pm). Two copies of ldo_core share one operating point:
-* copy V is driven by the probe's voltage source, copy I by its current source;
-* T = (Tv Ti - 1)/(Tv + Ti + 2) (Tian), Tv = -v(fbout)/v(fbin), Ti = (1-iw)/iw.
-* Fixture: VRECT at the corner's supply through 1 Ohm, one source a copy (the
-* injections are 1 V and 1 A: a shared supply impedance would couple the copies);
-* VREF 0.600 V through
-* 600 kOhm (the bandgap's output resistance, VREF = I R3 with R3 ~600 kOhm);
-* IB sunk at 1.0 uA as the bandgap's NMOS source would; 100 pF plus the load.
+* zero to 300 uA" (ldo_pm). One copy of ldo_core, probed twice (Tian's two
+* injections, a voltage and then a current, at the same operating point):
+* x = FBOUT (the divider tap, driver side), y = FBIN (the error amplifier's
+* input, load side); T is positive for negative feedback and the phase
+* margin is 180 deg + the phase of T at |T| = 1.
+* Fixture (design review R12: no ideal reference or bias): the macro's own
+* bandgap, started, gives VREF and IB_LDO; the limiter loads IB_LIM, VREF and
+* RDY as in the macro; the fuse bank sets code 16 from VOUT; the top level's
+* wire loads on VREF, the bias lines and RDY. VRECT from the corner's {vdd}
+* through 10 Ohm, shared by every block as on the chip. 100 pF plus the load.
+* The operating point must be the started one: VREF within 0.55-0.65 V, RDY
+* high, the dVBE resistor R1 carrying at least 20 mV. Where it is not, the
+* bench prints a margin of 0 (the row fails rather than judge another state).
+.include benches/fixture.spice
+.include benches/trim_code.spice
 .param iload = 0
-VREFS vrefs 0 0.6
-
-* copy V: voltage injection
-VSUPV vsupv 0 {vdd}
-RSUPV vsupv vrectv 1
-RREFV vrefs vrefv 600k
-IBV ibv 0 1u
-XV vrectv vrefv voutv ibv 0 fboutv fbinv ldo_core
-VPRV fbinv fboutv dc 0 ac 1
-CLV voutv 0 100p
-ILV voutv 0 {iload}
-
-* copy I: current injection
-VSUPI vsupi 0 {vdd}
-RSUPI vsupi vrecti 1
-RREFI vrefs vrefi 600k
-IBI ibi 0 1u
-XI vrecti vrefi vouti ibi 0 fbouti fbini ldo_core
-VPRI fbini fbouti dc 0 ac 0
-IPRI 0 fbouti dc 0 ac 1
-CLI vouti 0 100p
-ILI vouti 0 {iload}
-
+VS vs 0 {vdd}
+RS vs vrect 10
+XBG vrect vref ibl ibm rdy t4 t3 t2 t1 t0 0 bandgap
+XLIM vrect vref ibm rdy 0 limiter
+XL vrect vref vout ibl 0 fbout fbin ldo_core
+* Tian probe: x = fbout (driver), y = fbin (load)
+VI fbin fbout DC 0 AC 1
+II 0 fbin DC 0 AC 0
+CL vout 0 100p
+IL vout 0 {iload}
+XF vout t4 t3 t2 t1 t0 0 fuses code={code_typ}
+* wire loads of the top level (cells/nanoharvest.spice)
+CWVREF vref 0 30f
+CWIBL ibl 0 20f
+CWIBM ibm 0 20f
+CWRDY rdy 0 20f
+CWVOUT vout 0 50f
+* the started state as hints (benches/chain.sp): core at its started levels,
+* start-up released (D low), its ready delay charged (CD high, RN low, RDY
+* high), the limiter's hand-over node RG charged; they fix nothing
+.nodeset v(xbg.x1.va)=0.7 v(xbg.vb)=0.7 v(xbg.x1.vc)=0.65 v(xbg.pg)={vdd-0.9}
++ v(vref)=0.6 v(vout)=1.2 v(fbout)=0.6 v(fbin)=0.6
++ v(xbg.x1.xsu.d)=0.24 v(xbg.x1.xsu.cd)={0.9*vdd} v(xbg.x1.xsu.rn)=0 v(rdy)={vdd}
++ v(xlim.x1.rg)={vdd}
 .options savecurrents=0
-.save v(fboutv) v(fbinv) i(vpri) v(voutv)
+.save v(fbin) i(vi) v(vout) v(vref) v(rdy) v(vrect) v(xbg.vb) v(xbg.x1.vc)
 .control
-set loads = ( 0 10u 100u 300u )
-set names = ( 0ua 10ua 100ua 300ua )
-let pms = vector(4)
-let ugfs = vector(4)
-let k = 0
-foreach il $loads
-  alterparam iload = $il
+* figures kept in variables: vectors stay with their run's plot
+set pmmin = 1000
+set ugfmin = 1e12
+set ugfmax = 0
+set allok = 1
+foreach ua 0 10 100 300
+  destroy all
+  let il = $ua * 1e-6
+  alterparam iload = $&il
   reset
   op
-  let vo = v(voutv)
-  echo "ldo_loop: load $il vout $&vo"
+  let vo = v(vout)
+  let vr = v(vref)
+  let rd = v(rdy)
+  let vs = v(vrect)
+  let vr1 = v(xbg.vb) - v(xbg.x1.vc)
+  * the started state: VREF on its branch, RDY high, the PNP branch on
+  let ok = (vr gt 0.55) and (vr lt 0.65) and (rd gt 0.9 * vs) and (vr1 gt 0.02)
+  set okv = "$&ok"
+  if ok lt 0.5
+    set allok = 0
+  end
+  echo "ldo_loop: load $ua uA vout $&vo vref $&vr rdy $&rd vrect $&vs v(R1) $&vr1 started $&ok"
+  * run 1 (ac1): voltage injection; run 2 (ac2): current injection
+  * the state's fingerprint: the reference branch's current and the RDY
+  * buffer's input; each ac finds its operating point again, and it must be
+  * the one checked
+  let fp1 = @m.xbg.x1.xmpr.msky130_fd_pr__pfet_01v8_lvt[id]
+  let fp2 = @m.xbg.x1.xsu.xi4n.msky130_fd_pr__nfet_01v8[vgs]
+  set fp1 = "$&fp1"
+  set fp2 = "$&fp2"
+  alter VI acmag = 1
+  alter II acmag = 0
   ac dec 40 10 100meg
-  let tv = -v(fboutv)/v(fbinv)
-  let iw = -i(vpri)
-  let ti = (1-iw)/iw
-  let t = (tv*ti-1)/(tv+ti+2)
+  set pa = "$curplot"
+  alter VI acmag = 0
+  alter II acmag = 1
+  ac dec 40 10 100meg
+  let gp1 = @m.xbg.x1.xmpr.msky130_fd_pr__pfet_01v8_lvt[id]
+  let gp2 = @m.xbg.x1.xsu.xi4n.msky130_fd_pr__nfet_01v8[vgs]
+  let same = (abs(gp1 - $fp1) lt 0.01 * abs($fp1)) and (abs(gp2 - $fp2) lt 0.01)
+  if same lt 0.5
+    echo "ldo_loop: load $ua uA: the ac analysis found another operating point"
+    set okv = 0
+    set allok = 0
+  end
+  let vy1 = {$pa}.v(fbin)
+  let iv1 = {$pa}.i(vi)
+  let vy2 = v(fbin)
+  let iv2 = i(vi)
+  let t = -1/(1-1/(2*(iv1*vy2 - vy1*iv2) + vy1 + iv2))
   let tdb = db(t)
   let tph = 180/pi*cph(t)
-  meas ac ugf when tdb=0 cross=1
-  meas ac phu find tph at=ugf
-  let pms[k] = 180 + phu
-  let ugfs[k] = ugf
-  let k = k + 1
+  meas ac ugf when tdb=0 fall=1
+  meas ac phu find tph when tdb=0 fall=1
+  let pm = 180 + phu
+  if $okv lt 0.5
+    let pm = 0
+  end
+  echo "pm_{$ua}ua_deg = $&pm"
+  if pm lt $pmmin
+    set pmmin = "$&pm"
+  end
+  if ugf lt $ugfmin
+    set ugfmin = "$&ugf"
+  end
+  if ugf gt $ugfmax
+    set ugfmax = "$&ugf"
+  end
 end
-let pm_0ua = pms[0]
-let pm_10ua = pms[1]
-let pm_100ua = pms[2]
-let pm_300ua = pms[3]
-let pm_min = vecmin(pms)
-let ugf_min = vecmin(ugfs)
-let ugf_max = vecmax(ugfs)
-* each load's margin, and the least (row ldo_pm)
-echo "pm_0ua_deg = $&pm_0ua"
-echo "pm_10ua_deg = $&pm_10ua"
-echo "pm_100ua_deg = $&pm_100ua"
-echo "pm_300ua_deg = $&pm_300ua"
-echo "pm_min_deg = $&pm_min"
-echo "ugf_min_hz = $&ugf_min"
-echo "ugf_max_hz = $&ugf_max"
+* the least margin (row ldo_pm); 0 if any point was not the started state
+echo "started_ok = $allok"
+echo "pm_min_deg = $pmmin"
+echo "ugf_min_hz = $ugfmin"
+echo "ugf_max_hz = $ugfmax"
 .endc
 .end

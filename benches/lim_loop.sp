@@ -1,68 +1,179 @@
-Limiter loop gain: Tian probe at the divider tap, shunt at 10 uA, 100 uA, 1 mA
-* Serves the row "limiter loop phase margin, least over shunt currents from
-* 10 uA to 1 mA at the clamp" (lim_pm). Two copies of limiter_core share one
-* operating point: copy V is driven by the probe's voltage source, copy I by its
-* current source; T = (Tv Ti - 1)/(Tv + Ti + 2) (Tian), Tv = -v(fbout)/v(fbin),
-* Ti = (1-iw)/iw. Fixture per copy: VRECT carries 30 pF of storage and is fed by
-* a current source (the rectifier's stand-in) in parallel with 10 kOhm, set so
-* that the shunt takes ishunt at the clamp (feed = ishunt + 1.85 V/10 kOhm +
-* 2 uA for the divider and bias); RDY high (VRECT-level, through 10 kOhm);
-* VREF 0.600 V through 600 kOhm; IB sunk at 0.5 uA.
-.param ishunt = 10u
-VREFS vrefs 0 0.6
-
-* copy V: voltage injection
-IFV 0 vrv {ishunt + 187u}
-RPV vrv 0 10k
-CSV vrv 0 30p
-RRDYV vrv rdyv 10k
-RREFV vrefs vrefv 600k
-IBV ibv 0 0.5u
-XV vrv vrefv ibv rdyv 0 fboutv fbinv sgv sgv limiter_core
-VPRV fbinv fboutv dc 0 ac 1
-
-* copy I: current injection
-IFI 0 vri {ishunt + 187u}
-RPI vri 0 10k
-CSI vri 0 30p
-RRDYI vri rdyi 10k
-RREFI vrefs vrefi 600k
-IBI ibi 0 0.5u
-XI vri vrefi ibi rdyi 0 fbouti fbini sgi sgi limiter_core
-VPRI fbini fbouti dc 0 ac 0
-IPRI 0 fbouti dc 0 ac 1
-
-.save v(fboutv) v(fbinv) i(vpri) v(vrv)
+Limiter fine loop gain: Tian probe at the shunt-gate break, started bandgap, the rectifier's stand-in with its output resistance; the shunt's reach at 1.85 V
+* Rows: lim_pm (locked; least margin over shunt currents 10 uA, 100 uA,
+* 1 mA at the clamp: pm_min_deg), lim_pm_high (the project's own; least over
+* 1, 1.5 and 2 mA: pm_high_min_deg) and lim_shunt_reach (the project's own:
+* shunt_ma).
+* Fixture: benches/lim_fixture.spice (the bandgap started on the same VRECT,
+* the LDO, the rectifier's stand-in with its output resistance and storage).
+* One copy of limiter_core, probed twice at the same operating point (Tian:
+* a voltage, then a current injection) at the shunt-gate break: x = SGOUT
+* (driver), y = SGIN (the shunt's gate); the tap break is closed (0 V).
+* Why not at the divider tap: with the bandgap on VRECT, VREF follows VRECT
+* too, and the path VRECT -> bandgap -> VREF -> OTA -> shunt does not pass
+* the tap. Broken at the tap, that path alone is a positive-feedback loop
+* with a gain above 1 at DC (the OTA's gain times the bandgap's line
+* sensitivity), so the tap's T has a right-half-plane pole and its Bode
+* margin means nothing (it read T's phase starting at 180 deg). Every path
+* from VRECT back to VRECT through the limiter passes the shunt's gate, so
+* its return ratio is the one to judge; it includes the Miller loop through
+* CC, so |T| = 1 is crossed more than once and each crossing is judged (the
+* least margin of them is printed). T is positive for negative feedback;
+* margin = 180 deg + phase of T at |T| = 1.
+* Each point sets the stand-in's current so that the shunt takes the wanted
+* current (up to four operating points, each correcting the feed by the
+* shunt's shortfall, until within 2 %), then checks the state: VREF within
+* 0.55-0.65 V, RDY high, the dVBE resistor R1 above 20 mV (bandgap started),
+* the tap within 10 mV of VREF (the fine loop holds VRECT, not the coarse
+* clamp), the shunt within 5 % of its target, and each ac analysis finding
+* the same operating point again (the shunt's current, the reference
+* branch's current, the RDY buffer's input). A point that is not in that
+* state prints a margin of 0.
+* Caveat (doc/notes-loops.md): a 10 % step of the stand-in's current rings
+* at 160-230 kHz with a damping ratio of 0.02-0.25 at every shunt current
+* and corner. At 100 uA and above the ring does not show at a crossing of
+* |T| = 1 (near the bandgap's own crossover T dips to about 2 dB at tt but
+* does not cross), so those margins overstate the loop's damping.
+* The shunt's reach: VRECT held at 1.85 V by a stiff source, the tap seen by
+* the OTA pulled 0.1 V above its own (VIF at 0.1 V), so the OTA drives the
+* shunt gate as high as it can through the RDY switch; the shunt's drain
+* current, in mA (0 if the bandgap is not started).
+.include benches/lim_fixture.spice
+.save v(vrect) v(vref) v(rdy) v(rdyl) v(fbout) v(fbin) v(sgin) v(xbg.vb) v(xbg.x1.vc) i(vif) i(vis)
 .control
-set loads = ( 10u 100u 1m )
-let pms = vector(3)
-let k = 0
-foreach il $loads
-  alterparam ishunt = $il
-  reset
-  op
-  let vr = v(vrv)
-  echo "lim_loop: shunt $il vrect $&vr"
+let rv = @rpr[resistance]
+set rv = "$&rv"
+echo "lim_loop: rectifier stand-in $rv Ohm"
+set pmmin = 1000
+set pmhmin = 1000
+set allok = 1
+foreach ua 10 100 1000 1500 2000
+  destroy all
+  * feed: the shunt's target, the stand-in's resistor at 1.85 V, and about
+  * 125 uA for the LDO's load and the blocks' bias (the loop below corrects)
+  let tgt = $ua * 1e-6
+  set tgt = "$&tgt"
+  let ifd = $tgt + 1.85 / $rv + 125e-6
+  set ifd = "$&ifd"
+  set done = 0
+  repeat 4
+    if $done lt 1
+      alterparam ifeed = $ifd
+      reset
+      op
+      let ish = @m.xlim.xms.msky130_fd_pr__nfet_01v8[id]
+      let er = abs(ish - $tgt) / $tgt
+      let ifn = $ifd + $tgt - ish
+      set ifd = "$&ifn"
+      if er lt 0.02
+        set done = 1
+      end
+    end
+  end
+  let vs = v(vrect)
+  let vr = v(vref)
+  let rd = v(rdyl)
+  let vr1 = v(xbg.vb) - v(xbg.x1.vc)
+  let dtap = abs(v(fbout) - v(vref))
+  let ok = (vr gt 0.55) and (vr lt 0.65) and (rd gt 0.9 * vs) and (vr1 gt 0.02) and (dtap lt 0.01) and (er lt 0.05)
+  set okv = "$&ok"
+  echo "lim_loop: shunt $ua uA: drain $&ish A, vrect $&vs vref $&vr rdy $&rd v(R1) $&vr1 |tap-vref| $&dtap state $&ok"
+  * the state's fingerprint: the shunt's current, the reference branch's
+  * current and the RDY buffer's input (low once ready)
+  let fp1 = @m.xbg.x1.xmpr.msky130_fd_pr__pfet_01v8_lvt[id]
+  let fp2 = @m.xbg.x1.xsu.xi4n.msky130_fd_pr__nfet_01v8[vgs]
+  set fp0 = "$&ish"
+  set fp1 = "$&fp1"
+  set fp2 = "$&fp2"
+  alter VIS acmag = 1
+  alter IIS acmag = 0
   ac dec 40 10 1g
-  let tv = -v(fboutv)/v(fbinv)
-  let iw = -i(vpri)
-  let ti = (1-iw)/iw
-  let t = (tv*ti-1)/(tv+ti+2)
+  set pa = "$curplot"
+  alter VIS acmag = 0
+  alter IIS acmag = 1
+  ac dec 40 10 1g
+  * each ac finds its operating point again: it must be the one checked
+  let gp0 = @m.xlim.xms.msky130_fd_pr__nfet_01v8[id]
+  let gp1 = @m.xbg.x1.xmpr.msky130_fd_pr__pfet_01v8_lvt[id]
+  let gp2 = @m.xbg.x1.xsu.xi4n.msky130_fd_pr__nfet_01v8[vgs]
+  let same = (abs(gp0 - $fp0) lt 0.01 * abs($fp0)) and (abs(gp1 - $fp1) lt 0.01 * abs($fp1)) and (abs(gp2 - $fp2) lt 0.01)
+  if same lt 0.5
+    echo "lim_loop: shunt $ua uA: the ac analysis found another operating point"
+    set okv = 0
+  end
+  let vy1 = {$pa}.v(sgin)
+  let iv1 = {$pa}.i(vis)
+  let vy2 = v(sgin)
+  let iv2 = i(vis)
+  let t = -1/(1-1/(2*(iv1*vy2 - vy1*iv2) + vy1 + iv2))
   let tdb = db(t)
   let tph = 180/pi*cph(t)
-  meas ac ugf when tdb=0 cross=1
-  meas ac phu find tph at=ugf
-  let pms[k] = 180 + phu
-  let k = k + 1
+  * every crossing of |T| = 1 (the return ratio at the shunt gate crosses
+  * more than once: the Miller loop through CC and the outer loop through the
+  * tap and VREF); the least margin of them, and the lowest crossing
+  let n = length(tdb)
+  let pm = 1000
+  let ugf = 0
+  let i = 1
+  while i lt n
+    if tdb[i-1] * tdb[i] le 0
+      let fr = tdb[i-1] / (tdb[i-1] - tdb[i])
+      let phx = tph[i-1] + fr * (tph[i] - tph[i-1])
+      * margin to the nearest odd multiple of -180 deg
+      let pmx = 180 + phx
+      let pmx = pmx - 360 * floor((pmx + 180) / 360)
+      let pmx = abs(pmx)
+      if pmx lt pm
+        let pm = pmx
+      end
+      if ugf eq 0
+        let ugf = real(frequency[i])
+      end
+    end
+    let i = i + 1
+  end
+  if $okv lt 0.5
+    let pm = 0
+    set allok = 0
+  end
+  echo "pm_{$ua}ua_deg = $&pm"
+  echo "ugf_{$ua}ua_hz = $&ugf"
+  if $ua lt 1001
+    if pm lt $pmmin
+      set pmmin = "$&pm"
+    end
+  end
+  if $ua gt 999
+    if pm lt $pmhmin
+      set pmhmin = "$&pm"
+    end
+  end
 end
-let pm_10ua = pms[0]
-let pm_100ua = pms[1]
-let pm_1ma = pms[2]
-let pm_min = vecmin(pms)
-* each shunt current's margin, and the least (row lim_pm)
-echo "pm_10ua_deg = $&pm_10ua"
-echo "pm_100ua_deg = $&pm_100ua"
-echo "pm_1ma_deg = $&pm_1ma"
-echo "pm_min_deg = $&pm_min"
+echo "state_ok = $allok"
+* row lim_pm: least over 10 uA, 100 uA and 1 mA
+echo "pm_min_deg = $pmmin"
+* row lim_pm_high: least over 1, 1.5 and 2 mA
+echo "pm_high_min_deg = $pmhmin"
+
+* ---- the shunt's reach at VRECT = 1.85 V, gate driven fully on by the loop
+destroy all
+alterparam stiff = 1
+alterparam ifeed = 0
+reset
+alter VIF dc = 0.1
+op
+let ish = @m.xlim.xms.msky130_fd_pr__nfet_01v8[id]
+let vs = v(vrect)
+let vr = v(vref)
+let rd = v(rdyl)
+let vg = v(sgin)
+let vr1 = v(xbg.vb) - v(xbg.x1.vc)
+let ok = (vr gt 0.55) and (vr lt 0.65) and (rd gt 0.9 * vs) and (vr1 gt 0.02)
+echo "lim_loop: reach: vrect $&vs vref $&vr rdy $&rd v(R1) $&vr1 state $&ok"
+echo "shunt_gate_v = $&vg"
+let shunt_ma = ish * 1000
+if ok lt 0.5
+  let shunt_ma = 0
+end
+echo "shunt_ma = $&shunt_ma"
 .endc
 .end

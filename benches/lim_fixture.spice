@@ -1,0 +1,61 @@
+* lim_fixture.spice -- the limiter's loop fixture, shared by lim_loop and
+* clamp_loop (design review R12: no ideal reference, bias or supply)
+*
+* The rectifier's stand-in: a current source IF (ifeed, set by the bench so
+* that the shunt takes the wanted current) in parallel with the rectifier's
+* output resistance at the clamp and its storage. The resistance is dV/dI of
+* the schematic rectifier plus L-match at +3 dBm between 1.80 and 1.90 V
+* (doc/notes-fixtures.md): 25.5 kOhm tt, 29.0 kOhm ss_cold, 12.1 kOhm ff_hot,
+* told by the corner's vdd as benches/chain.sp does. The storage is the
+* rectifier's own, four MIM capacitors of 7.4 pF (29.6 pF, moving with the
+* corner's capacitance).
+* The macro's other blocks on the same VRECT: the bandgap (started; VREF,
+* IB_LIM and RDY to the limiter), the LDO with 100 pF and 100 uA on VOUT, the
+* fuse bank at code 16 from VOUT, the top level's wire loads.
+* Switches of the fixture (parameters, 1 mOhm-1 Ohm on, 1e15 Ohm off):
+*   rdyon = 1: the limiter's RDY is the bandgap's; 0: held at VSS (the coarse
+*              clamp: RDY low exists at DC only with the start-up's kick on,
+*              the bandgap's ready delay being a transient)
+*   stiff = 1: VRECT held at 1.85 V by a stiff source (the shunt's reach)
+* Breaks: FBOUT/FBIN (divider tap to OTA) and SGOUT/SGIN (shunt gate), each
+* a 0 V probe source VIF/VIS plus a probe current source IIF/IIS into the
+* load side; the bench sets which one carries the AC.
+.include benches/fixture.spice
+.include benches/trim_code.spice
+.param rout={vdd < 1.5 ? 29.0k : (vdd > 1.7 ? 12.1k : 25.5k)}
+.param ifeed=300u rdyon=1 stiff=0
+IF 0 vrect {ifeed}
+RPR vrect 0 {rout}
+XCO1 vrect 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=86 m=1
+XCO2 vrect 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=86 m=1
+XCO3 vrect 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=86 m=1
+XCO4 vrect 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=86 m=1
+VST vst 0 1.85
+RST vst vrect {1m + (1-stiff)*1e15}
+XBG vrect vref ibl ibm rdy t4 t3 t2 t1 t0 0 bandgap
+XL vrect vref vout ibl 0 ldo
+CL vout 0 100p
+RLOAD vout 0 12k
+XF vout t4 t3 t2 t1 t0 0 fuses code={code_typ}
+RRDY1 rdy rdyl {1 + (1-rdyon)*1e15}
+RRDY0 rdyl 0 {1 + rdyon*1e15}
+XLIM vrect vref ibm rdyl 0 fbout fbin sgout sgin limiter_core
+VIF fbin fbout DC 0 AC 0
+IIF 0 fbin DC 0 AC 0
+VIS sgin sgout DC 0 AC 0
+IIS 0 sgin DC 0 AC 0
+* wire loads of the top level (cells/nanoharvest.spice)
+CWVREF vref 0 30f
+CWIBL ibl 0 20f
+CWIBM ibm 0 20f
+CWRDY rdy 0 20f
+CWVOUT vout 0 50f
+* hints toward the started state (benches/chain.sp): core at its started
+* levels, start-up released (D low), ready delay charged (CD high, RN low,
+* RDY high); VRECT and the limiter's hand-over node RG from the bench
+* (vrn, rgn); they fix nothing, and each bench checks the state it finds
+.param vrn=1.85 rgn=1.85
+.nodeset v(xbg.x1.va)=0.7 v(xbg.vb)=0.7 v(xbg.x1.vc)=0.65 v(xbg.pg)={vrn-0.9}
++ v(vref)=0.6 v(vout)=1.2 v(vrect)={vrn} v(fbout)=0.6 v(fbin)=0.6
++ v(xbg.x1.xsu.d)=0.24 v(xbg.x1.xsu.cd)={0.9*vrn} v(xbg.x1.xsu.rn)=0 v(rdy)={vrn}
++ v(xlim.rg)={rgn}
