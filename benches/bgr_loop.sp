@@ -4,7 +4,7 @@
 * paths (negative through node B, positive through node A) both close
 * through OAIN, so the probe sees the net loop. T is positive for negative
 * feedback; phase margin = 180 deg + phase of T at |T| = 1.
-* Fixture (design review R12): the bandgap's own loads, not stand-ins: the
+* Fixture: the bandgap's own loads, not stand-ins: the
 * LDO (bias IB_LDO, VREF, 100 pF and 100 uA on VOUT) and the limiter (bias
 * IB_LIM, VREF, RDY) on the same VRECT, the fuse bank setting code 16 from
 * VOUT, the top level's wire loads. VRECT from a 10 Ohm source at the
@@ -21,7 +21,7 @@ XLIM vrect vref ibm rdy 0 limiter
 CL vout 0 100p
 RLOAD vout 0 12k
 XF vout t4 t3 t2 t1 t0 0 fuses code={code_typ}
-* wire loads of the top level (cells/nanoharvest.spice)
+* wire loads of the top level 
 CWVREF vref 0 30f
 CWIBL ibl 0 20f
 CWIBM ibm 0 20f

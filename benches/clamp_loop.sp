@@ -1,10 +1,10 @@
-Coarse clamp loop gain (RDY low): Tian probe at the shunt-gate break, started bandgap, the rectifier's stand-in with its output resistance
-* Row lim_coarse_pm (the project's own, design review R12 and R14): the
+Coarse clamp loop gain
+* Row lim_coarse_pm (the project's own): the
 * coarse clamp, which holds VRECT while RDY is low (the diode stack PD1-PD2-ND
 * mirrored by MP2 onto the shunt gate against the sink XPD), is a feedback
 * loop; its least phase margin over shunt currents 10 uA, 100 uA, 1 mA and
 * 2 mA (coarse_pm_min_deg).
-* Fixture: benches/lim_fixture.spice with rdyon = 0: the limiter's RDY held
+* Fixture: the limiter loop fixture with rdyon = 0: the limiter's RDY held
 * at VSS while the bandgap runs started (RDY low exists at DC only with the
 * start-up's kick on; the ready delay that keeps it low after the core has
 * started is a transient). The bandgap still gives VREF and IB_LIM.

@@ -1,11 +1,11 @@
-LDO loop gain: Tian probe at the divider tap, 100 pF, loads 0 to 300 uA, VREF and bias from the started bandgap
+LDO loop gain
 * Serves the specification row "LDO phase margin of at least 45 degrees from
 * zero to 300 uA" (ldo_pm). One copy of ldo_core, probed twice (Tian's two
 * injections, a voltage and then a current, at the same operating point):
 * x = FBOUT (the divider tap, driver side), y = FBIN (the error amplifier's
 * input, load side); T is positive for negative feedback and the phase
 * margin is 180 deg + the phase of T at |T| = 1.
-* Fixture (design review R12: no ideal reference or bias): the macro's own
+* Fixture: the macro's own
 * bandgap, started, gives VREF and IB_LDO; the limiter loads IB_LIM, VREF and
 * RDY as in the macro; the fuse bank sets code 16 from VOUT; the top level's
 * wire loads on VREF, the bias lines and RDY. VRECT from the corner's {vdd}
@@ -27,13 +27,13 @@ II 0 fbin DC 0 AC 0
 CL vout 0 100p
 IL vout 0 {iload}
 XF vout t4 t3 t2 t1 t0 0 fuses code={code_typ}
-* wire loads of the top level (cells/nanoharvest.spice)
+* wire loads of the top level 
 CWVREF vref 0 30f
 CWIBL ibl 0 20f
 CWIBM ibm 0 20f
 CWRDY rdy 0 20f
 CWVOUT vout 0 50f
-* the started state as hints (benches/chain.sp): core at its started levels,
+* the started state as hints (as in the chain bench): core at its started levels,
 * start-up released (D low), its ready delay charged (CD high, RN low, RDY
 * high), the limiter's hand-over node RG charged; they fix nothing
 .nodeset v(xbg.x1.va)=0.7 v(xbg.vb)=0.7 v(xbg.x1.vc)=0.65 v(xbg.pg)={vdd-0.9}

@@ -1,12 +1,11 @@
-* lim_fixture.spice -- the limiter's loop fixture, shared by lim_loop and
-* clamp_loop (design review R12: no ideal reference, bias or supply)
-*
+* Limiter loop fixture
+* Shared by lim_loop and clamp_loop
 * The rectifier's stand-in: a current source IF (ifeed, set by the bench so
 * that the shunt takes the wanted current) in parallel with the rectifier's
 * output resistance at the clamp and its storage. The resistance is dV/dI of
 * the schematic rectifier plus L-match at +3 dBm between 1.80 and 1.90 V
-* (doc/notes-fixtures.md): 25.5 kOhm tt, 29.0 kOhm ss_cold, 12.1 kOhm ff_hot,
-* told by the corner's vdd as benches/chain.sp does. The storage is the
+* (design notes, rectifier output resistance): 25.5 kOhm tt, 29.0 kOhm ss_cold, 12.1 kOhm ff_hot,
+* told by the corner's vdd as the chain bench does. The storage is the
 * rectifier's own, four MIM capacitors of 7.4 pF (29.6 pF, moving with the
 * corner's capacitance).
 * The macro's other blocks on the same VRECT: the bandgap (started; VREF,
@@ -44,13 +43,13 @@ VIF fbin fbout DC 0 AC 0
 IIF 0 fbin DC 0 AC 0
 VIS sgin sgout DC 0 AC 0
 IIS 0 sgin DC 0 AC 0
-* wire loads of the top level (cells/nanoharvest.spice)
+* wire loads of the top level 
 CWVREF vref 0 30f
 CWIBL ibl 0 20f
 CWIBM ibm 0 20f
 CWRDY rdy 0 20f
 CWVOUT vout 0 50f
-* hints toward the started state (benches/chain.sp): core at its started
+* hints toward the started state (as in the chain bench): core at its started
 * levels, start-up released (D low), ready delay charged (CD high, RN low,
 * RDY high); VRECT and the limiter's hand-over node RG from the bench
 * (vrn, rgn); they fix nothing, and each bench checks the state it finds

@@ -1,9 +1,9 @@
-Limiter fine loop gain: Tian probe at the shunt-gate break, started bandgap, the rectifier's stand-in with its output resistance; the shunt's reach at 1.85 V
+Limiter fine loop gain
 * Rows: lim_pm (locked; least margin over shunt currents 10 uA, 100 uA,
 * 1 mA at the clamp: pm_min_deg), lim_pm_high (the project's own; least over
 * 1, 1.5 and 2 mA: pm_high_min_deg) and lim_shunt_reach (the project's own:
 * shunt_ma).
-* Fixture: benches/lim_fixture.spice (the bandgap started on the same VRECT,
+* Fixture: the limiter loop fixture (the bandgap started on the same VRECT,
 * the LDO, the rectifier's stand-in with its output resistance and storage).
 * One copy of limiter_core, probed twice at the same operating point (Tian:
 * a voltage, then a current injection) at the shunt-gate break: x = SGOUT
@@ -28,7 +28,7 @@ Limiter fine loop gain: Tian probe at the shunt-gate break, started bandgap, the
 * the same operating point again (the shunt's current, the reference
 * branch's current, the RDY buffer's input). A point that is not in that
 * state prints a margin of 0.
-* Caveat (doc/notes-loops.md): a 10 % step of the stand-in's current rings
+* Caveat (design notes, limiter loop): a 10 % step of the stand-in's current rings
 * at 160-230 kHz with a damping ratio of 0.02-0.25 at every shunt current
 * and corner. At 100 uA and above the ring does not show at a crossing of
 * |T| = 1 (near the bandgap's own crossover T dips to about 2 dB at tt but

@@ -112,6 +112,7 @@ VRECT held at 1.85 V, the tap at the OTA 0.1 V above its own, RDY from the
 bandgap: 18.0 mA tt, 19.1 mA ss_cold, 11.6 mA ff_hot (gate 1.25, 1.26,
 1.10 V through the RDY switch). At least 2.5 mA at every corner.
 
-## Seconds per bench (three corners side by side, 8 cores)
+## Seconds per bench (one corner at a time, tt / ss_cold / ff_hot)
 
-lim_loop 23 s, clamp_loop 13 s, ldo_loop 15 s, bgr_loop 4 s.
+lim_loop 21.8 / 22.8 / 22.0 s, clamp_loop 11.2 / 11.8 / 12.0 s, ldo_loop
+13.5 / 12.8 / 14.3 s, bgr_loop 3.4 / 3.3 / 3.4 s.
