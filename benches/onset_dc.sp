@@ -9,9 +9,10 @@
 * while VREF is still low. Figures: the highest VRECT over both runs, and
 * the worse |VOUT - 1.20 V| averaged over the last 5 us (the chain must have
 * reached regulation), and the worse |VOUT - 1.20 V| from the moment VOUT
-* first enters its 2 % band to the end of the run, 200 us, past the
-* limiter's hand-over from its coarse clamp: a rail that has come up must
-* stay up. The carrier's own onset, with the rectifier pumping from zero,
+* is first within 1 % to the end of the run, 200 us, past the limiter's
+* hand-over from its coarse clamp: a rail that has come up must stay up.
+* Counted from 1 %, not 2 %, so that the figure shows the margin left and
+* not the entry point. The carrier's own onset, with the rectifier pumping from zero,
 * runs outside CI (benches/onset.sp).
 .include cells/nanoharvest.spice
 .include benches/fixture.spice
@@ -50,11 +51,11 @@ foreach cur 1e-3 2e-4
     meas tran ton when errv=0.02 cross=last
     let tonu = ton * 1e6
   end
-  * worst |VOUT - 1.20 V| from the first entry into the band (just under
-  * 2 % when VOUT never leaves it; 100: never inside), and from RDY on
+  * worst |VOUT - 1.20 V| from the first time within 1 % (100: never
+  * within 1 %), and from RDY on
   let hold = 100
-  if vecmin(errv) lt 0.02
-    meas tran tin when errv=0.02 cross=1
+  if vecmin(errv) lt 0.01
+    meas tran tin when errv=0.01 cross=1
     meas tran holdm max errv from=$&tin to=200u
     let hold = holdm * 100
   end
@@ -63,7 +64,7 @@ foreach cur 1e-3 2e-4
     meas tran rdym max errv from=$&trdy to=200u
     let rdyerr = rdym * 100
   end
-  echo "source $cur A: peak VRECT $&vpk V, RDY at $&trdyu us, VOUT within 2 % from $&tonu us (-1: never), end error $&err %, worst once in the band $&hold %, from RDY on $&rdyerr %"
+  echo "source $cur A: peak VRECT $&vpk V, RDY at $&trdyu us, VOUT within 2 % from $&tonu us (-1: never), end error $&err %, worst once within 1 % $&hold %, from RDY on $&rdyerr %"
   if vpk gt $peak
     set peak = "$&vpk"
   end

@@ -83,3 +83,47 @@ holds the 1.6 V, 10 Ohm feed at 1.52 V until RDY; at ff -20 C VOUT falls
 (VRECT 1.40 V lowest); it was not run at ff_cold_175 with the final switch
 sizes, where VREF overshot to 0.80 V at 4 us before RDY and VOUT reached
 1.2242 V (+2.02 %) with the 0.2 mA source.
+
+## Limiter hand-over, second round: the coarse sink fades, the OTA's tail is steered in
+
+Figures from `onset_dc` (schematic blocks, extracted rectifier, no
+mismatch), 0.2 mA source unless said; "hold" is the worst |VOUT - 1.20 V|
+from the first time VOUT is within 1 % (see the row below), "after RDY" the
+same from RDY on.
+
+- **Before** (RDY cuts the coarse sink at once): tt 6.07 % (1 mA: 5.76 %),
+  ss_cold 10.45 % (1 mA: 9.89 %), ff_hot 1.34 % after RDY (1 mA: 1.21 %).
+  Probed at tt: the coarse sink XPD carries 1.09 uA before RDY; after RDY
+  the OTA sinks only 0.58 uA (its pair is not fully switched 0.2 V below
+  the fine level), at ss_cold 1.14 uA against 0.34 uA. VRECT fell 1.674 to
+  1.580 V in 1 us at tt and VREF 0.5992 to 0.5736 V.
+- **Attempt 1** (`build` copy): XBP's gate on RG, so the coarse sink fades
+  with the slow ramp; the OTA joins at RDY as before. The sink now steps up
+  at RDY (XPD plus the OTA): VRECT +80 mV within 0.5 us at ff_hot, VREF
+  +5 %. tt 3.12 % (VOUT +3.1 %), ss_cold 0.995 %, ff_hot 5.98 %, `startup`
+  bench at ff_hot VOUT +4.4 %. Set aside.
+- **Attempt 2**: as 1, plus a pfet (XOD, gate RG) from the OTA's tail to
+  VSS, so the tail goes to XOD while RG is low and the OTA's sink comes in
+  as a current as RG rises. With XOD lvt W/L 4/0.5: tt 0.99 % (within 1 %
+  throughout), but ff_hot -2.23 %: XOD let go only at RG ~0.5 V while XPD
+  had faded from RG ~0.1 V (VRECT low, 1.47 V, so XBP's overdrive is small),
+  VRECT sagged to 1.366 V at 30 us. A steering pair on XBP's current
+  (PB side gate RG, dump side gate FBIN) to fade XPD at the same RG as the
+  OTA: the dump stole current at power-up (FBIN low) and VRECT stalled near
+  1 V (VOUT 12.7 % at ff_hot); with the dump enabled by RDY, PB (0.9 V)
+  sat too high for the pair to steer, so XPD halved at RDY (7.2 % at
+  ff_hot). Set aside.
+- **Attempt 3, kept**: attempt 2 with XOD lvt W/L 0.42/1, which lets go
+  earlier (RG ~0.3-0.45 V), while XPD still carries most of its current.
+  XRD (empties RG) now takes its gate from an inverter on RDY, since PB no
+  longer falls at RDY. `onset_dc`: hold tt 0.995 % (1 mA) / 0.987 %
+  (0.2 mA), ss_cold 0.997 / 0.990 %, ff_hot 1.421 / 1.432 %; after RDY tt
+  0.83 / 0.82 %, ss_cold 0.52 / 0.51 %, ff_hot 1.42 / 1.43 %. At ff_hot the
+  worst is +0.84 % at ~70 us, as the bypass lets go and VRECT climbs
+  1.52 to 1.83 V (about 10 mV/us). No quiescent cost: with RG up, XOD and
+  XBP are off and the inverter draws nothing.
+- **Row `onset_hold`.** The figure was counted from VOUT's first entry into
+  its 2 % band, so a rail that never left the band read just under 2 %.
+  It is now counted from the first time VOUT is within 1 %: it reads at
+  least about 1 % by construction and shows the margin to the unchanged
+  2 % limit. Met at tt, ss_cold and ff_hot; pending row removed.
