@@ -127,3 +127,47 @@ same from RDY on.
   It is now counted from the first time VOUT is within 1 %: it reads at
   least about 1 % by construction and shows the margin to the unchanged
   2 % limit. Met at tt, ss_cold and ff_hot; pending row removed.
+
+## RDY on slow rises (benches/rdy_ramp.sp, outside CI)
+
+A bench of slow rises from zero, 1 ms and 10 ms, from a 10 Ohm supply to
+the corner's input and from a current source ramping to 0.2 mA, with the
+new hand-over (`signoff sim benches/outside_ci.toml rdy_ramp`, schematic,
+extracted rectifier). RDY counted high above VRECT/2 + 0.2 V.
+
+| Corner | feed, rise | VRECT at RDY | VREF at RDY | RDY rises | VOUT error after the rise |
+|---|---|---|---|---|---|
+| tt | supply 1 ms | 1.003 V | 0.572 V | 1 | 0.24 % |
+| tt | supply 10 ms | 0.897 V | 0.357 V | 1 | 0.24 % |
+| tt | 0.2 mA, 1 ms | 0.914 V | 0.406 V | 1 | 0.15 % |
+| tt | 0.2 mA, 10 ms | 0.875 V | 0.338 V | 1 | 0.15 % |
+| ss_cold | supply 1 ms | 0.973 V | 0.071 V | 2 | 0.23 % |
+| ss_cold | supply 10 ms | 1.064 V | 0.369 V | 1 | 0.23 % |
+| ss_cold | 0.2 mA, 1 ms | 1.079 V | 0.392 V | 1 | 0.02 % |
+| ss_cold | 0.2 mA, 10 ms | 1.061 V | 0.368 V | 1 | 0.02 % |
+| ff_hot | supply 1 ms | 0.822 V | 0.504 V | 1 | 0.76 % |
+| ff_hot | supply 10 ms | 0.699 V | 0.345 V | 1 | 0.76 % |
+| ff_hot | 0.2 mA, 1 ms | 0.444 V | 0.025 V | 2 | 14.8 % |
+| ff_hot | 0.2 mA, 10 ms | 0.698 V | 0.344 V | 1 | 14.8 % |
+
+- **Seen.** RDY rises with VREF at 0.34-0.41 V on most slow rises, and at
+  ss_cold (1 ms supply) and ff_hot (1 ms, 0.2 mA) it rises once with VREF
+  near zero and falls again: below about 1 V the output buffer's inverters
+  do not hold RDY low and the 100 fF on RDY only holds it on fast rises.
+  With the new hand-over this early RDY is harmless by itself: the OTA's
+  tail stays steered away until RG has risen, and a fall of RDY empties RG.
+- **Failure at ff_hot, current source.** With 0.2 mA reached in 1 ms or
+  10 ms, VRECT does not settle: it relaxes between 1.62 and 1.93 V with a
+  period of about 40 us, peaks at 2.07 V (above the 1.8 V devices' 1.95 V),
+  and VOUT wanders 1.0-1.35 V (14.8 % 100 us after the rise, 7.8 % at the
+  end of a 1.1 ms run). The limiter as committed before this change does
+  the same (peak 2.07 V, 8.4 %), so it is not from the new hand-over. Cause,
+  as far as traced: the hand-over is over long before the source can lift
+  VRECT to the fine level (RDY at 0.70-0.82 V), so the fine loop meets the
+  onset with the shunt near off, and VREF follows VRECT (about 0.3 V/V at
+  tens of kHz) while the divider gives 0.324 V/V, so the loop's gain around
+  VRECT nearly cancels. `lim_loop` runs with an ideal VREF and cannot see
+  this. Not mended here: the bandgap op-amp's supply rejection (being
+  reworked elsewhere) is the direct cure; a supply condition on RDY would
+  also keep the coarse clamp in charge until VREF is valid. The pending row
+  `rdy_supply_condition` stays, with these figures.
