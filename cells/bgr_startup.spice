@@ -1,29 +1,4 @@
-* bgr_startup.spice -- start-up and ready flag of the bandgap core
-* Ports:
-*   VDD  supply VRECT 0-1.85 V
-*   VB   top of R1 (the dVBE resistor), 0-0.8 V
-*   VC   bottom of R1 (emitter of the 8x PNP), 0-0.8 V
-*   NB   gate of the core's NMOS bias diode (0.5 uA reference), 0-0.75 V
-*   VA   node A of the core (1x PNP, op-amp inverting input): kicked with
-*        ~1 uA while the core is off
-*   PG   gate bus of the core's PMOS mirrors (ready-delay current copy)
-*   RDY  VDD-level CMOS out: high once VREF is valid, low when unpowered
-*   VSS  ground
-* Release rule: the core is "on" only when the PNP branch conducts, sensed as
-*   V(R1) = VB - VC > VTH, VTH = n VT ln(3/2) + n VT ln((It+Ipu)/(It-Ipu))
-*   (weak-inversion pair with a 2:3 width ratio, plus the keeper current Ipu
-*   against the tail It); VTH must stay between the op-amp's worst offset
-*   (3 sigma = 3 mV) and V(R1) at regulation, VT ln 8 (46 mV at -20 C,
-*   54 mV at 27 C, 65 mV at 85 C). The keeper grows with VDD and in the cold
-*   while It (PTAT) shrinks, so It is sized for -20 C at VRECT 1.75 V.
-*   On the off line of equilibria (PNPs off) VB = VC, so the kick stays on.
-*   With no bias at all the comparator is off and the keeper holds the kick on.
-* Ready rule: RDY rises a delay after release, t = CD * VDD/2 / Idl,
-*   CD 1 pF, Idl ~56 nA from the core mirror -> ~14 us, several times the
-*   core's settling after release; any loss of V(R1) (brown-out) drops K,
-*   discharges CD and pulls RDY low at once, so it re-arms by itself.
-* Current once released: tail It 0.6 uA (the keeper flows inside it).
-* MOSFET junctions: ad = as = 0.29*w, pd = ps = 2*(w+0.29) per finger.
+* Bandgap start-up and ready flag
 .subckt bgr_startup VDD VA VB VC NB PG RDY VSS
 * --- V(R1) comparator -------------------------------------------------------
 * pair: lvt, weak inversion at 300 nA a side; VB side 2 units, VC side 3 units
