@@ -171,3 +171,46 @@ extracted rectifier). RDY counted high above VRECT/2 + 0.2 V.
   reworked elsewhere) is the direct cure; a supply condition on RDY would
   also keep the coarse clamp in charge until VREF is valid. The pending row
   `rdy_supply_condition` stays, with these figures.
+
+## Crossings with the new hand-over
+
+The crossings target's benches (chain, startup, startup_slow, dropout, iq,
+trim_dc, onset_dc, ldo_loop, bgr_loop, lim_loop, psrr) at all five crossed
+corners of benches/crossings.toml, no mismatch, schematic blocks with the
+extracted rectifier, two at a time: 344 s in all. (The Makefile's
+`CROSSED` still lists only the first three corners.)
+
+| Row | ss_cold_rclow | ff_hot_rchigh | ff_hot_145 | ss_hot_145 | ff_cold_175 |
+|---|---|---|---|---|---|
+| chain_vout (%) | 0.048 | 0.724 | 0.186 | 0.396 | 0.683 |
+| chain_vrect (V) | 1.852 | 1.845 | 1.856 | 1.859 | 1.844 |
+| startup (us) | 6.65 | 9.48 | 6.39 | **10.30** | 6.02 |
+| startup_slow (%) | 0.0002 | 0.0003 | 0.0004 | 0.0003 | 0.0003 |
+| dropout (V) | 1.192 | 1.189 | 1.188 | 1.194 | 1.194 |
+| ldo_pm (deg) | 60.1 | 52.1 | 54.4 | 55.0 | 55.6 |
+| iq (uA) | 23.6 | 17.6 | 23.0 | **3373** | 23.7 |
+| psrr_stretch (dB) | 23.0 | 20.9 | 22.5 | 20.3 | 24.1 |
+| trim_reach_down / up (%) | 9.69 / 9.05 | 9.71 / 9.08 | 9.69 / 9.05 | 9.69 / 9.05 | 9.71 / 9.09 |
+| bgr_pm (deg) | 47.2 | 71.2 | 57.9 | 64.3 | 59.4 |
+| lim_pm (deg) | 77.4 | 82.0 | 80.6 | 81.2 | 77.2 |
+| onset_peak (V) | 1.853 | 1.848 | 1.847 | 1.784 | 1.918 |
+| onset_reach (%) | 0.25 | 0.53 | 0.91 | 0.30 | 0.49 |
+| onset_hold (%) | 1.00 | 1.35 | 1.43 | 1.00 | **2.88** |
+
+- **ff_cold_175, onset_hold 2.88 %** (was 11.8 %): no longer the
+  hand-over (0.78 % from RDY on) but an overshoot before RDY, with VRECT at
+  1.918 V (0.2 mA source) and VREF above its final value while the
+  reference settles. Not mended.
+- **ss_hot_145, startup 10.30 us** (unchanged): VRECT sits at 1.50 V on the
+  RDY-low clamp and VOUT's last approach is slow (1.1455 V at 9 us, the
+  band's edge 1.1719 V at 10.3 us). With the shunt disabled (diagnosis
+  only) VRECT stays at 1.598 V and VOUT is in the band at about 9.2 us, so
+  the clamp's pull costs about 1.1 us. A higher RDY-low clamp level at hot
+  would mend it, but at ff_cold_175 the onset peak is already 1.918 V; not
+  mended.
+- **ss_hot_145, iq 3373 uA**: the iq bench averages 140-150 us after a
+  1 us rise to 1.6 V; at ss 85 C RDY has not risen by then (the `startup`
+  bench gives RDY at 19.7 us, but in this run RDY is still 0 at 150 us), so
+  the RDY-low clamp at 1.50 V sinks the 10 Ohm feed's current. The `iq`
+  row is judged at tt only; this crossing's figure is a clamp current,
+  not a quiescent one. Not traced further.
