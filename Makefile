@@ -4,7 +4,7 @@ CONFIG  := signoff/nanoharvest.toml
 OUTSIDE := benches/outside_ci.toml
 PYTHON  ?= python3
 
-.PHONY: chain test pytest signoff layout layout-plot sim-% corners-% onset brownout crossings plots minutes tune-lmatch clean
+.PHONY: chain test pytest signoff layout layout-plot sim-% corners-% onset onset-stress brownout crossings plots minutes tune-lmatch clean
 
 # The main job: the whole chain, carrier in, 1.20 V out, at typical.
 chain:
@@ -48,6 +48,11 @@ corners-%:
 # and a brown-out of VRECT.
 onset:
 	signoff sim $(OUTSIDE) onset
+
+# Device stress at carrier onset, +3 and +6 dBm, every corner (about 45
+# minutes side by side).
+onset-stress: layout
+	signoff sim $(OUTSIDE) onset_stress
 
 brownout:
 	signoff sim $(OUTSIDE) brownout --corner tt
