@@ -1,9 +1,12 @@
 """Known answers for the production trim procedure (trim/procedure.py)."""
+import json
 import math
+import os
 
 import pytest
 
-from trim.procedure import MID, TrimError, bit_steps, pick_code, predict, trim, worst_error_pct
+from trim.procedure import (MID, TrimError, bit_steps, box_tc_ppm_per_c, line_regulation_mv_per_v, pick_code,
+                            predict, trim, window_average, window_slope, worst_error_pct, worst_signed)
 
 
 def linear(vmid, steps, log=None):
@@ -98,3 +101,113 @@ def test_worst_error_both_orders():
 def test_worst_error_garbled(bad):
     with pytest.raises(TrimError):
         worst_error_pct(bad)
+
+
+# ---- figures of the sweep (tests/cases/sweep_line.json) -------------------
+
+CASE = json.load(open(os.path.join(os.path.dirname(__file__), "cases", "sweep_line.json")))
+
+
+def test_line_regulation_known_answer():
+    # 12.0 mV/V: a factor of 2 (6 or 24) or a swapped sign (-12) fails
+    assert line_regulation_mv_per_v(CASE["vrect"], CASE["vout"]) == pytest.approx(CASE["line_mv_per_v"], abs=0.01)
+
+
+def test_line_regulation_worst_both_orders():
+    rows = CASE["vout"]
+    assert line_regulation_mv_per_v(CASE["vrect"], rows[::-1]) == pytest.approx(12.0, abs=0.01)
+    # levels given high to low: the same slope
+    assert line_regulation_mv_per_v(CASE["vrect"][::-1], [r[::-1] for r in rows]) == pytest.approx(12.0, abs=0.01)
+    # a falling row of larger magnitude is the worst, with its sign
+    falling = [[1.2030, 1.2000, 1.1985]] + rows       # -15 mV/V
+    assert line_regulation_mv_per_v(CASE["vrect"], falling) == pytest.approx(-15.0, abs=0.01)
+    assert line_regulation_mv_per_v(CASE["vrect"], falling[::-1]) == pytest.approx(-15.0, abs=0.01)
+
+
+def test_box_tc_known_answer():
+    # 71.61 ppm/C from the 1.45 V column; twice or half of it fails
+    assert box_tc_ppm_per_c(CASE["temps"], CASE["vout"]) == pytest.approx(CASE["tc_ppm_per_c"], abs=0.05)
+    # the order of the temperatures does not matter
+    assert box_tc_ppm_per_c(CASE["temps"][::-1], CASE["vout"][::-1]) == pytest.approx(71.608, abs=0.05)
+
+
+def test_box_tc_flat_part():
+    assert box_tc_ppm_per_c([-20, 85], [[1.2, 1.2], [1.2, 1.2]]) == 0.0
+
+
+@pytest.mark.parametrize("vrect, rows", [
+    ([1.45, 1.6, 1.75], []),                                   # no readings
+    ([1.45, 1.6, 1.75], [[1.2, 1.2]]),                          # a reading missing
+    ([1.45, 1.6, 1.75], [[1.2, float("nan"), 1.2]]),            # not a number
+    ([1.45, 1.6, 1.75], [[1.2, None, 1.2]]),
+    ([1.45, 1.6, 1.75], [["1.2", 1.2, 1.2]]),
+    ([1.6, 1.6, 1.6], [[1.2, 1.2, 1.2]]),                       # no span
+    ([1.6], [[1.2]]),
+])
+def test_line_regulation_garbled(vrect, rows):
+    with pytest.raises(TrimError):
+        line_regulation_mv_per_v(vrect, rows)
+
+
+@pytest.mark.parametrize("temps, rows", [
+    ([-20, 27, 85], CASE["vout"][:2]),                          # a temperature's row missing
+    ([-20, 27, 85], [[1.2, 1.2, 1.2], [1.2, 1.2], [1.2, 1.2, 1.2]]),   # a reading missing
+    ([-20, 27, 85], [[1.2, 1.2, 1.2], [1.2, math.inf, 1.2], [1.2, 1.2, 1.2]]),
+    ([27, 27, 27], CASE["vout"]),                               # no span
+    ([-20, 27, 85], [[0.0, 0.0, 0.0]] * 3),                     # not a started output
+])
+def test_box_tc_garbled(temps, rows):
+    with pytest.raises(TrimError):
+        box_tc_ppm_per_c(temps, rows)
+
+
+def test_window_average_and_slope_known_answer():
+    # a ramp of 2 V/s from 1.2 V sampled unevenly: mean over [1, 3] s is
+    # 1.2 + 2 * 2 = 5.2 V, over [1, 2] 4.2 V, over [2, 3] 6.2 V, slope 2 V/s
+    times = [0.0, 0.5, 1.7, 2.2, 3.5, 4.0]
+    values = [1.2 + 2 * t for t in times]
+    assert window_average(times, values, 1.0, 3.0) == pytest.approx(5.2)
+    first, second = window_average(times, values, 1.0, 2.0), window_average(times, values, 2.0, 3.0)
+    assert (first, second) == pytest.approx((4.2, 6.2))
+    assert window_slope(first, second, 2.0) == pytest.approx(2.0)
+    # a falling window gives a negative slope
+    assert window_slope(second, first, 2.0) == pytest.approx(-2.0)
+
+
+def test_window_average_step():
+    # 1 V until 1 s, 3 V after (a 1 ns edge): the mean over [0, 4] is 2.5 V
+    times, values = [0.0, 1.0, 1.0 + 1e-9, 4.0], [1.0, 1.0, 3.0, 3.0]
+    assert window_average(times, values, 0.0, 4.0) == pytest.approx(2.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("times, values, start, stop", [
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 0.5, 2.5),              # window past the run
+    ([0.0, 1.0, 2.0], [1.0, 1.0], 0.5, 1.5),                    # a value missing
+    ([0.0, 2.0, 1.0], [1.0, 1.0, 1.0], 0.5, 1.5),               # times out of order
+    ([0.0, 1.0, 2.0], [1.0, float("nan"), 1.0], 0.5, 1.5),
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 1.5, 0.5),               # empty window
+    ([], [], 0.0, 1.0),
+])
+def test_window_average_garbled(times, values, start, stop):
+    with pytest.raises(TrimError):
+        window_average(times, values, start, stop)
+
+
+@pytest.mark.parametrize("args", [(1.0, 1.1, 0.0), (1.0, 1.1, -1.0), (1.0, None, 1.0), (float("nan"), 1.0, 1.0)])
+def test_window_slope_garbled(args):
+    with pytest.raises(TrimError):
+        window_slope(*args)
+
+
+def test_worst_signed_both_orders():
+    # unequal magnitudes of both signs: -3 is the worst either way
+    assert worst_signed([2.0, -3.0, 1.0]) == -3.0
+    assert worst_signed([1.0, -3.0, 2.0][::-1]) == -3.0
+    assert worst_signed([-2.0, 3.0]) == 3.0
+    assert worst_signed([3.0, -2.0]) == 3.0
+
+
+@pytest.mark.parametrize("bad", [[], [1.0, None], [float("inf")], ["1"]])
+def test_worst_signed_garbled(bad):
+    with pytest.raises(TrimError):
+        worst_signed(bad)

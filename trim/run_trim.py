@@ -2,27 +2,45 @@
 """The `trim` bench: the production procedure on one mismatch sample.
 
 Run by signoff once per corner and sample, with SIGNOFF_HEADER,
-SIGNOFF_NETLIST and SIGNOFF_DIR set. One ngspice session: the procedure
-trims at 27 C and VRECT 1.6 V (each reading from a ramp of VRECT, never from
-.op), then the chosen code is swept over VRECT 1.45/1.6/1.75 V at -20, 27 and
-85 C with 100 uA. Prints `name = value`; exits non-zero on any failure.
+SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP set. One ngspice session: the
+procedure trims at 27 C and VRECT 1.6 V (each reading from a ramp of VRECT,
+never from .op), then the chosen code is swept over VRECT 1.45/1.6/1.75 V at
+-20, 27 and 85 C with 100 uA, and the clamp is read with 1 mA and 2 mA fed
+into VRECT at the corner's temperature. Prints `name = value`; exits
+non-zero on any failure.
 """
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from trim.procedure import TrimError, trim, worst_error_pct  # noqa: E402
+from trim.procedure import (TrimError, box_tc_ppm_per_c, line_regulation_mv_per_v,  # noqa: E402
+                            trim, window_average, window_slope, worst_error_pct,
+                            worst_signed)
 from trim.spice import Session, SpiceError  # noqa: E402
 
 TARGET = 1.20
 TRIM_TEMP, TRIM_VRECT = 27, 1.6
 SWEEP_TEMPS = (-20, 27, 85)
 SWEEP_VRECT = (1.45, 1.6, 1.75)
-# measurement windows at the end of each level of the staircase (seconds); the
-# first level lasts 150 us: RDY comes 10-25 us after power-up and the
-# limiter's hand-over from its coarse clamp (which the 10 Ohm tester supply
-# would otherwise be fighting at ff) takes up to about 100 us more
-WINDOWS = ((148e-6, 150e-6), (158e-6, 160e-6), (168e-6, 170e-6))
+# measurement windows at the end of each level of the staircase (seconds).
+# The first level lasts 220 us: RDY comes 10-25 us after power-up and the
+# limiter's hand-over from its coarse clamp, which the 10 Ohm tester supply
+# fights meanwhile, takes up to about 100 us more at ff; at ss_cold and
+# code 0 the clamp held VRECT at 1.53 V until 150 us and VOUT settled by
+# 200 us. A step of 0.15 V in 1 us lifts VOUT by about 0.1 V, and VOUT takes
+# 20-40 us to come back within 0.1 mV (ss, 85 C), so the later levels last
+# 50 us.
+WINDOWS = ((216e-6, 220e-6), (266e-6, 270e-6), (316e-6, 320e-6))
+# the clamp: 1 mA fed into VRECT from zero, the tester disconnected, then
+# 2 mA. Switching from the tester to the feed at once lifts VRECT by 0.25 V
+# in under 1 us, which can knock the reference out of regulation (RDY fell
+# at ss_cold), so the feed starts the macro itself, as the rectifier does.
+# At 1 mA VRECT then climbs to the fine level at the pace of the limiter's
+# hand-over: within 10 uV from 250 us at ss_cold. After the step to 2 mA it
+# overshoots by about 5 mV and settles within 30 us.
+CLAMP_FEEDS = (1e-3, 2e-3)
+CLAMP_ENDS = (260e-6, 300e-6)
+CLAMP_WINDOWS = tuple((b - 4e-6, b) for b in CLAMP_ENDS)
 VREF_STARTED = 0.45   # below this the reference has not started
 
 
@@ -31,7 +49,8 @@ def build_deck(root, out):
              f".include {root}/cells/nanoharvest.spice\n", f".include {root}/benches/fixture.spice\n",
              open(f"{root}/trim/instrument.sp").read(),
              # the staircase's level ends are the measurement windows' ends
-             ".param " + " ".join(f"t{k + 1}={b}" for k, (_, b) in enumerate(WINDOWS)) + "\n"]
+             ".param " + " ".join(f"t{k + 1}={b}" for k, (_, b) in enumerate(WINDOWS)) + "\n",
+             f".param tl={CLAMP_ENDS[0]}\n"]
     with open(out, "w") as f:
         f.write("* nanoharvest trim instrument\n" + "\n".join(parts) + "\n.end\n")
 
@@ -39,58 +58,100 @@ def build_deck(root, out):
 class Instrument:
     def __init__(self, session):
         self.s = session
+        self.slopes = []     # (label, V/s) of every window read
+
+    def _set(self, **params):
+        for name, value in params.items():
+            self.s.cmd(f"alterparam {name}={value}")
+        self.s.cmd("reset")
+
+    def _window(self, name, a, b, label, node="vout"):
+        """Mean of a node over the window, its slope kept; VREF must be started."""
+        s, mid = self.s, (a + b) / 2
+        s.cmd(f"meas tran {name}r avg v(xdut.vref) from={a} to={b}")
+        if s.value(f"{name}r") < VREF_STARTED:
+            raise SpiceError(f"{label}: reference not started (VREF {s.value(f'{name}r'):.3f} V)")
+        # from the waveform itself: meas keeps only six digits (10 uV)
+        times, values = s.vector("time"), s.vector(f"v({node})")
+        first, second = window_average(times, values, a, mid), window_average(times, values, mid, b)
+        self.slopes.append((f"{label}, {node.upper()}", window_slope(first, second, b - a)))
+        return (first + second) / 2
 
     def run(self, code, temp, levels, t_stop):
-        s = self.s
         v1, v2, v3 = levels
-        s.cmd(f"alterparam code={code}")
-        s.cmd(f"alterparam v1={v1}")
-        s.cmd(f"alterparam v2={v2}")
-        s.cmd(f"alterparam v3={v3}")
-        s.cmd("reset")
-        s.cmd(f"option temp={temp}")
-        s.cmd(f"tran 20n {t_stop} 0 50n")
+        self._set(code=code, v1=v1, v2=v2, v3=v3, tester=1, i1=0, i2=0)
+        self.s.cmd(f"option temp={temp}")
+        self.s.cmd(f"tran 20n {t_stop} 0 50n")
         out = []
-        for k, (a, b) in enumerate(WINDOWS):
+        for k, ((a, b), level) in enumerate(zip(WINDOWS, levels)):
             if b > t_stop * 1.0001:
                 break
-            s.cmd(f"meas tran vo{k} avg v(vout) from={a} to={b}")
-            s.cmd(f"meas tran vr{k} avg v(xdut.vref) from={a} to={b}")
-            if s.value(f"vr{k}") < VREF_STARTED:
-                raise SpiceError(f"code {code}, {temp} C: reference not started "
-                                 f"(VREF {s.value(f'vr{k}'):.3f} V)")
-            out.append(s.value(f"vo{k}"))
+            out.append(self._window(f"vo{k}", a, b, f"code {code}, {temp} C, VRECT {level} V"))
         return out
 
     def vout(self, code):
         return self.run(code, TRIM_TEMP, (TRIM_VRECT,) * 3, WINDOWS[0][1])[0]
 
+    def clamp(self, code, temp):
+        """VRECT at the clamp for each feed, RDY high and VREF started, and
+        the highest VRECT after the step between the feeds."""
+        s = self.s
+        i1, i2 = CLAMP_FEEDS
+        self._set(code=code, tester=0, i1=i1, i2=i2)
+        s.cmd(f"option temp={temp}")
+        s.cmd(f"tran 20n {CLAMP_WINDOWS[-1][1]} 0 50n")
+        out = []
+        for k, ((a, b), feed) in enumerate(zip(CLAMP_WINDOWS, CLAMP_FEEDS)):
+            label = f"code {code}, {temp} C, clamp at {feed * 1e3:g} mA"
+            vrect = self._window(f"cl{k}", a, b, label, node="vrect")
+            s.cmd(f"meas tran cy{k} min v(xdut.rdy) from={a} to={b}")
+            if s.value(f"cy{k}") < 0.9 * vrect:
+                raise SpiceError(f"{label}: RDY low ({s.value(f'cy{k}'):.3f} V)")
+            out.append(vrect)
+        # the highest VRECT after the step to 2 mA (the limiter's step response)
+        s.cmd(f"meas tran cpk max v(vrect) from={CLAMP_ENDS[0]} to={CLAMP_ENDS[1]}")
+        return out, s.value("cpk")
+
 
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     work = os.environ["SIGNOFF_DIR"]
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
     deck = os.path.join(work, "trim.cir")
     build_deck(root, deck)
     session = Session()
     session.load(deck)
     inst = Instrument(session)
     result = trim(inst.vout, TARGET)
-    readings = []
+    rows = []
     for temp in SWEEP_TEMPS:
-        for vr, vo in zip(SWEEP_VRECT, inst.run(result["code"], temp, SWEEP_VRECT, WINDOWS[-1][1])):
+        row = inst.run(result["code"], temp, SWEEP_VRECT, WINDOWS[-1][1])
+        for vr, vo in zip(SWEEP_VRECT, row):
             print(f"# {temp} C, VRECT {vr} V: VOUT {vo:.5f} V ({(vo - TARGET) / TARGET * 100:+.2f} %)")
-            readings.append(vo)
-    worst = worst_error_pct(readings, TARGET)
+        rows.append(row)
+    clamps, peak = inst.clamp(result["code"], corner_temp)
+    for feed, v in zip(CLAMP_FEEDS, clamps):
+        print(f"# {corner_temp:g} C, {feed * 1e3:g} mA into VRECT: VRECT {v:.4f} V")
+    for label, slope in inst.slopes:
+        print(f"# {label} slope {slope:+.3f} uV/us")
     print(f"code = {result['code']}")
     print(f"vout_pretrim_pct = {(result['vmid'] - TARGET) / TARGET * 100:.4f}")
     print(f"vout_trimmed_pct = {result['error_pct']:.4f}")
     print(f"step_min_mv = {min(result['steps']) * 1e3:.4f}")
-    print(f"vout_err_pct = {worst:.4f}")
+    print(f"vout_err_pct = {worst_error_pct([v for row in rows for v in row], TARGET):.4f}")
+    print(f"line_mv_per_v = {line_regulation_mv_per_v(SWEEP_VRECT, rows):.4f}")
+    print(f"tc_ppm_per_c = {box_tc_ppm_per_c(SWEEP_TEMPS, rows):.4f}")
+    # V/s is uV/us
+    print(f"slope_worst_uv_per_us = {worst_signed([v for _, v in inst.slopes]):.4f}")
+    for feed, v in zip(CLAMP_FEEDS, clamps):
+        print(f"vrect_clamp_{feed * 1e3:g}ma_v = {v:.5f}")
+    print(f"vrect_clamp_v = {max(clamps):.5f}")
+    print(f"vrect_clamp_step_peak_v = {peak:.5f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SpiceError, TrimError, KeyError, OSError) as exc:
+    except (SpiceError, TrimError, KeyError, OSError, ValueError) as exc:
         print(f"trim failed: {exc}", file=sys.stderr)
         sys.exit(1)
