@@ -110,7 +110,8 @@ while the core is off.
   rectifier does; VRECT then settles within 10 uV by 250 us at ss_cold.
 - **The limiter rings after the step from 1 to 2 mA** (limiter, outside
   this part): at ff_hot a 225 kHz ring decaying with about 25 us, still
-  +-1.2 mV 100 us later; the first peak reaches 1.90 V (ff_hot), 1.89-
-  1.93 V (ss_cold), 1.90-1.94 V (tt). The bench prints it as
+  +-1.2 mV 100 us later; the first peak reaches 1.91-1.954 V (ff_hot,
+  above 1.95 V in sample 2), 1.89-1.93 V (ss_cold), 1.90-1.94 V (tt), two
+  samples a corner. The bench prints it as
   `vrect_clamp_step_peak_v`. The feed steps by 1 mA in 100 ns, harsher
   than a carrier's change, but the margin to 1.95 V is small.
