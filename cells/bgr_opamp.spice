@@ -44,6 +44,12 @@ XMN2B OUT ND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 * so the gate bus needs no change at the input when VDD moves.
 XMD  OUT OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* gate bus to VDD, 1 pF
+* Holds the mirrors' VSG through fast steps of VDD, which the diode alone
+* follows with a lag: a 1 to 2 mA step into the clamp (VRECT +0.16 V, then
+* -0.2 V within 1 us) starved the core, fired the kick and reset RDY.
+XCPG OUT VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+
 * start aid
 * While the core is off, a bias-free trickle lifts TK and MS1-MS2 pull the
 * compensation node down, so the second stage conducts before the tail has
