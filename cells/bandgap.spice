@@ -49,9 +49,8 @@ XMNL2 IB_LDO NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XMNM IB_LIM NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; IB_LIM, 0.5 uA
 
 * op-amp
-* INN on B, the node of higher impedance, for net negative feedback: the
-* output sinks more current from the gate bus as A rises over B
-XOA VA OAP OAOUT VRECT VSS IBO bgr_opamp
+* INP on B, the node of higher impedance, for net negative feedback
+XOA OAP VA OAOUT VRECT VSS IBO bgr_opamp
 
 * start-up and RDY
 XSU VRECT VA VB VC NB OAIN RDY VSS bgr_startup

@@ -1,5 +1,15 @@
 * Bandgap op-amp
 
+* load resistor string: six units of res_high_po 0.35 x 60 um
+.subckt bgr_opamp_load6 A B VSS
+XU1 A M1 VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
+XU2 M1 M2 VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
+XU3 M2 M3 VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
+XU4 M3 M4 VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
+XU5 M4 M5 VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
+XU6 M5 B VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
+.ends bgr_opamp_load6
+
 * zero resistor string: four units of res_high_po 0.69 x 60 um
 .subckt bgr_opamp_zero4 A B VSS
 XU1 A M1 VSS sky130_fd_pr__res_high_po_0p69 l=60 mult=1 m=1
@@ -13,6 +23,16 @@ XU4 M3 B VSS sky130_fd_pr__res_high_po_0p69 l=60 mult=1 m=1
 * bias diode
 * 0.25 uA from the core; long so the tail copies it well over VDS
 XMB  IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* trickle
+* A bias-free pull-up of ~80 nA into the bias diode keeps a tail on the pair
+* while the core, its own bias source, is off. Without it the output stage
+* could hold the gate bus high: at ss -20 C with +3 mV of offset the core
+* stayed off.
+XMT1 IB VSS K1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT2 K1 VSS K2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT3 K2 VSS K3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT4 K3 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tail
 XM5A TL IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 x 0.25 uA
@@ -29,54 +49,27 @@ XM3  Y Y VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=
 XM4  X Y VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second stage
-* two units of M3 at 2 x 0.25 uA, so VSG6 = VSG3 (no systematic offset)
-XM6A ND X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6B ND X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* three units of M3 at 3 x 0.25 uA, so VSG6 = VSG3 (no systematic offset)
+XM6A OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6B OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6C OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output sink
-* 1:2 copy of the second stage, 1 uA pulled from the output diode
-XMN1  ND ND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN2A OUT ND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN2B OUT ND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second-stage load, 18 units (1.09 MOhm)
+* A resistor, not a sink mirrored from IB: IB comes from the mirror bus that
+* OUT drives, so a mirrored sink closes a local positive loop of gain ~1
+* (phase margin -33 degrees in the first cut).
+XRL1 OUT L1 VSS bgr_opamp_load6
+XRL2 L1 L2 VSS bgr_opamp_load6
+XRL3 L2 VSS VSS bgr_opamp_load6
 
-* output diode
-* One unit of the core's mirror: OUT sits one VSG below VDD and follows it,
-* so the gate bus needs no change at the input when VDD moves.
-XMD  OUT OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* gate bus to VDD, 1 pF
-* Holds the mirrors' VSG through fast steps of VDD, which the diode alone
-* follows with a lag: a 1 to 2 mA step into the clamp (VRECT +0.16 V, then
-* -0.2 V within 1 us) starved the core, fired the kick and reset RDY.
-XCPG OUT VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
-
-* start aid
-* While the core is off, a bias-free trickle lifts TK and MS1-MS2 pull the
-* compensation node down, so the second stage conducts before the tail has
-* any current to slew it. Once the core runs, MX (a copy of its bias, four
-* times the trickle's worst) holds TK near VSS; nothing that grows with VDD
-* reaches the loop in regulation. The pull is two l=20 in series: a faster
-* one leaves X far below its level when the core answers, and VOUT
-* overshoots to 1.4 V.
-XMT1 TK VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.2-0.55 uA
-XMXA TK IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 4 x 0.25 uA
-XMXB TK IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXC TK IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXD TK IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS1 CZ TK S1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS2 S1 TK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* compensation
-* To VDD, so X follows VDD above the loop's bandwidth; RZ ~ 8 units
-XCC  CZ VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
-XRZ1 X Z1 VSS bgr_opamp_zero4
+* Miller compensation
+XCC  CZ OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=1
+XRZ1 X Z1 VSS bgr_opamp_zero4 ; RZ ~ 1/gm6, 8 units
 XRZ2 Z1 CZ VSS bgr_opamp_zero4
 
 * estimated wire loads
 CWX  X VSS 5f
 CWY  Y VSS 5f
 CWT  TL VSS 5f
-CWN  ND VSS 5f
-CWK  TK VSS 3f
 CWO  OUT VSS 10f
 .ends bgr_opamp

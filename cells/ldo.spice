@@ -7,12 +7,12 @@ X1 VRECT VREF VOUT IB VSS FB FB ldo_core
 .subckt ldo_core VRECT VREF VOUT IB VSS FBOUT FBIN
 
 * bias
-* IB's 1 uA into two lvt units of W/L 8/4, copied in 0.5 uA units; VSG under 0.55 V
+* IB's 1 uA into two lvt units of W/L 2/2, copied in 0.5 uA units; VSG ~0.55 V
 * keeps the IB pin ~0.9 V above VSS at 1.45 V for the bandgap's sink
-XMB1 IB IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB2 IB IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB3 BN IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA into BN
-XMB4 BNC IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA into BNC
+XMB1 IB IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2 IB IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB3 BN IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA into BN
+XMB4 BNC IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA into BNC
 XMNB BN BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NMOS unit, 0.5 uA
 * wide-swing cascode bias: W/L a 1/60 of the cascodes' lifts VGS ~0.15 V,
 * which leaves ~0.15 V across the folding sinks
@@ -22,20 +22,15 @@ XMB5 BP BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMPC BP BP VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tail, 3 x 0.5 uA
-* Units of W/L 8/4 keep the tail saturated at 1.45 V, ss -20 C. With 2/2
-* its current grew with VRECT, and the sinks' mismatch, referred through the
-* pair's gm, moved VOUT by up to 9 mV/V in trimmed parts.
-XMT1 TAIL IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMT2 TAIL IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMT3 TAIL IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT1 TAIL IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2 TAIL IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT3 TAIL IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
 * lvt for headroom: VREF 0.6 + VSG 0.6 + tail 0.2 V fit in 1.45 V at ss -20 C;
-* W/L 20/1 in weak inversion at 0.75 uA, 20 um2 of gate for offset.
-* Bulk on TAIL, in a well of their own: on VRECT, the body effect raised VSG
-* by 55 mV over VRECT 1.45-1.75 V and took the tail's headroom.
-XM1 N1 VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2 N2 FBIN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* W/L 10/1 in weak inversion at 0.75 uA, 10 um2 of gate for offset
+XM1 N1 VREF TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2 N2 FBIN TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * folding sinks, 3 x 0.5 uA each
 * 0.75 uA is left in each cascode branch

@@ -115,3 +115,81 @@ while the core is off.
   samples a corner. The bench prints it as
   `vrect_clamp_step_peak_v`. The feed steps by 1 mA in 100 ns, harsher
   than a carrier's change, but the margin to 1.95 V is small.
+
+## Line regulation: three attempts, none kept (R11, R15)
+
+Figures from the schematic. "DC line" is VOUT's slope over VRECT 1.45-1.75 V
+from a DC sweep of the started macro, no mismatch, at the corner's
+temperature (a probe deck, not a bench); "trimmed" is the `trim` bench's
+`line_mv_per_v` over samples 1-5 of each corner (worst of -20, 27, 85 C).
+Samples are not the same parts from one netlist to the next: a device added
+or removed shifts the order of the mismatch draws. Kept design (the first
+cut's op-amp and LDO): DC line 7.4 (ss_cold), 7.3 (tt), 10.5 mV/V (ff_hot);
+trimmed 7.2-11.5 mV/V (two samples a corner).
+
+1. **Op-amp output as a current into a diode of the mirror unit.** The
+   second stage (two units of M3, 0.5 uA) feeds an NMOS 1:2 mirror that
+   pulls 1 uA out of a PMOS diode of the core's mirror unit, which is the
+   gate bus: it sits one VSG below VRECT and follows it. The pair's inputs
+   swapped to keep the sense. A bias-free trickle, taken away by a copy of
+   the op-amp's bias once the core runs, is the start aid. DC line
+   -0.63 / -0.05 / +1.84 mV/V (ss_cold / tt / ff_hot); systematic offset
+   0.04 mV (was -0.43); loop gain 38.7-40.4 dB (was 52). With 5 pF and 8
+   zero units from X to VSS: bgr_pm 110.5 deg at tt, but `startup` 11.8 us
+   at tt (X starts at VSS, the core runs at full current, VOUT 1.59 V, and
+   X slews back on the tail). With the capacitor to VDD: 75.5 us at tt (the
+   trickle into the second stage brings the core to about 15 % and its tail
+   slews X from VDD at 8 mV/us); adding a pull of X gated by the trickle
+   node: 16.3 us, the core overshoots and falls back to the off line once,
+   since the zero resistor lets X spring back toward the capacitor's node.
+2. **Compensation split between VDD and VSS.** 0.9 pF to each rail through
+   the zero resistor puts X near VDD/2 at power-up: `startup`
+   4.9 / 7.5 / 3.6 us, bgr_pm 74 / 77 / 69 deg, DC line as in 1, but VDD
+   reaches the second stage through the half to VSS: psrr at 10 kHz
+   18.8 / 17.3 / 19.9 dB (VREF path 24.9 / 23.5 / 26.0 dB).
+3. **Compensation to VDD, the trickle pulling the compensation node, LDO
+   tail.** 1.8 pF from X through 8 zero units to VDD; the trickle (0.2-0.55
+   uA) lifts a node TK that gates two w=0.5 l=20 NMOS in series pulling the
+   compensation node down while the core is off; four copies of the
+   op-amp's bias hold TK at 10-36 mV in regulation. (A single l=20 pull:
+   startup 6.3 / 7.3 / 5.3 us with VOUT peaking at 1.34-1.40 V; pulling to
+   the second stage's diode instead of VSS: no overshoot, 9.9 us at
+   ss_cold; a capacitor to a diode-referenced node oscillated.)
+   - Trimmed samples then read 2.0-4.9 (tt), 2.2-9.3 (ss_cold), 2.2-4.5
+     mV/V (ff_hot). **Cause: the LDO.** In ss_cold sample 5 (code 14,
+     -20 C) VREF moved -0.6 mV/V and VOUT 9.3 mV/V, most of it between
+     1.45 and 1.5 V: the LDO's tail (lvt W/L 2/2) sat at the edge of
+     saturation (VSD 0.18 V at 1.45 V) and its current grew with VRECT, so
+     the folding sinks' mismatch, referred through the pair's gm, moved
+     VOUT; the pair's bulk on VRECT added 55 mV of VSG over the span.
+     **Fix tried:** bias and tail units W/L 8/4, pair W/L 20/1 with its
+     bulk on the tail (that sample 1.0 mV/V).
+   - With both: trimmed 1.46-2.24 (tt), 1.36-2.23 (ss_cold), -2.10-2.61
+     mV/V (ff_hot); `startup` 6.9 / 8.0 / 5.7 us (VOUT peak 1.27-1.31 V);
+     startup_slow, startup_offset, dropout, iq (21.1 uA), trim_dc met;
+     bgr_pm 74.6 / 77.4 / 70.0 deg; ldo_pm 92.1 / 92.9 / 90.9 deg; psrr at
+     10 kHz 42.1 / 39.0 / 43.8 dB (1 kHz 62.1 / 55.7 / 58.7; 100 kHz
+     23.2 / 20.6 / 24.5; worst 17.7 / 17.3 / 16.5; VREF path
+     49.2 / 46.4 / 50.8); trim row 0.78 % worst, clamp 1.84-1.90 V.
+   - **Not kept: two binding rows.** `chain` at ss_cold: the run settled in
+     a second operating point, VREF 1.19 V, VOUT 2.38 V, VRECT 2.53 V, held
+     for all 300 cycles (tt and ff_hot met). `onset_peak` at ss_cold
+     1.9466 V against 1.95 V (first cut 1.854 V): the start aid pulls X
+     past its level while VRECT already sits at the coarse clamp, VREF
+     overshoots to 1.21 V and VRECT rings over the clamp. The pull's length
+     moves it between 1.945 and 2.06 V.
+   - **A 1 to 2 mA step into the clamp reset RDY** (ss_cold sample 2): VRECT
+     rose to 2.05 V and fell 0.2 V within 1 us; the gate bus, following
+     through its diode with a lag, starved the core, the kick fired and RDY
+     fell for 20 us, so the limiter went back to its coarse clamp (VRECT
+     1.73 V at 2 mA, still climbing 16 uV/us in its window). 1 pF from the
+     gate bus to VRECT removed it (VRECT settles at 1.904 V) but raised
+     `onset_peak` at ss_cold to 2.06 V.
+   - The LDO change alone, with the first cut's op-amp, also moved
+     `onset_peak` at ss_cold to 1.981 V, so it is not kept either.
+
+Kept: the first cut (op-amp and LDO unchanged). The line row stays on the
+pending list. The next step is a start aid that brings the second stage to
+its level without overshoot (so that `onset_peak` keeps its margin),
+checked against a second operating point from `chain`'s preset, and the
+LDO's tail change checked together with the limiter's hand-over.
