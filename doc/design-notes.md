@@ -28,11 +28,8 @@ from the schematic (ngspice, SKY130 models) unless stated.
   stiff feed, VRECT overshot to 2.00 V at tt: the fine loop was too slow
   (0.5 uA tail, 2 pF Miller). Fix: 1 uA tail and a single 1 pF Miller
   capacitor; the peak now equals the final level, 1.862 V.
-- **Supply rejection short of the stretch goal (ldo).** 21-23 dB at 10 kHz
-  against 40 dB: the Miller capacitor ties the pass gate to VOUT, so the
-  rejection is about the loop gain at 10 kHz, and the zero-load output pole
-  keeps the loop bandwidth near 100 kHz within the current budget. Open;
-  gate-to-supply tracking of the pass device is the next attempt.
+- **Supply rejection short of the stretch goal (ldo).** See "Supply
+  rejection of the whole macro" below.
 
 ## Rectifier
 
@@ -239,3 +236,90 @@ What it costs, and what is still open:
   or `let` live in their run's plot and vanish after the next `tran`; a `>`
   inside `let` is taken as output redirection. Fix: values carried across
   runs in `set` variables, comparisons written with `gt`, `lt` and `and`.
+
+## Supply rejection of the whole macro
+
+- **The bench used an ideal reference and bias (psrr, R10).** It drove the
+  LDO alone with VREF from a source, read 21-23 dB at 10 kHz and hid the
+  reference's path. Fix: `psrr` drives the whole macro's VRECT (rectifier
+  idle, bandgap, limiter, LDO, 100 pF, 100 uA) and prints no figure unless
+  the operating point is the started one. The first cut then read 18.3 /
+  15.9 / 20.1 dB at 10 kHz (tt / ss_cold / ff_hot), about 0 dB from 100 kHz
+  to 1 MHz, and 32.2 / 29.2 / 34.0 dB from VRECT to VREF at 10 kHz.
+- **Three attempts at 40 dB at 10 kHz.** Each path needs 47 dB (R15).
+  1. Cascode compensation in the LDO: the capacitor runs from VOUT into the
+     folding node, not onto the pass gate. At 7.2 pF the LDO alone read
+     42-53 dB but `startup` missed at ss_cold (11.6 us); at 3.6 pF
+     `startup` 5.7 / 6.4 / 5.3 us, `ldo_pm` about 93 deg, the macro
+     26.0 / 22.8 / 27.8 dB. Kept. The reference's path now limits.
+  2. The bandgap op-amp's output as a current into a diode of the mirror
+     unit, so the gate bus follows VRECT: the macro 38.5 / 35.2 / 38.5 dB,
+     but `startup` 31.1 us at tt (the output rests at VRECT with no current
+     and the 0.25 uA tail slews 5 pF). Reverted.
+  3. The same with 2 pF: 40.0 / 37.3 / 39.3 dB, but `bgr_pm` 42.8 / 45.9 /
+     41.7 deg and `startup` 19.2 us. Reverted.
+  The stretch row stays missed at 22.8 dB (ss_cold) and is pending.
+
+## Line regulation and the trim staircase
+
+- **Trimmed parts read 38-54 mV/V at ss_cold (R11).** Cause: settling.
+  A 0.15 V step of VRECT in 1 us lifts VOUT by about 0.1 V, and VOUT takes
+  20-40 us to return; the 10 us levels read it on the way. Fix: the first
+  level lasts 220 us (the hand-over still climbed at 150 us at code 0,
+  ss_cold, 5.2 mV off), later levels 50 us; every window prints VOUT's
+  slope (under 0.1 uV/us).
+- **Settled, 7.2-11.5 mV/V remain, against a 3 mV/V budget (R15).** It is
+  the reference's: the op-amp's second stage drives a resistor to VSS, so
+  the gate bus follows VRECT only through a change at the input, and the
+  first stage's bias-free trickle grows with VRECT. Three attempts:
+  1. The op-amp's output as a current into a mirror diode (as in the
+     supply-rejection attempt 2): DC line -0.6 / -0.05 / +1.8 mV/V, but
+     `startup` 11.8 us at tt with 5 pF to VSS, 75.5 us with it to VDD.
+  2. Compensation split between VDD and VSS: `startup` 4.9 / 7.5 / 3.6 us,
+     but the rejection at 10 kHz fell to 17.3-19.9 dB.
+  3. Compensation to VDD with a trickle-gated pull on its node, plus an
+     LDO tail kept in saturation at 1.45 V (bias and tail W/L 8/4, pair
+     W/L 20/1 with its bulk on the tail; the saturated tail had carried
+     9.3 mV/V in one ss_cold sample): trimmed 1.4-2.6 mV/V at every
+     corner, rejection 42.1 / 39.0 / 43.8 dB at 10 kHz. Not kept: `chain`
+     at ss_cold settled in a second operating point (VREF 1.19 V, VOUT
+     2.38 V, VRECT 2.53 V) for all 300 cycles, and `onset_peak` at ss_cold
+     read 1.9466 V (first cut 1.854 V) as the start aid overshot. The LDO
+     change alone also moved `onset_peak` at ss_cold to 1.981 V.
+  The first cut's op-amp and LDO stay; `line_regulation` is pending with
+  these figures. The next step is a start aid that brings the second stage
+  to its level without overshoot, checked against the chain's preset.
+
+## Clamp under mismatch
+
+- **Switching a trimmed part from the tester to a current feed knocked the
+  reference out (trim bench, ss_cold).** VRECT jumped 0.25 V in under 1 us,
+  RDY fell and the limiter went back to its coarse clamp. Fix: the 1 mA and
+  2 mA feeds start the macro from zero, as the rectifier does.
+- **The clamp rings after a 1 to 2 mA step (limiter).** A 225 kHz ring with
+  its first peak at 1.91-1.954 V at ff_hot (trim bench's
+  `vrect_clamp_step_peak_v`, two samples). Cause and fix under "Loop
+  fixtures" below.
+
+## Limiter hand-over
+
+- **VOUT left its band at RDY (onset_dc).** VOUT reached its 2 % band a few
+  us after power-up, then fell at RDY: 6.07 % (tt), 10.45 % (ss_cold),
+  11.8 % at the ff, -20 C crossing (0.2 mA source). No row saw it, since
+  `onset_reach` reads 45-50 us. Cause: at RDY the coarse sink on the shunt
+  gate (1.09 uA at tt) was cut at once while the OTA, its pair not yet
+  switched, sank only 0.58 uA (0.34 against 1.14 uA at ss_cold), so the
+  coarse level fell 0.09-0.17 V within 1 us and VREF and VOUT followed.
+  Attempts:
+  1. The OTA switched in slowly by an nfet on RG, the coarse sink fading
+     with RG: in band at every corner, but `startup` at ff_hot 51.9 us
+     (VOUT +2.24 % as the OTA's sink came in against the stiff supply).
+  2. The coarse sink fading with RG, the OTA joining at RDY: the sink
+     stepped up at RDY (VRECT +80 mV in 0.5 us at ff_hot): 5.98 %.
+  3. As 2, plus an lvt pfet (W/L 4/0.5, gate RG) that takes the OTA's tail
+     while RG is low: 0.99 % at tt, but -2.23 % at ff_hot, where it let go
+     only after the coarse sink had faded.
+  Fix: the same pfet at W/L 0.42/1, which lets go at RG 0.3-0.45 V while the
+  coarse sink still carries most of its current; RG is emptied by an
+  inverter on RDY. `onset_hold` (new row, counted from the first time VOUT
+  is within 1 %) reads 0.99-1.43 % at the three corners, both sources.
