@@ -62,3 +62,44 @@ staircase, waiting for the limiter's hand-over. The whole run in CI
 (`.ci/run` in a fresh clone of commit 3a6eecc, pytest included, with its
 planted fault) took 7.9 minutes, with three other runs on the machine. The
 model bench, the one the plan expected to be longest, is not built yet.
+
+## Rectifier, drawn and extracted
+
+`signoff run signoff/rectifier.toml` (DRC with the KLayout deck and Magic's
+full rules, netgen LVS, C-only extraction, the `pce` bench on the extracted
+netlist, and the layout fault) ended SIGNOFF PASS on the drawn rectifier's
+first clean layout. The layout is about 203 x 188 um. PCE at 0 dBm into
+10 kOhm (`pce`, each corner; the extracted figures are from the final CI run
+named in the README):
+
+| Corner | PCE, schematic | Rin, schematic | Rin, extracted |
+|---|---|---|---|
+| tt | 65.8 % | 915 Ohm | 937 Ohm |
+| ss_cold | 62.3 % | 1006 Ohm | 1014 Ohm |
+| ff_hot | 59.7 % | 878 Ohm | 901 Ohm |
+
+Rin moved 2.4 % at tt with extraction, under the 10 % that would call for
+retuning the L-match, so the match stays as tuned.
+
+## Device stress in the rectifier
+
+Largest voltage across any terminal pair of any rectifier device (`stress`,
+whole chain, cycles 201-300), before the NMOS of stages 2 and 3 moved into
+isolated p-wells (schematic, commit a840b4c) and after (extracted layout):
+
+| Corner | +3 dBm before | +6 dBm before | +3 dBm after | +6 dBm after |
+|---|---|---|---|---|
+| tt | 2.173 V (X3N to body) | 2.219 V | 1.850 V (VRECT-VSS) | 1.857 V |
+| ss_cold | 2.279 V | 2.319 V | 1.851 V | 1.858 V |
+| ff_hot | 2.051 V (X3P to body) | 2.103 V | 1.841 V | 1.850 V |
+
+Carrier onset from zero (`make onset-stress`, the first 30 us, extracted
+rectifier, sources of commit 88fbeb6, about 50 minutes for the six runs side
+by side): the largest pair is VRECT to VSS at every corner and power, at the
+coarse clamp before RDY.
+
+| Corner | +3 dBm | +6 dBm | RDY at |
+|---|---|---|---|
+| tt | 1.680 V | 1.681 V | 14.9 / 14.5 us |
+| ss_cold | 1.833 V | 1.834 V | 23.0 / 22.2 us |
+| ff_hot | 1.493 V | 1.496 V | 9.9 / 9.7 us |
