@@ -32,6 +32,11 @@ XRT22 RT21 RT22 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XRT23 RT22 RT23 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XRT24 RT23 RT24 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XRT25 RT24 FBOUT VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
+* ---- lead across the upper string: 8.4 pF, zero ~15 kHz, pole ~46 kHz
+* Above ~50 kHz the tap follows VRECT at ~1 instead of 0.324. VREF follows
+* VRECT too, up to about the divider ratio near the bandgap's own crossover;
+* with the tap alone at 0.324 the two paths cancel there and the loop rings.
+XCFF FBOUT VRECT sky130_fd_pr__cap_mim_m3_1 w=64 l=64 m=1
 XRB1 FBOUT RB1 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
@@ -99,10 +104,12 @@ XND S S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * node, so the coarse loop is a two-pole loop (SG, VRECT) split by CC
 XMP2 SGOUT S K1 VRECT sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Miller across the shunt, for both loops: the fine loop (through XSW) needs
-* CC > 3 x 0.324 gm1 CRECT/gmS ~ 0.5 pF, the coarse one CC > 3 gSG CRECT/gmS,
-* gSG = I_XPD/(2 n Vt); 1 pF. On SG, not on the OTA output: with RDY low the
-* OTA is cut off from it.
-XCC SGOUT VRECT sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+* CC > 3 x gm1 CRECT/gmS ~ 1.5 pF with the lead's tap gain of ~1, the coarse
+* one CC > 3 gSG CRECT/gmS, gSG = I_XPD/(2 n Vt); 2 pF. On SG, not on the OTA
+* output: with RDY low the OTA is cut off from it. More than 2 pF lifts the
+* shunt's gate with VRECT at power-up for longer than XPD can bear: at 3 pF a
+* 1 us ramp to 1.6 V settled VOUT in 10.2 us at ss_cold, against 9.5 us.
+XCC SGOUT VRECT sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=1
 
 * ---- estimated wire loads
 CW1 SGOUT VSS 20f $ estimated wire load
