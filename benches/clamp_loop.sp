@@ -4,10 +4,11 @@ Coarse clamp loop gain
 * mirrored by MP2 onto the shunt gate against the sink XPD), is a feedback
 * loop; its least phase margin over shunt currents 10 uA, 100 uA, 1 mA and
 * 2 mA (coarse_pm_min_deg).
-* Fixture: the limiter loop fixture with rdyon = 0: the limiter's RDY held
-* at VSS while the bandgap runs started (RDY low exists at DC only with the
-* start-up's kick on; the ready delay that keeps it low after the core has
-* started is a transient). The bandgap still gives VREF and IB_LIM.
+* Fixture: the limiter loop fixture with the limiter's RDY wired to VSS
+* while the bandgap runs started, its own RDY on its wire load (RDY low
+* exists at DC only with the start-up's kick on; the ready delay that keeps
+* it low after the core has started is a transient). The bandgap still gives
+* VREF and IB_LIM.
 * One copy of limiter_core, probed twice at the same operating point (Tian);
 * x = SGOUT (driver), y = SGIN (the shunt's gate); the tap break is closed.
 * Every crossing of |T| = 1 is judged (the Miller loop through CC crosses
@@ -16,18 +17,18 @@ Coarse clamp loop gain
 * current (up to four operating points, each correcting the feed by the
 * shunt's shortfall, until within 2 %), then checks the state: VREF within
 * 0.55-0.65 V, the dVBE resistor R1 above 20 mV (bandgap started), the
-* limiter's RDY low, its hand-over node RG low (PD1 bypassed: the coarse
-* level of RDY low), the shunt within 5 % of its target. A point that is not
+* limiter's hand-over node RG low (PD1 bypassed: the coarse level of RDY
+* low), the shunt within 5 % of its target. A point that is not
 * in that state prints a margin of 0.
 .include benches/lim_fixture.spice
-.save v(vrect) v(vref) v(rdy) v(rdyl) v(fbout) v(fbin) v(sgin) v(xbg.vb) v(xbg.x1.vc) v(xlim.rg) i(vif) i(vis)
+XLIM vrect vref ibm 0 0 fbout fbin sgout sgin limiter_core
+.save v(vrect) v(vref) v(rdy) v(fbout) v(fbin) v(sgin) v(xbg.vb) v(xbg.x1.vc) v(xlim.rg) i(vif) i(vis)
 .control
 let rv = @rpr[resistance]
 set rv = "$&rv"
 echo "clamp_loop: rectifier stand-in $rv Ohm"
 set pmmin = 1000
 set allok = 1
-alterparam rdyon = 0
 alterparam rgn = 0
 alterparam vrn = 1.7
 foreach ua 10 100 1000 2000
@@ -55,12 +56,11 @@ foreach ua 10 100 1000 2000
   end
   let vs = v(vrect)
   let vr = v(vref)
-  let rd = v(rdyl)
   let vr1 = v(xbg.vb) - v(xbg.x1.vc)
   let rg = v(xlim.rg)
-  let ok = (vr gt 0.55) and (vr lt 0.65) and (rd lt 0.1) and (rg lt 0.3) and (vr1 gt 0.02) and (er lt 0.05)
+  let ok = (vr gt 0.55) and (vr lt 0.65) and (rg lt 0.3) and (vr1 gt 0.02) and (er lt 0.05)
   set okv = "$&ok"
-  echo "clamp_loop: shunt $ua uA: drain $&ish A, vrect $&vs vref $&vr rdy $&rd v(R1) $&vr1 RG $&rg state $&ok"
+  echo "clamp_loop: shunt $ua uA: drain $&ish A, vrect $&vs vref $&vr v(R1) $&vr1 RG $&rg state $&ok"
   * the state's fingerprint: the shunt's current, the reference branch's
   * current and the RDY buffer's input (low once ready)
   let fp1 = @m.xbg.x1.xmpr.msky130_fd_pr__pfet_01v8_lvt[id]

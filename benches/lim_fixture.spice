@@ -11,19 +11,19 @@
 * The macro's other blocks on the same VRECT: the bandgap (started; VREF,
 * IB_LIM and RDY to the limiter), the LDO with 100 pF and 100 uA on VOUT, the
 * fuse bank at code 16 from VOUT, the top level's wire loads.
-* Switches of the fixture (parameters, 1 mOhm-1 Ohm on, 1e15 Ohm off):
-*   rdyon = 1: the limiter's RDY is the bandgap's; 0: held at VSS (the coarse
-*              clamp: RDY low exists at DC only with the start-up's kick on,
-*              the bandgap's ready delay being a transient)
-*   stiff = 1: VRECT held at 1.85 V by a stiff source (the shunt's reach)
+* The bench places the limiter, XLIM, with its RDY wired as it needs.
+* VRECT held at 1.85 V by a stiff source (the shunt's reach): stiff = 1.
+* A step of the stand-in's current, ISTEP (istep at 2 us, 10 ns edges), is
+* zero at the operating point and in AC.
 * Breaks: FBOUT/FBIN (divider tap to OTA) and SGOUT/SGIN (shunt gate), each
 * a 0 V probe source VIF/VIS plus a probe current source IIF/IIS into the
 * load side; the bench sets which one carries the AC.
 .include benches/fixture.spice
 .include benches/trim_code.spice
 .param rout={vdd < 1.5 ? 29.0k : (vdd > 1.7 ? 12.1k : 25.5k)}
-.param ifeed=300u rdyon=1 stiff=0
+.param ifeed=300u istep=0 stiff=0
 IF 0 vrect {ifeed}
+ISTEP 0 vrect DC 0 PULSE(0 {istep} 2u 10n 10n 1 2)
 RPR vrect 0 {rout}
 XCO1 vrect 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=86 m=1
 XCO2 vrect 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=86 m=1
@@ -36,9 +36,6 @@ XL vrect vref vout ibl 0 ldo
 CL vout 0 100p
 RLOAD vout 0 12k
 XF vout t4 t3 t2 t1 t0 0 fuses code={code_typ}
-RRDY1 rdy rdyl {1 + (1-rdyon)*1e15}
-RRDY0 rdyl 0 {1 + rdyon*1e15}
-XLIM vrect vref ibm rdyl 0 fbout fbin sgout sgin limiter_core
 VIF fbin fbout DC 0 AC 0
 IIF 0 fbin DC 0 AC 0
 VIS sgin sgout DC 0 AC 0

@@ -1,8 +1,8 @@
 Limiter fine loop gain
 * Rows: lim_pm (locked; least margin over shunt currents 10 uA, 100 uA,
-* 1 mA at the clamp: pm_min_deg), lim_pm_high (the project's own; least over
-* 1, 1.5 and 2 mA: pm_high_min_deg) and lim_shunt_reach (the project's own:
-* shunt_ma).
+* 1 mA at the clamp: pm_min_deg), lim_step_damping (the project's own; least
+* damping ratio of a feed step's ring over 10 uA-2 mA: step_zeta_min) and
+* lim_shunt_reach (the project's own: shunt_ma).
 * Fixture: the limiter loop fixture (the bandgap started on the same VRECT,
 * the LDO, the rectifier's stand-in with its output resistance and storage).
 * One copy of limiter_core, probed twice at the same operating point (Tian:
@@ -28,23 +28,33 @@ Limiter fine loop gain
 * the same operating point again (the shunt's current, the reference
 * branch's current, the RDY buffer's input). A point that is not in that
 * state prints a margin of 0.
-* Caveat (design notes, limiter loop): a 10 % step of the stand-in's current rings
-* at 160-230 kHz with a damping ratio of 0.02-0.25 at every shunt current
-* and corner. At 100 uA and above the ring does not show at a crossing of
-* |T| = 1 (near the bandgap's own crossover T dips to about 2 dB at tt but
-* does not cross), so those margins overstate the loop's damping.
+* The step: from the same started state (VRECT and VREF within 1 mV of the
+* checked ones at its start), the stand-in's current steps up by 10 % of
+* the shunt's current (at 2 us, 10 ns edges) and VRECT is followed for
+* 40 us. Its extrema are found with a hysteresis of 2 % of the first
+* excursion. Each swing between neighbouring extrema is compared with the
+* one before, and the largest ratio r gives the damping ratio of the
+* lightest ring, zeta = -ln r / sqrt(pi^2 + ln^2 r) (a second-order ring's
+* swings fall by r every half period); with only two extrema, r is the
+* second's distance from the final level over the first's. No ring prints
+* zeta = 1, a growing one a negative zeta. A margin of 45 deg is a damping
+* ratio of 0.42 (r = 0.23). The step sees what the margin at |T| = 1 can
+* miss: a lightly damped pair of closed-loop poles near a pair of zeros of
+* T where |T| stays above 1, as when VREF's response to VRECT cancels the
+* tap's near the bandgap's own crossover.
 * The shunt's reach: VRECT held at 1.85 V by a stiff source, the tap seen by
 * the OTA pulled 0.1 V above its own (VIF at 0.1 V), so the OTA drives the
 * shunt gate as high as it can through the RDY switch; the shunt's drain
 * current, in mA (0 if the bandgap is not started).
 .include benches/lim_fixture.spice
-.save v(vrect) v(vref) v(rdy) v(rdyl) v(fbout) v(fbin) v(sgin) v(xbg.vb) v(xbg.x1.vc) i(vif) i(vis)
+XLIM vrect vref ibm rdy 0 fbout fbin sgout sgin limiter_core
+.save v(vrect) v(vref) v(rdy) v(fbout) v(fbin) v(sgin) v(xbg.vb) v(xbg.x1.vc) i(vif) i(vis)
 .control
 let rv = @rpr[resistance]
 set rv = "$&rv"
 echo "lim_loop: rectifier stand-in $rv Ohm"
 set pmmin = 1000
-set pmhmin = 1000
+set zmin = 1000
 set allok = 1
 foreach ua 10 100 1000 1500 2000
   destroy all
@@ -71,11 +81,13 @@ foreach ua 10 100 1000 1500 2000
   end
   let vs = v(vrect)
   let vr = v(vref)
-  let rd = v(rdyl)
+  let rd = v(rdy)
   let vr1 = v(xbg.vb) - v(xbg.x1.vc)
   let dtap = abs(v(fbout) - v(vref))
   let ok = (vr gt 0.55) and (vr lt 0.65) and (rd gt 0.9 * vs) and (vr1 gt 0.02) and (dtap lt 0.01) and (er lt 0.05)
   set okv = "$&ok"
+  set vsv = "$&vs"
+  set vrv = "$&vr"
   echo "lim_loop: shunt $ua uA: drain $&ish A, vrect $&vs vref $&vr rdy $&rd v(R1) $&vr1 |tap-vref| $&dtap state $&ok"
   * the state's fingerprint: the shunt's current, the reference branch's
   * current and the RDY buffer's input (low once ready)
@@ -142,17 +154,127 @@ foreach ua 10 100 1000 1500 2000
       set pmmin = "$&pm"
     end
   end
-  if $ua gt 999
-    if pm lt $pmhmin
-      set pmhmin = "$&pm"
-    end
+
+  * step of the stand-in's current, from the checked state
+  let ist = 0.1 * $tgt
+  alterparam istep = $&ist
+  reset
+  tran 20n 42u 0 20n
+  let v0 = v(vrect)[0]
+  let r0 = v(vref)[0]
+  let st = (abs(v0 - $vsv) lt 1m) and (abs(r0 - $vrv) lt 1m)
+  set v0s = "$&v0"
+  if st lt 0.5
+    echo "lim_loop: shunt $ua uA: the step did not start from the checked state"
+    set okv = 0
   end
+  linearize v(vrect)
+  let vv = v(vrect)
+  let tv = time
+  let v0 = $v0s
+  let n = length(vv)
+  * the first excursion sets the hysteresis
+  let k0 = 0
+  while tv[k0] lt 2u
+    let k0 = k0 + 1
+  end
+  let ex = vecmax(abs(vv[k0,n-1] - v0))
+  let h = 0.02 * ex
+  let vf = mean(vv[n-201,n-1])
+  * extrema with hysteresis; the ratio of neighbouring swings between them
+  * (rsw, free of the final level), or with two extrema only, the second's
+  * distance from the final level over the first's (rdv)
+  let up = 1
+  let cur = vv[k0]
+  let tc = tv[k0]
+  let last = 0
+  let sw = 0
+  let tlast = 0
+  let nx = 0
+  let rsw = 0
+  let rdv = 0
+  let tsw = 0
+  let tdv = 0
+  let k = k0
+  while k lt n
+    let turn = 0
+    if up gt 0
+      if vv[k] gt cur
+        let cur = vv[k]
+        let tc = tv[k]
+      else
+        if cur - vv[k] gt h
+          let turn = 1
+        end
+      end
+    else
+      if vv[k] lt cur
+        let cur = vv[k]
+        let tc = tv[k]
+      else
+        if vv[k] - cur gt h
+          let turn = 1
+        end
+      end
+    end
+    if turn gt 0
+      if nx eq 1
+        let rdv = abs(cur - vf) / abs(last - vf)
+        let tdv = 2 * (tc - tlast)
+      end
+      if nx gt 0
+        let swn = abs(cur - last)
+        if nx gt 1
+          if swn / sw gt rsw
+            let rsw = swn / sw
+            let tsw = 2 * (tc - tlast)
+          end
+        end
+        let sw = swn
+      end
+      let last = cur
+      let tlast = tc
+      let nx = nx + 1
+      let up = -up
+      let cur = vv[k]
+      let tc = tv[k]
+    end
+    let k = k + 1
+  end
+  let rmax = rsw
+  let tring = tsw
+  if nx lt 3
+    let rmax = rdv
+    let tring = tdv
+  end
+  let zeta = 1
+  let fring = 0
+  if rmax gt 0
+    let lr = ln(rmax)
+    let zeta = -lr / sqrt(pi^2 + lr^2)
+    let fring = 1 / tring
+  end
+  if ex eq 0
+    let zeta = 0
+  end
+  if $okv lt 0.5
+    let zeta = 0
+    set allok = 0
+  end
+  echo "lim_loop: shunt $ua uA: step first excursion $&ex V, $&nx extrema"
+  echo "step_ratio_{$ua}ua = $&rmax"
+  echo "ring_{$ua}ua_hz = $&fring"
+  echo "zeta_{$ua}ua = $&zeta"
+  if zeta lt $zmin
+    set zmin = "$&zeta"
+  end
+  alterparam istep = 0
 end
 echo "state_ok = $allok"
 * row lim_pm: least over 10 uA, 100 uA and 1 mA
 echo "pm_min_deg = $pmmin"
-* row lim_pm_high: least over 1, 1.5 and 2 mA
-echo "pm_high_min_deg = $pmhmin"
+* row lim_step_damping: least over 10 uA to 2 mA
+echo "step_zeta_min = $zmin"
 
 * ---- the shunt's reach at VRECT = 1.85 V, gate driven fully on by the loop
 destroy all
@@ -164,7 +286,7 @@ op
 let ish = @m.xlim.xms.msky130_fd_pr__nfet_01v8[id]
 let vs = v(vrect)
 let vr = v(vref)
-let rd = v(rdyl)
+let rd = v(rdy)
 let vg = v(sgin)
 let vr1 = v(xbg.vb) - v(xbg.x1.vc)
 let ok = (vr gt 0.55) and (vr lt 0.65) and (rd gt 0.9 * vs) and (vr1 gt 0.02)
