@@ -108,7 +108,7 @@ XMP2 SGOUT S K1 VRECT sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 p
 * one CC > 3 gSG CRECT/gmS, gSG = I_XPD/(2 n Vt); 2 pF. On SG, not on the OTA
 * output: with RDY low the OTA is cut off from it. More than 2 pF lifts the
 * shunt's gate with VRECT at power-up for longer than XPD can bear: at 3 pF a
-* 1 us ramp to 1.6 V settled VOUT in 10.2 us at ss_cold, against 9.5 us.
+* 1 us ramp to 1.6 V settled VOUT in 10.2 us at ss_cold (9.9 us at 2 pF).
 XCC SGOUT VRECT sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=1
 
 * ---- estimated wire loads
