@@ -323,3 +323,79 @@ What it costs, and what is still open:
   coarse sink still carries most of its current; RG is emptied by an
   inverter on RDY. `onset_hold` (new row, counted from the first time VOUT
   is within 1 %) reads 0.99-1.43 % at the three corners, both sources.
+
+## Loop fixtures
+
+- **Loop benches biased from ideal sources (R12).** ldo_loop, lim_loop and
+  bgr_loop took VREF and bias from sources, and the limiter's stand-in for
+  the rectifier had no output resistance. Fix: every loop bench takes VREF,
+  bias and RDY from a started bandgap on the same VRECT (hints toward the
+  started state, then a check of it at each point and at each AC operating
+  point; a point that is not started prints a margin of 0). The stand-in
+  carries the rectifier's output resistance at the clamp, 25.5 kOhm (tt),
+  29.0 kOhm (ss_cold), 12.1 kOhm (ff_hot): rectifier and L-match alone at
+  +3 dBm, VRECT held at 1.80 and 1.90 V, schematic. ldo_pm moved from
+  53.5-58.4 to 49.7-59.9 deg and bgr_pm stayed at 57.5-63.6 deg.
+- **The limiter's fine loop rang with the real reference (lim_loop).** With
+  the bandgap feeding VREF, VREF follows VRECT near the bandgap's own
+  crossover (180-205 kHz) by about the divider ratio (0.324), so the tap's
+  path and VREF's cancel there. Broken at the tap, the path through VREF
+  alone is positive feedback, so the bench now breaks the loop at the
+  shunt's gate, which every path passes. There the margin read 14.6 deg
+  (tt), 27.9 (ss_cold), 14.2 (ff_hot) at 10 uA, and a step of the feed rang
+  VRECT at 156-233 kHz with damping 0.02-0.25 at every current, also where
+  the AC margin read 100 deg (lightly damped zeros of T where |T| stays
+  above 1). A new row, `lim_step_damping`, judges the step (at least 0.42,
+  the damping of a 45 deg margin). Attempts:
+  1. An RC low-pass on VREF at the OTA, about 10 kHz, bypassed while RDY is
+     low: margins 66-70 deg, but the bypass put 8 pF on VREF, `startup` at
+     ss_cold 62.7 us.
+  2. The same at about 50 kHz without a bypass: `startup` at ss_cold
+     11.3-19.1 us, because VREF's 600 kOhm output resistance charges it.
+  3. A lead capacitor from VRECT to the tap and a larger Miller capacitor.
+     10.5 pF with 3 pF: `startup` at ss_cold 10.19 us (the Miller capacitor
+     lifts the shunt's gate during the ramp); with 1 pF the damping missed
+     at ff_hot.
+  Fix: an 8.4 pF lead (zero about 15 kHz, pole about 46 kHz) and 2 pF of
+  Miller capacitance: lim_pm 76-86 deg, damping 0.47-0.72 (limiter before
+  the hand-over change below was merged).
+- **The clamp's 225 kHz ring after a 1 to 2 mA step** is the same loop.
+
+## RDY on slow rises
+
+- **RDY rises below the reference's headroom (rdy_ramp, outside CI).** On
+  rises of 1 ms and 10 ms RDY rises at VRECT 0.88-1.00 V (tt), 0.97-1.08 V
+  (ss_cold) and 0.45-0.82 V (ff_hot), with VREF 0.03-0.57 V; at ss_cold
+  (1 ms supply) and ff_hot (1 ms, 0.2 mA source) it rises twice, because
+  below about 1 V the ready buffer's inverters do not hold RDY low. With the
+  hand-over's RG the early RDY does little by itself, but at ff_hot with the
+  0.2 mA source VOUT is 2.07-2.58 % off after the rise (14.8 % before the
+  fine loop's compensation). Three bias-free supply detectors, each on its
+  own bench:
+  1. A diode stack behind a current limiter, mirrored against a regular
+     pull-up: the flag rose at 0.32-0.94 V, since below 1 V the pull-up
+     carries less than the mirror's leakage.
+  2. An lvt pull-up against an nfet on VRECT over an nfet diode: firm hold
+     from zero, but the sense never won (no switching at tt or ff_hot).
+  3. An lvt pull-up against a stronger sense with switched hysteresis:
+     clean single switching, but at 1.54 / 1.71 / 1.32 V (tt / ss_cold /
+     ff_hot), outside the 1.2-1.35 V window.
+  Not built; pending. The next attempt sets the threshold with a narrow
+  pfet_01v8 and nfet_01v8 stack at about 10 nA, both near their
+  zero-temperature point (0.985 / 1.025 / 0.901 V and 0.571 / 0.622 /
+  0.512 V), fed from a bounded pull-up.
+
+## Crossings
+
+- **iq at ss, 85 C, 1.45 V read 3373 uA (make crossings).** The iq bench
+  reads at 140-150 us; at that crossing RDY rises at about 20 us but the
+  hand-over's RG climbs at about 7 mV/us, not 13, and reaches VRECT only
+  after about 250 us, so the coarse clamp (1.50 V) still sinks the 1.6 V,
+  10 Ohm feed's current. It is a clamp current, not a quiescent one. Listed
+  with the crossings in signoff/pending.
+- **startup at ss, 85 C, 1.45 V read 10.30 us.** The RDY-low clamp holds
+  the 1.6 V, 10 Ohm feed at 1.50 V and slows VOUT's last approach by about
+  1.1 us. A higher RDY-low clamp level would mend it, but the fast, cold
+  crossing's onset already peaks at 1.918 V. Listed.
+- **onset_hold at ff, -20 C, 1.75 V read 2.88 %:** an overshoot before RDY
+  while the reference settles, 0.78 % from RDY on. Listed.
