@@ -1,16 +1,4 @@
-* bgr_loop -- loop gain of the bandgap op-amp loop (row bgr_pm), Tian probe
-* The probe breaks the loop between the op-amp output (OAOUT, driver side)
-* and the PMOS mirror gate bus it drives (OAIN). The core's two feedback
-* paths (negative through node B, positive through node A) both close
-* through OAIN, so the probe sees the net loop. T is positive for negative
-* feedback; phase margin = 180 deg + phase of T at |T| = 1.
-* Fixture: the bandgap's own loads, not stand-ins: the
-* LDO (bias IB_LDO, VREF, 100 pF and 100 uA on VOUT) and the limiter (bias
-* IB_LIM, VREF, RDY) on the same VRECT, the fuse bank setting code 16 from
-* VOUT, the top level's wire loads. VRECT from a 10 Ohm source at the
-* corner's {vdd}. The start-up is released and RDY high (the started state):
-* the bench checks it and prints a margin of 0 where the operating point is
-* another state.
+* Bandgap loop gain
 .include benches/fixture.spice
 .include benches/trim_code.spice
 VS vs 0 {vdd}

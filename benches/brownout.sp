@@ -1,6 +1,4 @@
-* brownout -- VRECT dips from 1.6 V to 0.8 V for 10 us; the reference must re-arm, 100 uA
-* Outside CI (make brownout). Prints VOUT's deviation from the started
-* operating point 50 us after the dip ends, and RDY before, in and after it.
+* Brown-out of VRECT
 .include cells/nanoharvest.spice
 .include benches/fixture.spice
 .include benches/trim_code.spice

@@ -1,8 +1,7 @@
-* fixture.spice -- parts of the test fixture shared by the macro-level benches
-*
-* fuses: the external fuse bank on the trim pins, each pin through 10 kOhm to
-* VOUT (bit 1) or to VSS (bit 0). A bit's idle resistor is 1 TOhm, so one
-* subckt serves every code and `alterparam` can change the code.
+* Bench fixture parts
+
+* fuse bank, 10 kOhm to VOUT or VSS a pin
+* An idle resistor is 1 TOhm, so one subckt serves every code under alterparam.
 .subckt fuses VOUT T4 T3 T2 T1 T0 VSS code=16
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
@@ -18,9 +17,8 @@ RT3L T3 VSS {10k + b3*1e12}
 RT4H T4 VOUT {10k + (1-b4)*1e12}
 RT4L T4 VSS {10k + b4*1e12}
 .ends fuses
-*
-* rfidle: the 50 Ohm differential RF port with no carrier (VRECT forced
-* through its test pin instead)
+
+* idle RF port, 50 Ohm differential
 .subckt rfidle RFP RFN VSS
 RP RFP VSS 25
 RN RFN VSS 25

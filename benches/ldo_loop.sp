@@ -1,18 +1,4 @@
 LDO loop gain
-* Serves the specification row "LDO phase margin of at least 45 degrees from
-* zero to 300 uA" (ldo_pm). One copy of ldo_core, probed twice (Tian's two
-* injections, a voltage and then a current, at the same operating point):
-* x = FBOUT (the divider tap, driver side), y = FBIN (the error amplifier's
-* input, load side); T is positive for negative feedback and the phase
-* margin is 180 deg + the phase of T at |T| = 1.
-* Fixture: the macro's own
-* bandgap, started, gives VREF and IB_LDO; the limiter loads IB_LIM, VREF and
-* RDY as in the macro; the fuse bank sets code 16 from VOUT; the top level's
-* wire loads on VREF, the bias lines and RDY. VRECT from the corner's {vdd}
-* through 10 Ohm, shared by every block as on the chip. 100 pF plus the load.
-* The operating point must be the started one: VREF within 0.55-0.65 V, RDY
-* high, the dVBE resistor R1 carrying at least 20 mV. Where it is not, the
-* bench prints a margin of 0 (the row fails rather than judge another state).
 .include benches/fixture.spice
 .include benches/trim_code.spice
 .param iload = 0

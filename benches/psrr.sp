@@ -1,7 +1,4 @@
-* psrr -- supply rejection of the whole macro, VRECT to VOUT, 100 uA
-* Row psrr_stretch: rejection at 10 kHz. Also printed: at 1 and 100 kHz, the
-* worst from 10 kHz to 1 MHz, and VRECT to VREF at 10 kHz (the reference's
-* path alone). Both paths reach VOUT: VREF's through the LDO's gain of 2.
+* Supply rejection of the macro
 .include cells/nanoharvest.spice
 .include benches/fixture.spice
 .include benches/trim_code.spice

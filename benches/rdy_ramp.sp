@@ -1,12 +1,4 @@
-* rdy_ramp -- slow rises of VRECT from zero, 1 ms and 10 ms, with RDY's early rise, 100 uA + 100 pF, code chosen at typical
-* Outside CI (signoff sim benches/outside_ci.toml rdy_ramp). RDY has no
-* supply condition of its own: on a slow rise it comes once VRECT reaches
-* about 0.8-1.0 V, below the reference's headroom. Two feeds, each rising in
-* 1 ms and in 10 ms: a supply to the corner's input through 10 Ohm, and a
-* current source to 0.2 mA (a weak carrier, which the limiter's shunt could
-* hold down if the fine loop acted on a low VREF). Figures: the lowest VRECT
-* at which RDY rises, the most rises of RDY in one run, and the worse
-* |VOUT - 1.20 V| from the end of the rise to 100 us later.
+* Slow rises of VRECT
 .include cells/nanoharvest.spice
 .include benches/fixture.spice
 .include benches/trim_code.spice

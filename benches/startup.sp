@@ -1,9 +1,4 @@
-* startup -- reference and LDO start-up from a 1 us ramp of VRECT to 1.6 V, 100 uA
-* Row startup: time from the start of the ramp until VOUT stays within 2 % of
-* its final value. The final value is not the run's own end: it is the
-* started operating point at the same corner and code, found separately and
-* accepted only if VREF lies on the started branch (a run that settles in a
-* wrong state never meets it and reports the whole run as its settling time).
+* Start-up from a 1 us ramp
 .include cells/nanoharvest.spice
 .include benches/fixture.spice
 .include benches/trim_code.spice

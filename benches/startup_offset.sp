@@ -1,14 +1,4 @@
-* startup_offset -- self-biased start-up with the bandgap op-amp's offset at +-3 mV (3 sigma), 1 ms ramp, 100 uA
-* Row startup_offset (project's own; run at -20 C, where the PNPs conduct
-* last): the slow ramp of startup_slow with an offset source in series with
-* the op-amp's VB input (bandgap_core's OAP port), once with each sign. An
-* offset of the wrong sign can hold the core on the off line of equilibria if
-* the start-up releases before the PNP branch conducts. Each run must reach
-* the started solution found with the same offset (VREF 0.55-0.65 V and
-* V(R1) >= 20 mV); the figure is the worse |VOUT - final| 50 us after the
-* ramp ends, or 100 when a reference run is not on the started branch.
-* The blocks are wired as in the top level (cells/nanoharvest.spice) with the
-* rectifier left out: VRECT is driven through 10 Ohm.
+* Slow start-up with op-amp offset
 .include benches/fixture.spice
 .include benches/trim_code.spice
 .param vsup={vdd} s0=0 vos=0

@@ -1,7 +1,4 @@
-* startup_slow -- self-biased start-up from a 1 ms ramp of VRECT to the corner's supply, 100 uA
-* Row startup_slow: |VOUT - final| 50 us after the ramp ends, where the final
-* value is the started operating point at the same corner and code, found
-* separately and accepted only if VREF lies on the started branch.
+* Start-up from a 1 ms ramp
 .include cells/nanoharvest.spice
 .include benches/fixture.spice
 .include benches/trim_code.spice

@@ -1,13 +1,4 @@
-* trim_dc -- bandgap trim segment at the corner's supply
-* Rows: trim_reach_down, trim_reach_up, trim_node, trim_ron; and the design
-* review's case that a missing VOUT must read code 0 (R2).
-* Figures are in terms of VOUT = 2 VREF (the LDO divider is exactly 2), so
-* percentages of VREF are percentages of VOUT.
-* Fixture: VRECT from a 10 Ohm source, ramped 0 -> {vdd} in 1 us for every
-* code (no .op start: the core has an off state); trim pins through 10 kOhm to
-* a "VOUT" node (1.2 V, or 0 for the R2 case) when the bit is 1, else to VSS;
-* bias outputs into the next stages' diode-connected pfets; VREF loaded by the
-* LDO and limiter input gates (0.2 pF).
+* Trim segment at DC
 .param b4=1 b3=0 b2=0 b1=0 b0=0 vo=1.2
 VS vs 0 pwl(0 0 1u {vdd})
 RS vs vrect 10
