@@ -72,6 +72,56 @@ run" is the run named in the README's results.
      - Low
      - Minutes per bench measured; the model runs grid points side by side.
      - ``make minutes`` (run records)
+   * - R9
+     - Stage-3 NMOS bodies on VSS while their drains swing 0.2-0.5 V above
+       the clamped VRECT: 2.05-2.32 V drain to body at +3 and +6 dBm.
+     - High
+     - NMOS of stages 2 and 3 in isolated p-wells on their stage's low node,
+       over a deep n-well on VRECT: 1.84-1.86 V, extracted.
+     - Row ``rectifier_stress``; ``make onset-stress`` (run records)
+   * - R10
+     - The supply-rejection bench used an ideal reference and bias and hid
+       the reference's path.
+     - Medium
+     - The bench drives the whole macro's VRECT and checks the started
+       state first.
+     - ``psrr`` (stretch row ``psrr_stretch``, missed, pending)
+   * - R11
+     - The trim sweep's 10 us levels were not settled (38-54 mV/V at
+       ss_cold).
+     - Medium
+     - Settled levels with their slopes printed; the line sensitivity that
+       remains (7.2-11.5 mV/V) is the reference's; three attempts recorded.
+     - ``trim`` figures ``line_mv_per_v``, ``tc_ppm_per_c``; pending
+       ``line_regulation``
+   * - R12
+     - Loop benches biased from ideal sources, no rectifier output
+       resistance; the coarse clamp's loop and the clamp under mismatch
+       unmeasured.
+     - High
+     - Bias, VREF and RDY from a started bandgap; the stand-in carries
+       12-29 kOhm; the fine loop judged at the shunt-gate break and by a
+       step. This found the fine loop ringing with the real reference,
+       mended by a lead capacitor and 2 pF of Miller capacitance.
+     - Rows ``lim_pm``, ``lim_step_damping``, ``lim_coarse_pm``, ``clamp``
+   * - R13
+     - A deep n-well ring strapped to the wrong net passes LVS.
+     - High
+     - The ring is the n-well of the stage-3 PMOS (body VRECT), so LVS sees
+       its net.
+     - Layout fault ``dnw_ring_strap.patch`` (LVS fails on it)
+   * - R14
+     - +6 dBm puts up to 2 mA into the shunt, beyond the shown ranges.
+     - Medium
+     - Margins and the clamp shown to 2 mA; shunt reach measured.
+     - Rows ``lim_step_damping``, ``lim_coarse_pm``, ``lim_shunt_reach``
+       (11.6-19.1 mA), ``clamp``, ``rectifier_stress`` at +6 dBm
+   * - R15
+     - Budget arithmetic: two 46 dB paths give 39.98 dB; 5 mV/V of line
+       leaves 0.09 % for load.
+     - Low
+     - 47 dB per path; line at most 3 mV/V.
+     - ``psrr`` (VREF path printed); ``trim`` line figure
    * - S1
      - RDY raised as soon as the PNP branch conducts, with VREF a third of
        its final value: the enabled limiter empties the storage and the
