@@ -7,12 +7,12 @@ let tp = 1/915e6
 * 25 steps a cycle: peaks and times, not millivolts
 let tstep = tp/25
 * no preset: every node starts at 0 V
-tran $&tstep 120u 0 $&tstep uic
+tran $&tstep 200u 0 $&tstep uic
 meas tran vrect_peak_v max v(vrect)
 meas tran vout_peak_v max v(vout)
-meas tran vrect_end_v avg v(vrect) from=115u to=120u
-meas tran vout_end_v avg v(vout) from=115u to=120u
-meas tran vref_end_v avg v(xdut.vref) from=115u to=120u
+meas tran vrect_end_v avg v(vrect) from=195u to=200u
+meas tran vout_end_v avg v(vout) from=195u to=200u
+meas tran vref_end_v avg v(xdut.vref) from=195u to=200u
 let vout_end_err_pct = abs(vout_end_v - 1.2) / 1.2 * 100
 echo "vout_end_err_pct = $&vout_end_err_pct"
 meas tran t_rdy when v(xdut.rdy)=0.8 rise=1
