@@ -3,7 +3,10 @@ Design review
 
 Two rounds of review read the specification and the plan, without
 simulation, and reported faults with a failing case each. The first round
-gave R1 to R8, the second R9 to R15 and six cases of its own (S1 to S6).
+gave R1 to R8, the second R9 to R15 and six cases of its own (S1 to S6),
+and a reading of the third revision (the drawn rectifier's p-wells, the
+LDO's cascode compensation, the limiter's hand-over and lead capacitor)
+gave N1 to N7.
 Each row gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. High means a binding row or the
 silicon would fail; medium, a figure that no row saw; low, a record or a
@@ -165,3 +168,56 @@ run" is the run named in the README's results.
      - Not built yet: the model carries them and its turn-on time is
        checked against the transistor onset.
      - Pending list (model row)
+   * - N1
+     - A 1 ms rise from a weak carrier at ss_cold: RDY rises at VRECT
+       0.45-1.08 V and the fine loop takes the shunt 23-35 us later, at
+       0.49-1.14 V, where the tap (0.326 VRECT) can exceed a VREF that is
+       not yet valid, so a weak carrier could rest low.
+     - Medium
+     - Not built: RDY's supply condition (three attempts recorded), or the
+       proposed latch that lets RG charge only after the coarse stack has
+       conducted. The slow rises from 0.2 mA reach the clamp at every
+       corner, with VOUT 2.1-2.6 % off at ff_hot.
+     - ``rdy_ramp`` (outside CI); pending ``rdy_supply_condition``
+   * - N2
+     - The deep n-well's ring is the stage-3 PMOS well, whose p+ drains at
+       X3 swing 0.2-0.5 V above it on every peak; with the isolated p-wells
+       and their n+ this forms a p+/n-well/p-well/n+ path (latch-up), which
+       neither the models nor a C-only extraction show.
+     - Medium
+     - Not mended yet: the proposed fix is a separate n-well for the
+       stage-3 PMOS with a VSS guard ring between it and the deep n-well,
+       the ring's net checked from the extraction.
+     - Pending ``rectifier_latchup_guard``
+   * - N3
+     - The accuracy budget with the measured line term (11.5 mV/V over
+       0.5 V, 0.48 %) adds to 2.13 % at the code chosen at typical.
+     - Low
+     - The chain rows are measured, not budgeted (0.72 % worst); the line
+       term is pending.
+     - Rows ``chain_vout``, ``trim``; pending ``line_regulation``
+   * - N4
+     - The LDO's new margin was read with an ideal reference, and no
+       start-up figure was given after the change.
+     - Low
+     - Held: ldo_loop now takes VREF and bias from the started bandgap
+       (92.6 deg at tt) and ``startup`` reads 5.4-6.6 us.
+     - Rows ``ldo_pm``, ``startup``
+   * - N5
+     - Rin 930-1014 Ohm gives 21-22 % match loss against a 12-14 % budget.
+     - Low
+     - The pce row's figure is output power over available power, so it
+       includes the match; it is met with margin (55.9 % worst).
+     - ``pce`` prints Rin and match loss
+   * - N6
+     - The rectifier is 203 um wide against a 200 x 200 um box.
+     - Low
+     - Its area (38,200 um2) fits; the width is 3 um over. Not reshaped.
+     - Pending ``rectifier_area``
+   * - N7
+     - The carrier onset run ended at 120 us, before the slow hand-over
+       ends (about 170 us after onset); CI minutes not recorded.
+     - Low
+     - The onset run lasts 200 us; minutes per bench are in the run
+       records.
+     - ``make onset``, ``make minutes``
