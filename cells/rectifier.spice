@@ -31,14 +31,15 @@ XC3N X3N RFN sky130_fd_pr__cap_mim_m3_1 w=28 l=58 m=1
 * on S2 it stays near 1 V.
 XMN3P X3P X3N S2 S2 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12
 XMN3N X3N X3P S2 S2 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12
-* PMOS n-wells are the deep n-well's ring, body VRECT
+* PMOS in their own n-wells on VRECT, a VSS guard ring away from the
+* deep n-well: a body on its ring made a p+/n-well/p-well/n+ path
 XMP3P X3P X3N VRECT VRECT sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20
 XMP3N X3N X3P VRECT VRECT sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20
 
 * ---- storage ----
 * S1, S2 3.2 pF: both half-cells feed them, ripple at 2f, I/(2 f C) = 30 mV at 180 uA
-XCS1 S1 VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=27 m=1
-XCS2 S2 VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=27 m=1
+XCS1 S1 VSS sky130_fd_pr__cap_mim_m3_1 w=57 l=28.4 m=1
+XCS2 S2 VSS sky130_fd_pr__cap_mim_m3_1 w=57 l=28.4 m=1
 * VRECT 4 x 7.4 pF = 29.6 pF, the onset budget's ~30 pF
 XCO1 VRECT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=86 m=1
 XCO2 VRECT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=86 m=1

@@ -55,7 +55,7 @@ device rect_n8 nfet_01v8_lvt 8
 device rect_n12 nfet_01v8_lvt 12
 device rect_p20 pfet_01v8 20
 mim rect_cc 28 58
-mim rect_cs 60 27
+mim rect_cs 57 28.4
 mim rect_co 43 86
 
 load rectifier -silent
@@ -128,55 +128,89 @@ proc wire {x0 y0 sign nf pmos gnet dnet snet} {
 
 # ---- devices ---------------------------------------------------------------
 # Row A (y 14.4) in the deep n-well: stage-3 and stage-2 NMOS in isolated
-# p-wells at their stage's low node, the stage-3 PMOS in the well's ring.
-# Row B (y -12.2) on the substrate: stage-1 NMOS, stage-1 and stage-2 PMOS.
+# p-wells at their stage's low node. Row B (y -12.2) on the substrate:
+# stage-1 NMOS, stage-1 and stage-2 PMOS. Row C (y 28.0) on the substrate:
+# the stage-3 PMOS, each in its own n-well on VRECT inside a VSS guard ring.
 set ya 14.4
 set yb -12.2
+set yc 28.0
 foreach {side sign} {P 1 N -1} {
     set o [other $side]
     set x [expr {-$sign}]
-    # row A: cell, x, pmos, gate, drain, source
     # cell, fingers, PMOS, x, y, gate, drain, source
-    foreach {cell nf pmos xc yc g d s} [list \
+    foreach {cell nf pmos xc yy g d s} [list \
             rect_n12 12 0 4.6 $ya X3$o X3$side S2 \
             rect_n8 8 0 14.0 $ya X2$o X2$side S1 \
-            rect_p20 20 1 23.2 $ya X3$o X3$side VRECT \
+            rect_p20 20 1 23.2 $yc X3$o X3$side VRECT \
             rect_n6 6 0 3.2 $yb X1$o X1$side VSS \
             rect_p20 20 1 12.2 $yb X1$o X1$side S1 \
             rect_p20 20 1 25.1 $yb X2$o X2$side S2] {
-        place $cell [expr {$x * $xc}] $yc $sign
-        wire [expr {$x * $xc}] $yc $sign $nf $pmos $g $d $s
+        place $cell [expr {$x * $xc}] $yy $sign
+        wire [expr {$x * $xc}] $yy $sign $nf $pmos $g $d $s
     }
 }
 
+# a tap line from (x1, y1) to (x2, y2), li with its contacts, as the kit's
+# deep n-well ring draws it; type n or p
+proc tapline {type x1 y1 x2 y2} {
+    r li [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+    if {$x1 == $x2} {
+        r ${type}sc [expr {$x1 - 0.085}] [expr {$y1 + 0.215}] [expr {$x2 + 0.085}] [expr {$y2 - 0.215}]
+    } else {
+        r ${type}sc [expr {$x1 + 0.215}] [expr {$y1 - 0.085}] [expr {$x2 - 0.215}] [expr {$y2 + 0.085}]
+    }
+    r ${type}sd [expr {$x1 - 0.185}] [expr {$y1 - 0.185}] [expr {$x2 + 0.185}] [expr {$y2 + 0.185}]
+}
+
+# a strap from a tap line's point (x, y) up to m2, and its riser to a bus
+proc strap {x y net} {
+    sq mcon $x $y 0.17
+    r m1 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
+    sq via1 $x $y 0.26
+    r m2 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
+    riser $x $y $net
+}
+
+# ---- stage-3 PMOS guard rings -------------------------------------------------
+# p+ substrate ring on VSS, 0.6 um outside each n-well (n-well 11.27 x 7.19),
+# so that holes the drains inject on carrier peaks go to VSS.
+foreach sign {1 -1} {
+    set x0 [expr {-$sign * 23.2}]
+    set x1 [expr {$x0 - 6.235}]
+    set x2 [expr {$x0 + 6.235}]
+    set y1 [expr {$yc - 4.195}]
+    set y2 [expr {$yc + 4.195}]
+    tapline p $x1 $y1 $x1 $y2
+    tapline p $x2 $y1 $x2 $y2
+    tapline p $x1 $y1 $x2 $y1
+    tapline p $x1 $y2 $x2 $y2
+    strap [expr {$x0 + 2.8 * $sign}] $y1 VSS
+}
+
 # ---- deep n-well -------------------------------------------------------------
-# One well under row A, ring tied to VRECT. The stage-3 PMOS columns are
-# filled with n-well to the ring, so their bodies are the ring's net and
-# LVS sees it. N-well strips part the p-wells: S2 in the middle (both
-# stage-3 NMOS), S1 on each side (a stage-2 NMOS each).
-set dnw_x 29.5
+# One well under row A, its n+ ring tied to VRECT and no device's body, so
+# LVS does not see its net (make dnw-net checks it). The stage-3 PMOS
+# n-wells lie 4.6 um above it (4.5 um apart, nwell.7). N-well strips part
+# the p-wells: S2 in the middle (both stage-3 NMOS), S1 on each side (a
+# stage-2 NMOS each).
+set dnw_x 18.59
 set dnw_y 5.4
 box values [g -$dnw_x] [g [expr {$ya - $dnw_y}]] [g $dnw_x] [g [expr {$ya + $dnw_y}]]
 sky130::deep_nwell_draw
 foreach s {-1 1} {
     r nwell [expr {$s * 9.1}] [expr {$ya - $dnw_y}] [expr {$s * 10.4}] [expr {$ya + $dnw_y}]
-    r nwell [expr {$s * 17.56}] [expr {$ya - $dnw_y}] [expr {$s * $dnw_x}] [expr {$ya + $dnw_y}]
 }
 
-# ring strap on the RF axis, from the ring's bottom side to its bus
+# ring straps, mirror images, from the ring's bottom side to its bus; off
+# the RF axis, where VRECT drops to its storage
 set dnw_strap VRECT
-set ye [expr {$ya - $dnw_y - 0.03}]
-sq mcon 0 $ye 0.17
-r m1 -0.3 [expr {$ye - 0.2}] 0.3 [expr {$ye + 0.2}]
-sq via1 0 $ye 0.26
-r m2 -0.3 [expr {$ye - 0.25}] 0.3 [expr {$ye + 0.25}]
-riser 0 $ye $dnw_strap
+foreach s {-1 1} { strap [expr {$s * 8.4}] [expr {$ya - $dnw_y - 0.03}] $dnw_strap }
 
 # ---- coupling caps ------------------------------------------------------------
 # w 28 l 58 each, bottom plate (m3) on the RF pin, three a side; the plates
 # of a side are one m3 piece. Top plates (m4) reach their buses through
 # tracks under the caps and drops at x 33.5 (stage 3), 35 (2), 36.5 (1).
-set ycc 53.7
+set ycc 61.8
 foreach {side sign} {P 1 N -1} {
     set x [expr {-$sign}]
     foreach {k xc track xd} {3 17 23.0 33.5 2 49 23.0 35.0 1 81 21.4 36.5} {
@@ -195,19 +229,19 @@ foreach {side sign} {P 1 N -1} {
 }
 
 # ---- storage caps -------------------------------------------------------------
-# S1 (left) and S2 (right): w 60 l 27 beside the devices; VRECT: four of
+# S1 (left) and S2 (right): w 57 l 28.4 beside the devices; VRECT: four of
 # w 43 l 86 below. Bottom plates (m3) on VSS, one piece.
-# capm centres at x -70 and 70; the bottom plates' m4 strips outward
+# capm centres at x -68.5 and 68.5; the bottom plates' m4 strips outward
 set ycs 0
-place rect_cs [expr {-70.0 - 0.73}] $ycs -1
-place rect_cs [expr {70.0 + 0.73}] $ycs 1
+place rect_cs [expr {-68.5 - 0.73}] $ycs -1
+place rect_cs [expr {68.5 + 0.73}] $ycs 1
 set yco -62.0
 foreach xc {-70.5 -23.5 23.5 70.5} {
     place rect_co [expr {$xc - 0.73}] $yco 1
 }
-r m3 -101.5 [expr {$yco - 43.2}] 101.5 [expr {$yco + 43.2}]
-r m3 -101.5 -13.7 -39.6 [expr {$yco + 43.2}]
-r m3 101.5 -13.7 39.6 [expr {$yco + 43.2}]
+r m3 -98.5 [expr {$yco - 43.2}] 98.5 [expr {$yco + 43.2}]
+r m3 -98.5 -13.7 -39.6 [expr {$yco + 43.2}]
+r m3 98.5 -13.7 39.6 [expr {$yco + 43.2}]
 
 # S1, S2 to their top plates
 foreach {net sign} {S1 -1 S2 1} {
@@ -226,6 +260,7 @@ set busx0(VSS) -38.3
 set busx1(VSS) 38.3
 
 # VRECT down the RF axis to a strap over the four top plates
+v2 0 $busy(VRECT)
 sq via3 0 $busy(VRECT) 0.32
 r m4 -0.5 [expr {$busy(VRECT) + 0.4}] 0.5 -17.5
 r m4 -92.0 -18.0 92.0 -17.0
