@@ -4,7 +4,7 @@ CONFIG  := signoff/nanoharvest.toml
 OUTSIDE := benches/outside_ci.toml
 PYTHON  ?= python3
 
-.PHONY: chain test pytest signoff layout layout-plot sim-% corners-% onset onset-stress brownout crossings plots minutes tune-lmatch clean
+.PHONY: chain test pytest signoff layout dnw-net layout-plot sim-% corners-% onset onset-stress brownout crossings plots minutes tune-lmatch clean
 
 # The main job: the whole chain, carrier in, 1.20 V out, at typical.
 chain:
@@ -18,7 +18,7 @@ pytest:
 
 # The pending list first, so that the verdict is the last line; the drawn
 # rectifier's own configuration, then the macro's.
-signoff: layout
+signoff: layout dnw-net
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 	signoff run signoff/rectifier.toml
@@ -30,6 +30,11 @@ layout:
 	mkdir -p build && rm -f build/layout/rectifier.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rectifier.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	@test -s build/layout/rectifier.gds || { echo "no layout written: build/layout.log"; exit 1; }
+
+# The deep n-well's net, read from Magic's extraction: LVS cannot see it,
+# as the well's ring is no device's body.
+dnw-net: layout
+	$(PYTHON) layout/dnw_net.py build/layout/rectifier.gds
 
 # The layout's picture (KLayout's Python module of $PYTHON_EXE).
 layout-plot: layout

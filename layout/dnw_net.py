@@ -1,0 +1,81 @@
+"""Deep n-well net check."""
+# Magic extracts no device on a deep n-well and the ring is no device's
+# body, so LVS cannot see which net the well is strapped to. This reads it
+# from Magic's own extraction of the flattened layout and fails unless
+# every deep n-well lies on VRECT.
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+
+GDS = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/rectifier.gds").resolve()
+TOP = "rectifier"
+WANTED = "VRECT"
+
+
+def fail(message):
+    print(f"FAIL dnw_net: {message}")
+    sys.exit(1)
+
+
+def dnwell_class(tech):
+    """Index of the deep n-well's resistance class in the first extract style."""
+    text = tech.read_text()
+    section = text[text.index("\nextract"):]
+    section = section[:section.index("\nend")]
+    classes = re.findall(r"^\s*resist\s+(\S+)", section.split("\n style", 2)[1], re.M)
+    for i, types in enumerate(classes):
+        if "dnwell" in types:
+            return i
+    fail(f"no deep n-well resistance class in {tech}")
+
+
+def main():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        fail("PDK_ROOT is not set")
+    magic_dir = pathlib.Path(pdk) / "sky130A/libs.tech/magic"
+    if not GDS.is_file():
+        fail(f"no layout at {GDS}")
+    cls = dnwell_class(magic_dir / "sky130A.tech")
+
+    with tempfile.TemporaryDirectory() as tmp:
+        script = pathlib.Path(tmp) / "extract.tcl"
+        script.write_text(f"""crashbackups stop
+drc off
+gds read {GDS}
+load {TOP}
+select top cell
+flatten dnw_flat
+load dnw_flat
+extract no resistance
+extract all
+quit -noprompt
+""")
+        run = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_dir / "sky130A.magicrc"), str(script)],
+            cwd=tmp, capture_output=True, text=True, timeout=300)
+        ext = pathlib.Path(tmp) / "dnw_flat.ext"
+        if run.returncode != 0 or not ext.is_file():
+            print(run.stdout[-2000:], run.stderr[-2000:])
+            fail("Magic wrote no extraction")
+        nets = set()
+        for line in ext.read_text().splitlines():
+            fields = line.split()
+            if not fields or fields[0] not in ("node", "substrate"):
+                continue
+            # node NAME R C x y type, then area and perimeter per class
+            area = float(fields[7 + 2 * cls])
+            if area > 0:
+                nets.add(fields[1].strip('"'))
+
+    if not nets:
+        fail("no deep n-well found in the extraction")
+    if nets != {WANTED}:
+        fail(f"the deep n-well's net is {', '.join(sorted(nets))}, not {WANTED}")
+    print(f"PASS dnw_net: every deep n-well is on {WANTED}")
+
+
+main()
