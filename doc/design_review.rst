@@ -80,7 +80,7 @@ run" is the run named in the README's results.
        the clamped VRECT: 2.05-2.32 V drain to body at +3 and +6 dBm.
      - High
      - NMOS of stages 2 and 3 in isolated p-wells on their stage's low node,
-       over a deep n-well on VRECT: 1.84-1.86 V, extracted.
+       over a deep n-well on VRECT: 1.85-1.86 V, extracted.
      - Row ``rectifier_stress``; ``make onset-stress`` (run records)
    * - R10
      - The supply-rejection bench used an ideal reference and bias and hid
@@ -110,9 +110,9 @@ run" is the run named in the README's results.
    * - R13
      - A deep n-well ring strapped to the wrong net passes LVS.
      - High
-     - The ring is the n-well of the stage-3 PMOS (body VRECT), so LVS sees
-       its net.
-     - Layout fault ``dnw_ring_strap.patch`` (LVS fails on it)
+     - First the ring was the stage-3 PMOS n-well, so LVS saw its net; after
+       N2 the ring's net is read from Magic's extraction by ``make dnw-net``.
+     - Layout fault ``dnw_ring_strap.patch`` (the net check fails on it)
    * - R14
      - +6 dBm puts up to 2 mA into the shunt, beyond the shown ranges.
      - Medium
@@ -185,10 +185,10 @@ run" is the run named in the README's results.
        and their n+ this forms a p+/n-well/p-well/n+ path (latch-up), which
        neither the models nor a C-only extraction show.
      - Medium
-     - Not mended yet: the proposed fix is a separate n-well for the
-       stage-3 PMOS with a VSS guard ring between it and the deep n-well,
-       the ring's net checked from the extraction.
-     - Pending ``rectifier_latchup_guard``
+     - The stage-3 PMOS sit in their own n-wells on VRECT inside a VSS p+
+       ring, 4.6 um from the deep n-well; the ring's net is read from the
+       extraction. Layout only: nothing simulates the parasitic path.
+     - ``make dnw-net`` and the layout fault ``dnw_ring_strap.patch``
    * - N3
      - The accuracy budget with the measured line term (11.5 mV/V over
        0.5 V, 0.48 %) adds to 2.13 % at the code chosen at typical.
@@ -212,8 +212,8 @@ run" is the run named in the README's results.
    * - N6
      - The rectifier is 203 um wide against a 200 x 200 um box.
      - Low
-     - Its area (38,200 um2) fits; the width is 3 um over. Not reshaped.
-     - Pending ``rectifier_area``
+     - S1 and S2 storage reshaped: 197.3 x 196.2 um.
+     - ``make layout`` (the layout's size)
    * - N7
      - The carrier onset run ended at 120 us, before the slow hand-over
        ends (about 170 us after onset); CI minutes not recorded.

@@ -67,10 +67,25 @@ from the schematic (ngspice, SKY130 models) unless stated.
   and the deep n-well against the substrate at the clamp level (row
   `rectifier_stress`).
 - **Deep n-well's net invisible to LVS (R13).** Magic extracts no device on
-  a deep n-well, so a ring strapped to the wrong net would still match.
-  Fix: the stage-3 PMOS columns are filled with n-well up to the ring, so
-  the ring is their body (VRECT) and LVS checks it. The layout fault
-  `dnw_ring_strap.patch` straps it to S2, and LVS fails.
+  a deep n-well, so a ring strapped to the wrong net would still match. The
+  first fix made the ring the stage-3 PMOS n-well (body VRECT), so that LVS
+  checked it.
+- **A thyristor path through the deep n-well (design review N2).** That
+  ring's PMOS p+ drains at X3 swing 0.2-0.5 V above VRECT on every carrier
+  peak (a p+/n-well junction conducts from about 0.4 V at 85 C), and with
+  the isolated p-wells at S1 and S2 and their NMOS n+ in the same deep
+  n-well this is a p+/n-well/p-well/n+ path that neither the models nor a
+  C-only extraction show. Fix: the stage-3 PMOS sit in a row of their own,
+  each in its own n-well on VRECT inside a p+ substrate ring on VSS, 4.6 um
+  from the deep n-well, which keeps the kit's n+ tap ring on VRECT. The
+  ring is then no device's body, so `make dnw-net` (run before signoff)
+  reads the deep n-well's net from Magic's extraction and fails unless it
+  is VRECT alone; the layout fault `dnw_ring_strap.patch` (ring on S2)
+  passes DRC and LVS and fails that check. The longer X3 wiring costs
+  0.25-0.30 points of PCE.
+- **Width over the plan's 200 um (design review N6).** The S1 and S2
+  storage (60 x 27 um) set a width of 203 um. Fix: 57 x 28.4 um, same area
+  within 0.07 %; the layout is 197.3 x 196.2 um.
 - **First DRC of the drawn rectifier.** Magic's via.5a on every via1 whose
   metal 1 was a 0.23 um finger strip or bar, m1.2 between the end strip and
   the gate bar, and difftap.3 between the deep n-well's tap ring and the
