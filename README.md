@@ -1,108 +1,101 @@
 # Nanoharvest
 
-Nanoharvest is a SKY130 hard macro for a batteryless UHF sensor tag: it
-takes a 915 MHz carrier on a differential RF port, rectifies it, and gives a
-trimmed 1.20 V rail for up to 300 uA. One macro holds the rectifier (three
-differential self-threshold-cancelling stages with their storage), a shunt
-limiter with a coarse clamp for carrier onset, a current-mode bandgap with
-its op-amp, start-up and 5-bit trim segment, and an LDO. Its only supply is
-the rectified node VRECT. The design is on transistors of the sky130A kit,
-as hand-written SPICE subcircuits; nothing is drawn yet.
+Nanoharvest is a SKY130 hard macro for a batteryless UHF sensor tag. It
+takes a 915 MHz carrier on a differential RF port, rectifies it, and gives
+a trimmed 1.20 V rail for up to 300 uA. Its only supply is the rectified
+node VRECT. The macro holds five blocks: a three-stage differential
+self-threshold-cancelling rectifier with its storage, a shunt limiter with a
+coarse clamp for carrier onset, a current-mode bandgap with its op-amp,
+start-up and 5-bit trim segment, and an LDO. The rectifier is drawn (Magic,
+the kit's device generators) and simulated from its extracted netlist; the
+other blocks are hand-written SPICE on the sky130A kit.
 
 ```
             off-macro                      nanoharvest
   50 Ohm ──┤ L-match ├── RFP/RFN ─►┌────────────┐ VRECT 1.45-1.85 V
   source   │ 35 nH,  │             │ rectifier  ├──────┬──────────────┬──────────────┐
            │ 0.3 pF  │             │ 3 SVC      │      │              │              │
-                                   │ stages     │      ▼              ▼              ▼
-                                   │ + 30 pF    │ ┌─────────┐  ┌─────────────┐  ┌─────────┐
-                                   └────────────┘ │ limiter │  │ bandgap     │  │ ldo     ├─► VOUT 1.20 V
-                                                  │ shunt,  │◄─┤ + bgr_opamp │─►│ PMOS    │   0-300 uA
+                                   │ stages,    │      ▼              ▼              ▼
+                                   │ 29.6 pF,   │ ┌─────────┐  ┌─────────────┐  ┌─────────┐
+                                   │ drawn      │ │ limiter │  │ bandgap     │  │ ldo     ├─► VOUT 1.20 V
+                                   └────────────┘ │ shunt,  │◄─┤ + bgr_opamp │─►│ PMOS    │   0-300 uA
                                                   │ fine    │  │ + bgr_start │  │ pass,   │   (100 pF
-                                                  │ loop +  │  │ + 5-bit trim│  │ Miller  │    outside)
-                                                  │ coarse  │  └──────▲──────┘  └─────────┘
-                                                  │ clamp   │         │
+                                                  │ loop +  │  │ + 5-bit trim│  │ cascode │    outside)
+                                                  │ coarse  │  └──────▲──────┘  │ comp.   │
+                                                  │ clamp   │         │         └─────────┘
                                                   └─────────┘   TRIM4..0 (fuse bank, VOUT levels)
              bandgap -> limiter: VREF, IB_LIM, RDY      bandgap -> ldo: VREF, IB_LDO
 ```
 
 Before RDY the limiter's coarse clamp holds VRECT without bias or reference
-(1.47-1.83 V over the corners); RDY rises a delay after the bandgap's
-start-up has seen its PNP branch conduct, and only then does the fine loop
-take the shunt (VRECT = 3.08 VREF = 1.85 V). VOUT = 2 VREF.
+(1.47-1.83 V over the corners). RDY rises a delay after the bandgap's
+start-up has seen its PNP branch conduct. A slow ramp then hands the shunt
+to the fine loop, which holds VRECT = 3.08 VREF = 1.85 V. VOUT = 2 VREF.
 
 ## Results
 
-Whole run `signoff run signoff/nanoharvest.toml` (verdict SIGNOFF OPEN:
-everything passed but the model row, which is not built) on the sources of
-commit 94a266b, 2026-12-23: figures from the schematic (ngspice, sky130A
-models, estimated wire loads), no layout extracted. The table is the run's
-spec/table.md; the trim row is 20 mismatch samples at each corner.
-`.ci/run` in a fresh clone of commit 0ae914e (the same circuits; the chain
-bench with its preset retries; later records and tidying of the trim
-instrument), with an empty HOME, printed the same table and ended
-SIGNOFF OPEN.
+@@RESULTS@@
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| rectifier PCE at 0 dBm available, 915 MHz, into 10 kOhm, mean of cycles 201-300, extracted once drawn | at least 15 | 61.621 | % | ff_hot | 61.621 | 66.645 | met on the schematic |
-| stretch: rectifier PCE at 0 dBm, extracted, typical | at least 30 | 66.645 | % | tt | 66.645 | 66.645 | met on the schematic (stretch) |
-| whole chain at +3 dBm, 100 uA: worst \|VOUT - 1.20 V\| over cycles 201-300, typical | at most 2 | 0.14533 | % | tt | 0.14533 | 0.14533 | met on the schematic |
-| whole chain at +3 dBm, 100 uA, code chosen at typical: worst \|VOUT - 1.20 V\| over cycles 201-300 | at most 2 | 0.70892 | % | ff_hot | 0.020667 | 0.70892 | met on the schematic |
-| whole chain at +3 dBm, 100 uA: highest rectified node over cycles 201-300 | at most 1.95 | 1.8541 | V | ss_cold | 1.8449 | 1.8541 | met on the schematic |
-| reference and LDO: time from the start of a 1 us ramp of VRECT to 1.6 V until VOUT stays within 2% of its final value, 100 uA | at most 10 | 9.5385 | us | ss_cold | 6.3932 | 9.5385 | met on the schematic |
-| self-biased start-up: VRECT ramps to the corner's supply in 1 ms; \|VOUT - final\| 50 us after the ramp ends, 100 uA | at most 2 | 0.0002519 | % | ff_hot | 0.00016704 | 0.0002519 | met on the schematic |
-| each mismatch sample trimmed by the production procedure at 27 C and 1.6 V, then worst \|VOUT - 1.20 V\| over VRECT 1.45-1.75 V and -20 to 85 C, 100 uA | at most 2 | 1.5155 | % | ss_cold sample 17 | 0.2717 | 1.5155 | met on the schematic |
-| VOUT at VRECT = 1.45 V and 300 uA, code chosen at typical | at least 1.176 | 1.1877 | V | ff_hot | 1.1877 | 1.1961 | met on the schematic |
-| LDO loop phase margin, least over loads from 0 to 300 uA, 100 pF | at least 45 | 53.521 | deg | ff_hot | 53.521 | 58.395 | met on the schematic |
-| quiescent current of reference, start-up, LDO and limiter at 1.6 V, no load, from a transient | at most 40 | 20.103 | uA | tt | 20.103 | 20.103 | met on the schematic |
-| stretch: supply rejection from VRECT to VOUT at 10 kHz, 100 uA | at least 40 | 21.064 | dB | ss_cold | 21.064 | 22.862 | missed on the schematic (stretch) |
-| trim segment: VOUT at mid code less VOUT at the lowest code, as % of mid code | at least 8 | 9.6881 | % | ss_cold | 9.6881 | 9.7121 | met on the schematic |
-| trim segment: VOUT at the highest code less VOUT at mid code, as % of mid code | at least 8 | 9.0563 | % | ss_cold | 9.0563 | 9.0835 | met on the schematic |
-| trim segment: highest voltage on any of its nodes, over all codes | at most 0.5 | 0.11315 | V | tt | 0.1128 | 0.11315 | met on the schematic |
-| trim segment: largest transmission-gate on-resistance as % of the smallest step's resistance | at most 1 | 0.57381 | % | ff_hot | 0.4751 | 0.57381 | met on the schematic |
-| bandgap op-amp loop phase margin | at least 45 | 57.403 | deg | ss_cold | 57.403 | 63.548 | met on the schematic |
-| limiter loop phase margin, least over shunt currents from 10 uA to 1 mA at the clamp | at least 45 | 79.008 | deg | ss_cold | 79.008 | 80.571 | met on the schematic |
-| Verilog-A model against the transistors: worst \|VOUT difference\| across available power and load, parameters from block benches at the same corner | at most 15 |  | mV |  |  |  | not measured |
-| self-biased start-up from a 1 ms ramp of VRECT to the corner's supply at -20 C, op-amp offset +3 mV and -3 mV: worse \|VOUT - final\| 50 us after the ramp, final from the started solution with the same offset, 100 uA | at most 2 | 0.00032476 | % | ff_hot temp=-20 | 0.00016216 | 0.00032476 | met on the schematic |
-| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF: highest VRECT | at most 1.95 | 1.836 | V | ss_cold | 1.496 | 1.836 | met on the schematic |
-| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF, code chosen at typical: worse \|VOUT - 1.20 V\| over 45-50 us | at most 2 | 0.7875 | % | ff_hot | 0.057417 | 0.7875 | met on the schematic |
+## Layout
 
-Rows of the project's own (startup_offset, onset_peak, onset_reach) follow
-the second design review. What is not met or not built is listed, with its
-reason, in `signoff/pending`, which CI prints. The design's failures, with
-cause and fix, are in the design notes; the review findings R1-R8 and
-their runs in the design review record; the second review's cases in
-"Design review: cases that held"; figures and curves in the datasheet.
+![rectifier layout](doc/plots/rectifier_layout.png)
+
+The drawn rectifier, about 197 x 196 um: coupling capacitors on top
+(RFP left, RFN right), the devices on the RF axis, the VRECT storage below.
 
 ## Commands
 
     make            # the main job: the whole chain, +3 dBm carrier in, 1.20 V out, at typical
-    make test       # the tests: pytest, then the whole sign-off (CI runs this)
+    make test       # the tests: pytest, the layout, then the whole sign-off (CI runs this)
 
-Other targets: `make sim-BENCH` (one bench at tt), `make corners-BENCH`,
-`make onset` and `make brownout` (kept outside CI, results in
-the design review record), `make minutes` (time per bench), `make tune-lmatch`.
+Other targets: `make layout` (the rectifier's GDS into build/layout/),
+`make layout-plot` (its picture), `make sim-BENCH` (one bench at tt),
+`make corners-BENCH`, `make crossings`, and runs kept outside CI whose
+results are in the run records: `make onset`, `make onset-stress`,
+`make brownout`, `make minutes`, `make tune-lmatch`.
 
 ## Tools this project needs
 
-- `signoff`, the sign-off command installed on the machine: it runs every
-  bench at every corner and judges the locked limits
-  (signoff/nanoharvest.limits.toml). Its last line is the verdict; only
-  `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means all that failed is on
-  the pending list.
-- ngspice with libngspice (the trim procedure drives it through ctypes),
-  the sky130A kit under `$PDK_ROOT`, Python 3.11 (pytest is installed by
-  `.ci/run` into build/venv), make and patch.
+- `signoff`, the sign-off command installed on the machine. It builds
+  nothing: it runs every bench at every corner, checks the drawn rectifier's
+  DRC and LVS, simulates its extracted netlist, applies the planted faults
+  and judges the locked limits. Its last line is the verdict, and only
+  `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is
+  on the pending list.
+- Magic (the layout script), ngspice with libngspice (the trim procedure
+  drives it through ctypes), the sky130A kit under `$PDK_ROOT`, Python 3.11
+  (pytest is installed by `.ci/run` into build/venv), make and patch.
 
-## Layout of the repository
+## Ports
 
-    cells/      one block a file: rectifier, limiter, bandgap (written by
-                cells/gen_bandgap.py), bgr_opamp, bgr_startup, ldo, and the
-                top level nanoharvest
+| Port | Direction | Function |
+|---|---|---|
+| RFP, RFN | in | differential carrier from the off-macro L-match |
+| VRECT | inout | rectified node and the macro's only supply, 1.45-1.85 V in operation; pinned out for test |
+| VOUT | out | regulated 1.20 V rail, 0-300 uA; its 100 pF sits outside |
+| TRIM4..TRIM0 | in | trim code from the external fuse bank at VOUT levels; 16 is mid; a low or unpowered pin reads 0 (code 0, the lowest VREF) |
+| VSS | - | ground and substrate |
+
+## Blocks
+
+| Block | Ports | What it does | Current at tt, 1.6 V |
+|---|---|---|---|
+| rectifier | RFP RFN VRECT VSS | Three differential SVC stages (VSS to S1, S1 to S2, S2 to VRECT). Each half-cell has a 3.2 pF MIM coupling capacitor, an nfet_01v8_lvt to the stage's low node and a pfet_01v8 to its high node; both gates ride on the opposite half-cell's node. The NMOS of stages 2 and 3 sit in isolated p-wells on their stage's low node, over a deep n-well on VRECT. Storage: 3.2 pF on S1 and S2, 29.6 pF on VRECT. | none (reverse leakage only) |
+| limiter | VRECT VREF IB RDY VSS | Fine loop with RDY high: VRECT = VREF (25 + 12)/12 = 1.850 V, a 37-unit res_high_po divider into a PMOS-input five-transistor OTA driving an nfet_01v8 shunt (W 200, L 0.5) through an RDY switch, an 8.4 pF lead across the upper string and 2 pF Miller capacitance from the shunt gate to VRECT. Coarse clamp with RDY low: a two-element diode stack mirrored x5 onto the shunt gate, 1.47 V (ff_hot) to 1.83 V (ss_cold). Hand-over: RG rises at about 13 mV/us after RDY, puts the stack's third element back, fades the coarse sink and steers the OTA's tail in. | 2.5 uA below the clamp |
+| bandgap | VRECT VREF IB_LDO IB_LIM RDY TRIM4..0 VSS | Current-mode core, pnp_05v5 1:8 in a 3 x 3 array: I = VBE1/R2 + VT ln 8/R1, VREF = I R3(code), R2/R1 = 42/4. One res_high_po unit (0.69 x 60 um, 28.8 kOhm) for R1 = 4, R2 = 42, R3 = 18.5 units plus trim. Trim segment at R3's ground end, binary segments of a unit/8, step 0.61 % at code 16, nodes below 0.12 V, each shorted by an NMOS transmission gate (w 48) driven from VRECT through level shifters with 50 nA pull-downs. IB_LDO sinks 1.0 uA, IB_LIM 0.5 uA. | core 3 x 1 uA, bias 2 uA (op-amp and start-up apart) |
+| bgr_opamp | INP INN OUT VDD VSS IB | Two-stage Miller op-amp: lvt NMOS pair on 0.25 uA, PMOS common source into an 18-unit resistor, GBW = gm1/CC about 0.6 MHz; a bias-free trickle of about 80 nA keeps a tail while the core is off. | 1.5 uA |
+| bgr_startup | VDD VB VC NB VA PG RDY VSS | Kicks node A with about 1 uA until V(R1) = VB - VC exceeds a PTAT threshold (the PNP branch conducts). RDY rises a delay later: 1 pF charged by a 56 nA copy of the core current, about 14 us; any loss of V(R1) empties it and drops RDY at once. | 0.6 uA |
+| ldo | VRECT VREF VOUT IB VSS | VOUT = 2 VREF: folded-cascode error amplifier (lvt PMOS pair W/L 10/1), pfet_01v8 pass W 100 L 0.35, 4 x 50 kOhm divider (5.9 uA, the pass device's least current), 3.6 pF cascode compensation from VOUT into the folding node. | 11.4 uA |
+| nanoharvest | the macro's ports | Top level: instances and the wire loads between blocks. | 20.1 uA in all (`iq`) |
+
+## Repository
+
+    cells/      one block a file: rectifier, limiter, bandgap, bgr_opamp,
+                bgr_startup, ldo, and the top level nanoharvest
+    layout/     the rectifier's Magic script and its picture script
     benches/    ngspice decks, one per row family; fixtures; the L-match and
                 its tuning script; the typical trim code and the run that chose it
     trim/       the production trim procedure and its ngspice instrument
-    signoff/    the configuration, the locked limits' copy, the pending list
+    signoff/    the two configurations, the locked limits' copies, the pending list
     tests/      pytest cases; cases/ (own inputs); faults/ (planted bugs)
-    docs/       design notes, review record; doc/ the second review's cases
+    doc/        datasheet, design notes, design review, run records, plots

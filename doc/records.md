@@ -68,7 +68,7 @@ model bench, the one the plan expected to be longest, is not built yet.
 `signoff run signoff/rectifier.toml` (DRC with the KLayout deck and Magic's
 full rules, netgen LVS, C-only extraction, the `pce` bench on the extracted
 netlist, and the layout fault) ended SIGNOFF PASS on the drawn rectifier's
-first clean layout. The layout is about 203 x 188 um. PCE at 0 dBm into
+first clean layout. The layout is 197.3 x 196.2 um (it was 203 x 188 um before the guard ring). PCE at 0 dBm into
 10 kOhm (`pce`, each corner; the extracted figures are from the final CI run
 named in the README):
 
