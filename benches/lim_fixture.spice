@@ -54,5 +54,4 @@ CWVOUT vout 0 50f
 .nodeset v(xbg.x1.va)=0.7 v(xbg.vb)=0.7 v(xbg.x1.vc)=0.65 v(xbg.pg)={vrn-0.9}
 + v(vref)=0.6 v(vout)=1.2 v(vrect)={vrn} v(fbout)=0.6 v(fbin)=0.6
 + v(xbg.x1.xsu.d)=0.24 v(xbg.x1.xsu.cd)={0.9*vrn} v(xbg.x1.xsu.rn)=0 v(rdy)={vrn}
-+ v(xlim.rg)={rgn} v(xlim.rdyb)=0 v(xlim.pb)=0.16 v(xlim.tail)=1.2
-+ v(xlim.k1)={vrn-0.68} v(xlim.s)=0.35 v(xlim.da)=0.65 v(xlim.otao)=0.6
++ v(xlim.rg)={rgn}

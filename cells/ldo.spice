@@ -67,12 +67,10 @@ XRT2 RM1 FBOUT VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XRB1 FBOUT RM2 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XRB2 RM2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 
-* cascode compensation
-* 3.6 pF from VOUT into the folding node N1, not onto GATE: the cascode XM11
-* passes its current to GATE, so the poles split as with a Miller capacitor,
-* but GATE is no longer held to VOUT and follows VRECT through the pass
-* device's gate capacitance. Bottom plate on VOUT, the low-impedance side.
-XCC N1 VOUT sky130_fd_pr__cap_mim_m3_1 w=60 l=30 m=1
+* Miller compensation
+* 7.2 pF puts the crossing near 100 kHz, below the zero-load output pole;
+* bottom plate on VOUT, the low-impedance side
+XCC GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=60 l=60 m=1
 
 * estimated wire loads
 CW1 GATE VSS 20f
