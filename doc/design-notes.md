@@ -266,14 +266,16 @@ What it costs, and what is still open:
      folding node, not onto the pass gate. At 7.2 pF the LDO alone read
      42-53 dB but `startup` missed at ss_cold (11.6 us); at 3.6 pF
      `startup` 5.7 / 6.4 / 5.3 us, `ldo_pm` about 93 deg, the macro
-     26.0 / 22.8 / 27.8 dB. Kept. The reference's path now limits.
+     26.0 / 22.8 / 27.8 dB. Kept at first, then reverted (see "The
+     limiter's and LDO's changes together" below).
   2. The bandgap op-amp's output as a current into a diode of the mirror
      unit, so the gate bus follows VRECT: the macro 38.5 / 35.2 / 38.5 dB,
      but `startup` 31.1 us at tt (the output rests at VRECT with no current
      and the 0.25 uA tail slews 5 pF). Reverted.
   3. The same with 2 pF: 40.0 / 37.3 / 39.3 dB, but `bgr_pm` 42.8 / 45.9 /
      41.7 deg and `startup` 19.2 us. Reverted.
-  The stretch row stays missed at 22.8 dB (ss_cold) and is pending.
+  The stretch row stays missed (15.9 dB at ss_cold with the first cut's
+  LDO) and is pending.
 
 ## Line regulation and the trim staircase
 
@@ -334,10 +336,11 @@ What it costs, and what is still open:
   3. As 2, plus an lvt pfet (W/L 4/0.5, gate RG) that takes the OTA's tail
      while RG is low: 0.99 % at tt, but -2.23 % at ff_hot, where it let go
      only after the coarse sink had faded.
-  Fix: the same pfet at W/L 0.42/1, which lets go at RG 0.3-0.45 V while the
-  coarse sink still carries most of its current; RG is emptied by an
-  inverter on RDY. `onset_hold` (new row, counted from the first time VOUT
-  is within 1 %) reads 0.99-1.43 % at the three corners, both sources.
+  Then: the same pfet at W/L 0.42/1, which lets go at RG 0.3-0.45 V while
+  the coarse sink still carries most of its current, RG emptied by an
+  inverter on RDY. Alone, `onset_hold` (new row, counted from the first time
+  VOUT is within 1 %) read 0.99-1.43 % at the three corners, both sources.
+  Not kept: see the next section.
 
 ## Loop fixtures
 
@@ -414,3 +417,39 @@ What it costs, and what is still open:
   crossing's onset already peaks at 1.918 V. Listed.
 - **onset_hold at ff, -20 C, 1.75 V read 2.88 %:** an overshoot before RDY
   while the reference settles, 0.78 % from RDY on. Listed.
+
+## The limiter's and LDO's changes together
+
+Three changes were made side by side and met their rows alone: the
+limiter's new hand-over (`onset_hold` 0.99-1.43 %), its fine-loop lead and
+Miller capacitors (`lim_pm` 76-86 deg with the real reference), and the
+LDO's cascode compensation (supply rejection +8 dB). Together (onset_dc and
+lim_loop, three corners, no mismatch):
+
+| Combination | onset_hold tt / ss_cold / ff_hot | lim_pm |
+|---|---|---|
+| all three | 2.89 / 1.83 / 7.04 % | no started state found at any corner |
+| compensation, cascode LDO | 2.28 / 5.57 / 6.96 % | 62-64 deg; damping read -0.63 at 100 uA |
+| hand-over, compensation, Miller LDO | 0.99 / 1.00 / 1.52 % | tt, ff_hot met; ss_cold: no started state |
+| compensation, Miller LDO (kept) | 4.14 / 5.57 / 1.96 % | 76-86 deg, damping 0.47-0.51 |
+
+- **The cascode-compensated LDO lifts VOUT before RDY.** With the fast LDO,
+  VOUT follows the reference's settling during onset and leaves the 1 %
+  entry band by up to 7 % at ff_hot before RDY. Reverted to the Miller
+  capacitor (ldo_pm 49.7-59.9 deg with the real reference).
+- **The loop bench cannot find the started state at ss_cold with the new
+  hand-over.** The operating point's gmin stepping passes through the
+  coarse state, where RG (charged by about 13 nA) sits near 0, and at
+  ss_cold the coarse level (1.83 V) lies within 20 mV of the fine one, so
+  no hint tells them apart; hints for the limiter's and the start-up's
+  nodes, settling from power-up first, and more Newton iterations did not
+  help. A locked row (`lim_pm`) cannot be left unmeasured, so the limiter
+  keeps the fine loop's compensation and not the new hand-over, and
+  `onset_hold` stays pending. The next step is a loop bench that reaches
+  the started state at ss_cold with that hand-over (an operating point
+  taken from a transient, for instance by a probe that holds RG), then the
+  hand-over back.
+- **The step check read -0.63 with the cascode LDO (100 uA).** A 5.5 MHz
+  ripple of the Miller loop rode on a settled step and the swing-ratio test
+  read it as a growing ring. It does not occur with the kept LDO; the
+  check's method is unchanged.
