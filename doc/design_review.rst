@@ -200,8 +200,10 @@ run" is the run named in the README's results.
      - The LDO's new margin was read with an ideal reference, and no
        start-up figure was given after the change.
      - Low
-     - Held: ldo_loop now takes VREF and bias from the started bandgap
-       (92.6 deg at tt) and ``startup`` reads 5.4-6.6 us.
+     - Held for what was reviewed (92.6 deg at tt with the started bandgap;
+       ``startup`` 5.4-6.6 us). The cascode compensation was later reverted
+       for ``onset_hold``; the Miller LDO reads 49.7-59.9 deg and
+       ``startup`` 6.4-9.9 us.
      - Rows ``ldo_pm``, ``startup``
    * - N5
      - Rin 930-1014 Ohm gives 21-22 % match loss against a 12-14 % budget.
