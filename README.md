@@ -31,7 +31,7 @@ Before RDY the limiter's coarse clamp holds VRECT without bias or reference
 (1.47-1.83 V over the corners). RDY rises a delay after the bandgap's
 start-up has seen its PNP branch conduct. The fine loop then takes the
 shunt, and a slow ramp lifts the coarse clamp above it, so VRECT climbs to
-VRECT = 3.08 VREF = 1.85 V. VOUT = 2 VREF.
+3.08 VREF = 1.85 V. VOUT = 2 VREF.
 
 ## Results
 
