@@ -35,7 +35,56 @@ shunt, and a slow ramp lifts the coarse clamp above it, so VRECT climbs to
 
 ## Results
 
-@@RESULTS@@
+The whole run is `make test` (`signoff run signoff/rectifier.toml`, then
+`signoff run signoff/nanoharvest.toml`) on the sources of commit b652c58 (later commits change documents only),
+2026-12-24, 17.6 minutes on 8 cores. The drawn rectifier's configuration
+ended SIGNOFF PASS (DRC, LVS, extraction, PCE at every corner, its layout
+fault). The macro's ended SIGNOFF OPEN, so nothing is signed off: every
+failure is on the pending list (the model row, not built, and the project's
+own row onset_hold). The table is the run's spec/table.md; the last column
+says which netlist each row ran on (the rectifier from its extracted
+layout, C only; the other blocks from their schematics with estimated wire
+loads). The trim and clamp rows are 20 fixed-seed mismatch samples at each
+corner.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| rectifier PCE at 0 dBm available, 915 MHz, into 10 kOhm, mean of cycles 201-300, extracted once drawn | at least 15 | 55.504 | % | ff_hot | 55.504 | 63.304 | met | extracted |
+| stretch: rectifier PCE at 0 dBm, extracted, typical | at least 30 | 63.304 | % | tt | 63.304 | 63.304 | met (stretch) | extracted |
+| whole chain at +3 dBm, 100 uA: worst \ | VOUT - 1.20 V\ | over cycles 201-300, typical | at most 2 | 0.13642 | % | tt | 0.13642 | 0.13642 | met on the schematic | schematic, extracted rectifier |
+| whole chain at +3 dBm, 100 uA, code chosen at typical: worst \ | VOUT - 1.20 V\ | over cycles 201-300 | at most 2 | 0.7015 | % | ff_hot | 0.0099167 | 0.7015 | met on the schematic | schematic, extracted rectifier |
+| whole chain at +3 dBm, 100 uA: highest rectified node over cycles 201-300 | at most 1.95 | 1.8542 | V | ss_cold | 1.8446 | 1.8542 | met | schematic, extracted rectifier |
+| reference and LDO: time from the start of a 1 us ramp of VRECT to 1.6 V until VOUT stays within 2% of its final value, 100 uA | at most 10 | 9.9003 | us | ss_cold | 6.3735 | 9.9003 | met | schematic, extracted rectifier |
+| self-biased start-up: VRECT ramps to the corner's supply in 1 ms; \ | VOUT - final\ | 50 us after the ramp ends, 100 uA | at most 2 | 0.0002519 | % | ff_hot | 0.00016704 | 0.0002519 | met on the schematic | schematic, extracted rectifier |
+| each mismatch sample trimmed by the production procedure at 27 C and 1.6 V, then worst \ | VOUT - 1.20 V\ | over VRECT 1.45-1.75 V and -20 to 85 C, 100 uA | at most 2 | 0.9038 | % | ff_hot sample 8 | 0.2584 | 0.9038 | met on the schematic | schematic, extracted rectifier |
+| VOUT at VRECT = 1.45 V and 300 uA, code chosen at typical | at least 1.176 | 1.1877 | V | ff_hot | 1.1877 | 1.1961 | met | schematic, extracted rectifier |
+| LDO loop phase margin, least over loads from 0 to 300 uA, 100 pF | at least 45 | 49.683 | deg | ff_hot | 49.683 | 59.88 | met | schematic |
+| quiescent current of reference, start-up, LDO and limiter at 1.6 V, no load, from a transient | at most 40 | 20.105 | uA | tt | 20.105 | 20.105 | met | schematic, extracted rectifier |
+| stretch: supply rejection from VRECT to VOUT at 10 kHz, 100 uA | at least 40 | 15.876 | dB | ss_cold | 15.876 | 20.114 | missed (stretch) | schematic, extracted rectifier |
+| trim segment: VOUT at mid code less VOUT at the lowest code, as % of mid code | at least 8 | 9.6881 | % | ss_cold | 9.6881 | 9.7121 | met | schematic |
+| trim segment: VOUT at the highest code less VOUT at mid code, as % of mid code | at least 8 | 9.0563 | % | ss_cold | 9.0563 | 9.0835 | met | schematic |
+| trim segment: highest voltage on any of its nodes, over all codes | at most 0.5 | 0.11315 | V | tt | 0.1128 | 0.11315 | met | schematic |
+| trim segment: largest transmission-gate on-resistance as % of the smallest step's resistance | at most 1 | 0.57381 | % | ff_hot | 0.4751 | 0.57381 | met | schematic |
+| bandgap op-amp loop phase margin | at least 45 | 57.48 | deg | ss_cold | 57.48 | 63.587 | met | schematic |
+| limiter loop phase margin, least over shunt currents from 10 uA to 1 mA at the clamp | at least 45 | 76.169 | deg | ss_cold | 76.169 | 85.556 | met | schematic |
+| Verilog-A model against the transistors: worst \ | VOUT difference\ | across available power and load, parameters from block benches at the same corner | at most 15 |  | mV |  |  |  | not measured | - |
+| limiter fine loop: damping ratio of VRECT's ring after a 10 % step of the rectifier stand-in's current, least over shunt currents 10 uA, 100 uA, 1, 1.5 and 2 mA at the clamp (0.42 is the damping of a 45 deg margin, a ring falling to 23 % each half period) | at least 0.42 | 0.47392 |  | tt | 0.47392 | 0.50664 | met | schematic |
+| coarse clamp (RDY low) loop phase margin at the shunt-gate break, least over shunt currents 10 uA, 100 uA, 1 mA and 2 mA, every crossing of unity | at least 45 | 59.447 | deg | ss_cold | 59.447 | 84.715 | met | schematic |
+| shunt current at VRECT = 1.85 V with its gate driven fully on by the fine loop (tap 0.1 V above its own at the OTA), started bandgap | at least 2.5 | 11.586 | mA | ff_hot | 11.586 | 19.095 | met | schematic |
+| self-biased start-up from a 1 ms ramp of VRECT to the corner's supply at -20 C, op-amp offset +3 mV and -3 mV: worse \ | VOUT - final\ | 50 us after the ramp, final from the started solution with the same offset, 100 uA | at most 2 | 0.00032476 | % | ff_hot temp=-20 | 0.00016216 | 0.00032476 | met on the schematic | schematic |
+| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF: highest VRECT | at most 1.95 | 1.8547 | V | tt | 1.8468 | 1.8547 | met | schematic, extracted rectifier |
+| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF, code chosen at typical: worse \ | VOUT - 1.20 V\ | over 45-50 us | at most 2 | 0.85792 | % | ff_hot | 0.2265 | 0.85792 | met on the schematic | schematic, extracted rectifier |
+| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF, code chosen at typical: worse \ | VOUT - 1.20 V\ | from the first time VOUT is within 1 % of 1.20 V to 200 us (counted from 1 %, so the figure reads at least about 1 % and shows the margin to the 2 % limit) | at most 2 | 5.5675 | % | ss_cold | 1.9619 | 5.5675 | missed on the schematic | schematic, extracted rectifier |
+| each mismatch sample at its trimmed code and the corner's temperature, VRECT fed from zero by 1 mA, then 2 mA, into the macro and its storage, 100 uA + 100 pF: VRECT at the clamp, settled, RDY high; the higher of the two | at most 1.95 | 1.9466 | V | tt sample 10 | 1.8001 | 1.9466 | met | schematic, extracted rectifier |
+| whole chain at +3 and +6 dBm, 100 uA: largest voltage across any terminal pair of any rectifier device over cycles 201-300 | at most 1.95 | 1.8577 | V | ss_cold arf=1.262 | 1.8446 | 1.8577 | met | schematic, extracted rectifier |
+| drawn rectifier, extracted: PCE at 0 dBm available, 915 MHz, into 10 kOhm, mean of cycles 201-300 | at least 15 | 55.504 | % | ff_hot | 55.504 | 63.304 | met | extracted |
+
+Rows of the project's own (from startup_offset on) follow the design
+reviews. What is not met or not built is listed, with its reason, in
+`signoff/pending`, which CI prints. Failures met in the design, with cause
+and fix, are in the design notes; the review findings and the runs that
+cover them in the design review; runs kept outside CI in the run records.
+
 
 ## Layout
 

@@ -67,16 +67,17 @@ model bench, the one the plan expected to be longest, is not built yet.
 
 `signoff run signoff/rectifier.toml` (DRC with the KLayout deck and Magic's
 full rules, netgen LVS, C-only extraction, the `pce` bench on the extracted
-netlist, and the layout fault) ended SIGNOFF PASS on the drawn rectifier's
-first clean layout. The layout is 197.3 x 196.2 um (it was 203 x 188 um before the guard ring). PCE at 0 dBm into
-10 kOhm (`pce`, each corner; the extracted figures are from the final CI run
-named in the README):
+netlist, and the layout fault) ended SIGNOFF PASS in the whole run named in
+the README, on a layout of 197.3 x 196.2 um (203 x 188 um before the guard
+ring). PCE at 0 dBm into 10 kOhm (`pce`, each corner): extracted PCE from
+that run; the schematic's figures and Rin from the first drawn layout's
+runs.
 
-| Corner | PCE, schematic | Rin, schematic | Rin, extracted |
-|---|---|---|---|
-| tt | 65.8 % | 915 Ohm | 937 Ohm |
-| ss_cold | 62.3 % | 1006 Ohm | 1014 Ohm |
-| ff_hot | 59.7 % | 878 Ohm | 901 Ohm |
+| Corner | PCE, extracted | PCE, schematic | Rin, schematic | Rin, extracted |
+|---|---|---|---|---|
+| tt | 63.30 % | 65.8 % | 915 Ohm | 937 Ohm |
+| ss_cold | 61.27 % | 62.3 % | 1006 Ohm | 1014 Ohm |
+| ff_hot | 55.50 % | 59.7 % | 878 Ohm | 901 Ohm |
 
 Rin moved 2.4 % at tt with extraction, under the 10 % that would call for
 retuning the L-match, so the match stays as tuned.
