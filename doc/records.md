@@ -5,21 +5,49 @@ schematic (ngspice, SKY130 models) unless a line says otherwise.
 
 ## Crossed corners (`make crossings`, outside CI)
 
-The plan's crossed corners, once, no mismatch (benches/crossings.toml:
-ss_cold with R and C low, ff_hot with R and C high, ff_hot at 1.45 V), on
-the sources of commit 94a266b: every row built is met at each of them but
-the stretch goal `psrr_stretch` (20.9-23.0 dB), and `chain` at
-ss_cold_rclow, whose preset fell to ngspice's transient fallback with RDY
-low; the chain bench now tries its presets in turn (design notes, chain
-presets) and reads 0.27 % there (`signoff sim benches/crossings.toml chain
---corner ss_cold_rclow`). Worst figures of the others: chain 0.71 %
-(ff_hot), VRECT 1.855 V, startup 9.48 us (ff_hot_rchigh), dropout 1.188 V,
-iq 23.6 uA, LDO phase margin 52.1 degrees, bandgap phase margin 47.2
-degrees (ss_cold_rclow: the thinnest margin seen, after the mirror units
-grew), onset peak 1.840 V. An earlier run of these corners on commit
-0e12dad read iq at 10-13.5 mA at both ff crossings, because the bench then
-read at 40-50 us while its 1.6 V, 10 Ohm supply was still held by the
-RDY-low clamp; it now reads at 140-150 us.
+The crossings of process and temperature that the ranges allow
+(benches/crossings.toml: ss_cold with R and C low, ff_hot with R and C high,
+ff_hot at 1.45 V, ss at 85 C and 1.45 V with R and C high, ff at -20 C and
+1.75 V with R and C low), once each, no mismatch, on the sources of commit
+b652c58 (schematic blocks, extracted rectifier), about 5 minutes. Worst
+figure of each row at each crossing (the locked limits; psrr_stretch is a
+stretch row):
+
+| Row | ss_cold_rclow | ff_hot_rchigh | ff_hot_145 | ss_hot_145 | ff_cold_175 |
+|---|---|---|---|---|---|
+| chain_vout (%) | **100** (preset) | 0.73 | 0.34 | 0.20 | 0.52 |
+| chain_vrect (V) | 1.836 | 1.845 | 1.850 | 1.856 | 1.847 |
+| startup (us) | 6.94 | 9.53 | 6.37 | **10.26** | 6.17 |
+| startup_slow (%) | 0.0002 | 0.0003 | 0.0004 | 0.0003 | 0.0003 |
+| dropout (V) | 1.192 | 1.189 | 1.188 | 1.194 | 1.194 |
+| ldo_pm (deg) | 56.2 | 53.7 | 50.8 | 57.1 | 50.5 |
+| iq (uA) | 23.6 | 17.6 | 23.0 | **3732** | 23.7 |
+| psrr_stretch (dB) | 18.9 | 16.9 | 18.3 | 14.1 | 22.5 |
+| trim_reach_down / up (%) | 9.69 / 9.05 | 9.71 / 9.08 | 9.69 / 9.05 | 9.69 / 9.05 | 9.71 / 9.09 |
+| trim_node (V) | 0.113 | 0.113 | 0.112 | 0.113 | 0.113 |
+| trim_ron (%) | 0.63 | 0.43 | 0.67 | 0.60 | 0.32 |
+| bgr_pm (deg) | 47.3 | 71.3 | 57.9 | 64.4 | 59.5 |
+| lim_pm (deg) | 78.2 | 86.2 | 80.9 | 81.7 | 74.1 |
+| lim_step_damping | **0.30** | 0.56 | 0.45 | 0.55 | **0.34** |
+| lim_shunt_reach (mA) | 19.1 | 11.2 | 11.6 | 14.2 | 22.5 |
+| onset_peak (V) | 1.853 | 1.846 | 1.847 | 1.765 | 1.850 |
+| onset_reach (%) | 0.18 | 0.84 | 0.86 | 0.41 | 0.36 |
+| onset_hold (%) | **5.06** | **3.21** | 1.96 | 1.00 | **7.42** |
+
+- chain at ss_cold_rclow: no preset of the bench's list gave the
+  regulating state (RDY high, VREF 0.55-0.65 V), so the bench reported
+  100 %; the chain itself was not judged there.
+- startup at ss_hot_145: the RDY-low clamp (1.50 V) holds the 1.6 V, 10 Ohm
+  feed until the hand-over and slows VOUT's last approach.
+- iq at ss_hot_145: RG, which ends the hand-over, climbs at about 7 mV/us
+  there (13 mV/us at tt) and reaches VRECT only about 250 us after power-up,
+  so at 140-150 us the coarse clamp still sinks the feed's current. It is a
+  clamp current, not a quiescent one.
+- lim_step_damping at ss_cold_rclow and ff_cold_175: the fine loop's ring
+  after a feed step is damped less than a 45 deg margin there.
+- onset_hold: the hand-over's dip, as at the design corners.
+
+All five are listed in signoff/pending (key `crossings`).
 
 ## Carrier onset from zero (`make onset`, outside CI)
 
