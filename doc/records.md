@@ -54,8 +54,11 @@ All five are listed in signoff/pending (key `crossings`).
 The whole macro from zero with a +3 dBm carrier switched on at t = 0
 (L-match, 50 Ohm source, 100 uA + 100 pF, code 16), 120 us at 25 steps a
 cycle, no preset (`make onset`; rows onset_rf_peak and onset_rf_reach of
-benches/outside_ci.toml, both met), on the sources of commit 94a266b; about
-67 minutes for the three corners side by side:
+benches/outside_ci.toml, both met), on the sources of commit 94a266b, before
+the rectifier was drawn and the limiter's compensation changed; about 67
+minutes for the three corners side by side. It has not been run on the
+present design, whose run now lasts 200 us (about two hours a corner with
+the extracted rectifier); its first 30 us are under "Device stress":
 
 | Corner | Peak VRECT | RDY at | Turn-on (VOUT within 2 % of 1.20 V from) | VRECT at 115-120 us | VOUT at 115-120 us |
 |---|---|---|---|---|---|
