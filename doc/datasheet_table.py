@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Prints the datasheet's table of characteristics from a sign-off run.
-
-    python3 doc/datasheet_table.py build/signoff/nanoharvest/spec/values.csv
-
-Reads the rows' limits from signoff/nanoharvest.toml and the files it
-includes, and each row's figure per corner from the run's values.csv; where
-a row has mismatch samples or several conditions at a corner, the worst
-against its limit is shown. Output: a Markdown table on stdout. A row of the
-limits with no figure in the run prints as "not measured".
-"""
+"""Datasheet table from a sign-off run."""
 import csv
 import os
 import sys

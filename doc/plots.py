@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's curves, from the schematic: run as the `plots` bench of
-benches/outside_ci.toml (make plots), once per corner.
-
-One ngspice session (trim/spice.py) on the whole macro at the code chosen at
-typical, 100 uA + 100 pF:
-  startup_CORNER.png  VRECT from a 10 Ohm supply ramped to 1.6 V in 1 us
-  onset_CORNER.png    VRECT fed by a 1 mA current source from zero (the
-                      rectifier's output at carrier onset, as onset_dc)
-  trim_tt.png         VOUT against the trim code at 1.6 V (tt only)
-PNGs are written to $SIGNOFF_DIR; make plots copies them to doc/plots/.
-Prints `plots = N`; exits non-zero when a simulation fails.
-"""
+"""Datasheet curves."""
 import os
 import sys
 

@@ -1,8 +1,4 @@
 """Deep n-well net check."""
-# Magic extracts no device on a deep n-well and the ring is no device's
-# body, so LVS cannot see which net the well is strapped to. This reads it
-# from Magic's own extraction of the flattened layout and fails unless
-# every deep n-well lies on VRECT.
 import os
 import pathlib
 import re

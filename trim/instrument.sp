@@ -1,14 +1,4 @@
-* Nanoharvest trim instrument: the macro with VRECT forced through its test pin,
-* as on the production tester. Read by trim/run_trim.py after the kit header
-* and the cells; codes change with alterparam, so one mismatch draw serves the
-* whole search.
-*   code   trim code 0..31 on the pins (through 10 kOhm to VOUT or VSS, as fuses)
-*   v1..v3 VRECT levels of the staircase (ramp 0 -> v1 in 1 us, then v2, v3)
-*   t1..t3 ends of the three levels, and tl: set by run_trim.py from its
-*          measurement windows, each window the last part of its level
-*   tester 1 connects the tester supply; 0 leaves VRECT to the clamp
-*          feed, a current of i1 from zero, then i2 from tl on (the clamp
-*          measurement)
+* Trim instrument
 .param code=16 v1=1.6 v2=1.6 v3=1.6 tester=1 i1=0 i2=0
 
 XDUT RFP RFN VRECT VOUT T4 T3 T2 T1 T0 0 nanoharvest

@@ -1,15 +1,4 @@
-"""Production trim procedure of Nanoharvest (27 C, VRECT 1.6 V).
-
-VOUT(code) is modelled as linear in the five bits:
-
-    VOUT(c) = VOUT(16) + sum_i (b_i(c) - b_i(16)) * s_i
-
-where s_i is the measured step of bit i. Bits 0-3 are measured by setting
-them on top of mid code (s_i = VOUT(16 | 2^i) - VOUT(16)); bit 4 by clearing
-it (s_4 = VOUT(16) - VOUT(0)). The code whose predicted VOUT is nearest the
-target is chosen and measured again (verify). Steps are used with the sign
-they were measured with, so a non-monotonic bit is still predicted right.
-"""
+"""Production trim procedure."""
 import math
 
 BITS = 5

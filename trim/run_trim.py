@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""The `trim` bench: the production procedure on one mismatch sample.
-
-Run by signoff once per corner and sample, with SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP set. One ngspice session: the
-procedure trims at 27 C and VRECT 1.6 V (each reading from a ramp of VRECT,
-never from .op), then the chosen code is swept over VRECT 1.45/1.6/1.75 V at
--20, 27 and 85 C with 100 uA, and the clamp is read with 1 mA and 2 mA fed
-into VRECT at the corner's temperature. Prints `name = value`; exits
-non-zero on any failure.
-"""
+"""Trim bench: the procedure on one mismatch sample."""
 import os
 import sys
 

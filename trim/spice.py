@@ -1,10 +1,4 @@
-"""One ngspice session in this process, through the shared library.
-
-The trim procedure needs one mismatch draw to serve every code it tries, so
-the deck is loaded once and codes change with `alterparam` + `reset`.
-Everything ngspice prints is kept; any line that ngspice marks as an error
-makes the next call raise, so a failed simulation is never read as a figure.
-"""
+"""ngspice session through the shared library."""
 import ctypes
 import ctypes.util
 import math

@@ -138,6 +138,23 @@ results are in the run records: `make onset`, `make onset-stress`,
 | ldo | VRECT VREF VOUT IB VSS | VOUT = 2 VREF: folded-cascode error amplifier (lvt PMOS pair W/L 10/1), pfet_01v8 pass W 100 L 0.35, 4 x 50 kOhm divider (5.9 uA, the pass device's least current), 7.2 pF Miller capacitor from the pass gate to VOUT. | 11.4 uA |
 | nanoharvest | the macro's ports | Top level: instances and the wire loads between blocks. | 20.1 uA in all (`iq`) |
 
+## Trimming
+
+Trim each part at 27 C with VRECT at 1.6 V from the tester and 100 uA on
+VOUT (trim/procedure.py; each reading from a ramp of VRECT, never from a
+DC solution):
+
+1. Read VOUT at code 16.
+2. Read the step of each of bits 0-3 by setting it on top of code 16, and
+   the step of bit 4 by clearing it (code 0).
+3. Predict VOUT(c) = VOUT(16) + sum of (b_i(c) - b_i(16)) s_i over the
+   bits, with each step s_i used with the sign it was measured with.
+4. Choose the code whose prediction is nearest 1.20 V, and read VOUT there
+   again to verify.
+
+The step is about 7.2 mV (0.6 %), and the reach is about 9 % up and 9.7 %
+down from code 16 (row `trim_reach_up`, `trim_reach_down`).
+
 ## Repository
 
     cells/      one block a file: rectifier, limiter, bandgap, bgr_opamp,
