@@ -87,7 +87,7 @@ b652c58; the rectifier extracted, the other blocks schematic); limits are the sp
   start-up; VOUT returns to within 0.03 % of its value 110 us after the dip (`make brownout`,
   each corner).
 
-## Curves (schematic, `make plots`)
+## Curves (schematic, `make plots` on the sources of commit 94a266b, before the rectifier was drawn and the limiter and LDO changed)
 
 Start-up, VRECT ramped to 1.6 V in 1 us through 10 Ohm, 100 uA, code 16:
 
