@@ -79,6 +79,10 @@ corner.
 | whole chain at +3 and +6 dBm, 100 uA: largest voltage across any terminal pair of any rectifier device over cycles 201-300 | at most 1.95 | 1.8577 | V | ss_cold arf=1.262 | 1.8446 | 1.8577 | met | schematic, extracted rectifier |
 | drawn rectifier, extracted: PCE at 0 dBm available, 915 MHz, into 10 kOhm, mean of cycles 201-300 | at least 15 | 55.504 | % | ff_hot | 55.504 | 63.304 | met | extracted |
 
+`.ci/run` in a fresh clone of commit 7e94b79 (the same circuits and
+benches), with an empty HOME, printed the same table, ended with the same
+two verdicts and took 18.9 minutes.
+
 Rows of the project's own (from startup_offset on) follow the design
 reviews. What is not met or not built is listed, with its reason, in
 `signoff/pending`, which CI prints. Failures met in the design, with cause
