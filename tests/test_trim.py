@@ -5,8 +5,9 @@ import os
 
 import pytest
 
-from trim.procedure import (MID, TrimError, bit_steps, box_tc_ppm_per_c, line_regulation_mv_per_v, pick_code,
-                            predict, trim, window_average, window_slope, worst_error_pct, worst_signed)
+from trim.procedure import (MID, TOLERANCE_PCT, TrimError, bit_steps, box_tc_ppm_per_c, line_regulation_mv_per_v,
+                            pick_code, predict, production_trim, trim, window_average, window_slope,
+                            worst_error_pct, worst_signed)
 
 
 def linear(vmid, steps, log=None):
@@ -211,3 +212,312 @@ def test_worst_signed_both_orders():
 def test_worst_signed_garbled(bad):
     with pytest.raises(TrimError):
         worst_signed(bad)
+
+
+# ---- the production step and its verdict ------------------------------------
+
+def part(vmid, steps, change=None, second=None, log=None):
+    """A made-up part, linear in the bits; `change` adds volts at some codes,
+    `second` to a code's second reading only."""
+    count = {}
+
+    def measure(code):
+        count[code] = count.get(code, 0) + 1
+        if log is not None:
+            log.append(code)
+        v = predict(vmid, steps, code) + (change or {}).get(code, 0.0)
+        if count[code] > 1:
+            v += (second or {}).get(code, 0.0)
+        return v
+    return measure
+
+
+def curved(vmid, lsb, k):
+    """A part with VOUT = vmid + lsb n + k n^2, n = code - 16."""
+    return lambda code: vmid + lsb * (code - 16) + k * (code - 16) ** 2
+
+
+def test_tolerance_value():
+    # the value the README and the trim_verdict row give
+    assert TOLERANCE_PCT == 0.5
+    assert production_trim(part(1.170, BINARY))["verdict"] == "pass"
+
+
+def test_verdict_pass_known_answer():
+    # 30 mV low: code 21, 1.2030 V, +0.25 %, as trim() gives it
+    log = []
+    r = production_trim(part(1.170, BINARY, log=log))
+    assert (r["verdict"], r["code"]) == ("pass", 21)
+    assert r["vmid"] == pytest.approx(1.170)
+    assert r["steps"] == pytest.approx(BINARY)
+    assert r["predicted"] == pytest.approx(1.2030, abs=1e-9)
+    assert r["verified"] == pytest.approx(1.2030, abs=1e-9)
+    assert r["error_pct"] == pytest.approx(0.25, abs=1e-6)
+    assert "code 21" in r["reason"]
+    # seven readings: mid, the five toggled codes, the verify
+    assert log == [16, 17, 18, 20, 24, 0, 21]
+    for key in ("code", "vmid", "steps", "predicted", "verified", "error_pct"):
+        assert r[key] == pytest.approx(trim(part(1.170, BINARY))[key])
+
+
+def test_verdict_high_part():
+    # 50 mV high: code 8, 1.1972 V, -0.233 %
+    r = production_trim(part(1.250, BINARY))
+    assert (r["verdict"], r["code"]) == ("pass", 8)
+    assert r["error_pct"] == pytest.approx(-0.2333, abs=1e-3)
+
+
+@pytest.mark.parametrize("vmid, code, predicted, change, verdict", [
+    # 12 mV steps: the nearest code 4.6 mV inside the 6 mV tolerance
+    (1.1594, 19, 1.1954, -0.0015, "fail"),     # reads -0.508 %
+    (1.1594, 19, 1.1954, -0.0013, "pass"),     # -0.492 %
+    (1.2406, 13, 1.2046, +0.0015, "fail"),     # +0.508 %
+    (1.2406, 13, 1.2046, +0.0013, "pass"),     # +0.492 %
+])
+def test_verify_beyond_tolerance(vmid, code, predicted, change, verdict):
+    steps = [0.012 * 2 ** i for i in range(5)]
+    r = production_trim(part(vmid, steps, change={code: change}))
+    assert r["code"] == code
+    assert r["predicted"] == pytest.approx(predicted, abs=1e-9)
+    assert r["verdict"] == verdict
+    if verdict == "fail":
+        # beyond the tolerance alone: 1.5 mV is within the prediction's 1.8 mV
+        assert "beyond 0.5 %" in r["reason"] and "prediction" not in r["reason"]
+
+
+def test_tolerance_edge_exact():
+    # code 19 predicts and reads 1.194 V, exactly 0.5 % low: within, though
+    # |1.194 - 1.2| in floating point is 0.006000000000000005
+    steps = [0.012 * 2 ** i for i in range(5)]
+    assert abs(1.194 - 1.2) > 0.006
+    r = production_trim(part(1.158, steps))
+    assert (r["code"], r["verdict"]) == (19, "pass")
+    # 1 uV further out: outside, in both directions
+    assert production_trim(part(1.158, steps, change={19: -1e-6}))["verdict"] == "fail"
+    r = production_trim(part(1.158, steps), tolerance_pct=0.4)
+    assert r["verdict"] == "refused"
+
+
+def test_tolerance_argument():
+    # the same part passes at 0.5 % and is refused at 0.2 %: its best code
+    # predicts +0.25 %
+    assert production_trim(part(1.170, BINARY), tolerance_pct=0.5)["verdict"] == "pass"
+    r = production_trim(part(1.170, BINARY), tolerance_pct=0.2)
+    assert r["verdict"] == "refused" and "reach" in r["reason"]
+
+
+@pytest.mark.parametrize("vmid, code, predicted", [
+    (1.050, 31, 1.1490),    # 150 mV low, 99 mV of reach up: -4.25 %
+    (1.330, 0, 1.2244),     # 130 mV high, 105.6 mV of reach down: +2.03 %
+])
+def test_out_of_reach_refused(vmid, code, predicted):
+    r = production_trim(part(vmid, BINARY))
+    assert r["verdict"] == "refused"
+    assert (r["code"], r["predicted"]) == (code, pytest.approx(predicted, abs=1e-9))
+    assert "reach" in r["reason"]
+
+
+@pytest.mark.parametrize("vmid, code, predicted, verdict", [
+    (1.0951, 31, 1.1941, "pass"),       # 99 mV of reach up: -0.492 %
+    (1.0939, 31, 1.1929, "refused"),    # -0.592 %
+    (1.3115, 0, 1.2059, "pass"),        # 105.6 mV of reach down: +0.492 %
+    (1.3127, 0, 1.2071, "refused"),     # +0.592 %
+])
+def test_reach_edges_both_sides(vmid, code, predicted, verdict):
+    r = production_trim(part(vmid, BINARY))
+    assert (r["code"], r["verdict"]) == (code, verdict)
+    assert r["predicted"] == pytest.approx(predicted, abs=1e-9)
+
+
+# verify against the prediction (1.8 mV) and an earlier reading (0.5 mV)
+
+@pytest.mark.parametrize("change, verdict", [
+    (+0.0017, "pass"), (-0.0017, "pass"),
+    (+0.0018, "pass"), (-0.0018, "pass"),     # the limit itself is within
+    (+0.0019, "fail"), (-0.0019, "fail"),
+])
+def test_verify_against_prediction(change, verdict):
+    # code 21 predicts 1.2030 V; its reading moved by `change`, still within 0.5 %
+    r = production_trim(part(1.170, BINARY, change={21: change}))
+    assert (r["code"], r["verdict"]) == (21, verdict)
+    if verdict == "fail":
+        assert "prediction" in r["reason"] and "beyond 0.5 %" not in r["reason"]
+
+
+def test_slightly_curved_part_passes():
+    # VOUT = 1.165 + 6.6 mV n + 0.05 mV n^2: steps 6.65, 13.4, 27.2, 56.0 and
+    # 92.8 mV; code 21 predicts 1.19885 V and reads 1.19925 V (0.4 mV above,
+    # the cross term 2 k (1 x 4))
+    r = production_trim(curved(1.165, 0.0066, 0.05e-3))
+    assert r["steps"] == pytest.approx([0.00665, 0.0134, 0.0272, 0.0560, 0.0928], abs=1e-9)
+    assert (r["code"], r["verdict"]) == (21, "pass")
+    assert r["predicted"] == pytest.approx(1.19885, abs=1e-9)
+    assert r["verified"] == pytest.approx(1.19925, abs=1e-9)
+
+
+def test_strongly_curved_part_fails():
+    # k = 0.25 mV: bit 4 reads 41.6 mV instead of 105.6, so code 9 is chosen,
+    # predicted 1.19905 V, and reads 1.13105 V
+    r = production_trim(curved(1.165, 0.0066, 0.25e-3))
+    assert (r["code"], r["verdict"]) == (9, "fail")
+    assert r["predicted"] == pytest.approx(1.19905, abs=1e-9)
+    assert r["verified"] == pytest.approx(1.13105, abs=1e-9)
+    assert "68.000 mV below its prediction" in r["reason"]
+
+
+@pytest.mark.parametrize("vmid, code", [
+    (1.2000, 16),       # mid code
+    (1.1934, 17),       # bit 0
+    (1.3056, 0),        # bit 4 cleared
+])
+@pytest.mark.parametrize("second, verdict", [
+    (+0.0004, "pass"), (-0.0004, "pass"),
+    (+0.0005, "pass"), (-0.0005, "pass"),
+    (+0.0006, "fail"), (-0.0006, "fail"),
+])
+def test_verify_against_earlier_reading(vmid, code, second, verdict):
+    # the chosen code was read in the step measurement; its second reading differs
+    r = production_trim(part(vmid, BINARY, second={code: second}))
+    assert (r["code"], r["verdict"]) == (code, verdict)
+    if verdict == "fail":
+        assert "step measurement" in r["reason"] and "prediction" not in r["reason"]
+
+
+# readings outside a plausible range
+
+@pytest.mark.parametrize("reading, words", [
+    (0.0, "not started"), (0.003, "not started"), (-0.1, "not started"),
+    (0.60, "not started"),        # far below 1.20 V
+    (0.899, "not started"),
+    (1200.0, "not a reading in volts"), (1170.0, "not a reading in volts"),
+    (1.55, "not a reading in volts"),
+])
+@pytest.mark.parametrize("where", [16, 0, 21])
+def test_implausible_reading_refused(reading, words, where):
+    # one reading (mid code, a toggled code or the verify) out of range
+    def measure(code):
+        return reading if code == where else predict(1.170, BINARY, code)
+    r = production_trim(measure)
+    assert r["verdict"] == "refused"
+    assert words in r["reason"] and f"code {where}" in r["reason"]
+
+
+def test_readings_in_millivolts_refused():
+    r = production_trim(lambda code: 1000 * predict(1.170, BINARY, code))
+    assert r["verdict"] == "refused" and r["code"] is None and r["vmid"] is None
+
+
+@pytest.mark.parametrize("vmid, words", [
+    (1.0056, "reach"),          # code 0 reads 0.9000 V: a reading, the part out of reach
+    (1.0055, "not started"),    # 0.8999 V
+    (1.4472, "reach"),          # code 24 reads 1.5000 V
+    (1.4473, "not a reading in volts"),
+])
+def test_plausible_range_edges(vmid, words):
+    r = production_trim(part(vmid, BINARY))
+    assert r["verdict"] == "refused" and words in r["reason"]
+
+
+def test_unfused_part_refused():
+    # trim pins not reaching: every code reads the same (code 0's) value
+    r = production_trim(lambda code: 1.0840)
+    assert r["verdict"] == "refused"
+    assert r["steps"] == [0.0] * 5 and r["code"] is None
+    assert "trim pins do not reach" in r["reason"] and "no bit" in r["reason"]
+
+
+@pytest.mark.parametrize("dead", [0, 2, 4])
+def test_one_dead_bit_refused(dead):
+    steps = list(BINARY)
+    steps[dead] = 0.0004
+    r = production_trim(part(1.170, steps))
+    assert r["verdict"] == "refused"
+    assert f"bit {dead} moves VOUT by less than 1 mV" in r["reason"]
+
+
+def test_small_negative_step_refused_large_one_kept():
+    # a bit stepping down by 10 mV is used with its sign (as trim does); one
+    # stepping down by 0.5 mV does not reach
+    steps = [0.0066, 0.0132, -0.0100, 0.0264, 0.0528]
+    assert production_trim(part(1.174, steps))["code"] == 24
+    steps[2] = -0.0005
+    assert production_trim(part(1.174, steps))["verdict"] == "refused"
+
+
+# the tie rule, exactly
+
+def test_tie_that_floating_point_breaks():
+    # 1.1965 V with 7 mV steps: codes 16 and 17 predict 1.1965 and 1.2035 V,
+    # 3.5 mV either side; in floating point code 17 comes out nearer
+    steps = [0.007 * 2 ** i for i in range(5)]
+    assert abs(predict(1.1965, steps, 17) - 1.2) < abs(predict(1.1965, steps, 16) - 1.2)
+    assert pick_code(1.1965, steps, 1.2) == 16
+    assert trim(part(1.1965, steps))["code"] == 16
+    assert production_trim(part(1.1965, steps))["code"] == 16
+
+
+def test_tie_high_part():
+    # 1.2035 V: codes 15 and 16 tie at 3.5 mV; the lower, 15
+    steps = [0.007 * 2 ** i for i in range(5)]
+    assert pick_code(1.2035, steps, 1.2) == 15
+    assert production_trim(part(1.2035, steps))["code"] == 15
+
+
+@pytest.mark.parametrize("shift, code", [(+2e-9, 16), (-2e-9, 17)])
+def test_near_tie_both_orders(shift, code):
+    # 2 nV off the tie: the nearer code, whichever it is
+    steps = [0.007 * 2 ** i for i in range(5)]
+    assert pick_code(1.1965 + shift, steps, 1.2) == code
+
+
+def test_unequal_steps_both_orders_verdict():
+    vmid = 1.1900
+    a = [0.0040, 0.0110, 0.0132, 0.0264, 0.0528]   # code 18 -> 1.2010, 17 -> 1.1940
+    b = [0.0110, 0.0040, 0.0132, 0.0264, 0.0528]   # code 17 -> 1.2010, 18 -> 1.1940
+    assert production_trim(part(vmid, a))["code"] == 18
+    assert production_trim(part(vmid, b))["code"] == 17
+
+
+# garbled readings and arguments
+
+@pytest.mark.parametrize("bad", [None, "1.2", "", float("nan"), math.inf, -math.inf, True, [1.2], b"1.2"])
+@pytest.mark.parametrize("where", [16, 24, 21])
+def test_garbled_reading_production(bad, where):
+    def measure(code):
+        return bad if code == where else predict(1.170, BINARY, code)
+    with pytest.raises(TrimError):
+        production_trim(measure)
+
+
+@pytest.mark.parametrize("failure", [KeyError(18), RuntimeError("simulation failed"), TrimError("no value")])
+def test_missing_reading_production(failure):
+    def measure(code):
+        if code == 18:
+            raise failure
+        return predict(1.170, BINARY, code)
+    with pytest.raises(TrimError):
+        production_trim(measure)
+
+
+@pytest.mark.parametrize("kwargs", [{"target": None}, {"target": "1.2"}, {"target": 0.0},
+                                    {"tolerance_pct": float("nan")}, {"tolerance_pct": 0.0},
+                                    {"tolerance_pct": -0.5}])
+def test_garbled_arguments(kwargs):
+    with pytest.raises(TrimError):
+        production_trim(part(1.170, BINARY), **kwargs)
+
+
+@pytest.mark.parametrize("bad", [[0.0066, None, 0.0264, 0.0528, 0.1056], ["0.0066"] * 5])
+def test_pick_code_garbled_steps(bad):
+    with pytest.raises(TrimError):
+        pick_code(1.17, bad, 1.2)
+
+
+def test_silent_and_seven_readings(capsys):
+    # a yield run calls it many times: nothing printed, seven readings a part
+    # whatever its verdict
+    for vmid in (1.170, 1.250, 1.050):
+        log = []
+        production_trim(part(vmid, BINARY, log=log))
+        assert len(log) == 7
+    assert capsys.readouterr() == ("", "")

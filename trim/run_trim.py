@@ -4,9 +4,9 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from trim.procedure import (TrimError, box_tc_ppm_per_c, line_regulation_mv_per_v,  # noqa: E402
-                            trim, window_average, window_slope, worst_error_pct,
-                            worst_signed)
+from trim.procedure import (TOLERANCE_PCT, TrimError, box_tc_ppm_per_c,  # noqa: E402
+                            line_regulation_mv_per_v, production_trim, window_average,
+                            window_slope, worst_error_pct, worst_signed)
 from trim.spice import Session, SpiceError  # noqa: E402
 
 TARGET = 1.20
@@ -32,7 +32,9 @@ WINDOWS = ((216e-6, 220e-6), (266e-6, 270e-6), (316e-6, 320e-6))
 CLAMP_FEEDS = (1e-3, 2e-3)
 CLAMP_ENDS = (260e-6, 300e-6)
 CLAMP_WINDOWS = tuple((b - 4e-6, b) for b in CLAMP_ENDS)
-VREF_STARTED = 0.45   # below this the reference has not started
+# below this the reference has not started. A trim reading is handed to the
+# procedure all the same: VOUT is then under 0.90 V, and the part refused.
+VREF_STARTED = 0.45
 
 
 def build_deck(root, out):
@@ -56,11 +58,12 @@ class Instrument:
             self.s.cmd(f"alterparam {name}={value}")
         self.s.cmd("reset")
 
-    def _window(self, name, a, b, label, node="vout"):
-        """Mean of a node over the window, its slope kept; VREF must be started."""
+    def _window(self, name, a, b, label, node="vout", started=True):
+        """Mean of a node over the window, its slope kept; VREF must be started
+        where `started` says so."""
         s, mid = self.s, (a + b) / 2
         s.cmd(f"meas tran {name}r avg v(xdut.vref) from={a} to={b}")
-        if s.value(f"{name}r") < VREF_STARTED:
+        if started and s.value(f"{name}r") < VREF_STARTED:
             raise SpiceError(f"{label}: reference not started (VREF {s.value(f'{name}r'):.3f} V)")
         # from the waveform itself: meas keeps only six digits (10 uV)
         times, values = s.vector("time"), s.vector(f"v({node})")
@@ -68,7 +71,7 @@ class Instrument:
         self.slopes.append((f"{label}, {node.upper()}", window_slope(first, second, b - a)))
         return (first + second) / 2
 
-    def run(self, code, temp, levels, t_stop):
+    def run(self, code, temp, levels, t_stop, started=True):
         v1, v2, v3 = levels
         self._set(code=code, v1=v1, v2=v2, v3=v3, tester=1, i1=0, i2=0)
         self.s.cmd(f"option temp={temp}")
@@ -77,11 +80,12 @@ class Instrument:
         for k, ((a, b), level) in enumerate(zip(WINDOWS, levels)):
             if b > t_stop * 1.0001:
                 break
-            out.append(self._window(f"vo{k}", a, b, f"code {code}, {temp} C, VRECT {level} V"))
+            out.append(self._window(f"vo{k}", a, b, f"code {code}, {temp} C, VRECT {level} V",
+                                    started=started))
         return out
 
     def vout(self, code):
-        return self.run(code, TRIM_TEMP, (TRIM_VRECT,) * 3, WINDOWS[0][1])[0]
+        return self.run(code, TRIM_TEMP, (TRIM_VRECT,) * 3, WINDOWS[0][1], started=False)[0]
 
     def clamp(self, code, temp):
         """VRECT at the clamp for each feed, RDY high and VREF started, and
@@ -113,22 +117,38 @@ def main():
     session = Session()
     session.load(deck)
     inst = Instrument(session)
-    result = trim(inst.vout, TARGET)
+    result = production_trim(inst.vout, TARGET, TOLERANCE_PCT)
+    code = result["code"]
+    print(f"# verdict {result['verdict']}: {result['reason']}")
+    print(f"verdict_pass = {int(result['verdict'] == 'pass')}")
+    if result["steps"] is not None:
+        print(f"# code 16 VOUT {result['vmid']:.6f} V, steps "
+              + ", ".join(f"{s * 1e3:+.4f}" for s in result["steps"]) + " mV")
+    if result["verified"] is not None:
+        print(f"# code {code} predicted {result['predicted']:.6f} V, read {result['verified']:.6f} V")
+    if result["vmid"] is not None:
+        print(f"vout_pretrim_pct = {(result['vmid'] - TARGET) / TARGET * 100:.4f}")
+    if result["steps"] is not None:
+        print(f"step_min_mv = {min(result['steps']) * 1e3:.4f}")
+    if code is None:
+        # no code chosen: nothing to sweep or clamp
+        for label, slope in inst.slopes:
+            print(f"# {label} slope {slope:+.3f} uV/us")
+        return
     rows = []
     for temp in SWEEP_TEMPS:
-        row = inst.run(result["code"], temp, SWEEP_VRECT, WINDOWS[-1][1])
+        row = inst.run(code, temp, SWEEP_VRECT, WINDOWS[-1][1])
         for vr, vo in zip(SWEEP_VRECT, row):
             print(f"# {temp} C, VRECT {vr} V: VOUT {vo:.5f} V ({(vo - TARGET) / TARGET * 100:+.2f} %)")
         rows.append(row)
-    clamps, peak = inst.clamp(result["code"], corner_temp)
+    clamps, peak = inst.clamp(code, corner_temp)
     for feed, v in zip(CLAMP_FEEDS, clamps):
         print(f"# {corner_temp:g} C, {feed * 1e3:g} mA into VRECT: VRECT {v:.4f} V")
     for label, slope in inst.slopes:
         print(f"# {label} slope {slope:+.3f} uV/us")
-    print(f"code = {result['code']}")
-    print(f"vout_pretrim_pct = {(result['vmid'] - TARGET) / TARGET * 100:.4f}")
-    print(f"vout_trimmed_pct = {result['error_pct']:.4f}")
-    print(f"step_min_mv = {min(result['steps']) * 1e3:.4f}")
+    print(f"code = {code}")
+    if result["error_pct"] is not None:
+        print(f"vout_trimmed_pct = {result['error_pct']:.4f}")
     print(f"vout_err_pct = {worst_error_pct([v for row in rows for v in row], TARGET):.4f}")
     print(f"line_mv_per_v = {line_regulation_mv_per_v(SWEEP_VRECT, rows):.4f}")
     print(f"tc_ppm_per_c = {box_tc_ppm_per_c(SWEEP_TEMPS, rows):.4f}")
