@@ -521,3 +521,65 @@ def test_silent_and_seven_readings(capsys):
         production_trim(part(vmid, BINARY, log=log))
         assert len(log) == 7
     assert capsys.readouterr() == ("", "")
+
+
+# ---- the trim bench's printout (trim/run_trim.py), with a made-up instrument
+
+class FakeInstrument:
+    def __init__(self, measure):
+        self.vout, self.slopes = measure, [("window", 1e-8)]
+
+    def run(self, code, temp, levels, t_stop):
+        return [predict(1.170, BINARY, code) + 0.001 * (temp - 27) / 58] * len(levels)
+
+    def clamp(self, code, temp):
+        return [1.845, 1.850], 1.91
+
+
+def bench(monkeypatch, capsys, tmp_path, measure):
+    from trim import run_trim
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(run_trim, "build_deck", lambda root, out: None)
+    monkeypatch.setattr(run_trim, "Session", lambda: type("S", (), {"load": lambda self, deck: None})())
+    monkeypatch.setattr(run_trim, "Instrument", lambda session: FakeInstrument(measure))
+    run_trim.main()
+    out = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in out if " = " in line and not line.startswith("#"))
+    comments = [line for line in out if line.startswith("# verdict")]
+    return figures, comments
+
+
+def test_bench_prints_pass(monkeypatch, capsys, tmp_path):
+    figures, comments = bench(monkeypatch, capsys, tmp_path, part(1.170, BINARY))
+    assert figures["verdict_pass"] == "1" and figures["code"] == "21"
+    assert comments[0].startswith("# verdict pass: code 21")
+    assert figures["vout_trimmed_pct"] == "0.2500"
+
+
+def test_bench_prints_failed_part(monkeypatch, capsys, tmp_path):
+    # the verify reading 1.9 mV off its prediction: failed, every figure printed
+    figures, comments = bench(monkeypatch, capsys, tmp_path, part(1.170, BINARY, change={21: 0.0019}))
+    assert figures["verdict_pass"] == "0"
+    assert comments[0].startswith("# verdict fail: ")
+    for name in ("code", "vout_pretrim_pct", "vout_trimmed_pct", "vout_err_pct", "line_mv_per_v",
+                 "tc_ppm_per_c", "vrect_clamp_v", "step_min_mv"):
+        assert name in figures
+
+
+def test_bench_prints_refused_part(monkeypatch, capsys, tmp_path):
+    # out of reach: refused, the sweep at the nearest code still printed
+    figures, comments = bench(monkeypatch, capsys, tmp_path, part(1.050, BINARY))
+    assert figures["verdict_pass"] == "0" and figures["code"] == "31"
+    assert comments[0].startswith("# verdict refused: out of the trim's reach")
+    assert "vout_err_pct" in figures
+    # not started: no code, no sweep; the verdict alone
+    figures, comments = bench(monkeypatch, capsys, tmp_path, lambda code: 0.02)
+    assert figures == {"verdict_pass": "0"}
+    assert "has not started" in comments[0]
+
+
+def test_bench_garbled_reading_raises(monkeypatch, capsys, tmp_path):
+    # a reading that is not a number is a failed run (exit 1), not a verdict
+    with pytest.raises(TrimError):
+        bench(monkeypatch, capsys, tmp_path, lambda code: float("nan"))

@@ -153,11 +153,58 @@ DC solution):
    the step of bit 4 by clearing it (code 0).
 3. Predict VOUT(c) = VOUT(16) + sum of (b_i(c) - b_i(16)) s_i over the
    bits, with each step s_i used with the sign it was measured with.
-4. Choose the code whose prediction is nearest 1.20 V, and read VOUT there
-   again to verify.
+4. Choose the code whose prediction is nearest 1.20 V, the lower code on a
+   tie. Readings and predictions are compared in whole nanovolts, so a tie
+   stays a tie whatever the rounding of the sums.
+5. Read VOUT there again to verify, and give the part its verdict.
 
 The step is about 7.2 mV (0.6 %), and the reach is about 9 % up and 9.7 %
 down from code 16 (row `trim_reach_up`, `trim_reach_down`).
+
+`production_trim(measure, target=1.20, tolerance_pct=0.5)` runs the whole
+step with your `measure(code)`, which returns VOUT in volts. It returns a
+dict with the code, VOUT at code 16 (`vmid`), the steps, the prediction,
+the verify reading (`verified`), its error in %, the verdict and its
+reason. It prints nothing and takes seven readings a part, so a yield run
+can call it as often as it needs. `trim(measure, target)` runs the same
+readings and choice without a verdict.
+
+| Verdict | When |
+|---|---|
+| pass | The verify reading is within 0.5 % of 1.20 V and within 1.8 mV of its prediction. If the code is 16 or one of the five codes of step 2, it is also within 0.5 mV of its first reading. |
+| fail | The verify reading misses any of these. |
+| refused | A reading lies outside 0.90-1.50 V, a bit moves VOUT by less than 1 mV, or no code is predicted within 0.5 % of 1.20 V (the part is beyond the trim's reach). |
+
+A reading that is missing or not a number (None, NaN, a string), or a
+measurement that fails, raises `TrimError` rather than giving a verdict.
+The limits have these reasons:
+
+| Limit | Value | Reason |
+|---|---|---|
+| Tolerance at the trim point | 0.5 % (6 mV) | In the whole run under Results, trimmed parts read at most 0.90 % from 1.20 V over VRECT 1.45-1.75 V and -20 to 85 C, so they moved at most 1.2 % from their reading at the trim point (0.90 % plus half a step). A part at 0.5 % keeps 0.3 % within the 2 % row. The tolerance is above half a step (0.3 %), so every part within the reach passes. |
+| Verify against prediction | 1.8 mV | A quarter of a step. The bits add within a few tenths of a mV (the reaches up and down differ by the segment's curvature, about 0.2 mV at the farthest codes), and a reading repeats within 0.1 mV, so a larger miss means a misread step or a part that does not follow the prediction. |
+| Verify against an earlier reading | 0.5 mV | Each reading is a window taken after VOUT has settled within 0.1 mV, so two readings of one code agree within 0.2 mV, and 0.5 mV leaves room. |
+| Plausible reading | 0.90-1.50 V | A part within the reach reads 0.99-1.40 V at every code the procedure reads. Below 0.90 V the part has not started (VOUT near 0, or VREF under the instrument's 0.45 V). Above 1.50 V the reading is not in volts (1200 for 1.2 V) or the output is not regulated. |
+| Least step of a bit | 1 mV | An unfused part read at code 0, or one the trim pins do not reach, reads the same at every code, so its steps are about zero. |
+
+The trim bench prints the reason as a comment and `verdict_pass` (1 or 0)
+as a figure, which the project's row `trim_verdict` requires to be 1 for
+every sample. A failed or refused part still gets the sweep and the clamp
+at its chosen code; a part refused before a code was chosen prints only
+its verdict and what it read. The bench exits non-zero only when a
+simulation fails.
+
+`signoff sim signoff/nanoharvest.toml trim --corner tt --samples 2` on
+commit d08414d (schematic blocks, extracted rectifier), 1.9 minutes:
+
+| Sample | VOUT at code 16 | Code | Predicted | Verified | Verdict | Worst over supply and temperature |
+|---|---|---|---|---|---|---|
+| 1 | 1.22041 V (+1.70 %) | 13 | 1.19807 V | 1.19817 V (-0.15 %) | pass | 0.55 % |
+| 2 | 1.21085 V (+0.90 %) | 15 | 1.20332 V | 1.20345 V (+0.29 %) | pass | 0.49 % |
+
+The verify readings came within 0.09 and 0.12 mV of their predictions.
+The verdict has not been run at ss_cold or ff_hot, nor on the row's 20
+samples.
 
 ## Repository
 

@@ -453,3 +453,13 @@ lim_loop, three corners, no mismatch):
   ripple of the Miller loop rode on a settled step and the swing-ratio test
   read it as a growing ring. It does not occur with the kept LDO; the
   check's method is unchanged.
+
+## Trim procedure
+
+- **A tie of the predicted distance went to the higher code.** With VOUT
+  at code 16 of 1.1965 V and 7 mV steps, codes 16 and 17 predict 3.5 mV
+  either side of 1.20 V, but in floating point code 17 came out nearer by
+  about 2e-16 V and was chosen, against the rule of the lower code on a tie.
+  Fix: readings, steps and predictions are compared in whole nanovolts, so
+  a tie stays a tie; the tolerance and the verify limits are compared the
+  same way, so a reading exactly 0.5 % from 1.20 V is within.
