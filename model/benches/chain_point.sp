@@ -1,0 +1,63 @@
+* Whole chain at one power and load
+* params: arf (V peak, open circuit), rl, ipre (preset feed), pvr (preset
+* VRECT), ncyc (carrier cycles). Presets as in the chain bench, at pvr.
+.include benches/lmatch.spice
+.include benches/fixture.spice
+.include benches/trim_code.spice
+.param f0=915e6
+.param fs1=0.346 fs2=0.684
+.csparam ncyc={ncyc}
+VP SP0 0 SIN(0 {arf/2} {f0})
+VN SN0 0 SIN(0 {-arf/2} {f0})
+RSP SP0 SP 25
+RSN SN0 SN 25
+XM SP SN RFP RFN lmatch
+XDUT RFP RFN VRECT VOUT T4 T3 T2 T1 T0 0 nanoharvest
+CL VOUT 0 100p
+RLOAD VOUT 0 {rl}
+XF VOUT T4 T3 T2 T1 T0 0 fuses code={code_typ}
+* the preset feed, for the DC solution only
+IPRE 0 VRECT PWL(0 {ipre} 1n 0)
+.ic v(xdut.xrect.s1)={fs1*pvr} v(xdut.xrect.s2)={fs2*pvr}
+.param frg=1
+.ic v(xdut.xbg.x1.xsu.d)=0.24 v(xdut.xbg.x1.xsu.cd)={0.9*pvr} v(xdut.xlim.x1.rg)={frg*pvr}
+.nodeset v(xdut.xbg.x1.va)=0.7 v(xdut.xbg.vb)=0.7 v(xdut.xbg.x1.vc)=0.65 v(xdut.xbg.pg)={pvr-0.9}
++ v(xdut.vref)=0.6 v(vout)={min(1.2, pvr-0.1)}
+.save v(vout) v(vrect) v(xdut.rdy) v(xdut.vref)
+.control
+* RG's preset at fractions of pvr until the DC solution is the started
+* state (RDY high, VREF 0.55-0.65 V)
+set pfound = 0
+foreach fr 1 0.97 0.93 0.9 0.85
+  if $pfound lt 1
+    alterparam frg = $fr
+    reset
+    tran 1p 2p
+    let ok0 = (v(xdut.rdy)[0] gt 0.9 * v(vrect)[0]) and (v(xdut.vref)[0] gt 0.55) and (v(xdut.vref)[0] lt 0.65)
+    if ok0 gt 0.5
+      set pfound = 1
+    end
+  end
+end
+echo "preset_found = $pfound"
+let tp = 1/915e6
+let tstop = ncyc * tp
+tran 21.86p $&tstop 0 21.86p
+let pv = v(vrect)[0]
+let pvo = v(vout)[0]
+echo "preset_vrect = $&pv"
+echo "preset_vout = $&pvo"
+* means over each block of 100 cycles
+let k = 0
+while k < ncyc / 100
+  let a = k * 100 * tp
+  let b = (k + 1) * 100 * tp
+  meas tran vo avg v(vout) from=$&a to=$&b
+  meas tran vr avg v(vrect) from=$&a to=$&b
+  meas tran ry min v(xdut.rdy) from=$&a to=$&b
+  echo "vout_$&k = $&vo"
+  echo "vrect_$&k = $&vr"
+  echo "rdy_$&k = $&ry"
+  let k = k + 1
+end
+.endc

@@ -1,0 +1,219 @@
+#!/usr/bin/env python3
+"""Model bench: fit, then the model against the transistors."""
+import concurrent.futures
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import fit  # noqa: E402
+from model.fit import FitError  # noqa: E402
+
+MODULES = ("rectifier", "reference", "ldo", "limiter")
+POWERS = (-3.0, 0.0, 3.0)
+LOADS = (("10u", 120e3), ("100u", 12e3), ("300u", 4e3))
+ONSET_FEEDS = (1e-3, 2e-4)
+FIT_FEEDS = (5e-4, 2e-3)
+CLAMP_FEEDS = (5e-4, 1e-3, 2e-3)
+CLAMP_RL = 12e3
+# below the clamp each point runs from two presets, VOUT this far above and
+# below the model's, until the two agree within AGREE; rounds by cycles
+PRESET_STEP = 0.010
+AGREE = 0.004
+ROUNDS = (1000, 3000)
+WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+
+class SimError(RuntimeError):
+    """ngspice failed or printed an error."""
+
+
+class Runner:
+    def __init__(self, work):
+        self.work = work
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.osdi = []
+        self.cards = None
+
+    def compile(self):
+        out = os.path.join(self.work, "osdi")
+        os.makedirs(out, exist_ok=True)
+        for m in MODULES:
+            target = os.path.join(out, f"{m}.osdi")
+            r = subprocess.run(["openvaf", os.path.join(ROOT, "model", f"{m}.va"), "-o", target],
+                               capture_output=True, text=True)
+            if r.returncode != 0 or not os.path.exists(target):
+                raise SimError(f"openvaf {m}.va failed: {r.stdout[-400:]} {r.stderr[-400:]}")
+            self.osdi.append(target)
+        print(f"# compiled {len(self.osdi)} modules with OpenVAF", flush=True)
+
+    def run(self, name, bench, params, model=False):
+        """One ngspice run in its own folder; its figures."""
+        folder = os.path.join(self.work, "runs", name)
+        os.makedirs(folder, exist_ok=True)
+        init = SPICEINIT.format(root=ROOT)
+        lines = [f"* {name}\n"]
+        if model:
+            init += "".join(f"osdi {p}\n" for p in self.osdi)
+            lines += [f".include {self.cards}\n", f".include {ROOT}/model/nanoharvest.spice\n",
+                      f".temp {os.environ['SIGNOFF_TEMP']}\n"]
+        else:
+            lines += [f".include {self.header}\n", f".include {self.netlist}\n",
+                      f".include {ROOT}/cells/nanoharvest.spice\n"]
+        lines.append(".param " + " ".join(f"{k}={v}" for k, v in params.items()) + "\n" if params else "")
+        lines += [f".include {ROOT}/model/benches/{bench}.sp\n", ".end\n"]
+        with open(os.path.join(folder, ".spiceinit"), "w") as f:
+            f.write(init)
+        deck = os.path.join(folder, "run.sp")
+        with open(deck, "w") as f:
+            f.writelines(lines)
+        r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        with open(os.path.join(folder, "run.log"), "w") as f:
+            f.write(r.stdout + r.stderr)
+        bad = [ln for ln in (r.stdout + r.stderr).splitlines()
+               if any(w in ln.lower() for w in ("error", "timestep too small", "singular matrix", "failed"))]
+        if r.returncode != 0 or bad:
+            raise SimError(f"{name}: ngspice failed ({r.returncode}): {' | '.join(bad[:3])}")
+        try:
+            return fit.figures(r.stdout)
+        except FitError as exc:
+            raise SimError(f"{name}: {exc}") from None
+
+
+def parallel(jobs):
+    """Run (key, callable) pairs in WORKERS threads; {key: result}."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {key: pool.submit(job) for key, job in jobs}
+        return {key: f.result() for key, f in futures.items()}
+
+
+def fit_all(runner):
+    """Phase 1: block benches and the transistor onsets; the model cards."""
+    jobs = [(("rect", p), lambda p=p: runner.run(f"rect_{p:+g}", "rect_iv", {"arf": f"{fit.amplitude(p):.6g}"}))
+            for p in fit.KNOTS_DBM]
+    jobs += [(("supply", rl), lambda rl=rl: runner.run(f"supply_{int(rl)}", "supply", {"rl": rl}))
+             for rl in (120e3, 12e3, 4e3)]
+    jobs.append((("clamp",), lambda: runner.run("clamp", "clamp_fit", {})))
+    jobs += [(("onset", i), lambda i=i: runner.run(f"onset_fit_{i * 1e3:g}m", "onset_point", {"isrc": i}))
+             for i in FIT_FEEDS]
+    jobs += [(("onset_tr", i), lambda i=i: runner.run(f"onset_tr_{i * 1e3:g}m", "onset_point", {"isrc": i}))
+             for i in ONSET_FEEDS]
+    res = parallel(jobs)
+    print("# block benches done", flush=True)
+
+    points = {}
+    for p in fit.KNOTS_DBM:
+        figs = res[("rect", p)]
+        points[p] = [(figs[f"vrect_{k}"], figs[f"iout_{k}"]) for k in range(3)]
+    rect = fit.fit_rectifier(points)
+    supply = {rl: fit.series(res[("supply", rl)], "vrect", "vout", "vref", "ibg", "ildo", "ilim", "rdy")
+              for rl in (120e3, 12e3, 4e3)}
+    ref, ldo, lim = fit.fit_supply(supply)
+    clamp_rows = fit.series(res[("clamp",)], "vrect", "vout", "vref", "rdy")
+    lim.update(fit.fit_clamp(clamp_rows, CLAMP_FEEDS, CLAMP_RL, ref, ldo, lim))
+    store, start, settle, coarse = fit.fit_onset({i: res[("onset", i)] for i in FIT_FEEDS}, 12e3, ref, ldo, lim)
+    rect.update(store)
+    ref.update(start)
+    ldo.update(settle)
+    lim.update(coarse)
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    runner.cards = os.path.join(runner.work, "model_cards.spice")
+    with open(runner.cards, "w") as f:
+        f.write("* Model cards, fitted at this corner by model/run_model.py\n")
+        f.write(fit.cards(rect, ref, ldo, lim, temp))
+    for name, params in (("rectifier", rect), ("reference", ref), ("ldo", ldo), ("limiter", lim)):
+        print(f"# {name}: " + " ".join(f"{k}={v:.4g}" for k, v in sorted(params.items())), flush=True)
+    return rect, ref, ldo, lim, {i: res[("onset_tr", i)] for i in ONSET_FEEDS}
+
+
+def transistor_point(runner, pav, label, rl, expect, fits):
+    """VOUT of the transistor chain at one grid point: at the clamp from one
+    preset; else from two presets around the model's VOUT until they agree."""
+    rect, ref, ldo, lim = fits
+    arf = f"{fit.amplitude(pav):.6g}"
+    vrect_m, vout_m = expect["vrect"], expect["vout"]
+    clamp = lim["kclamp"] * ref["vmid"]
+    if vrect_m > clamp - 0.03:
+        ipre = fit.rectifier_current(rect, pav, clamp)
+        figs = runner.run(f"tr_{pav:+g}_{label}", "chain_point",
+                          {"arf": arf, "rl": rl, "ipre": f"{ipre:.6g}", "pvr": f"{clamp:.4g}", "ncyc": 300})
+        rows = fit.series(figs, "vout", "vrect", "rdy")
+        return {"vout": rows[-1]["vout"], "vrect": rows[-1]["vrect"], "note": "at the clamp, 300 cycles"}
+    iq = fit.supply_current(ref, ldo, lim, vrect_m, vout_m)
+    for ncyc in ROUNDS:
+        ends = []
+        for sign in (1, -1):
+            vo = vout_m + sign * PRESET_STEP
+            ipre = vo / rl + iq
+            figs = runner.run(f"tr_{pav:+g}_{label}_{'hi' if sign > 0 else 'lo'}_{ncyc}", "chain_point",
+                              {"arf": arf, "rl": rl, "ipre": f"{ipre:.6g}", "pvr": f"{vrect_m:.4g}", "ncyc": ncyc})
+            ends.append(fit.series(figs, "vout", "vrect", "rdy")[-1])
+        gap = abs(ends[0]["vout"] - ends[1]["vout"])
+        print(f"# {pav:+g} dBm {label}: presets end {ends[0]['vout']:.4f} and {ends[1]['vout']:.4f} V "
+              f"after {ncyc} cycles", flush=True)
+        if gap <= AGREE:
+            return {"vout": (ends[0]["vout"] + ends[1]["vout"]) / 2,
+                    "vrect": (ends[0]["vrect"] + ends[1]["vrect"]) / 2,
+                    "note": f"two presets agree within {gap * 1e3:.1f} mV after {ncyc} cycles"}
+    return {"vout": None, "vrect": None,
+            "note": f"presets still {gap * 1e3:.1f} mV apart after {ROUNDS[-1]} cycles"}
+
+
+def main():
+    work = os.environ["SIGNOFF_DIR"]
+    runner = Runner(work)
+    runner.compile()
+    rect, ref, ldo, lim, onset_tr = fit_all(runner)
+    fits = (rect, ref, ldo, lim)
+
+    # model: grid and onsets
+    grid = [(p, label, rl) for p in POWERS for label, rl in LOADS]
+    model = parallel([((p, label), lambda p=p, rl=rl, label=label:
+                       runner.run(f"model_{p:+g}_{label}", "model_point", {"pav": p, "rl": rl}, model=True))
+                      for p, label, rl in grid])
+    onset_m = parallel([(i, lambda i=i: runner.run(f"onset_model_{i * 1e3:g}m", "onset_point",
+                                                   {"isrc": i, "pav": -60}, model=True))
+                        for i in ONSET_FEEDS])
+    print("# model runs done", flush=True)
+
+    # transistors: grid
+    trans = parallel([((p, label), lambda p=p, rl=rl, label=label:
+                       transistor_point(runner, p, label, rl, model[(p, label)], fits))
+                      for p, label, rl in grid])
+
+    worst = 0.0
+    for p, label, rl in grid:
+        m, t = model[(p, label)], trans[(p, label)]
+        if t["vout"] is None:
+            print(f"# {p:+g} dBm, {label}A: the transistor point failed ({t['note']})")
+            worst = float("inf")
+            continue
+        d = abs(m["vout"] - t["vout"]) * 1e3
+        worst = max(worst, d)
+        print(f"# {p:+g} dBm, {label}A: VOUT model {m['vout']:.4f} V, transistors {t['vout']:.4f} V "
+              f"({t['note']}), VRECT {m['vrect']:.3f} / {t['vrect']:.3f} V, difference {d:.1f} mV")
+    diffs = []
+    for i in ONSET_FEEDS:
+        tm, tt = onset_m[i]["turn_on_us"], onset_tr[i]["turn_on_us"]
+        diffs.append(abs(tm - tt))
+        print(f"# onset from {i * 1e3:g} mA: turn-on model {tm:.2f} us, transistors {tt:.2f} us, "
+              f"RDY {onset_m[i]['rdy_us']:.2f} / {onset_tr[i]['rdy_us']:.2f} us")
+    print(f"vout_err_mv = {worst:.3f}" if worst != float("inf") else "vout_err_mv = 1000")
+    print(f"turn_on_diff_us = {max(diffs):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimError, FitError, KeyError, OSError) as exc:
+        print(f"model bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)
