@@ -19,7 +19,11 @@ def figures(text):
     out = {}
     for line in text.splitlines():
         line = line.strip()
-        if not line or line.startswith("#") or " = " not in line:
+        if not line or line.startswith("#"):
+            continue
+        if line.endswith(" =") and line[:-2].strip().replace("_", "").isalnum():
+            raise FitError(f"{line[:-2].strip()}: no value")
+        if " = " not in line:
             continue
         name, _, value = line.partition(" = ")
         name = name.strip()
@@ -175,6 +179,36 @@ def fit_supply(runs):
     return ref, ldo, lim
 
 
+def fit_ref_code(figs, temp_c):
+    """Bit steps and temperature terms of VREF from the ref_code bench:
+    codes 16, 17, 18, 20, 24 and 0 at the corner's temperature, then code
+    16 at -20, 27 and 85 C. VREF(T) = VREF(tc) (1 + tc1 dT + tc2 dT^2)."""
+    codes = series(figs, "code", "vref_code", "rdy_code")
+    temps = series(figs, "temp", "vref_temp", "rdy_temp")
+    for r in codes + temps:
+        if r.get("rdy_code", r.get("rdy_temp")) < 1.0 or not 0.3 < r.get("vref_code", r.get("vref_temp")) < 0.9:
+            raise FitError(f"the reference did not start: {r}")
+    by_code = {int(round(r["code"])): r["vref_code"] for r in codes}
+    for c in (16, 17, 18, 20, 24, 0):
+        if c not in by_code:
+            raise FitError(f"no VREF at code {c}")
+    mid = by_code[16]
+    steps = {"s0": by_code[17] - mid, "s1": by_code[18] - mid, "s2": by_code[20] - mid,
+             "s3": by_code[24] - mid, "s4": mid - by_code[0]}
+    for name, value in steps.items():
+        if value <= 0:
+            raise FitError(f"bit step {name} = {value!r} V does not raise VREF")
+    if len(temps) < 3:
+        raise FitError(f"{len(temps)} temperatures; three are needed")
+    t = np.array([r["temp"] for r in temps], float)
+    v = np.array([r["vref_temp"] for r in temps], float)
+    if np.ptp(t) == 0:
+        raise FitError("the temperatures are all the same")
+    a_mat = np.column_stack([np.ones_like(t), t - temp_c, (t - temp_c) ** 2])
+    (v0, b1, b2), *_ = np.linalg.lstsq(a_mat, v, rcond=None)
+    return dict(steps, tc1=float(b1 / v0), tc2=float(b2 / v0))
+
+
 def _ekv(x):
     return np.log1p(np.exp(x / 2.0)) ** 2
 
@@ -271,7 +305,7 @@ def fit_onset(runs, rl, ref, ldo, lim):
     two feeds."""
     if len(runs) != 2:
         raise FitError(f"the onset fit needs two feeds, {len(runs)} given")
-    need = ("t04_us", "tref_us", "rdy_us", "turn_on_us", "vrect_stall", "reach_us",
+    need = ("t04_us", "tref_us", "tref98_us", "rdy_us", "turn_on_us", "vrect_stall", "reach_us",
             "vrect_before_rdy", "hand_half_us") + tuple(f"cross_{k}" for k in range(len(CROSS_LEVELS)))
     for feed, figs in runs.items():
         for name in need:
@@ -301,7 +335,9 @@ def fit_onset(runs, rl, ref, ldo, lim):
     agrow = math.log(tg1 / tg2) / math.log(i2 / i1)
     tgrow = tg1 * (i1 / 1e-3) ** agrow
 
-    # core start: the level whose crossing leads VREF by the same delay at both feeds
+    # core start: the level whose crossing leads VREF by the same delay at
+    # both feeds; the core's lag from VREF's half to 98 %, the arming lag
+    # the rest of the delay
     best = None
     for k, level in enumerate(CROSS_LEVELS):
         d1, d2 = f1["tref_us"] - f1[f"cross_{k}"], f2["tref_us"] - f2[f"cross_{k}"]
@@ -310,14 +346,18 @@ def fit_onset(runs, rl, ref, ldo, lim):
     if best is None:
         raise FitError("VREF starts before VRECT crosses any level")
     _, vstart, delay = best
-    tstart = delay * 1e-6 / math.log(2)
+    rise = ((f1["tref98_us"] - f1["tref_us"]) + (f2["tref98_us"] - f2["tref_us"])) / 2 * 1e-6
+    if rise <= 0:
+        raise FitError("VREF is within 2 % of its end before it is half started")
+    tstart = rise / math.log(25.0)
+    tarm = max(delay * 1e-6 / math.log(2) - tstart, 1e-9)
 
     # RDY after the core is half started
     trdy = ((f1["rdy_us"] - f1["tref_us"]) + (f2["rdy_us"] - f2["tref_us"])) / 2 * 1e-6 / math.log(2)
     if trdy <= 0:
         raise FitError("RDY rises before VREF")
 
-    # LDO settling: turn-on less VREF's half-start, two lags
+    # LDO settling: from the core's start to the turn-on, two lags
     lag = ((f1["turn_on_us"] - f1["tref_us"]) + (f2["turn_on_us"] - f2["tref_us"])) / 2 * 1e-6 + tstart * math.log(2)
     lo, hi = 1e-9, 50e-6
     if two_pole_time(tstart, lo) > lag:
@@ -330,10 +370,27 @@ def fit_onset(runs, rl, ref, ldo, lim):
 
     thand = max(1e-6, f1["hand_half_us"] * 1e-6 / math.log(2))
     return ({"cstore": cstore},
-            {"vstart": vstart, "tstart": tstart, "trdy": trdy},
+            {"vstart": vstart, "tarm": tarm, "tstart": tstart, "trdy": trdy},
             {"tsettle": tsettle},
             {"vcoarse": vcoarse, "rcoarse": rcoarse, "vbase": vbase, "tgrow": tgrow, "agrow": agrow,
              "useed": USEED, "thand": thand})
+
+
+# ---- comparison ------------------------------------------------------------
+
+def worst_difference(pairs):
+    """Worst |model - transistors| in mV over (model, transistors) pairs of
+    VOUT; a transistor point that failed (None) makes it infinite."""
+    if not pairs:
+        raise FitError("no grid points to compare")
+    worst = 0.0
+    for model, trans in pairs:
+        if model is None or not math.isfinite(model):
+            raise FitError(f"model VOUT {model!r}")
+        if trans is None:
+            return math.inf
+        worst = max(worst, abs(model - trans) * 1e3)
+    return worst
 
 
 # ---- model cards -----------------------------------------------------------

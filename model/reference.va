@@ -4,7 +4,7 @@
 module nh_reference(vrect, vref, rdy, t4, t3, t2, t1, t0, vss);
   inout vrect, vref, rdy, t4, t3, t2, t1, t0, vss;
   electrical vrect, vref, rdy, t4, t3, t2, t1, t0, vss;
-  electrical st, rd;
+  electrical ar, st, rd;
 
   // VREF at code 16, the fit's temperature and 1.6 V
   parameter real vmid = 0.6 from (0:inf);
@@ -22,16 +22,18 @@ module nh_reference(vrect, vref, rdy, t4, t3, t2, t1, t0, vss);
   // headroom: VREF falls as the logistic of (VRECT - vhead) / whead
   parameter real vhead = 0.9;
   parameter real whead = 0.03 from (0:inf);
-  // start-up: the core starts above vstart with time constant tstart;
-  // RDY rises trdy ln 2 after the core is half started
+  // start-up: above vstart the start-up arms with time constant tarm,
+  // then the core starts with time constant tstart; RDY rises trdy ln 2
+  // after the core is half started
   parameter real vstart = 1.2;
+  parameter real tarm = 1e-6 from (0:inf);
   parameter real tstart = 1e-6 from (0:inf);
   parameter real trdy = 5e-6 from (0:inf);
   // supply current, started
   parameter real iq0 = 6e-6;
   parameter real giq = 1.5e-6;
 
-  real dt, code_shift, vdc, on, ready, iq;
+  real dt, code_shift, vdc, on, armed, ready, iq;
 
   analog function real step;
     input x, w;
@@ -52,7 +54,10 @@ module nh_reference(vrect, vref, rdy, t4, t3, t2, t1, t0, vss);
 
     // start-up and RDY
     on = step(V(vrect, vss) - vstart, 0.02);
-    I(st) <+ V(st) - on;
+    I(ar) <+ V(ar) - on;
+    I(ar) <+ tarm * ddt(V(ar));
+    armed = step(V(ar) - 0.5, 0.02);
+    I(st) <+ V(st) - armed;
     I(st) <+ tstart * ddt(V(st));
     ready = step(V(st) - 0.5, 0.02);
     I(rd) <+ V(rd) - ready;

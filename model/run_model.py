@@ -96,8 +96,10 @@ def parallel(jobs):
         return {key: f.result() for key, f in futures.items()}
 
 
-def fit_all(runner):
-    """Phase 1: block benches and the transistor onsets; the model cards."""
+def fit_all(runner, extra=()):
+    """Phase 1: block benches, and any extra (key, job) pairs side by side;
+    the model cards. Returns the four blocks' parameters and the extra
+    results."""
     jobs = [(("rect", p), lambda p=p: runner.run(f"rect_{p:+g}", "rect_iv", {"arf": f"{fit.amplitude(p):.6g}"}))
             for p in fit.KNOTS_DBM]
     jobs += [(("supply", rl), lambda rl=rl: runner.run(f"supply_{int(rl)}", "supply", {"rl": rl}))
@@ -105,8 +107,8 @@ def fit_all(runner):
     jobs.append((("clamp",), lambda: runner.run("clamp", "clamp_fit", {})))
     jobs += [(("onset", i), lambda i=i: runner.run(f"onset_fit_{i * 1e3:g}m", "onset_point", {"isrc": i}))
              for i in FIT_FEEDS]
-    jobs += [(("onset_tr", i), lambda i=i: runner.run(f"onset_tr_{i * 1e3:g}m", "onset_point", {"isrc": i}))
-             for i in ONSET_FEEDS]
+    jobs.append((("code",), lambda: runner.run("ref_code", "ref_code", {})))
+    jobs += [(key, job) for key, job in extra]
     res = parallel(jobs)
     print("# block benches done", flush=True)
 
@@ -118,6 +120,8 @@ def fit_all(runner):
     supply = {rl: fit.series(res[("supply", rl)], "vrect", "vout", "vref", "ibg", "ildo", "ilim", "rdy")
               for rl in (120e3, 12e3, 4e3)}
     ref, ldo, lim = fit.fit_supply(supply)
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    ref.update(fit.fit_ref_code(res[("code",)], temp))
     clamp_rows = fit.series(res[("clamp",)], "vrect", "vout", "vref", "rdy")
     lim.update(fit.fit_clamp(clamp_rows, CLAMP_FEEDS, CLAMP_RL, ref, ldo, lim))
     store, start, settle, coarse = fit.fit_onset({i: res[("onset", i)] for i in FIT_FEEDS}, 12e3, ref, ldo, lim)
@@ -125,14 +129,13 @@ def fit_all(runner):
     ref.update(start)
     ldo.update(settle)
     lim.update(coarse)
-    temp = float(os.environ["SIGNOFF_TEMP"])
     runner.cards = os.path.join(runner.work, "model_cards.spice")
     with open(runner.cards, "w") as f:
         f.write("* Model cards, fitted at this corner by model/run_model.py\n")
         f.write(fit.cards(rect, ref, ldo, lim, temp))
     for name, params in (("rectifier", rect), ("reference", ref), ("ldo", ldo), ("limiter", lim)):
         print(f"# {name}: " + " ".join(f"{k}={v:.4g}" for k, v in sorted(params.items())), flush=True)
-    return rect, ref, ldo, lim, {i: res[("onset_tr", i)] for i in ONSET_FEEDS}
+    return rect, ref, ldo, lim, {key: res[key] for key, _ in extra}
 
 
 def transistor_point(runner, pav, label, rl, expect, fits):
@@ -172,7 +175,10 @@ def main():
     work = os.environ["SIGNOFF_DIR"]
     runner = Runner(work)
     runner.compile()
-    rect, ref, ldo, lim, onset_tr = fit_all(runner)
+    extra = [(("onset_tr", i), lambda i=i: runner.run(f"onset_tr_{i * 1e3:g}m", "onset_point", {"isrc": i}))
+             for i in ONSET_FEEDS]
+    rect, ref, ldo, lim, done = fit_all(runner, extra)
+    onset_tr = {i: done[("onset_tr", i)] for i in ONSET_FEEDS}
     fits = (rect, ref, ldo, lim)
 
     # model: grid and onsets
@@ -190,17 +196,15 @@ def main():
                        transistor_point(runner, p, label, rl, model[(p, label)], fits))
                       for p, label, rl in grid])
 
-    worst = 0.0
     for p, label, rl in grid:
         m, t = model[(p, label)], trans[(p, label)]
         if t["vout"] is None:
             print(f"# {p:+g} dBm, {label}A: the transistor point failed ({t['note']})")
-            worst = float("inf")
             continue
-        d = abs(m["vout"] - t["vout"]) * 1e3
-        worst = max(worst, d)
         print(f"# {p:+g} dBm, {label}A: VOUT model {m['vout']:.4f} V, transistors {t['vout']:.4f} V "
-              f"({t['note']}), VRECT {m['vrect']:.3f} / {t['vrect']:.3f} V, difference {d:.1f} mV")
+              f"({t['note']}), VRECT {m['vrect']:.3f} / {t['vrect']:.3f} V, "
+              f"difference {abs(m['vout'] - t['vout']) * 1e3:.1f} mV")
+    worst = fit.worst_difference([(model[k]["vout"], trans[k]["vout"]) for k in model])
     diffs = []
     for i in ONSET_FEEDS:
         tm, tt = onset_m[i]["turn_on_us"], onset_tr[i]["turn_on_us"]

@@ -30,6 +30,9 @@ meas tran treach when v(vrect)=$&vreach rise=1
 meas tran tref when v(xdut.vref)=0.3 rise=1
 meas tran vstart find v(vrect) at=$&tref
 meas tran vend avg v(vrect) from=190u to=200u
+meas tran vfend avg v(xdut.vref) from=190u to=200u
+let erf = abs(v(xdut.vref) - vfend) / vfend
+meas tran tref98 when erf=0.02 fall=1
 let vmidh = (vpre + vend) / 2
 meas tran thalf when v(vrect)=$&vmidh rise=last
 let t04u = t04 * 1e6
@@ -47,6 +50,8 @@ foreach lv 1.2 1.3 1.4 1.5 1.6
   let k = k + 1
 end
 echo "tref_us = $&trefu"
+let tref98u = tref98 * 1e6
+echo "tref98_us = $&tref98u"
 echo "vrect_at_start = $&vstart"
 echo "vrect_end = $&vend"
 echo "hand_half_us = $&thalfu"

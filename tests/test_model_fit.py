@@ -1,0 +1,276 @@
+"""Known answers for the model's fitting (model/fit.py)."""
+import math
+
+import numpy as np
+import pytest
+
+from model import fit
+from model.fit import FitError
+
+
+# bench output
+
+def test_figures_reads_lines_and_skips_comments():
+    text = "# a comment\nvout = 1.2\nrdy_0 = 1.6e+00 V\nnoise line\n"
+    assert fit.figures(text) == {"vout": 1.2, "rdy_0": 1.6}
+
+
+@pytest.mark.parametrize("text", ["vout = abc\n", "vout = nan\n", "vout = \n", "vout = inf\n"])
+def test_figures_garbled_fails(text):
+    with pytest.raises(FitError):
+        fit.figures(text)
+
+
+def test_series_in_order_and_missing_fails():
+    figs = {"a_0": 1.0, "b_0": 2.0, "a_1": 3.0, "b_1": 4.0}
+    assert fit.series(figs, "a", "b") == [{"a": 1.0, "b": 2.0}, {"a": 3.0, "b": 4.0}]
+    with pytest.raises(FitError):
+        fit.series({"a_0": 1.0}, "a", "b")
+    with pytest.raises(FitError):
+        fit.series({}, "a")
+
+
+def test_amplitude_of_0_dbm_into_50_ohm():
+    # 1 mW available: V = sqrt(8 R P) = 0.632 V open-circuit peak
+    assert fit.amplitude(0.0) == pytest.approx(0.63246, rel=1e-4)
+    assert fit.amplitude(3.0) / fit.amplitude(0.0) == pytest.approx(10 ** 0.15, rel=1e-9)
+
+
+# rectifier
+
+def rect_points(isc=lambda p: 350e-6 * 10 ** (p / 10), g=lambda p: 30e-6 + p * 1e-6):
+    return {p: [(v, isc(p) - g(p) * v) for v in (0.8, 1.4, 2.0)] for p in fit.KNOTS_DBM}
+
+
+def test_rectifier_knots_recovered():
+    params = fit.fit_rectifier(rect_points())
+    assert params["isc4"] == pytest.approx(350e-6, rel=1e-9)
+    assert params["g4"] == pytest.approx(30e-6, rel=1e-9)   # sign: current falls with VRECT
+    assert params["isc5"] == pytest.approx(350e-6 * 10 ** 0.3, rel=1e-9)
+    assert params["p1"] == -10.0 and params["p7"] == 10.0
+
+
+def test_rectifier_interpolates_isc_in_log():
+    params = fit.fit_rectifier(rect_points())
+    # between -3 and 0 dBm, the middle is the geometric mean of the knots
+    mid = fit.rectifier_current(params, -1.5, 0.0)
+    assert mid == pytest.approx(math.sqrt(params["isc3"] * params["isc4"]), rel=1e-9)
+    # at a knot, the line of that knot
+    assert fit.rectifier_current(params, 0.0, 1.0) == pytest.approx(350e-6 - 30e-6, rel=1e-9)
+
+
+def test_rectifier_missing_knot_or_negative_current_fails():
+    points = rect_points()
+    del points[3.0]
+    with pytest.raises(FitError):
+        fit.fit_rectifier(points)
+    with pytest.raises(FitError):
+        fit.fit_rectifier(rect_points(isc=lambda p: -1e-6))
+
+
+# reference code and temperature
+
+def ref_figs(mid=0.6, steps=(1.8e-3, 3.6e-3, 7.2e-3, 14.4e-3, 28.8e-3), tc1=50e-6, tc2=-2e-6, tc=27.0):
+    s0, s1, s2, s3, s4 = steps
+    codes = {16: mid, 17: mid + s0, 18: mid + s1, 20: mid + s2, 24: mid + s3, 0: mid - s4}
+    figs = {}
+    for k, (c, v) in enumerate(codes.items()):
+        figs.update({f"code_{k}": c, f"vref_code_{k}": v, f"rdy_code_{k}": 1.6})
+    for k, t in enumerate((-20.0, 27.0, 85.0)):
+        dt = t - tc
+        figs.update({f"temp_{k}": t, f"vref_temp_{k}": mid * (1 + tc1 * dt + tc2 * dt * dt),
+                     f"rdy_temp_{k}": 1.6})
+    return figs
+
+
+@pytest.mark.parametrize("tc", [27.0, -20.0, 85.0])
+def test_reference_steps_and_temperature_recovered(tc):
+    params = fit.fit_ref_code(ref_figs(tc=tc), tc)
+    assert params["s0"] == pytest.approx(1.8e-3, rel=1e-6)
+    assert params["s4"] == pytest.approx(28.8e-3, rel=1e-6)
+    assert params["tc1"] == pytest.approx(50e-6, rel=1e-6)
+    assert params["tc2"] == pytest.approx(-2e-6, rel=1e-6)
+
+
+def test_reference_unstarted_or_missing_code_fails():
+    figs = ref_figs()
+    figs["vref_code_2"] = 0.01
+    with pytest.raises(FitError):
+        fit.fit_ref_code(figs, 27.0)
+    figs = ref_figs()
+    figs["code_3"] = 21          # code 20 never read
+    with pytest.raises(FitError):
+        fit.fit_ref_code(figs, 27.0)
+    with pytest.raises(FitError):
+        fit.fit_ref_code(ref_figs(steps=(-1.8e-3, 3.6e-3, 7.2e-3, 14.4e-3, 28.8e-3)), 27.0)
+
+
+# supply bench: reference, LDO, pass device
+
+TRUE = dict(vmid=0.6, kline=3e-3, vhead=0.85, whead=0.05, gain=2.0, ldo_kline=1e-3, rdiv=186e3,
+            ldo_iq0=10e-6, ldo_giq=2e-6, ispec=2e-6, vtp=0.8, nslope=1.3)
+LEVELS = (1.6, 1.75, 1.45, 1.3, 1.2, 1.1, 1.05, 1.0)
+
+
+def synthetic_supply(rl, t=TRUE):
+    rows = []
+    for v in LEVELS:
+        vref = (t["vmid"] + t["kline"] * (v - 1.6)) / (1 + math.exp(-(v - t["vhead"]) / t["whead"]))
+        target = t["gain"] * vref + t["ldo_kline"] * (v - 1.6)
+        def need(vo):
+            return vo / rl + vo / t["rdiv"]
+        cap = fit.pass_current(v, target, t["ispec"], t["vtp"], t["nslope"])
+        if cap >= need(target):
+            vout = target
+        else:
+            lo, hi = 0.0, target
+            for _ in range(200):
+                mid = (lo + hi) / 2
+                ok = fit.pass_current(v, mid, t["ispec"], t["vtp"], t["nslope"]) >= need(mid)
+                lo, hi = (mid, hi) if ok else (lo, mid)
+            vout = lo
+        rows.append(dict(vrect=v, vout=vout, vref=vref, rdy=v,
+                         ibg=6e-6 + 1e-6 * (v - 1.6), ilim=2.4e-6 + 0.5e-6 * (v - 1.6),
+                         ildo=need(vout) + t["ldo_iq0"] + t["ldo_giq"] * (v - 1.6)))
+    return rows
+
+
+@pytest.mark.parametrize("order", [(120e3, 12e3, 4e3), (4e3, 120e3, 12e3)])
+def test_supply_fit_recovers_reference_and_ldo(order):
+    runs = {rl: synthetic_supply(rl) for rl in order}
+    ref, ldo, lim = fit.fit_supply(runs)
+    assert ref["vmid"] == pytest.approx(0.6 / (1 + math.exp(-(1.6 - 0.85) / 0.05)), rel=1e-4)
+    assert ldo["gain"] == pytest.approx(2.0, rel=1e-4)
+    assert ldo["rdiv"] == pytest.approx(186e3, rel=0.02)
+    assert ldo["iq0"] == pytest.approx(10e-6, rel=0.02)
+    assert ref["iq0"] == pytest.approx(6e-6, rel=1e-6)
+    assert ref["giq"] == pytest.approx(1e-6, rel=1e-6)
+    assert lim["iq0"] == pytest.approx(2.4e-6, rel=1e-6)
+    assert ldo["vtp"] == pytest.approx(0.8, abs=0.03)
+    # the fitted pass device carries the rows' current in dropout within 10 %
+    for r in runs[4e3]:
+        if r["vout"] < 1.1:
+            cur = fit.pass_current(r["vrect"], r["vout"], ldo["ispec"], ldo["vtp"], ldo["nslope"])
+            assert cur == pytest.approx(r["vout"] / 4e3 + r["vout"] / 186e3, rel=0.1)
+
+
+def test_supply_fit_refuses_low_rdy_and_one_load():
+    runs = {rl: synthetic_supply(rl) for rl in (120e3, 4e3)}
+    runs[4e3][0]["rdy"] = 0.0
+    with pytest.raises(FitError):
+        fit.fit_supply(runs)
+    with pytest.raises(FitError):
+        fit.fit_supply({4e3: synthetic_supply(4e3)})
+
+
+# clamp
+
+def clamp_rows(feeds, rl=12e3, kclamp=3.08, rfine=6.0, vref=0.6):
+    ref = dict(iq0=6e-6, giq=0.0)
+    ldo = dict(iq0=10e-6, giq=0.0, rdiv=186e3)
+    lim = dict(iq0=2.4e-6, giq=0.0)
+    rows = []
+    for feed in feeds:
+        shunt = feed - 1.2 / rl - (6e-6 + 10e-6 + 2.4e-6 + 1.2 / 186e3)
+        rows.append(dict(vrect=kclamp * vref + rfine * shunt, vout=1.2, vref=vref, rdy=1.8))
+    return rows, ref, ldo, lim
+
+
+@pytest.mark.parametrize("feeds", [(5e-4, 1e-3, 2e-3), (2e-3, 5e-4, 1e-3)])
+def test_clamp_fit_recovers_level_and_resistance(feeds):
+    rows, ref, ldo, lim = clamp_rows(feeds)
+    out = fit.fit_clamp(rows, feeds, 12e3, ref, ldo, lim)
+    assert out["kclamp"] == pytest.approx(3.08, rel=1e-6)
+    assert out["rfine"] == pytest.approx(6.0, rel=1e-6)
+
+
+def test_clamp_fit_refuses_low_rdy_and_count():
+    feeds = (5e-4, 1e-3, 2e-3)
+    rows, ref, ldo, lim = clamp_rows(feeds)
+    with pytest.raises(FitError):
+        fit.fit_clamp(rows[:2], feeds, 12e3, ref, ldo, lim)
+    rows[1]["rdy"] = 0.1
+    with pytest.raises(FitError):
+        fit.fit_clamp(rows, feeds, 12e3, ref, ldo, lim)
+
+
+# start-up
+
+def test_two_pole_time_known_answers():
+    # equal lags: 1 - (1 + x) exp(-x) = 0.98 at x = 5.834
+    assert fit.two_pole_time(1e-6, 1e-6) == pytest.approx(5.834e-6, rel=1e-3)
+    # one lag alone: tau ln 50
+    assert fit.two_pole_time(1e-6, 1e-12) == pytest.approx(1e-6 * math.log(50), rel=1e-3)
+    # symmetric in its lags
+    assert fit.two_pole_time(1e-6, 3e-6) == pytest.approx(fit.two_pole_time(3e-6, 1e-6), rel=1e-9)
+
+
+def onset_figs(feed, cstore=40e-12, delay_us=2.0 + 3.0 * math.log(2), turn_on_us=12.0):
+    t04 = cstore * 0.4 / feed * 1e6
+    figs = {"t04_us": t04, "vrect_stall": 0.8, "vrect_before_rdy": 1.6 + 100 * feed,
+            "reach_us": 5.0 * (1e-3 / feed) ** 0.4, "hand_half_us": 30.0}
+    cross = [t04 + k * 1.0 for k in range(5)]
+    figs.update({f"cross_{k}": c for k, c in enumerate(cross)})
+    figs["tref_us"] = cross[0] + delay_us            # the core starts at 1.2 V
+    figs["tref98_us"] = figs["tref_us"] + 3.0 * math.log(25.0)   # the core's lag 3 us
+    figs["rdy_us"] = figs["tref_us"] + 11.8
+    figs["turn_on_us"] = figs["tref_us"] + turn_on_us
+    return figs
+
+
+@pytest.mark.parametrize("feeds", [(5e-4, 2e-3), (2e-3, 5e-4)])
+def test_onset_fit_known_answers(feeds):
+    ref = dict(iq0=6e-6, giq=0.0)
+    ldo = dict(iq0=10e-6, giq=0.0, rdiv=186e3)
+    lim = dict(iq0=2.4e-6, giq=0.0)
+    runs = {f: onset_figs(f) for f in feeds}
+    store, start, settle, coarse = fit.fit_onset(runs, 12e3, ref, ldo, lim)
+    assert store["cstore"] == pytest.approx(40e-12, rel=1e-6)
+    assert start["vstart"] == 1.2
+    assert start["tstart"] == pytest.approx(3e-6, rel=1e-6)
+    assert start["tarm"] * math.log(2) == pytest.approx(2e-6, rel=1e-6)
+    assert start["trdy"] * math.log(2) == pytest.approx(11.8e-6, rel=1e-6)
+    assert coarse["agrow"] == pytest.approx(0.4, rel=1e-6)
+    assert coarse["rcoarse"] == pytest.approx(100.0, rel=1e-6)
+    # the LDO's lag puts the turn-on where the runs put it
+    t = fit.two_pole_time(start["tstart"], settle["tsettle"])
+    assert t == pytest.approx(12e-6 + 3e-6 * math.log(2), rel=1e-3)
+    # a turn-on sooner than the core's own lag allows leaves the LDO no lag
+    runs = {f: onset_figs(f, turn_on_us=4.0) for f in feeds}
+    assert fit.fit_onset(runs, 12e3, ref, ldo, lim)[2]["tsettle"] == pytest.approx(1e-9)
+
+
+def test_onset_fit_refuses_one_feed_or_missing_figure():
+    ref = dict(iq0=6e-6, giq=0.0)
+    ldo = dict(iq0=10e-6, giq=0.0, rdiv=186e3)
+    lim = dict(iq0=2.4e-6, giq=0.0)
+    with pytest.raises(FitError):
+        fit.fit_onset({1e-3: onset_figs(1e-3)}, 12e3, ref, ldo, lim)
+    figs = onset_figs(5e-4)
+    del figs["tref_us"]
+    with pytest.raises(FitError):
+        fit.fit_onset({5e-4: figs, 2e-3: onset_figs(2e-3)}, 12e3, ref, ldo, lim)
+
+
+# comparison
+
+def test_worst_difference_in_both_orders():
+    a = [(1.200, 1.195), (1.100, 1.120)]
+    assert fit.worst_difference(a) == pytest.approx(20.0)
+    assert fit.worst_difference(a[::-1]) == pytest.approx(20.0)
+    # the sign of the difference does not matter
+    assert fit.worst_difference([(1.120, 1.100)]) == pytest.approx(20.0)
+
+
+def test_worst_difference_failed_point_or_nothing():
+    assert fit.worst_difference([(1.2, 1.2), (1.2, None)]) == math.inf
+    with pytest.raises(FitError):
+        fit.worst_difference([])
+    with pytest.raises(FitError):
+        fit.worst_difference([(float("nan"), 1.2)])
+
+
+def test_cards_carry_every_parameter():
+    text = fit.cards({"cstore": 4e-11}, {"vmid": 0.6}, {"gain": 2.0}, {"kclamp": 3.08}, 27.0)
+    assert "pav_dbm={pav}" in text and "tfit=27" in text and "kclamp=3.08" in text
+    assert len(text.splitlines()) == 4
