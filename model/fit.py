@@ -114,10 +114,9 @@ def fit_supply(runs):
     {rl: rows}, each row with vrect, vout, vref, ibg, ildo, ilim, rdy."""
     if len(runs) < 2:
         raise FitError("the supply bench needs two loads or more")
-    for rl, rows in runs.items():
-        for r in rows:
-            if r["rdy"] < 0.5 * r["vrect"]:
-                raise FitError(f"RL {rl:g}: RDY low at VRECT {r['vrect']:.3f} V")
+    # only levels with RDY high: below them the reference has let go,
+    # which the model's start level carries
+    runs = {rl: [r for r in rows if r["rdy"] >= 0.5 * r["vrect"]] for rl, rows in runs.items()}
     light = runs[max(runs)]
     heavy = runs[min(runs)]
     ref, ldo, lim = {}, {}, {}
@@ -159,6 +158,8 @@ def fit_supply(runs):
     ldo.update(gain=gain, kline=line_out - gain * kline)
 
     # divider and bias: ildo less the load is VOUT/rdiv + iq0 + giq (VRECT - 1.6)
+    # (over regulation and dropout alike: in dropout the error amplifier's
+    # bias falls with VOUT, which the divider term carries)
     rows = [(rl, r) for rl, rs in runs.items() for r in rs if r["vrect"] >= 1.0]
     a_mat = np.array([[r["vout"], 1.0, r["vrect"] - 1.6] for _, r in rows])
     y = np.array([r["ildo"] - r["vout"] / rl for rl, r in rows])
@@ -281,8 +282,7 @@ def fit_clamp(rows, feeds, rl, ref, ldo, lim):
 
 # ---- start-up and coarse clamp --------------------------------------------
 
-CROSS_LEVELS = (1.2, 1.3, 1.4, 1.5, 1.6)
-USEED = 10e-3
+CROSS_LEVELS = (0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6)
 
 
 def two_pole_time(t1, t2, fraction=0.98):
@@ -299,14 +299,46 @@ def two_pole_time(t1, t2, fraction=0.98):
     return (lo + hi) / 2
 
 
-def fit_onset(runs, rl, ref, ldo, lim):
+def growth(a, ta, b, tb):
+    """Seed and time constant of u = useed (exp(t / tg) - 1) through
+    u = a at ta and u = b at tb (a < b, ta < tb)."""
+    if not (0 < a < b and 0 < ta < tb):
+        raise FitError(f"growth through {a!r} V at {ta!r} s and {b!r} V at {tb!r} s")
+    ratio = ta / tb
+
+    def r(seed):
+        return math.log1p(a / seed) / math.log1p(b / seed)
+    lo, hi = 1e-9, 1e3
+    if not r(hi) < ratio < r(lo):
+        raise FitError(f"no exponential growth passes through both points (time ratio {ratio:.3f})")
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if r(mid) > ratio else (lo, mid)
+    seed = math.sqrt(lo * hi)
+    return seed, ta / math.log1p(a / seed)
+
+
+def _crossing_time(figs, level):
+    """First time VRECT reaches level, interpolated between the onset
+    bench's crossing levels."""
+    times = [figs[f"cross_{k}"] for k in range(len(CROSS_LEVELS))]
+    if not CROSS_LEVELS[0] <= level <= CROSS_LEVELS[-1]:
+        raise FitError(f"start level {level!r} V outside the crossings read")
+    for (la, ta), (lb, tb) in zip(zip(CROSS_LEVELS, times), zip(CROSS_LEVELS[1:], times[1:])):
+        if la <= level <= lb:
+            return ta + (tb - ta) * (level - la) / (lb - la)
+    raise FitError(f"no crossing at {level!r} V")
+
+
+def fit_onset(runs, rl, ref, ldo, lim, vstart):
     """Storage, start-up, RDY, the coarse clamp and its growth at power-up,
-    and the LDO's settling, from onset runs from zero, {feed: figures};
-    two feeds."""
+    the hand-over and the LDO's settling, from onset runs from zero,
+    {feed: figures}, two feeds; vstart is the level that arms the
+    reference's start-up (from the slow ramp)."""
     if len(runs) != 2:
         raise FitError(f"the onset fit needs two feeds, {len(runs)} given")
     need = ("t04_us", "tref_us", "tref98_us", "rdy_us", "turn_on_us", "vrect_stall", "reach_us",
-            "vrect_before_rdy", "hand_half_us") + tuple(f"cross_{k}" for k in range(len(CROSS_LEVELS)))
+            "vrect_before_rdy", "vrect_after_rdy", "vrect_end", "hand_half_us") + tuple(f"cross_{k}" for k in range(len(CROSS_LEVELS)))
     for feed, figs in runs.items():
         for name in need:
             if name not in figs:
@@ -324,28 +356,39 @@ def fit_onset(runs, rl, ref, ldo, lim):
     if rcoarse <= 0:
         raise FitError("the coarse clamp does not rise with its current")
 
-    # growth from the stall to the coarse level: u = useed (exp(t / tg) - 1)
-    vbase = f1["vrect_stall"]
-    if not 0.2 < vbase < vcoarse - 0.05:
-        raise FitError(f"stall level {vbase!r} V is not below the coarse clamp")
-    span = math.log(1.0 + (vcoarse - vbase) / USEED)
-    tg1, tg2 = (f["reach_us"] * 1e-6 / span for f in (f1, f2))
-    if tg1 <= 0 or tg2 <= 0:
-        raise FitError("the coarse level is reached before power-up")
-    agrow = math.log(tg1 / tg2) / math.log(i2 / i1)
-    tgrow = tg1 * (i1 / 1e-3) ** agrow
+    # stall: a log law in the shunt current; growth from the stall,
+    # u = useed (exp(t / tg) - 1), through the start level and to the
+    # coarse level at each feed
+    stall = [f["vrect_stall"] for f in (f1, f2)]
+    if not all(0.2 < v < vcoarse - 0.05 for v in stall):
+        raise FitError(f"stall levels {stall!r} V are not below the coarse clamp")
+    nbase = max((stall[1] - stall[0]) / math.log(i2 / i1), 0.0)
+    vbase = stall[0] - nbase * math.log(i1 / 1e-3)
+    seeds, tgs = [], []
+    for f, v0 in zip((f1, f2), stall):
+        low = max(vstart, v0 + 0.05)
+        useed, tg = growth(low - v0, _crossing_time(f, low) * 1e-6,
+                           f["vrect_before_rdy"] - 0.01 - v0, f["reach_us"] * 1e-6)
+        seeds.append(useed)
+        tgs.append(tg)
+    # one seed for both; each feed's time constant through its start level
+    useed = math.sqrt(seeds[0] * seeds[1])
+    for k, (f, v0) in enumerate(zip((f1, f2), stall)):
+        low = max(vstart, v0 + 0.05)
+        tgs[k] = _crossing_time(f, low) * 1e-6 / math.log1p((low - v0) / useed)
+    agrow = math.log(tgs[0] / tgs[1]) / math.log(i2 / i1)
+    tgrow = tgs[0] * (i1 / 1e-3) ** agrow
 
-    # core start: the level whose crossing leads VREF by the same delay at
-    # both feeds; the core's lag from VREF's half to 98 %, the arming lag
-    # the rest of the delay
-    best = None
-    for k, level in enumerate(CROSS_LEVELS):
-        d1, d2 = f1["tref_us"] - f1[f"cross_{k}"], f2["tref_us"] - f2[f"cross_{k}"]
-        if d1 > 0 and d2 > 0 and (best is None or abs(d1 - d2) < best[0]):
-            best = (abs(d1 - d2), level, (d1 + d2) / 2)
-    if best is None:
-        raise FitError("VREF starts before VRECT crosses any level")
-    _, vstart, delay = best
+    # core start: armed above vstart (the slow ramp's half-start level);
+    # the core's lag from VREF's half to 98 %, the arming lag the rest of
+    # the delay from VRECT's crossing of vstart to VREF's half
+    delays = []
+    for f in (f1, f2):
+        t_cross = _crossing_time(f, vstart)
+        delays.append(f["tref_us"] - t_cross)
+    delay = sum(delays) / 2
+    if delay <= 0:
+        raise FitError(f"VREF starts before VRECT reaches {vstart:.3f} V")
     rise = ((f1["tref98_us"] - f1["tref_us"]) + (f2["tref98_us"] - f2["tref_us"])) / 2 * 1e-6
     if rise <= 0:
         raise FitError("VREF is within 2 % of its end before it is half started")
@@ -368,12 +411,22 @@ def fit_onset(runs, rl, ref, ldo, lim):
             lo, hi = (mid, hi) if two_pole_time(tstart, mid) < lag else (lo, mid)
         tsettle = math.sqrt(lo * hi)
 
-    thand = max(1e-6, f1["hand_half_us"] * 1e-6 / math.log(2))
+    # hand-over: the coarse level falls at RDY, then climbs to the fine
+    # loop's level, halfway hand_half_us after RDY
+    cuts, rates = [], []
+    for f in (f1, f2):
+        cut = max(f["vrect_before_rdy"] - f["vrect_after_rdy"], 0.0)
+        half = (f["vrect_before_rdy"] + f["vrect_end"]) / 2
+        if f["hand_half_us"] <= 0 or half <= f["vrect_after_rdy"]:
+            raise FitError("VRECT does not climb to the fine loop's level after RDY")
+        cuts.append(cut)
+        rates.append((half - f["vrect_after_rdy"]) / (f["hand_half_us"] * 1e-6))
+    vcut, khand = sum(cuts) / 2, sum(rates) / 2
     return ({"cstore": cstore},
             {"vstart": vstart, "tarm": tarm, "tstart": tstart, "trdy": trdy},
             {"tsettle": tsettle},
             {"vcoarse": vcoarse, "rcoarse": rcoarse, "vbase": vbase, "tgrow": tgrow, "agrow": agrow,
-             "useed": USEED, "thand": thand})
+             "nbase": nbase, "useed": useed, "vcut": vcut, "khand": khand})
 
 
 # ---- comparison ------------------------------------------------------------

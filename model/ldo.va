@@ -2,9 +2,6 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// The loop holds VOUT at its target through a stiff transconductance;
-// the PMOS pass device, its gate at glow, caps the current in dropout
-// (EKV interpolation from weak to strong inversion, triode to saturation).
 module nh_ldo(vrect, vref, vout, vss);
   inout vrect, vref, vout, vss;
   electrical vrect, vref, vout, vss;

@@ -1,11 +1,6 @@
 // Rectifier model
 `include "disciplines.vams"
 
-// Seven knots of the rectifier with its L-match, from the rectifier bench:
-// at each available power, the output current falls linearly with VRECT,
-// I = isc - g VRECT, within 0.5 uA from 0.8 to 2.0 V. Between knots isc is
-// interpolated in log (a local power law) and g linearly, in dBm; below
-// the lowest knot g scales with isc.
 module nh_rectifier(vrect, vss);
   inout vrect, vss;
   electrical vrect, vss;

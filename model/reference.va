@@ -6,30 +6,28 @@ module nh_reference(vrect, vref, rdy, t4, t3, t2, t1, t0, vss);
   electrical vrect, vref, rdy, t4, t3, t2, t1, t0, vss;
   electrical ar, st, rd;
 
-  // VREF at code 16, the fit's temperature and 1.6 V
+  // VREF at code 16, tfit, 1.6 V
   parameter real vmid = 0.6 from (0:inf);
   parameter real tfit = 27.0;
   parameter real tc1 = 0.0;
   parameter real tc2 = 0.0;
   parameter real kline = 0.0;
-  // bit steps of VREF, bit set less bit clear
+  // bit steps
   parameter real s0 = 1.8e-3;
   parameter real s1 = 3.6e-3;
   parameter real s2 = 7.2e-3;
   parameter real s3 = 14.4e-3;
   parameter real s4 = 28.8e-3;
   parameter real vpin = 0.5;
-  // headroom: VREF falls as the logistic of (VRECT - vhead) / whead
+  // headroom
   parameter real vhead = 0.9;
   parameter real whead = 0.03 from (0:inf);
-  // start-up: above vstart the start-up arms with time constant tarm,
-  // then the core starts with time constant tstart; RDY rises trdy ln 2
-  // after the core is half started
+  // start-up, RDY
   parameter real vstart = 1.2;
   parameter real tarm = 1e-6 from (0:inf);
   parameter real tstart = 1e-6 from (0:inf);
   parameter real trdy = 5e-6 from (0:inf);
-  // supply current, started
+  // supply current
   parameter real iq0 = 6e-6;
   parameter real giq = 1.5e-6;
 

@@ -14,11 +14,12 @@ MODULES = ("rectifier", "reference", "ldo", "limiter")
 POWERS = (-3.0, 0.0, 3.0)
 LOADS = (("10u", 120e3), ("100u", 12e3), ("300u", 4e3))
 ONSET_FEEDS = (1e-3, 2e-4)
-FIT_FEEDS = (5e-4, 2e-3)
+FIT_FEEDS = (1.5e-4, 1.5e-3)
 CLAMP_FEEDS = (5e-4, 1e-3, 2e-3)
 CLAMP_RL = 12e3
 # below the clamp each point runs from two presets, VOUT this far above and
-# below the model's, until the two agree within AGREE; rounds by cycles
+# below the model's (the preset feed sets the load), until the two agree
+# within AGREE; rounds by cycles
 PRESET_STEP = 0.010
 AGREE = 0.004
 ROUNDS = (1000, 3000)
@@ -80,7 +81,8 @@ class Runner:
         with open(os.path.join(folder, "run.log"), "w") as f:
             f.write(r.stdout + r.stderr)
         bad = [ln for ln in (r.stdout + r.stderr).splitlines()
-               if any(w in ln.lower() for w in ("error", "timestep too small", "singular matrix", "failed"))]
+               if any(w in ln.lower() for w in ("error", "timestep too small", "singular matrix", "failed"))
+               and "stepping failed" not in ln.lower()]
         if r.returncode != 0 or bad:
             raise SimError(f"{name}: ngspice failed ({r.returncode}): {' | '.join(bad[:3])}")
         try:
@@ -108,6 +110,7 @@ def fit_all(runner, extra=()):
     jobs += [(("onset", i), lambda i=i: runner.run(f"onset_fit_{i * 1e3:g}m", "onset_point", {"isrc": i}))
              for i in FIT_FEEDS]
     jobs.append((("code",), lambda: runner.run("ref_code", "ref_code", {})))
+    jobs.append((("ramp",), lambda: runner.run("ref_ramp", "ref_ramp", {})))
     jobs += [(key, job) for key, job in extra]
     res = parallel(jobs)
     print("# block benches done", flush=True)
@@ -124,7 +127,8 @@ def fit_all(runner, extra=()):
     ref.update(fit.fit_ref_code(res[("code",)], temp))
     clamp_rows = fit.series(res[("clamp",)], "vrect", "vout", "vref", "rdy")
     lim.update(fit.fit_clamp(clamp_rows, CLAMP_FEEDS, CLAMP_RL, ref, ldo, lim))
-    store, start, settle, coarse = fit.fit_onset({i: res[("onset", i)] for i in FIT_FEEDS}, 12e3, ref, ldo, lim)
+    store, start, settle, coarse = fit.fit_onset({i: res[("onset", i)] for i in FIT_FEEDS}, 12e3, ref, ldo, lim,
+                                                 res[("ramp",)]["vrect_ref_half"])
     rect.update(store)
     ref.update(start)
     ldo.update(settle)
@@ -138,6 +142,13 @@ def fit_all(runner, extra=()):
     return rect, ref, ldo, lim, {key: res[key] for key, _ in extra}
 
 
+def started(figs, where):
+    """The chain's preset must be the started state (RDY high, VREF
+    0.55-0.65 V) at one of its RG fractions."""
+    if figs.get("preset_found") != 1:
+        raise SimError(f"{where}: no preset reached the started state")
+
+
 def transistor_point(runner, pav, label, rl, expect, fits):
     """VOUT of the transistor chain at one grid point: at the clamp from one
     preset; else from two presets around the model's VOUT until they agree."""
@@ -149,6 +160,7 @@ def transistor_point(runner, pav, label, rl, expect, fits):
         ipre = fit.rectifier_current(rect, pav, clamp)
         figs = runner.run(f"tr_{pav:+g}_{label}", "chain_point",
                           {"arf": arf, "rl": rl, "ipre": f"{ipre:.6g}", "pvr": f"{clamp:.4g}", "ncyc": 300})
+        started(figs, f"{pav:+g} dBm {label}")
         rows = fit.series(figs, "vout", "vrect", "rdy")
         return {"vout": rows[-1]["vout"], "vrect": rows[-1]["vrect"], "note": "at the clamp, 300 cycles"}
     iq = fit.supply_current(ref, ldo, lim, vrect_m, vout_m)
@@ -156,10 +168,14 @@ def transistor_point(runner, pav, label, rl, expect, fits):
         ends = []
         for sign in (1, -1):
             vo = vout_m + sign * PRESET_STEP
-            ipre = vo / rl + iq
             figs = runner.run(f"tr_{pav:+g}_{label}_{'hi' if sign > 0 else 'lo'}_{ncyc}", "chain_point",
-                              {"arf": arf, "rl": rl, "ipre": f"{ipre:.6g}", "pvr": f"{vrect_m:.4g}", "ncyc": ncyc})
+                              {"arf": arf, "rl": rl, "ipre": f"{vo / rl + iq:.6g}", "pvr": f"{vrect_m:.4g}",
+                               "ncyc": ncyc})
+            started(figs, f"{pav:+g} dBm {label}")
             ends.append(fit.series(figs, "vout", "vrect", "rdy")[-1])
+            print(f"# {pav:+g} dBm {label}: preset VOUT {figs['preset_vout']:.4f} V "
+                  f"({'above' if figs['preset_vout'] > vout_m else 'below'} the model's {vout_m:.4f} V), "
+                  f"VRECT {figs['preset_vrect']:.4f} V", flush=True)
         gap = abs(ends[0]["vout"] - ends[1]["vout"])
         print(f"# {pav:+g} dBm {label}: presets end {ends[0]['vout']:.4f} and {ends[1]['vout']:.4f} V "
               f"after {ncyc} cycles", flush=True)

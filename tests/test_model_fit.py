@@ -154,9 +154,15 @@ def test_supply_fit_recovers_reference_and_ldo(order):
             assert cur == pytest.approx(r["vout"] / 4e3 + r["vout"] / 186e3, rel=0.1)
 
 
-def test_supply_fit_refuses_low_rdy_and_one_load():
-    runs = {rl: synthetic_supply(rl) for rl in (120e3, 4e3)}
-    runs[4e3][0]["rdy"] = 0.0
+def test_supply_fit_drops_low_rdy_levels_and_refuses_one_load():
+    runs = {rl: synthetic_supply(rl) for rl in (120e3, 12e3, 4e3)}
+    # RDY low at the lowest level: that level is left out, the fit stands
+    for rows in runs.values():
+        rows[-1]["rdy"] = 0.0
+    ref, ldo, lim = fit.fit_supply(runs)
+    assert ldo["gain"] == pytest.approx(2.0, rel=1e-4)
+    # RDY low at 1.6 V: no started level to fit VREF at
+    runs[120e3][0]["rdy"] = 0.0
     with pytest.raises(FitError):
         fit.fit_supply(runs)
     with pytest.raises(FitError):
@@ -206,16 +212,35 @@ def test_two_pole_time_known_answers():
 
 
 def onset_figs(feed, cstore=40e-12, delay_us=2.0 + 3.0 * math.log(2), turn_on_us=12.0):
+    """An onset whose stall is 0.8 V + 0.1 V ln(I / 1 mA) and whose coarse
+    level grows as 0.05 V (exp(t / tg) - 1), tg = 2 us (1 mA / I)^0.4."""
     t04 = cstore * 0.4 / feed * 1e6
-    figs = {"t04_us": t04, "vrect_stall": 0.8, "vrect_before_rdy": 1.6 + 100 * feed,
-            "reach_us": 5.0 * (1e-3 / feed) ** 0.4, "hand_half_us": 30.0}
-    cross = [t04 + k * 1.0 for k in range(5)]
-    figs.update({f"cross_{k}": c for k, c in enumerate(cross)})
-    figs["tref_us"] = cross[0] + delay_us            # the core starts at 1.2 V
+    stall = 0.8 + 0.1 * math.log(feed / 1e-3)
+    tg = 2.0 * (1e-3 / feed) ** 0.4
+
+    def at(level):
+        return tg * math.log1p((level - stall) / 0.05)
+    before = 1.6 + 100 * feed
+    figs = {"t04_us": t04, "vrect_stall": stall, "vrect_before_rdy": before,
+            "reach_us": at(before - 0.01), "hand_half_us": 30.0,
+            "vrect_after_rdy": before - 0.06, "vrect_end": 1.85}
+    figs.update({f"cross_{k}": at(level) for k, level in enumerate(fit.CROSS_LEVELS)})
+    figs["tref_us"] = at(1.1) + delay_us             # armed at 1.1 V
     figs["tref98_us"] = figs["tref_us"] + 3.0 * math.log(25.0)   # the core's lag 3 us
     figs["rdy_us"] = figs["tref_us"] + 11.8
     figs["turn_on_us"] = figs["tref_us"] + turn_on_us
     return figs
+
+
+def test_growth_known_answer():
+    seed, tg = 0.05, 2e-6
+    def t(u):
+        return tg * math.log1p(u / seed)
+    assert fit.growth(0.2, t(0.2), 0.8, t(0.8)) == pytest.approx((seed, tg), rel=1e-6)
+    with pytest.raises(FitError):
+        fit.growth(0.8, t(0.8), 0.2, t(0.2))      # swapped
+    with pytest.raises(FitError):
+        fit.growth(0.2, 1e-6, 0.8, 1.001e-6)      # faster than any exponential
 
 
 @pytest.mark.parametrize("feeds", [(5e-4, 2e-3), (2e-3, 5e-4)])
@@ -224,20 +249,37 @@ def test_onset_fit_known_answers(feeds):
     ldo = dict(iq0=10e-6, giq=0.0, rdiv=186e3)
     lim = dict(iq0=2.4e-6, giq=0.0)
     runs = {f: onset_figs(f) for f in feeds}
-    store, start, settle, coarse = fit.fit_onset(runs, 12e3, ref, ldo, lim)
+    store, start, settle, coarse = fit.fit_onset(runs, 12e3, ref, ldo, lim, 1.1)
     assert store["cstore"] == pytest.approx(40e-12, rel=1e-6)
-    assert start["vstart"] == 1.2
+    assert start["vstart"] == 1.1
     assert start["tstart"] == pytest.approx(3e-6, rel=1e-6)
     assert start["tarm"] * math.log(2) == pytest.approx(2e-6, rel=1e-6)
     assert start["trdy"] * math.log(2) == pytest.approx(11.8e-6, rel=1e-6)
-    assert coarse["agrow"] == pytest.approx(0.4, rel=1e-6)
+    assert coarse["nbase"] == pytest.approx(0.1, rel=1e-6)
+    assert coarse["vbase"] == pytest.approx(0.8, rel=1e-6)
+    assert coarse["useed"] == pytest.approx(0.05, rel=1e-4)
+    assert coarse["agrow"] == pytest.approx(0.4, rel=1e-4)
+    assert coarse["tgrow"] == pytest.approx(2e-6, rel=1e-4)
     assert coarse["rcoarse"] == pytest.approx(100.0, rel=1e-6)
+    assert coarse["vcut"] == pytest.approx(0.06, rel=1e-6)
+    half = [((1.6 + 100 * f + 1.85) / 2 - (1.6 + 100 * f - 0.06)) / 30e-6 for f in feeds]
+    assert coarse["khand"] == pytest.approx(sum(half) / 2, rel=1e-6)
     # the LDO's lag puts the turn-on where the runs put it
     t = fit.two_pole_time(start["tstart"], settle["tsettle"])
     assert t == pytest.approx(12e-6 + 3e-6 * math.log(2), rel=1e-3)
     # a turn-on sooner than the core's own lag allows leaves the LDO no lag
     runs = {f: onset_figs(f, turn_on_us=4.0) for f in feeds}
-    assert fit.fit_onset(runs, 12e3, ref, ldo, lim)[2]["tsettle"] == pytest.approx(1e-9)
+    assert fit.fit_onset(runs, 12e3, ref, ldo, lim, 1.1)[2]["tsettle"] == pytest.approx(1e-9)
+    # a start level above every crossing read fails
+    with pytest.raises(FitError):
+        fit.fit_onset(runs, 12e3, ref, ldo, lim, 1.7)
+
+
+def test_crossing_time_interpolates():
+    figs = {f"cross_{k}": float(k) for k in range(len(fit.CROSS_LEVELS))}
+    assert fit._crossing_time(figs, 1.05) == pytest.approx(1.5)
+    with pytest.raises(FitError):
+        fit._crossing_time(figs, 0.5)
 
 
 def test_onset_fit_refuses_one_feed_or_missing_figure():
@@ -245,11 +287,11 @@ def test_onset_fit_refuses_one_feed_or_missing_figure():
     ldo = dict(iq0=10e-6, giq=0.0, rdiv=186e3)
     lim = dict(iq0=2.4e-6, giq=0.0)
     with pytest.raises(FitError):
-        fit.fit_onset({1e-3: onset_figs(1e-3)}, 12e3, ref, ldo, lim)
+        fit.fit_onset({1e-3: onset_figs(1e-3)}, 12e3, ref, ldo, lim, 1.1)
     figs = onset_figs(5e-4)
     del figs["tref_us"]
     with pytest.raises(FitError):
-        fit.fit_onset({5e-4: figs, 2e-3: onset_figs(2e-3)}, 12e3, ref, ldo, lim)
+        fit.fit_onset({5e-4: figs, 2e-3: onset_figs(2e-3)}, 12e3, ref, ldo, lim, 1.1)
 
 
 # comparison
@@ -274,3 +316,55 @@ def test_cards_carry_every_parameter():
     text = fit.cards({"cstore": 4e-11}, {"vmid": 0.6}, {"gain": 2.0}, {"kclamp": 3.08}, 27.0)
     assert "pav_dbm={pav}" in text and "tfit=27" in text and "kclamp=3.08" in text
     assert len(text.splitlines()) == 4
+
+
+# the model bench's transistor points (a stand-in for ngspice)
+
+class FakeChain:
+    """A chain that settles from its preset VOUT toward `true` with a time
+    constant of `tau` cycles; the preset VOUT is the feed's."""
+    def __init__(self, true, tau, found=1):
+        self.true, self.tau, self.found, self.calls = true, tau, found, []
+
+    def run(self, name, bench, params, model=False):
+        rl, ipre, ncyc = float(params["rl"]), float(params["ipre"]), int(params["ncyc"])
+        preset = (ipre - 20e-6) * rl
+        self.calls.append((name, ncyc, preset))
+        figs = {"preset_found": self.found, "preset_vout": preset, "preset_vrect": 1.1}
+        for k in range(ncyc // 100):
+            v = self.true + (preset - self.true) * math.exp(-(k + 1) * 100 / self.tau)
+            figs.update({f"vout_{k}": v, f"vrect_{k}": 1.1, f"rdy_{k}": 1.1})
+        return figs
+
+
+def grid_fits():
+    rect = fit.fit_rectifier(rect_points())
+    ref = dict(vmid=0.6, iq0=6e-6, giq=0.0)
+    ldo = dict(iq0=11.6e-6, giq=0.0, rdiv=1e12)
+    lim = dict(kclamp=3.08, iq0=2.4e-6, giq=0.0)
+    return rect, ref, ldo, lim
+
+
+def test_point_below_regulation_brackets_and_agrees():
+    from model import run_model
+    chain = FakeChain(true=0.612, tau=300)
+    out = run_model.transistor_point(chain, -3.0, "300u", 4e3, {"vout": 0.606, "vrect": 1.08}, grid_fits())
+    presets = sorted(p for _, _, p in chain.calls)
+    assert presets[0] < 0.606 < presets[1]             # one below, one above
+    assert out["vout"] == pytest.approx(0.612, abs=2e-3)
+    assert [n for _, n, _ in chain.calls] == [1000, 1000]
+
+
+def test_point_that_never_agrees_fails():
+    from model import run_model
+    chain = FakeChain(true=0.612, tau=1e6)
+    out = run_model.transistor_point(chain, -3.0, "300u", 4e3, {"vout": 0.606, "vrect": 1.08}, grid_fits())
+    assert out["vout"] is None
+    assert [n for _, n, _ in chain.calls] == [1000, 1000, 3000, 3000]
+
+
+def test_point_from_an_unstarted_preset_fails():
+    from model import run_model
+    chain = FakeChain(true=0.612, tau=300, found=0)
+    with pytest.raises(run_model.SimError):
+        run_model.transistor_point(chain, -3.0, "300u", 4e3, {"vout": 0.606, "vrect": 1.08}, grid_fits())

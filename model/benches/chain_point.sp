@@ -1,6 +1,4 @@
 * Whole chain at one power and load
-* params: arf (V peak, open circuit), rl, ipre (preset feed), pvr (preset
-* VRECT), ncyc (carrier cycles). Presets as in the chain bench, at pvr.
 .include benches/lmatch.spice
 .include benches/fixture.spice
 .include benches/trim_code.spice
@@ -18,6 +16,7 @@ RLOAD VOUT 0 {rl}
 XF VOUT T4 T3 T2 T1 T0 0 fuses code={code_typ}
 * the preset feed, for the DC solution only
 IPRE 0 VRECT PWL(0 {ipre} 1n 0)
+.nodeset v(vrect)={pvr}
 .ic v(xdut.xrect.s1)={fs1*pvr} v(xdut.xrect.s2)={fs2*pvr}
 .param frg=1
 .ic v(xdut.xbg.x1.xsu.d)=0.24 v(xdut.xbg.x1.xsu.cd)={0.9*pvr} v(xdut.xlim.x1.rg)={frg*pvr}
@@ -40,9 +39,9 @@ foreach fr 1 0.97 0.93 0.9 0.85
   end
 end
 echo "preset_found = $pfound"
-let tp = 1/915e6
-let tstop = ncyc * tp
+let tstop = ncyc / 915e6
 tran 21.86p $&tstop 0 21.86p
+let tp = 1/915e6
 let pv = v(vrect)[0]
 let pvo = v(vout)[0]
 echo "preset_vrect = $&pv"

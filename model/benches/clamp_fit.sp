@@ -1,6 +1,4 @@
 * Clamp against the shunt's current
-* The macro fed from zero by 0.5 mA, then 1 and 2 mA; each level read over
-* its last 4 us, RDY high, the hand-over done.
 .include benches/fixture.spice
 .include benches/trim_code.spice
 XDUT RFP RFN VRECT VOUT T4 T3 T2 T1 T0 0 nanoharvest

@@ -1,5 +1,4 @@
 * Model chain at one power and load, from zero
-* params: pav (dBm), rl
 .include benches/fixture.spice
 .include benches/trim_code.spice
 XDUT RFP RFN VRECT VOUT T4 T3 T2 T1 T0 0 nanoharvest

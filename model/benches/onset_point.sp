@@ -1,6 +1,4 @@
-* Onset from zero, the rectifier's output as a current source
-* param isrc; the macro is the transistors or the model, by the top level
-* included with it. Turn-on: VOUT first within 2 % of 1.20 V.
+* Onset from a current source
 .include benches/fixture.spice
 .include benches/trim_code.spice
 XDUT RFP RFN VRECT VOUT T4 T3 T2 T1 T0 0 nanoharvest
@@ -35,6 +33,8 @@ let erf = abs(v(xdut.vref) - vfend) / vfend
 meas tran tref98 when erf=0.02 fall=1
 let vmidh = (vpre + vend) / 2
 meas tran thalf when v(vrect)=$&vmidh rise=last
+let tmx = trdy + 30e-6
+meas tran vcut min v(vrect) from=$&trdy to=$&tmx
 let t04u = t04 * 1e6
 let trefu = tref * 1e6
 let thalfu = (thalf - trdy) * 1e6
@@ -43,7 +43,7 @@ let treachu = treach * 1e6
 echo "vrect_stall = $&vstall"
 echo "reach_us = $&treachu"
 let k = 0
-foreach lv 1.2 1.3 1.4 1.5 1.6
+foreach lv 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6
   meas tran tl when v(vrect)=$lv rise=1
   let tlu = tl * 1e6
   echo "cross_$&k = $&tlu"
@@ -55,4 +55,5 @@ echo "tref98_us = $&tref98u"
 echo "vrect_at_start = $&vstart"
 echo "vrect_end = $&vend"
 echo "hand_half_us = $&thalfu"
+echo "vrect_after_rdy = $&vcut"
 .endc

@@ -1,6 +1,4 @@
 * Rectifier output current against VRECT
-* VRECT held by the bench; S1 and S2 preset at their settled shares.
-* param arf (V peak, open circuit, differential); VRECT 0.8, 1.4 and 2.0 V
 .include benches/lmatch.spice
 .param f0=915e6 vr=1.4
 VP SP0 0 SIN(0 {arf/2} {f0})

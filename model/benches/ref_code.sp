@@ -1,8 +1,4 @@
 * Reference against code and temperature
-* The bandgap alone from a 1.6 V, 10 Ohm supply; each run settles 20 us
-* from the ramp and reads VREF over 18-20 us. Codes 16, 17, 18, 20, 24
-* and 0 (the bit steps) at the corner's temperature, code 16 at -20, 27
-* and 85 C (the temperature terms).
 .param b4=1 b3=0 b2=0 b1=0 b0=0
 VS vs 0 pwl(0 0 1u 1.6)
 RS vs vrect 10
@@ -37,9 +33,9 @@ foreach c 16 17 18 20 24 0
   alterparam b1 = $&bb1
   alterparam b0 = $&bb0
   reset
-  tran 50n 20u
-  meas tran vf avg v(vref) from=18u to=20u
-  meas tran ry min v(rdy) from=18u to=20u
+  tran 50n 40u
+  meas tran vf avg v(vref) from=38u to=40u
+  meas tran ry min v(rdy) from=38u to=40u
   echo "code_$&k = $c"
   echo "vref_code_$&k = $&vf"
   echo "rdy_code_$&k = $&ry"
@@ -54,9 +50,9 @@ reset
 let k = 0
 foreach t -20 27 85
   option temp = $t
-  tran 50n 20u
-  meas tran vf avg v(vref) from=18u to=20u
-  meas tran ry min v(rdy) from=18u to=20u
+  tran 50n 40u
+  meas tran vf avg v(vref) from=38u to=40u
+  meas tran ry min v(rdy) from=38u to=40u
   echo "temp_$&k = $t"
   echo "vref_temp_$&k = $&vf"
   echo "rdy_temp_$&k = $&ry"

@@ -1,6 +1,4 @@
-* Blocks fed from a supply: VREF, VOUT and each block's current
-* 1.6 V through 10 Ohm from a 1 us ramp, held 220 us (start-up and the
-* limiter's hand-over), then a staircase; each level read over its last 4 us.
+* Blocks fed from a supply
 .include benches/fixture.spice
 .include benches/trim_code.spice
 VSUP VS 0 PWL(0 0 1u 1.6 220u 1.6 221u 1.75 250u 1.75 251u 1.45 280u 1.45 281u 1.3 310u 1.3

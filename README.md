@@ -116,9 +116,11 @@ results are in the run records: `make onset`, `make onset-stress`,
   and judges the locked limits. Its last line is the verdict, and only
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is
   on the pending list.
+- OpenVAF, which compiles the Verilog-A model for ngspice.
 - Magic (the layout script), ngspice with libngspice (the trim procedure
   drives it through ctypes), the sky130A kit under `$PDK_ROOT`, Python 3.11
-  (pytest is installed by `.ci/run` into build/venv), make and patch.
+  (pytest and NumPy are installed by `.ci/run` into build/venv; the model
+  bench runs the machine's python3 with NumPy), make and patch.
 
 ## Ports
 
@@ -206,6 +208,50 @@ The verify readings came within 0.09 and 0.12 mV of their predictions.
 The verdict has not been run at ss_cold or ff_hot, nor on the row's 20
 samples.
 
+## Model
+
+model/ holds a Verilog-A model of the macro, compiled with OpenVAF, one
+module a block; model/nanoharvest.spice is its top level, with the
+transistor top level's ports (the carrier is the rectifier card's available
+power, so RFP and RFN are unused). The command bench `model`
+(model/run_model.py) fits it at each corner from block benches on the
+transistors (model/benches/, through the corner's header and netlist, the
+extracted rectifier included) and then compares it with the transistor
+chain.
+
+| Module | Equations | Fitted from |
+|---|---|---|
+| nh_rectifier | I = isc(P) - g(P) VRECT, storage C_store; isc interpolated in log and g linearly in dBm between knots at -10, -6, -3, 0, +3, +6 and +10 dBm | `rect_iv`: the rectifier and its L-match with VRECT held at 0.8, 1.4 and 2.0 V, cycles 101-150; C_store from the first rise of an onset |
+| nh_reference | VREF = ((vmid + bit steps) (1 + tc1 dT + tc2 dT^2) + kline (VRECT - 1.6)) h(VRECT) s(t), h a logistic of (VRECT - vhead)/whead; s armed above vstart through a lag tarm, then the core's lag tstart; RDY = VRECT once a lag trdy has passed half of s | `supply` (a staircase of VRECT, three loads), `ref_code` (codes 16, 17, 18, 20, 24 and 0; -20, 27 and 85 C), `ref_ramp` (vstart: VREF half-started on a 400 us ramp), `onset_point` (the lags) |
+| nh_ldo | target 2 VREF + kline (VRECT - 1.6) through a lag tsettle; pass current the soft minimum of gloop times the error and the PMOS limit in dropout (EKV: ispec, vtp, nslope); VOUT/rdiv + iq0 + giq (VRECT - 1.6) drawn | `supply` (120, 12 and 4 kOhm); tsettle from the onset |
+| nh_limiter | fine clamp at kclamp VREF + rfine I once RDY is high; coarse clamp at min(vbase + nbase ln(I/1 mA) + u, vcoarse) + rcoarse I, where u grows as du/dt = (u + useed) (I/1 mA)^agrow / tgrow from power-up; at RDY the coarse level drops by vcut and climbs at khand | `clamp_fit` (0.5, 1 and 2 mA into the clamp), `onset_point` (0.5 and 2 mA from zero) |
+
+Model benches (model/benches/), each run by the model bench in a folder of
+its own; the transistor benches include the corner's header and netlist,
+the model benches the fitted cards:
+
+| Bench | What it runs | Prints |
+|---|---|---|
+| rect_iv | the rectifier and its L-match at `arf` (V peak, open circuit), VRECT held at 0.8, 1.4 and 2.0 V, S1 and S2 preset at their settled shares, 150 cycles | mean output current over cycles 101-150 at each VRECT |
+| supply | bandgap, LDO and limiter from 1.6 V through 10 Ohm (1 us ramp, held 220 us for start-up and hand-over), then VRECT 1.75, 1.45, 1.3, 1.2, 1.1, 1.05 and 1.0 V, load `rl` | each level's VRECT, VOUT, VREF, RDY and each block's current over its last 4 us |
+| ref_code | the bandgap alone from 1.6 V, codes 16, 17, 18, 20, 24 and 0 at the corner's temperature, then code 16 at -20, 27 and 85 C; 40 us each | VREF and RDY over 38-40 us |
+| ref_ramp | bandgap, LDO and limiter, VRECT from zero to 1.6 V in 400 us, 100 uA | VRECT where VREF is half started |
+| clamp_fit | the macro fed from zero by 0.5 mA, then 1 and 2 mA | VRECT, VOUT, VREF and RDY at the end of each level |
+| onset_point | the macro (transistors or model) from zero, fed by `isrc`, 100 uA + 100 pF, 200 us | turn-on (VOUT first within 2 % of 1.20 V), RDY, VREF's half and 98 % times, VRECT's stall, crossings of 0.9-1.6 V, coarse level, its drop at RDY and the hand-over's half time |
+| model_point | the model from zero at `pav` (dBm) and `rl`, 400 us | VOUT, VRECT and RDY over 390-400 us |
+| chain_point | the transistor chain at `arf` and `rl`, preset by a feed `ipre` with VRECT hinted at `pvr`, `ncyc` cycles | the preset, and VOUT, VRECT and RDY for each block of 100 cycles |
+
+The comparison runs the model and the transistor chain at -3, 0 and +3 dBm
+with 10, 100 and 300 uA (12 kOhm for 100 uA), the code chosen at typical.
+A point the model puts at the clamp runs 300 cycles from one preset; a point
+below regulation runs from a preset feed that puts VOUT 10 mV above the
+model's and one 10 mV below, 1000 cycles, and again for 3000 if the two end
+more than 4 mV apart; a point whose presets still disagree fails (the
+figure reads 1000 mV). The bench prints `vout_err_mv` (locked row `model`,
+15 mV) and `turn_on_diff_us`, the larger difference of the turn-on times
+(VOUT first within 2 % of 1.20 V) in onsets from a 1 mA and a 0.2 mA source
+from zero (row `model_turn_on`, 2 us).
+
 ## Repository
 
     cells/      one block a file: rectifier, limiter, bandgap, bgr_opamp,
@@ -214,6 +260,8 @@ samples.
     benches/    ngspice decks, one per row family; fixtures; the L-match and
                 its tuning script; the typical trim code and the run that chose it
     trim/       the production trim procedure and its ngspice instrument
+    model/      the Verilog-A model, its fitting, its block benches and the
+                model bench
     signoff/    the two configurations, the locked limits' copies, the pending list
     tests/      pytest cases; cases/ (own inputs); faults/ (planted bugs)
     doc/        datasheet, design notes, design review, run records, plots

@@ -463,3 +463,58 @@ lim_loop, three corners, no mismatch):
   Fix: readings, steps and predictions are compared in whole nanovolts, so
   a tie stays a tie; the tolerance and the verify limits are compared the
   same way, so a reading exactly 0.5 % from 1.20 V is within.
+
+## Verilog-A model
+
+- **In the model's onset VRECT stayed at 15 mV.** The fine clamp's shunt was
+  weighted by a logistic of RDY against VRECT/2, which reads 0.5 with both
+  at 0 V, so half the fine loop sank the feed with VREF at 0 (its level at
+  0 V). Fix: the weight's threshold sits 0.1 V above VRECT/2, so the fine
+  loop counts only once RDY is high.
+- **The coarse clamp sat 0.2 V under its level.** The knee
+  (wcoarse/rcoarse) softplus(...) with a 20 mV width over a 0.88 Ohm slope
+  turns to an exponential at 1 mA, 20 mV for every e of current. Fix:
+  widths of 2 mV (coarse) and 1 mV (fine), so the knee is within a few mV
+  of its line from 10 uA up.
+- **A first-order start of the reference gave no room for the LDO's lag.**
+  From VREF's half to 98 % a single lag takes 3.2 time constants; fitted to
+  the half-start delay (2.6 us at tt) it was already 4 us later than the
+  transistors' turn-on, and the LDO's lag fit went to its floor. Fix: two
+  lags, an arming lag from VRECT's crossing of the start level and the
+  core's own lag from VREF's half to 98 %, each read from its own interval.
+- **The start level read 1.2 V, the lowest level offered.** In an onset
+  the core starts while VRECT climbs through 1.2-1.6 V at a pace set by
+  the coarse clamp, so no level stands out. Fix: the start level comes from
+  a 400 us ramp (VREF half-started at VRECT 1.024 V at tt), and the onset
+  gives only the lags.
+- **The growth of the coarse level is not one exponential from one stall.**
+  The stall before the growth reads 0.754, 0.822 and 0.888 V at 0.2, 0.5
+  and 1 mA (a log law, 0.11 V an e of current), and with the stall fixed at
+  the 0.5 mA level the model crossed 0.9 V 3.2 us late at 1 mA. Fix: the
+  stall follows ln(I), and the growth's seed and time constant are fitted
+  at each feed through the start level and the coarse level, their power
+  law in the current between the two feeds.
+- **The grown coarse level fell when the LDO turned on.** With the stall's
+  log law still in the level after the growth, the shunt's current falling
+  from 0.2 to 0.08 mA at turn-on took 0.1 V off it. Fix: the grown level is
+  the soft minimum of the growing one and vcoarse, and the growth runs on
+  0.3 V past it, so it stays at vcoarse.
+- **The hand-over fading with a time constant never reached the fine
+  clamp.** The transistors' VRECT falls about 67 mV at RDY and then climbs
+  at 1.6 mV/us (the RG ramp). Fix: the coarse level drops by vcut at RDY and
+  climbs at khand, both read from the onset.
+- **The chain's block means read nothing.** A vector defined before `tran`
+  lives in the plot before it, so the cycle period was not found after the
+  run and every `meas` failed; the bench's check caught it. Fix: the period
+  is defined after the run.
+- **A preset below regulation settled with RDY low.** With only the preset
+  feed and no hint for VRECT, the operating point at 0 dBm and 300 uA took
+  VRECT 1.585 V with RDY low, where the LDO is weak. Fix: a hint of VRECT at
+  the model's level; the feed sets VOUT 10 mV above and below the model's,
+  and the bench fails a point whose preset is not the started state.
+- **The LDO's bias fitted on regulating rows alone misses dropout.** In
+  regulation VOUT hardly moves, so the divider's term cannot be told from
+  the bias; the fit put 9.5 uA at VRECT 1.2 V where the transistors draw
+  10.3. Fitted over every row from 1.0 V, the residue is within 0.3 uA in
+  dropout, with the divider term an effective 132 kOhm (the divider is
+  186 kOhm; the error amplifier's bias falls with VOUT).
