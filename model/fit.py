@@ -282,7 +282,7 @@ def fit_clamp(rows, feeds, rl, ref, ldo, lim):
 
 # ---- start-up and coarse clamp --------------------------------------------
 
-CROSS_LEVELS = (0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6)
+CROSS_LEVELS = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6)
 
 
 def two_pole_time(t1, t2, fraction=0.98):
@@ -400,15 +400,17 @@ def fit_onset(runs, rl, ref, ldo, lim, vstart):
     if trdy <= 0:
         raise FitError("RDY rises before VREF")
 
-    # LDO settling: from the core's start to the turn-on, two lags
+    # LDO settling: from the core's start to the turn-on, two lags; the
+    # turn-on is VOUT's entry into 1.176 V, a fraction of its end
     lag = ((f1["turn_on_us"] - f1["tref_us"]) + (f2["turn_on_us"] - f2["tref_us"])) / 2 * 1e-6 + tstart * math.log(2)
+    fraction = min(0.98 * 1.2 / (ldo["gain"] * ref["vmid"]), 0.999)
     lo, hi = 1e-9, 50e-6
-    if two_pole_time(tstart, lo) > lag:
+    if two_pole_time(tstart, lo, fraction) > lag:
         tsettle = lo
     else:
         for _ in range(100):
             mid = math.sqrt(lo * hi)
-            lo, hi = (mid, hi) if two_pole_time(tstart, mid) < lag else (lo, mid)
+            lo, hi = (mid, hi) if two_pole_time(tstart, mid, fraction) < lag else (lo, mid)
         tsettle = math.sqrt(lo * hi)
 
     # hand-over: the coarse level falls at RDY, then climbs to the fine

@@ -17,10 +17,11 @@ ONSET_FEEDS = (1e-3, 2e-4)
 FIT_FEEDS = (1.5e-4, 1.5e-3)
 CLAMP_FEEDS = (5e-4, 1e-3, 2e-3)
 CLAMP_RL = 12e3
-# below the clamp each point runs from two presets, VOUT this far above and
-# below the model's (the preset feed sets the load), until the two agree
-# within AGREE; rounds by cycles
+# below the clamp each point runs from two presets, VOUT (out of
+# regulation) or VRECT (in regulation) this far above and below the
+# model's, until the two agree within AGREE; rounds by cycles
 PRESET_STEP = 0.010
+PRESET_VRECT = 0.020
 AGREE = 0.004
 ROUNDS = (1000, 3000)
 WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
@@ -57,12 +58,13 @@ class Runner:
             self.osdi.append(target)
         print(f"# compiled {len(self.osdi)} modules with OpenVAF", flush=True)
 
-    def run(self, name, bench, params, model=False):
-        """One ngspice run in its own folder; its figures."""
+    def run(self, name, bench, params, model=False, lines=()):
+        """One ngspice run in its own folder, with any extra netlist lines;
+        its figures."""
         folder = os.path.join(self.work, "runs", name)
         os.makedirs(folder, exist_ok=True)
         init = SPICEINIT.format(root=ROOT)
-        lines = [f"* {name}\n"]
+        extra, lines = lines, [f"* {name}\n"]
         if model:
             init += "".join(f"osdi {p}\n" for p in self.osdi)
             lines += [f".include {self.cards}\n", f".include {ROOT}/model/nanoharvest.spice\n",
@@ -71,6 +73,7 @@ class Runner:
             lines += [f".include {self.header}\n", f".include {self.netlist}\n",
                       f".include {ROOT}/cells/nanoharvest.spice\n"]
         lines.append(".param " + " ".join(f"{k}={v}" for k, v in params.items()) + "\n" if params else "")
+        lines += [ln + "\n" for ln in extra]
         lines += [f".include {ROOT}/model/benches/{bench}.sp\n", ".end\n"]
         with open(os.path.join(folder, ".spiceinit"), "w") as f:
             f.write(init)
@@ -151,7 +154,9 @@ def started(figs, where):
 
 def transistor_point(runner, pav, label, rl, expect, fits):
     """VOUT of the transistor chain at one grid point: at the clamp from one
-    preset; else from two presets around the model's VOUT until they agree."""
+    preset; below it from two presets, one either side, until they agree:
+    VRECT held 20 mV above and below the model's where the model's VOUT is
+    regulated, else a feed that puts VOUT 10 mV above and below it."""
     rect, ref, ldo, lim = fits
     arf = f"{fit.amplitude(pav):.6g}"
     vrect_m, vout_m = expect["vrect"], expect["vout"]
@@ -159,26 +164,33 @@ def transistor_point(runner, pav, label, rl, expect, fits):
     if vrect_m > clamp - 0.03:
         ipre = fit.rectifier_current(rect, pav, clamp)
         figs = runner.run(f"tr_{pav:+g}_{label}", "chain_point",
-                          {"arf": arf, "rl": rl, "ipre": f"{ipre:.6g}", "pvr": f"{clamp:.4g}", "ncyc": 300})
+                          {"arf": arf, "rl": rl, "ipre": f"{ipre:.6g}", "pvr": f"{clamp:.4g}", "ncyc": 300},
+                          lines=[".nodeset v(vrect)={pvr}"])
         started(figs, f"{pav:+g} dBm {label}")
         rows = fit.series(figs, "vout", "vrect", "rdy")
         return {"vout": rows[-1]["vout"], "vrect": rows[-1]["vrect"], "note": "at the clamp, 300 cycles"}
     iq = fit.supply_current(ref, ldo, lim, vrect_m, vout_m)
+    regulated = vout_m > 0.99 * ldo["gain"] * ref["vmid"]
     for ncyc in ROUNDS:
         ends = []
         for sign in (1, -1):
-            vo = vout_m + sign * PRESET_STEP
+            if regulated:
+                params = {"ipre": f"{vout_m / rl + iq:.6g}", "pvr": f"{vrect_m + sign * PRESET_VRECT:.4g}"}
+                hint = ".ic v(vrect)={pvr}"
+            else:
+                params = {"ipre": f"{(vout_m + sign * PRESET_STEP) / rl + iq:.6g}", "pvr": f"{vrect_m:.4g}"}
+                hint = ".nodeset v(vrect)={pvr}"
+            params.update(arf=arf, rl=rl, ncyc=ncyc)
             figs = runner.run(f"tr_{pav:+g}_{label}_{'hi' if sign > 0 else 'lo'}_{ncyc}", "chain_point",
-                              {"arf": arf, "rl": rl, "ipre": f"{vo / rl + iq:.6g}", "pvr": f"{vrect_m:.4g}",
-                               "ncyc": ncyc})
+                              params, lines=[hint])
             started(figs, f"{pav:+g} dBm {label}")
             ends.append(fit.series(figs, "vout", "vrect", "rdy")[-1])
-            print(f"# {pav:+g} dBm {label}: preset VOUT {figs['preset_vout']:.4f} V "
-                  f"({'above' if figs['preset_vout'] > vout_m else 'below'} the model's {vout_m:.4f} V), "
-                  f"VRECT {figs['preset_vrect']:.4f} V", flush=True)
+            print(f"# {pav:+g} dBm {label}: preset VOUT {figs['preset_vout']:.4f} V, "
+                  f"VRECT {figs['preset_vrect']:.4f} V (the model's {vout_m:.4f} and {vrect_m:.4f} V)",
+                  flush=True)
         gap = abs(ends[0]["vout"] - ends[1]["vout"])
-        print(f"# {pav:+g} dBm {label}: presets end {ends[0]['vout']:.4f} and {ends[1]['vout']:.4f} V "
-              f"after {ncyc} cycles", flush=True)
+        print(f"# {pav:+g} dBm {label}: presets end at VOUT {ends[0]['vout']:.4f} and {ends[1]['vout']:.4f} V, "
+              f"VRECT {ends[0]['vrect']:.4f} and {ends[1]['vrect']:.4f} V after {ncyc} cycles", flush=True)
         if gap <= AGREE:
             return {"vout": (ends[0]["vout"] + ends[1]["vout"]) / 2,
                     "vrect": (ends[0]["vrect"] + ends[1]["vrect"]) / 2,

@@ -219,6 +219,8 @@ def onset_figs(feed, cstore=40e-12, delay_us=2.0 + 3.0 * math.log(2), turn_on_us
     tg = 2.0 * (1e-3 / feed) ** 0.4
 
     def at(level):
+        if level <= stall:                       # the first rise, a ramp
+            return t04 * level / 0.4
         return tg * math.log1p((level - stall) / 0.05)
     before = 1.6 + 100 * feed
     figs = {"t04_us": t04, "vrect_stall": stall, "vrect_before_rdy": before,
@@ -245,8 +247,8 @@ def test_growth_known_answer():
 
 @pytest.mark.parametrize("feeds", [(5e-4, 2e-3), (2e-3, 5e-4)])
 def test_onset_fit_known_answers(feeds):
-    ref = dict(iq0=6e-6, giq=0.0)
-    ldo = dict(iq0=10e-6, giq=0.0, rdiv=186e3)
+    ref = dict(iq0=6e-6, giq=0.0, vmid=0.6)
+    ldo = dict(iq0=10e-6, giq=0.0, rdiv=186e3, gain=2.0)
     lim = dict(iq0=2.4e-6, giq=0.0)
     runs = {f: onset_figs(f) for f in feeds}
     store, start, settle, coarse = fit.fit_onset(runs, 12e3, ref, ldo, lim, 1.1)
@@ -277,9 +279,10 @@ def test_onset_fit_known_answers(feeds):
 
 def test_crossing_time_interpolates():
     figs = {f"cross_{k}": float(k) for k in range(len(fit.CROSS_LEVELS))}
-    assert fit._crossing_time(figs, 1.05) == pytest.approx(1.5)
+    k = fit.CROSS_LEVELS.index(1.0)
+    assert fit._crossing_time(figs, 1.05) == pytest.approx(k + 0.5)
     with pytest.raises(FitError):
-        fit._crossing_time(figs, 0.5)
+        fit._crossing_time(figs, 0.4)
 
 
 def test_onset_fit_refuses_one_feed_or_missing_figure():
@@ -326,10 +329,11 @@ class FakeChain:
     def __init__(self, true, tau, found=1):
         self.true, self.tau, self.found, self.calls = true, tau, found, []
 
-    def run(self, name, bench, params, model=False):
+    def run(self, name, bench, params, model=False, lines=()):
         rl, ipre, ncyc = float(params["rl"]), float(params["ipre"]), int(params["ncyc"])
         preset = (ipre - 20e-6) * rl
         self.calls.append((name, ncyc, preset))
+        self.held = getattr(self, "held", []) + [(float(params["pvr"]), tuple(lines))]
         figs = {"preset_found": self.found, "preset_vout": preset, "preset_vrect": 1.1}
         for k in range(ncyc // 100):
             v = self.true + (preset - self.true) * math.exp(-(k + 1) * 100 / self.tau)
@@ -340,7 +344,7 @@ class FakeChain:
 def grid_fits():
     rect = fit.fit_rectifier(rect_points())
     ref = dict(vmid=0.6, iq0=6e-6, giq=0.0)
-    ldo = dict(iq0=11.6e-6, giq=0.0, rdiv=1e12)
+    ldo = dict(iq0=11.6e-6, giq=0.0, rdiv=1e12, gain=2.0)
     lim = dict(kclamp=3.08, iq0=2.4e-6, giq=0.0)
     return rect, ref, ldo, lim
 
@@ -368,3 +372,13 @@ def test_point_from_an_unstarted_preset_fails():
     chain = FakeChain(true=0.612, tau=300, found=0)
     with pytest.raises(run_model.SimError):
         run_model.transistor_point(chain, -3.0, "300u", 4e3, {"vout": 0.606, "vrect": 1.08}, grid_fits())
+
+
+def test_point_in_regulation_holds_vrect_either_side():
+    from model import run_model
+    chain = FakeChain(true=1.2, tau=300)
+    out = run_model.transistor_point(chain, -3.0, "100u", 12e3, {"vout": 1.2, "vrect": 1.747}, grid_fits())
+    held = sorted(p for p, _ in chain.held)
+    assert held[0] < 1.747 < held[1]
+    assert all(lines == (".ic v(vrect)={pvr}",) for _, lines in chain.held)
+    assert out["vout"] == pytest.approx(1.2, abs=1e-3)

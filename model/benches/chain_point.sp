@@ -16,7 +16,6 @@ RLOAD VOUT 0 {rl}
 XF VOUT T4 T3 T2 T1 T0 0 fuses code={code_typ}
 * the preset feed, for the DC solution only
 IPRE 0 VRECT PWL(0 {ipre} 1n 0)
-.nodeset v(vrect)={pvr}
 .ic v(xdut.xrect.s1)={fs1*pvr} v(xdut.xrect.s2)={fs2*pvr}
 .param frg=1
 .ic v(xdut.xbg.x1.xsu.d)=0.24 v(xdut.xbg.x1.xsu.cd)={0.9*pvr} v(xdut.xlim.x1.rg)={frg*pvr}

@@ -43,7 +43,7 @@ let treachu = treach * 1e6
 echo "vrect_stall = $&vstall"
 echo "reach_us = $&treachu"
 let k = 0
-foreach lv 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6
+foreach lv 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6
   meas tran tl when v(vrect)=$lv rise=1
   let tlu = tl * 1e6
   echo "cross_$&k = $&tlu"
