@@ -135,3 +135,29 @@ coarse clamp before RDY.
 | tt | 1.680 V | 1.681 V | 14.9 / 14.5 us |
 | ss_cold | 1.833 V | 1.834 V | 23.0 / 22.2 us |
 | ff_hot | 1.493 V | 1.496 V | 9.9 / 9.7 us |
+
+## The second circuit fault in the model
+
+The planted fault tests/faults/ldo_pass_width.patch (the LDO's pass device
+with m=1 for m=10) applied to a copy of commit b9213ba's sources; the
+`dropout` bench on it at tt (`signoff sim signoff/nanoharvest.toml dropout
+--corner tt --samples 0`, schematic blocks, extracted rectifier) read VOUT
+0.8507 V at 1.45 V and 300 uA (row `dropout`, at least 1.176 V; 1.195 V
+without the fault). The model was then fitted at tt from that copy's
+netlist by the model bench's own fitting (model/run_model.py's `fit_all`)
+and run at the bench's grid points; the same on the unpatched sources.
+Model figures, VOUT in V:
+
+| Available power, load | Without the fault | With the fault |
+|---|---|---|
+| +3 dBm, 100 uA | 1.1991 | 1.1667 |
+| +3 dBm, 300 uA | 1.1988 | 1.1109 |
+| 0 dBm, 300 uA | 1.1732 | 1.1101 |
+| -3 dBm, 300 uA | 0.6061 | 0.5641 |
+
+The fit reads the narrow pass device from the supply bench: its loop
+conductance falls from 1.11 to 0.0032 S (VOUT drops 32 mV at 100 uA and
+88 mV at 300 uA at the clamp) and its dropout moves (at -3 dBm and 300 uA
+the model's VRECT rises from 1.078 to 1.393 V). So the fault moves the
+figures the model reports. In CI the fault is caught by the row `dropout`
+([[fault]] in signoff/nanoharvest.toml).
