@@ -67,13 +67,14 @@ CROSSED := ss_cold_rclow,ff_hot_rchigh,ff_hot_145,ss_hot_145,ff_cold_175
 crossings:
 	signoff sim benches/crossings.toml chain startup startup_slow dropout iq trim_dc onset_dc ldo_loop bgr_loop lim_loop psrr --corner $(CROSSED) --samples 0
 
-# The datasheet's curves from the schematic (doc/plots.py), into doc/plots/.
-plots:
+# The datasheet's curves (doc/plots.py), into doc/plots/: the three corners
+# two at a time, then the drawing from their records.
+PLOTS_RUN := build/signoff/outside_ci.sim.plots
+plots: layout
 	test -x build/venv/bin/python || python3 -m venv build/venv
 	build/venv/bin/pip install -q --disable-pip-version-check matplotlib
-	signoff sim $(OUTSIDE) plots
-	mkdir -p doc/plots
-	cp build/signoff/outside_ci.sim.plots/spec/plots/*/*.png doc/plots/
+	signoff sim $(OUTSIDE) plots --samples 0 -j 2 --out $(PLOTS_RUN)
+	build/venv/bin/python doc/plots.py --draw $(PLOTS_RUN)/spec/plots doc/plots
 
 # Minutes per bench (design review R8): each bench of the configuration alone,
 # at every corner and sample that signoff runs, one bench at a time; a bench

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet table from a sign-off run."""
 import csv
+import math
 import os
 import sys
 import tomllib
@@ -30,7 +31,10 @@ def table(values_csv, config="signoff/nanoharvest.toml"):
             if corner not in CORNERS or rec["value"] == "":
                 continue
             # a garbled figure raises ValueError here, never a silent skip
-            figures.setdefault((rec["row"], corner), []).append(float(rec["value"]))
+            value = float(rec["value"])
+            if not math.isfinite(value):
+                raise ValueError(f"{rec['row']} at {rec['where']}: {rec['value']}")
+            figures.setdefault((rec["row"], corner), []).append(value)
     lines = ["| Row | Limit | tt | ss_cold | ff_hot | Unit |", "|---|---|---|---|---|---|"]
     for row in rows(config):
         limit = " ".join(p for p in (f"min {row['min']}" if "min" in row else "",

@@ -15,7 +15,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 CARRIER_HZ = 915e6
 CLAMP_V = 1.85
 RATING_V = 1.95
-STRESS_CHECKED_DBM = 6
+ONSET_SOURCES = (1e-3, 0.2e-3)
 SOURCES = ("cells", "benches", "trim", "layout", "signoff", "doc/plots.py")
 
 # Ends of a failed or fallen-back DC solution; gmin-stepping notes are not.
@@ -27,12 +27,12 @@ OP_FAILED = ("error", "aborted", "transient op", "no convergence", "singular", "
 def _check_series(x, y, name):
     if len(x) != len(y) or len(x) < 2:
         raise ValueError(f"{name}: {len(x)} and {len(y)} points")
+    for v in list(x) + list(y):
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise ValueError(f"{name}: {v!r} is not a finite number")
     for a, b in zip(x, x[1:]):
         if not b > a:
             raise ValueError(f"{name}: abscissa not increasing at {a}, {b}")
-    for v in list(x) + list(y):
-        if not math.isfinite(v):
-            raise ValueError(f"{name}: value not finite")
 
 
 def window_mean(t, y, t1, t2):
@@ -204,11 +204,19 @@ def started(vref, rdy, vrect, low=0.55, high=0.65):
 
 # PCE against available power
 
+HELD_DBM = range(-10, 7)
+LOADED_DBM = range(-10, 1, 2)
+# Power drift between the window's halves, as a share of the available power
+HELD_DRIFT = 0.005
+
+
 def pce_point(b, dbm, hold):
     """PCE at one power: 10 kOhm load (300 cycles, mean of 201-300, preset
     refined until VRECT drifts under 0.3 % over the window), or VRECT held
-    at the clamp (150 cycles, mean of 101-150)."""
+    at the clamp (150 cycles, mean of 101-150, the storage's own nodes
+    settled when the power's halves agree within 0.5 % of available)."""
     period = 1 / CARRIER_HZ
+    pav = 1e-3 * 10 ** (dbm / 10)
     cycles, first = (150, 100) if hold else (300, 200)
     b.spice.cmd(f"alterparam arf={arf_of_dbm(dbm):.6g}")
     b.spice.cmd(f"alterparam hold={1 if hold else 0}")
@@ -226,11 +234,13 @@ def pce_point(b, dbm, hold):
         pin = window_mean(t, [p * i + n * j for p, i, n, j in zip(
             b.vec("v(rfp)"), b.vec("vip#branch"), b.vec("v(rfn)"), b.vec("vin#branch"))], t1, t2)
         if hold:
-            pout = CLAMP_V * window_mean(t, b.vec("vhold#branch"), t1, t2)
+            ihold = b.vec("vhold#branch")
+            pout = CLAMP_V * window_mean(t, ihold, t1, t2)
             half = (t1 + t2) / 2
-            p_a = CLAMP_V * window_mean(t, b.vec("vhold#branch"), t1, half)
-            p_b = CLAMP_V * window_mean(t, b.vec("vhold#branch"), half, t2)
-            drift = (p_b - p_a) / max(abs(pout), 1e-9)
+            drift = CLAMP_V * (window_mean(t, ihold, half, t2) - window_mean(t, ihold, t1, half)) / pav
+            if abs(drift) > HELD_DRIFT:
+                raise SpiceError(f"PCE at {dbm} dBm, VRECT held: power drifts {100 * drift:.2f} % "
+                                 "of available over the window")
             break
         pout = window_mean(t, [v * v / 10e3 for v in vr], t1, t2)
         drift = (v_b - v_a) / vmean
@@ -239,7 +249,6 @@ def pce_point(b, dbm, hold):
         vpre = v_b + (v_b - v_a)
     else:
         raise SpiceError(f"PCE at {dbm} dBm into 10 kOhm: VRECT still drifts {100 * drift:.2f} %")
-    pav = 1e-3 * 10 ** (dbm / 10)
     if not hold:
         b.guess = vmean
     return {"dbm": dbm, "pce_pct": 100 * pout / pav, "vrect_v": vmean, "pin_w": pin,
@@ -249,37 +258,37 @@ def pce_point(b, dbm, hold):
 def pce_curves(b):
     b.load("pce", ["benches/lmatch.spice", "benches/curve_pce.spice"])
     held, into10k = [], []
-    for dbm in range(-10, 11):
+    for dbm in HELD_DBM:
         p = pce_point(b, dbm, True)
         held.append(p)
         say(f"PCE, VRECT held at 1.85 V, {dbm:+d} dBm: {p['pce_pct']:.2f} %, "
-            f"power drift over the window {p['drift_pct']:+.3f} %")
-    b.guess = 0.4
-    for dbm in list(range(-10, 11)):
+            f"power drift over the window {p['drift_pct']:+.3f} % of available")
+
+    # Presets: VRECT rises about as the square root of the power into a resistor
+    b.guess = 0.7
+    for dbm in LOADED_DBM:
         p = pce_point(b, dbm, False)
         into10k.append(p)
         say(f"PCE into 10 kOhm, {dbm:+d} dBm: {p['pce_pct']:.2f} %, VRECT {p['vrect_v']:.3f} V "
             f"({p['runs']} runs, drift {p['drift_pct']:+.3f} %)")
-        if dbm >= 0 and p["vrect_v"] > RATING_V:
-            break
-        b.guess = p["vrect_v"] * 10 ** (1 / 20)
+        b.guess = p["vrect_v"] * 10 ** (LOADED_DBM.step / 20)
     cut = crossing([p["dbm"] for p in into10k], [p["vrect_v"] for p in into10k], RATING_V)
-    if cut is None:
-        raise SpiceError("VRECT into 10 kOhm never reached 1.95 V")
     zero = next(p for p in into10k if p["dbm"] == 0)
     held0 = next(p for p in held if p["dbm"] == 0)
     print(f"pce_held_0dbm_pct = {held0['pce_pct']:.4g}")
     print(f"pce_10k_0dbm_pct = {zero['pce_pct']:.4g}")
     print(f"vrect_10k_0dbm_v = {zero['vrect_v']:.4g}")
-    print(f"pce_10k_cut_dbm = {cut:.4g}")
+    if cut is not None:
+        print(f"pce_10k_cut_dbm = {cut:.4g}")
     return {"held": held, "into10k": into10k, "cut_dbm": cut}
 
 
 # Start-up, onset, trim, load step, temperature
 
-def macro_waveform(b, mode, t_stop, vsup=1.6, rload="12k", ton=1, istep=0, temp=None):
+def macro_waveform(b, mode, t_stop, vsup=1.6, isrc=1e-3, rload="12k", ton=1, istep=0, temp=None):
     b.spice.cmd(f"alterparam mode={mode}")
     b.spice.cmd(f"alterparam vsup={vsup}")
+    b.spice.cmd(f"alterparam isrc={isrc}")
     b.spice.cmd(f"alterparam rload={rload}")
     b.spice.cmd(f"alterparam ton={ton}")
     b.spice.cmd(f"alterparam istep={istep}")
@@ -309,26 +318,40 @@ def thin(w, keys=("t", "vrect", "vout", "rdy")):
 
 def macro_curves(b, corner, code):
     data = {}
+    vdd = float(os.environ["SIGNOFF_VDD"])
     b.load("macro", ["cells/nanoharvest.spice", "benches/fixture.spice",
                      "benches/curve_macro.spice"],
            f"XF VOUT T4 T3 T2 T1 T0 0 fuses code={code}\n")
 
     say("start-up: 1 us ramp of VRECT to 1.6 V through 10 Ohm, 150 us")
     w = macro_waveform(b, 0, 150e-6)
+    end = end_state(w, 145e-6, 150e-6)
+    if not started(end["vref"], end["rdy"], end["vrect"]):
+        raise SpiceError(f"start-up: not started at 150 us: {end}")
     data["startup"] = thin(w)
-    say("onset: 1 mA into VRECT from zero, 200 us")
-    w = macro_waveform(b, 1, 200e-6)
-    data["onset"] = thin(w)
+    data["startup_vout"] = end["vout"]
 
-    say("load step: 10 -> 300 uA at 200 us, back at 300 us, VRECT 1.6 V from 10 Ohm")
-    w = macro_waveform(b, 0, 400e-6, rload="120k", ton=200e-6, istep=290e-6)
+    # Sources as in the onset_dc bench: more than the rectifier gives, and a weak carrier
+    data["onset"] = {}
+    for isrc in ONSET_SOURCES:
+        say(f"onset: {1e3 * isrc:g} mA into VRECT from zero, 200 us")
+        w = macro_waveform(b, 1, 200e-6, isrc=isrc)
+        end = end_state(w, 195e-6, 200e-6)
+        if not started(end["vref"], end["rdy"], end["vrect"]):
+            raise SpiceError(f"onset from {1e3 * isrc:g} mA: not started at 200 us: {end}")
+        say(f"onset from {1e3 * isrc:g} mA: VRECT peak {max(w['vrect']):.4f} V, "
+            f"VOUT at 195-200 us {end['vout']:.4f} V")
+        data["onset"][f"{isrc:g}"] = thin(w)
+
+    say(f"load step: 10 -> 300 uA at 200 us, back at 300 us, VRECT {vdd} V from 10 Ohm")
+    w = macro_waveform(b, 0, 400e-6, vsup=vdd, rload="120k", ton=200e-6, istep=290e-6)
     pre = end_state(w, 190e-6, 200e-6)
-    if not started(pre["vref"], pre["rdy"], pre["vrect"]) or abs(pre["vrect"] - 1.6) > 0.005:
+    if not started(pre["vref"], pre["rdy"], pre["vrect"]) or abs(pre["vrect"] - vdd) > 0.005:
         raise SpiceError(f"load step: not settled before the step: {pre}")
     up = step_response(w["t"], w["vout"], 200e-6, 300e-6, 1e-3)
     down = step_response(w["t"], w["vout"], 300e-6, 400e-6, 1e-3)
     data["step"] = {k: [x for x, t in zip(w[k], w["t"]) if t >= 190e-6] for k in ("t", "vout")}
-    data["step"]["up"], data["step"]["down"] = up, down
+    data["step"]["up"], data["step"]["down"], data["step"]["vrect"] = up, down, vdd
     for name, r in (("up", up), ("down", down)):
         say(f"load step {name}: peak {1e3 * r[0]:+.2f} mV from {r[1]:.4f} V, final {r[2]:.4f} V, "
             f"within 1 mV after {1e6 * r[3]:.2f} us")
@@ -337,40 +360,37 @@ def macro_curves(b, corner, code):
     print(f"step_down_peak_mv = {1e3 * down[0]:.4g}")
     print(f"step_down_settle_us = {1e6 * down[3]:.4g}")
 
-    if corner == "tt":
-        data["temperature"] = temperature_curves(b)
-
-    vdd = float(os.environ["SIGNOFF_VDD"])
     data["trim"] = trim_curve(b, vdd)
     return data
 
 
-def temperature_curves(b):
-    """VOUT against temperature at the typical code, each point a 1 us ramp
-    from zero held 200 us (400 us where the limiter's hand-over has not
-    ended), then checked: reference started, VRECT at the supply, VOUT flat."""
-    temps = [-20, -5, 10, 27, 40, 55, 70, 85]
-    out = {"temp": temps}
-    for vsup in (1.45, 1.6, 1.75):
+TEMPERATURES = (-20, -10, 0, 10, 27, 40, 55, 70, 85)
+SUPPLIES = (1.45, 1.6, 1.75)
+
+
+def temperature_curves(b, reference):
+    """VOUT against temperature at the typical code from operating points,
+    each checked for the started state; the one at 27 C and 1.6 V must agree
+    with the start-up transient's settled VOUT (reference) within 1 mV."""
+    out = {"temp": list(TEMPERATURES)}
+    for vsup in SUPPLIES:
         vouts = []
-        for temp in temps:
-            for t_stop in (200e-6, 400e-6):
-                w = macro_waveform(b, 0, t_stop, vsup=vsup, temp=temp)
-                end = end_state(w, t_stop - 5e-6, t_stop)
-                slope = (end["vout"] - window_mean(w["t"], w["vout"], t_stop - 15e-6, t_stop - 10e-6)) / 10e-6
-                ok = (started(end["vref"], end["rdy"], end["vrect"])
-                      and abs(end["vrect"] - vsup) < 0.005 and abs(slope) < 10)
-                if ok:
-                    break
-            else:
-                raise SpiceError(f"temperature {temp} C, VRECT {vsup} V: not settled: {end}, "
-                                 f"VOUT slope {slope:.3g} V/s")
-            vouts.append(end["vout"])
-            say(f"VOUT at {temp} C, VRECT {vsup} V: {end['vout']:.5f} V (VREF {end['vref']:.4f} V, "
-                f"{1e6 * t_stop:.0f} us run)")
+        for temp in TEMPERATURES:
+            b.spice.cmd(f"alterparam vdd={vsup}")
+            b.spice.cmd("reset")
+            b.spice.cmd(f"option temp={temp}")
+            check_started(b)
+            vouts.append(b.spice.value("v(vout)"))
+            say(f"VOUT at {temp} C, VRECT {vsup} V: {vouts[-1]:.5f} V")
         out[f"{vsup}"] = vouts
-        print(f"vout_temp_span_{int(vsup * 100)}_mv = {1e3 * (max(vouts) - min(vouts)):.4g}")
+        print(f"vout_temp_span_{round(vsup * 100)}_mv = {1e3 * (max(vouts) - min(vouts)):.4g}")
     b.spice.cmd(f"option temp={os.environ['SIGNOFF_TEMP']}")
+    b.spice.cmd(f"alterparam vdd={os.environ['SIGNOFF_VDD']}")
+    b.spice.cmd("reset")
+    typical = out["1.6"][TEMPERATURES.index(27)]
+    say(f"VOUT at 27 C, 1.6 V: operating point {typical:.5f} V, start-up transient {reference:.5f} V")
+    if abs(typical - reference) > 1e-3:
+        raise SpiceError(f"operating point {typical:.5f} V against the transient's {reference:.5f} V")
     return out
 
 
@@ -401,10 +421,31 @@ def trim_curve(b, vdd):
 
 # Supply rejection and noise
 
-def ac_curves(b, corner):
+def ac_curves(b, corner, reference):
     data = {}
     b.load("ac", ["cells/nanoharvest.spice", "benches/fixture.spice", "benches/curve_ac.spice"],
            f"XF VOUT T4 T3 T2 T1 T0 0 fuses code={code_typ()}\n")
+    check_started(b)
+
+    # Take the rejection as VRECT over VOUT, as the psrr bench does
+    b.lenient("ac dec 20 100 10meg")
+    f = [x.real for x in complex_vector(b, "frequency")]
+    vout = complex_vector(b, "v(vout)")
+    vrect = complex_vector(b, "v(vrect)")
+    rej = [20 * math.log10(abs(r) / abs(o)) for r, o in zip(vrect, vout)]
+    data["psrr"] = {"f": f, "rej_db": rej}
+    at10k = rej[min(range(len(f)), key=lambda i: abs(f[i] - 1e4))]
+    say(f"supply rejection at 10 kHz: {at10k:.2f} dB")
+    print(f"psrr_10k_db = {at10k:.4g}")
+
+    if corner == "tt":
+        data["temperature"] = temperature_curves(b, reference)
+        data["noise"] = noise_curve(b)
+    return data
+
+
+def check_started(b):
+    """Solve the operating point and require the started state."""
     b.lenient("op")
     vref, rdy, vrect = (b.spice.value(n) for n in ("v(xdut.vref)", "v(xdut.rdy)", "v(vrect)"))
     vr1 = b.spice.value("v(xdut.xbg.vb)") - b.spice.value("v(xdut.xbg.x1.vc)")
@@ -412,31 +453,35 @@ def ac_curves(b, corner):
     if not (started(vref, rdy, vrect) and vr1 > 0.02):
         raise SpiceError("the operating point is not the started state")
 
-    b.lenient("ac dec 20 100 10meg")
-    f = b.vec("frequency")
-    gain = [abs(complex(*c)) for c in complex_vector(b, "v(vout)")]
-    rej = [-20 * math.log10(g) for g in gain]
-    data["psrr"] = {"f": f, "rej_db": rej}
-    at10k = rej[min(range(len(f)), key=lambda i: abs(f[i] - 1e4))]
-    say(f"supply rejection at 10 kHz: {at10k:.2f} dB")
-    print(f"psrr_10k_db = {at10k:.4g}")
-
-    if corner == "tt":
-        data["noise"] = noise_curve(b)
-    return data
-
 
 def complex_vector(b, name):
-    b.spice.cmd(f"let re_{id(b)} = real({name})")
-    b.spice.cmd(f"let im_{id(b)} = imag({name})")
-    return list(zip(b.vec(f"re_{id(b)}"), b.vec(f"im_{id(b)}")))
+    b.spice.cmd(f"let curve_re = real({name})")
+    b.spice.cmd(f"let curve_im = imag({name})")
+    return [complex(r, i) for r, i in zip(b.vec("curve_re"), b.vec("curve_im"))]
+
+
+NOISE_BAND = (10, 1e5)
+
+
+def spectrum_plot(b):
+    """The spectrum's plot of the last .noise: the one before its totals,
+    which ngspice leaves current."""
+    first = len(b.spice.log)
+    b.spice.cmd("echo curve_plot $curplot")
+    names = [l.split()[2] for l in b.spice.log[first:] if l.startswith("stdout curve_plot ")]
+    if len(names) != 1 or not names[0].startswith("noise") or not names[0][5:].isdigit():
+        raise SpiceError(f"the current plot after .noise is {names}")
+    return f"noise{int(names[0][5:]) - 1}"
 
 
 def noise_curve(b):
-    """Output noise density from .noise (direct solver: KLU breaks .noise),
-    the poly resistors' share, and the noise integrated over 10 Hz-100 kHz."""
+    """Output noise density from .noise, the poly resistors' share, and the
+    noise integrated over 10 Hz-100 kHz, checked against ngspice's own total."""
+    # Use the direct solver: KLU breaks .noise; the operating point is checked again under it
     b.spice.cmd("option sparse")
-    b.lenient("noise v(vout) vsup dec 20 10 10meg 1")
+    check_started(b)
+    b.lenient(f"noise v(vout) vsup dec 20 {NOISE_BAND[0]:g} 10meg 1")
+    b.spice.cmd(f"setplot {spectrum_plot(b)}")
     f, density = b.vec("frequency"), b.vec("onoise_spectrum")
     first = len(b.spice.log)
     b.spice.cmd("display")
@@ -450,13 +495,14 @@ def noise_curve(b):
     say(f"noise: {len(poly)} poly resistor sections, {share:.1f} % of the noise power at 10 kHz")
     if not share > 0:
         raise SpiceError("the poly resistors make no noise")
-    rms = integrated_noise(f, density, 10, 1e5)
-    b.lenient("noise v(vout) vsup dec 20 10 100k")
-    b.spice.cmd("setplot")
-    first = len(b.spice.log)
-    b.spice.cmd("print onoise_total")
-    total = [l for l in b.spice.log[first:] if "onoise_total" in l]
-    say(f"noise 10 Hz-100 kHz: {1e6 * rms:.2f} uV rms (ngspice's own total: {' '.join(total)})")
+    rms = integrated_noise(f, density, *NOISE_BAND)
+
+    # Compare with ngspice's own integral over the same band
+    b.lenient(f"noise v(vout) vsup dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}")
+    total = b.spice.value("onoise_total")
+    say(f"noise 10 Hz-100 kHz: {1e6 * rms:.2f} uV rms (ngspice's own total {1e6 * total:.2f} uV rms)")
+    if abs(rms - total) > 0.03 * total:
+        raise SpiceError(f"integrated noise {rms:.4g} V against ngspice's {total:.4g} V")
     print(f"noise_10_100k_uv = {1e6 * rms:.4g}")
     print(f"noise_poly_share_10k_pct = {share:.4g}")
     return {"f": f, "density": density, "rms_10_100k": rms, "poly_share_10k_pct": share}
@@ -471,10 +517,11 @@ def simulate():
     say(f"plots {corner}: sources of commit {data['commit']}")
     data["pce"] = pce_curves(b)
     data.update(macro_curves(b, corner, data["code"]))
-    data.update(ac_curves(b, corner))
+    data.update(ac_curves(b, corner, data["startup_vout"]))
+    data["seconds"] = round(time.time() - started_at)
     with open(os.path.join(work, "curves.json"), "w") as f:
         json.dump(data, f)
-    say(f"plots {corner}: {time.time() - started_at:.0f} s")
+    say(f"plots {corner}: {data['seconds']} s")
     print("plots = 1")
 
 
@@ -482,13 +529,13 @@ def simulate():
 
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:red"}
 NETLISTS = {
-    "pce": "extracted rectifier with the bench's L-match",
-    "macro": "schematic blocks, extracted rectifier (idle)",
+    "pce": "extracted rectifier (C only), the bench's L-match and 50 Ohm source",
+    "macro": "schematic blocks with wire loads, extracted rectifier (RF port idle)",
 }
 
 
-def figure(plt, title, note, commit, panels=1):
-    fig, axes = plt.subplots(1, panels, figsize=(7.5, 5), dpi=80)
+def figure(plt, title, note, commit, rows=1, columns=1, size=(7.5, 4.5)):
+    fig, axes = plt.subplots(rows, columns, figsize=size, dpi=80, squeeze=False)
     fig.suptitle(title, fontsize=10)
     fig.text(0.01, 0.01, f"make plots, sources of commit {commit}; {note}", fontsize=7, color="grey")
     return fig, axes
@@ -501,11 +548,19 @@ def save(plt, fig, path):
     say(f"wrote {path} ({os.path.getsize(path) // 1024} kB)")
 
 
-def draw(src, dst):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def wave_panel(ax, w, title):
+    us = [t * 1e6 for t in w["t"]]
+    ax.plot(us, w["vrect"], label="VRECT")
+    ax.plot(us, w["vout"], label="VOUT")
+    ax.plot(us, w["rdy"], ":", label="RDY")
+    ax.axhline(RATING_V, color="grey", lw=0.6, ls="--")
+    ax.set_title(title, fontsize=9)
+    ax.set_xlabel("time (us)")
+    ax.set_ylim(0, 2.1)
+    ax.grid(alpha=0.3)
 
+
+def load_runs(src):
     runs = {}
     for corner in CORNERS:
         with open(os.path.join(src, corner, "curves.json")) as f:
@@ -513,55 +568,74 @@ def draw(src, dst):
     commits = {r["commit"] for r in runs.values()}
     if len(commits) != 1:
         raise ValueError(f"the corners ran on different sources: {commits}")
-    commit = commits.pop()
+    return runs, commits.pop()
+
+
+def draw(src, dst):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    runs, commit = load_runs(src)
+    say(f"drawing the run on commit {commit}: " + ", ".join(
+        f"{c} {r['seconds'] / 60:.1f} min" for c, r in runs.items()))
     os.makedirs(dst, exist_ok=True)
 
     # PCE against available power
-    fig, ax = figure(plt, "Rectifier PCE against available power, 915 MHz",
-                     NETLISTS["pce"], commit)
+    fig, axes = figure(plt, "Rectifier PCE against available power, 915 MHz", NETLISTS["pce"], commit)
+    ax = axes[0][0]
     for corner, r in runs.items():
-        held = r["pce"]["held"]
+        held, loaded = r["pce"]["held"], r["pce"]["into10k"]
         ax.plot([p["dbm"] for p in held], [p["pce_pct"] for p in held], "-o", ms=3,
                 color=COLOURS[corner], label=f"{corner}, VRECT held at 1.85 V")
+        ax.plot([p["dbm"] for p in loaded], [p["pce_pct"] for p in loaded], "--s", ms=3,
+                color=COLOURS[corner], label=f"{corner}, 10 kOhm")
         cut = r["pce"]["cut_dbm"]
-        pts = [p for p in r["pce"]["into10k"] if p["dbm"] < cut]
-        x = [p["dbm"] for p in pts] + [cut]
-        y = [p["pce_pct"] for p in pts]
-        after = next(p for p in r["pce"]["into10k"] if p["dbm"] >= cut)
-        y.append(y[-1] + (after["pce_pct"] - y[-1]) * (cut - x[-2]) / (after["dbm"] - x[-2]))
-        ax.plot(x, y, "--", color=COLOURS[corner], label=f"{corner}, 10 kOhm (to VRECT 1.95 V)")
-        ax.plot([cut], [y[-1]], "x", color=COLOURS[corner])
-    ax.axvspan(STRESS_CHECKED_DBM, 10, color="grey", alpha=0.15)
-    ax.text(STRESS_CHECKED_DBM + 0.2, 2, "device stress\nnot simulated", fontsize=7)
+        if cut is not None:
+            below = [p for p in loaded if p["dbm"] <= cut][-1]
+            above = next(p for p in loaded if p["dbm"] > cut)
+            at_cut = below["pce_pct"] + (above["pce_pct"] - below["pce_pct"]) * (
+                cut - below["dbm"]) / (above["dbm"] - below["dbm"])
+            ax.plot([cut], [at_cut], "kx", ms=7)
+    tt0 = next(p for p in runs["tt"]["pce"]["into10k"] if p["dbm"] == 0)
+    ax.annotate(f"PCE row's point: 0 dBm into 10 kOhm,\nVRECT {tt0['vrect_v']:.2f} V (tt), "
+                "outside operation\nand the 1.95 V rating",
+                xy=(0, tt0["pce_pct"]), xytext=(-9.5, 8), fontsize=7,
+                arrowprops={"arrowstyle": "->", "lw": 0.6})
+    ax.text(-9.5, 70, "x: VRECT reaches 1.95 V into 10 kOhm", fontsize=7)
     ax.set_xlabel("available power (dBm)")
     ax.set_ylabel("PCE (%)")
-    ax.set_xlim(-10, 10)
+    ax.set_xlim(-10.5, 6.5)
     ax.set_ylim(-5, 75)
     ax.grid(alpha=0.3)
-    ax.legend(fontsize=7, ncol=2, loc="upper left")
+    ax.legend(fontsize=7, ncol=2, loc="lower right")
     save(plt, fig, os.path.join(dst, "pce.png"))
 
-    # start-up and onset
-    for key, title in (("startup", "Start-up, {c}: VRECT ramped to 1.6 V in 1 us through 10 Ohm, 100 uA, code {k}"),
-                       ("onset", "Onset, {c}: 1 mA into VRECT from zero, 100 uA, code {k}")):
-        for corner, r in runs.items():
-            w = r[key]
-            fig, ax = figure(plt, title.format(c=corner, k=r["code"]), NETLISTS["macro"], commit)
-            us = [t * 1e6 for t in w["t"]]
-            ax.plot(us, w["vrect"], label="VRECT")
-            ax.plot(us, w["vout"], label="VOUT")
-            ax.plot(us, w["rdy"], ":", label="RDY")
-            ax.axhline(RATING_V, color="grey", lw=0.6, ls="--")
-            ax.set_xlabel("time (us)")
-            ax.set_ylabel("V")
-            ax.set_ylim(0, 2.1)
-            ax.grid(alpha=0.3)
-            ax.legend(fontsize=7, loc="lower right")
-            save(plt, fig, os.path.join(dst, f"{key}_{corner}.png"))
+    # Start-up
+    fig, axes = figure(plt, f"Start-up: VRECT ramped to 1.6 V in 1 us through 10 Ohm, "
+                       f"100 uA, 100 pF, code {runs['tt']['code']}", NETLISTS["macro"], commit,
+                       columns=3, size=(9, 3.4))
+    for ax, (corner, r) in zip(axes[0], runs.items()):
+        wave_panel(ax, r["startup"], corner)
+    axes[0][0].set_ylabel("V")
+    axes[0][0].legend(fontsize=7, loc="lower right")
+    save(plt, fig, os.path.join(dst, "startup.png"))
+
+    # Carrier onset
+    fig, axes = figure(plt, f"Carrier onset: rectifier output as a current source into VRECT "
+                       f"from zero, 100 uA, 100 pF, code {runs['tt']['code']}", NETLISTS["macro"],
+                       commit, rows=len(ONSET_SOURCES), columns=3, size=(9, 5.6))
+    for row, isrc in zip(axes, ONSET_SOURCES):
+        for ax, (corner, r) in zip(row, runs.items()):
+            wave_panel(ax, r["onset"][f"{isrc:g}"], f"{corner}, {1e3 * isrc:g} mA")
+        row[0].set_ylabel("V")
+    axes[0][0].legend(fontsize=7, loc="lower right")
+    save(plt, fig, os.path.join(dst, "onset.png"))
 
     # VOUT against trim code
-    fig, ax = figure(plt, "VOUT against trim code, corner's VRECT from 10 Ohm, 100 uA",
-                     NETLISTS["macro"], commit)
+    fig, axes = figure(plt, "VOUT against trim code, corner's VRECT from 10 Ohm, 100 uA, "
+                       "no mismatch", NETLISTS["macro"], commit)
+    ax = axes[0][0]
     for corner, r in runs.items():
         ax.plot(r["trim"]["code"], r["trim"]["vout"], "o-", ms=3, color=COLOURS[corner],
                 label=f"{corner}, VRECT {r['trim']['vrect']} V")
@@ -572,41 +646,43 @@ def draw(src, dst):
     ax.legend(fontsize=7)
     save(plt, fig, os.path.join(dst, "trim.png"))
 
-    # supply rejection
-    fig, ax = figure(plt, "Supply rejection, VRECT to VOUT, 100 uA, 100 pF, code "
-                     f"{runs['tt']['code']}", NETLISTS["macro"], commit)
+    # Supply rejection
+    fig, axes = figure(plt, "Supply rejection, VRECT to VOUT, whole macro, 100 uA, 100 pF, "
+                       f"code {runs['tt']['code']}", NETLISTS["macro"], commit)
+    ax = axes[0][0]
     for corner, r in runs.items():
         ax.semilogx(r["psrr"]["f"], r["psrr"]["rej_db"], color=COLOURS[corner],
-                    label=f"{corner}, VRECT {runs[corner]['trim']['vrect']} V")
+                    label=f"{corner}, VRECT {r['trim']['vrect']} V")
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("rejection (dB)")
     ax.grid(alpha=0.3, which="both")
     ax.legend(fontsize=7)
     save(plt, fig, os.path.join(dst, "psrr.png"))
 
-    # load step
-    fig, axes = figure(plt, "Load step 10 to 300 uA in 1 us and back, VRECT 1.6 V from 10 Ohm, 100 pF",
-                       NETLISTS["macro"], commit, panels=2)
+    # Load step
+    fig, axes = figure(plt, "Load step 10 to 300 uA in 1 us and back, corner's VRECT from 10 Ohm, "
+                       "100 pF", NETLISTS["macro"], commit, columns=2)
     for corner, r in runs.items():
         st = r["step"]
-        for ax, edge, key in ((axes[0], 200e-6, "up"), (axes[1], 300e-6, "down")):
+        for ax, edge, key in ((axes[0][0], 200e-6, "up"), (axes[0][1], 300e-6, "down")):
             pts = [(t, v) for t, v in zip(st["t"], st["vout"]) if edge - 5e-6 <= t <= edge + 30e-6]
             peak, _, _, settle = st[key]
             ax.plot([(t - edge) * 1e6 for t, _ in pts], [v for _, v in pts], color=COLOURS[corner],
-                    label=f"{corner}: {1e3 * peak:+.0f} mV, {1e6 * settle:.1f} us")
-    for ax, name in zip(axes, ("10 -> 300 uA", "300 -> 10 uA")):
+                    label=f"{corner}: {1e3 * peak:+.1f} mV, {1e6 * settle:.1f} us")
+    for ax, name in zip(axes[0], ("10 -> 300 uA", "300 -> 10 uA")):
         ax.set_title(name, fontsize=9)
         ax.set_xlabel("time from the edge's start (us)")
         ax.grid(alpha=0.3)
-        ax.legend(fontsize=7, title="peak, to within 1 mV", title_fontsize=7)
-    axes[0].set_ylabel("VOUT (V)")
+        ax.legend(fontsize=7, title="peak, to within 1 mV of final", title_fontsize=7)
+    axes[0][0].set_ylabel("VOUT (V)")
     save(plt, fig, os.path.join(dst, "load_step.png"))
 
     # VOUT against temperature
     tt = runs["tt"]
-    fig, ax = figure(plt, f"VOUT against temperature, tt, code {tt['code']}, 100 uA, from transients",
-                     NETLISTS["macro"], commit)
-    for vsup in ("1.45", "1.6", "1.75"):
+    fig, axes = figure(plt, f"VOUT against temperature, tt, code {tt['code']}, 100 uA, "
+                       "operating points", NETLISTS["macro"], commit)
+    ax = axes[0][0]
+    for vsup in (f"{v}" for v in SUPPLIES):
         ax.plot(tt["temperature"]["temp"], tt["temperature"][vsup], "o-", ms=3, label=f"VRECT {vsup} V")
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("VOUT (V)")
@@ -614,10 +690,11 @@ def draw(src, dst):
     ax.legend(fontsize=7)
     save(plt, fig, os.path.join(dst, "vout_temperature.png"))
 
-    # output noise
+    # Output noise
     n = tt["noise"]
-    fig, ax = figure(plt, f"Output noise density at VOUT, tt, 100 uA, 100 pF (.noise): "
-                     f"{1e6 * n['rms_10_100k']:.1f} uV rms over 10 Hz-100 kHz", NETLISTS["macro"], commit)
+    fig, axes = figure(plt, "Output noise density at VOUT from .noise, tt, 100 uA, 100 pF: "
+                       f"{1e6 * n['rms_10_100k']:.0f} uV rms over 10 Hz-100 kHz", NETLISTS["macro"], commit)
+    ax = axes[0][0]
     ax.loglog(n["f"], [d * 1e9 for d in n["density"]])
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("noise (nV/sqrt(Hz))")
