@@ -208,21 +208,26 @@ HELD_DBM = range(-10, 7)
 LOADED_DBM = range(-10, 1, 2)
 # Power drift between the window's halves, as a share of the available power
 HELD_DRIFT = 0.005
+# Runs of a held point, cycles and the first cycle of the window, longest last
+HELD_RUNS = ((150, 100), (300, 200), (600, 400))
 
 
 def pce_point(b, dbm, hold):
     """PCE at one power: 10 kOhm load (300 cycles, mean of 201-300, preset
     refined until VRECT drifts under 0.3 % over the window), or VRECT held
-    at the clamp (150 cycles, mean of 101-150, the storage's own nodes
-    settled when the power's halves agree within 0.5 % of available)."""
+    at the clamp (150 cycles, mean of 101-150, run longer until the power's
+    halves agree within 0.5 % of available). The inner stage nodes start
+    from the previous point's ratios (b.ratios)."""
     period = 1 / CARRIER_HZ
     pav = 1e-3 * 10 ** (dbm / 10)
-    cycles, first = (150, 100) if hold else (300, 200)
     b.spice.cmd(f"alterparam arf={arf_of_dbm(dbm):.6g}")
     b.spice.cmd(f"alterparam hold={1 if hold else 0}")
     vpre = CLAMP_V if hold else b.guess
-    for attempt in range(4):
+    runs = HELD_RUNS if hold else ((300, 200),) * 4
+    for attempt, (cycles, first) in enumerate(runs):
         b.spice.cmd(f"alterparam vpre={vpre:.6g}")
+        b.spice.cmd(f"alterparam fs1={b.ratios[0]:.6g}")
+        b.spice.cmd(f"alterparam fs2={b.ratios[1]:.6g}")
         b.spice.cmd("reset")
         b.spice.cmd(f"tran {period / 100:.9g} {cycles * period:.12g} 0 {period / 100:.9g}")
         t = b.vec("time")
@@ -233,39 +238,45 @@ def pce_point(b, dbm, hold):
         v_b = window_mean(t, vr, t2 - 10 * period, t2)
         pin = window_mean(t, [p * i + n * j for p, i, n, j in zip(
             b.vec("v(rfp)"), b.vec("vip#branch"), b.vec("v(rfn)"), b.vec("vin#branch"))], t1, t2)
+        ratios = [window_mean(t, b.vec(n), t2 - 10 * period, t2) / v_b for n in ("v(xr.s1)", "v(xr.s2)")]
         if hold:
             ihold = b.vec("vhold#branch")
             pout = CLAMP_V * window_mean(t, ihold, t1, t2)
             half = (t1 + t2) / 2
             drift = CLAMP_V * (window_mean(t, ihold, half, t2) - window_mean(t, ihold, t1, half)) / pav
-            if abs(drift) > HELD_DRIFT:
-                raise SpiceError(f"PCE at {dbm} dBm, VRECT held: power drifts {100 * drift:.2f} % "
-                                 "of available over the window")
-            break
+            b.ratios = ratios
+            if abs(drift) < HELD_DRIFT:
+                break
+            continue
         pout = window_mean(t, [v * v / 10e3 for v in vr], t1, t2)
         drift = (v_b - v_a) / vmean
+        b.ratios = ratios
         if abs(drift) < 0.003:
             break
         vpre = v_b + (v_b - v_a)
     else:
-        raise SpiceError(f"PCE at {dbm} dBm into 10 kOhm: VRECT still drifts {100 * drift:.2f} %")
+        what = "power drifts" if hold else "VRECT drifts"
+        raise SpiceError(f"PCE at {dbm} dBm{', VRECT held' if hold else ' into 10 kOhm'}: "
+                         f"{what} {100 * drift:.2f} % over the window")
     if not hold:
         b.guess = vmean
     return {"dbm": dbm, "pce_pct": 100 * pout / pav, "vrect_v": vmean, "pin_w": pin,
-            "drift_pct": 100 * drift, "runs": attempt + 1}
+            "drift_pct": 100 * drift, "runs": attempt + 1, "cycles": cycles}
 
 
 def pce_curves(b):
     b.load("pce", ["benches/lmatch.spice", "benches/curve_pce.spice"])
     held, into10k = [], []
+    b.ratios = (1 / 3, 2 / 3)
     for dbm in HELD_DBM:
         p = pce_point(b, dbm, True)
         held.append(p)
         say(f"PCE, VRECT held at 1.85 V, {dbm:+d} dBm: {p['pce_pct']:.2f} %, "
-            f"power drift over the window {p['drift_pct']:+.3f} % of available")
+            f"power drift over the window {p['drift_pct']:+.3f} % of available, {p['cycles']} cycles")
 
     # Presets: VRECT rises about as the square root of the power into a resistor
     b.guess = 0.7
+    b.ratios = (1 / 3, 2 / 3)
     for dbm in LOADED_DBM:
         p = pce_point(b, dbm, False)
         into10k.append(p)
