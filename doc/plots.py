@@ -207,16 +207,16 @@ def started(vref, rdy, vrect, low=0.55, high=0.65):
 HELD_DBM = range(-10, 7)
 LOADED_DBM = range(-10, 1, 2)
 # Power drift between the window's halves, as a share of the available power
-HELD_DRIFT = 0.005
+HELD_DRIFT = 0.001
 # Runs of a held point, cycles and the first cycle of the window, longest last
-HELD_RUNS = ((150, 100), (300, 200), (600, 400))
+HELD_RUNS = ((150, 100), (300, 200), (600, 400), (1200, 900))
 
 
 def pce_point(b, dbm, hold):
     """PCE at one power: 10 kOhm load (300 cycles, mean of 201-300, preset
     refined until VRECT drifts under 0.3 % over the window), or VRECT held
     at the clamp (150 cycles, mean of 101-150, run longer until the power's
-    halves agree within 0.5 % of available). The inner stage nodes start
+    halves agree within 0.1 % of available). The inner stage nodes start
     from the previous point's ratios (b.ratios)."""
     period = 1 / CARRIER_HZ
     pav = 1e-3 * 10 ** (dbm / 10)
