@@ -115,6 +115,21 @@ def integrated_noise(f, density, f1, f2):
     return math.sqrt(total)
 
 
+def settled_estimate(v1, v2, v3):
+    """Final value of an exponential settling from three equally spaced
+    readings (Aitken's extrapolation); past the last reading by three times
+    its change where they do not settle geometrically, or settle so slowly
+    (each change above 0.9 of the one before) that the estimate runs away."""
+    for v in (v1, v2, v3):
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise ValueError(f"settled_estimate: {v!r} is not a finite number")
+    d1, d2 = v2 - v1, v3 - v2
+    q = d2 / d1 if d1 else 0.0
+    if 0 < q < 0.9:
+        return v3 + d2 * q / (1 - q)
+    return v3 + 3 * (v3 - v1)
+
+
 def arf_of_dbm(dbm):
     """Open-circuit differential peak of a 50 Ohm source with dbm available."""
     return math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
@@ -206,15 +221,19 @@ def started(vref, rdy, vrect, low=0.55, high=0.65):
 
 HELD_DBM = range(-10, 7)
 LOADED_DBM = range(-10, 1, 2)
-# Power drift between the window's halves, as a share of the available power
+# Drift of the output power over the window, as a share of the available
+# power: held, between the window's halves; loaded, between its first and
+# last ten cycles
 HELD_DRIFT = 0.001
+LOADED_DRIFT = 0.002
 # Runs of a held point, cycles and the first cycle of the window, longest last
 HELD_RUNS = ((150, 100), (300, 200), (600, 400), (1200, 900))
 
 
 def pce_point(b, dbm, hold):
     """PCE at one power: 10 kOhm load (300 cycles, mean of 201-300, preset
-    refined until VRECT drifts under 0.3 % over the window), or VRECT held
+    refined until the output power moves less than 0.2 % of available over
+    the window), or VRECT held
     at the clamp (150 cycles, mean of 101-150, run longer until the power's
     halves agree within 0.1 % of available). The inner stage nodes start
     from the previous point's ratios (b.ratios)."""
@@ -223,7 +242,7 @@ def pce_point(b, dbm, hold):
     b.spice.cmd(f"alterparam arf={arf_of_dbm(dbm):.6g}")
     b.spice.cmd(f"alterparam hold={1 if hold else 0}")
     vpre = CLAMP_V if hold else b.guess
-    runs = HELD_RUNS if hold else ((300, 200),) * 4
+    runs = HELD_RUNS if hold else ((300, 200),) * 5
     for attempt, (cycles, first) in enumerate(runs):
         b.spice.cmd(f"alterparam vpre={vpre:.6g}")
         b.spice.cmd(f"alterparam fs1={b.ratios[0]:.6g}")
@@ -249,15 +268,16 @@ def pce_point(b, dbm, hold):
                 break
             continue
         pout = window_mean(t, [v * v / 10e3 for v in vr], t1, t2)
-        drift = (v_b - v_a) / vmean
+        drift = (v_b * v_b - v_a * v_a) / 10e3 / pav
         b.ratios = ratios
-        if abs(drift) < 0.003:
+        say(f"  {dbm:+d} dBm into 10 kOhm from {vpre:.4f} V: VRECT {v_a:.4f} -> {v_b:.4f} V over the window")
+        if abs(drift) < LOADED_DRIFT:
             break
-        vpre = v_b + (v_b - v_a)
+        mid = window_mean(t, vr, (t1 + t2) / 2 - 5 * period, (t1 + t2) / 2 + 5 * period)
+        vpre = settled_estimate(v_a, mid, v_b)
     else:
-        what = "power drifts" if hold else "VRECT drifts"
         raise SpiceError(f"PCE at {dbm} dBm{', VRECT held' if hold else ' into 10 kOhm'}: "
-                         f"{what} {100 * drift:.2f} % over the window")
+                         f"the output power drifts {100 * drift:.2f} % of available over the window")
     if not hold:
         b.guess = vmean
     return {"dbm": dbm, "pce_pct": 100 * pout / pav, "vrect_v": vmean, "pin_w": pin,
@@ -281,7 +301,7 @@ def pce_curves(b):
         p = pce_point(b, dbm, False)
         into10k.append(p)
         say(f"PCE into 10 kOhm, {dbm:+d} dBm: {p['pce_pct']:.2f} %, VRECT {p['vrect_v']:.3f} V "
-            f"({p['runs']} runs, drift {p['drift_pct']:+.3f} %)")
+            f"({p['runs']} runs, power drift {p['drift_pct']:+.3f} % of available)")
         b.guess = p["vrect_v"] * 10 ** (LOADED_DBM.step / 20)
     cut = crossing([p["dbm"] for p in into10k], [p["vrect_v"] for p in into10k], RATING_V)
     zero = next(p for p in into10k if p["dbm"] == 0)

@@ -234,3 +234,25 @@ def test_garbled_run_record_raises(tmp_path):
     (tmp_path / "tt" / "curves.json").write_text("{\"commit\": ")
     with pytest.raises(ValueError):
         plots.load_runs(str(tmp_path))
+
+
+# settled_estimate
+
+@pytest.mark.parametrize("final, start, tau", [(2.6, 2.2, 0.7), (0.8, 1.4, 0.3)])
+def test_settled_estimate_of_an_exponential(final, start, tau):
+    # readings at 0, 1 and 2 of an exponential from either side reach its final value
+    v = [final + (start - final) * math.exp(-k / tau) for k in range(3)]
+    assert plots.settled_estimate(*v) == pytest.approx(final, rel=1e-9)
+
+
+def test_settled_estimate_without_geometric_settling():
+    # a straight line goes on: three times the change past the last reading
+    assert plots.settled_estimate(1.0, 1.1, 1.2) == pytest.approx(1.8)
+    assert plots.settled_estimate(1.2, 1.1, 1.0) == pytest.approx(0.4)
+
+
+def test_settled_estimate_bad_input_raises():
+    with pytest.raises(ValueError):
+        plots.settled_estimate(1.0, float("nan"), 1.2)
+    with pytest.raises(ValueError):
+        plots.settled_estimate(1.0, None, 1.2)
