@@ -287,12 +287,6 @@ def pce_point(b, dbm, hold):
 def pce_curves(b):
     b.load("pce", ["benches/lmatch.spice", "benches/curve_pce.spice"])
     held, into10k = [], []
-    b.ratios = (1 / 3, 2 / 3)
-    for dbm in HELD_DBM:
-        p = pce_point(b, dbm, True)
-        held.append(p)
-        say(f"PCE, VRECT held at 1.85 V, {dbm:+d} dBm: {p['pce_pct']:.2f} %, "
-            f"power drift over the window {p['drift_pct']:+.3f} % of available, {p['cycles']} cycles")
 
     # Presets: VRECT rises about as the square root of the power into a resistor
     b.guess = 0.7
@@ -303,6 +297,14 @@ def pce_curves(b):
         say(f"PCE into 10 kOhm, {dbm:+d} dBm: {p['pce_pct']:.2f} %, VRECT {p['vrect_v']:.3f} V "
             f"({p['runs']} runs, power drift {p['drift_pct']:+.3f} % of available)")
         b.guess = p["vrect_v"] * 10 ** (LOADED_DBM.step / 20)
+
+    b.ratios = (1 / 3, 2 / 3)
+    for dbm in HELD_DBM:
+        p = pce_point(b, dbm, True)
+        held.append(p)
+        say(f"PCE, VRECT held at 1.85 V, {dbm:+d} dBm: {p['pce_pct']:.2f} %, "
+            f"power drift over the window {p['drift_pct']:+.3f} % of available, {p['cycles']} cycles")
+
     cut = crossing([p["dbm"] for p in into10k], [p["vrect_v"] for p in into10k], RATING_V)
     zero = next(p for p in into10k if p["dbm"] == 0)
     held0 = next(p for p in held if p["dbm"] == 0)
