@@ -225,15 +225,17 @@ LOADED_DBM = range(-10, 1, 2)
 # power: held, between the window's halves; loaded, between its first and
 # last ten cycles
 HELD_DRIFT = 0.001
-LOADED_DRIFT = 0.002
-# Runs of a held point, cycles and the first cycle of the window, longest last
+LOADED_DRIFT = 0.005
+# Runs of a point, cycles and the first cycle of the window; a loaded point
+# refines its preset three times, then runs longer
 HELD_RUNS = ((150, 100), (300, 200), (600, 400), (1200, 900))
+LOADED_RUNS = ((300, 200), (300, 200), (300, 200), (600, 500), (1200, 1100))
 
 
 def pce_point(b, dbm, hold):
     """PCE at one power: 10 kOhm load (300 cycles, mean of 201-300, preset
-    refined until the output power moves less than 0.2 % of available over
-    the window), or VRECT held
+    refined until the output power moves less than 0.5 % of available over
+    the window, then 600 and 1200 cycles with the last 100), or VRECT held
     at the clamp (150 cycles, mean of 101-150, run longer until the power's
     halves agree within 0.1 % of available). The inner stage nodes start
     from the previous point's ratios (b.ratios)."""
@@ -242,7 +244,7 @@ def pce_point(b, dbm, hold):
     b.spice.cmd(f"alterparam arf={arf_of_dbm(dbm):.6g}")
     b.spice.cmd(f"alterparam hold={1 if hold else 0}")
     vpre = CLAMP_V if hold else b.guess
-    runs = HELD_RUNS if hold else ((300, 200),) * 5
+    runs = HELD_RUNS if hold else LOADED_RUNS
     for attempt, (cycles, first) in enumerate(runs):
         b.spice.cmd(f"alterparam vpre={vpre:.6g}")
         b.spice.cmd(f"alterparam fs1={b.ratios[0]:.6g}")
