@@ -633,15 +633,15 @@ def draw(src, dst):
                 cut - below["dbm"]) / (above["dbm"] - below["dbm"])
             ax.plot([cut], [at_cut], "kx", ms=7)
     tt0 = next(p for p in runs["tt"]["pce"]["into10k"] if p["dbm"] == 0)
-    ax.annotate(f"PCE row's point: 0 dBm into 10 kOhm,\nVRECT {tt0['vrect_v']:.2f} V (tt), "
-                "outside operation\nand the 1.95 V rating",
-                xy=(0, tt0["pce_pct"]), xytext=(-9.5, 8), fontsize=7,
+    ax.annotate(f"PCE row's point: 0 dBm into 10 kOhm,\nVRECT {tt0['vrect_v']:.2f} V (tt), outside "
+                "the macro's\noperation and the 1.95 V rating",
+                xy=(0, tt0["pce_pct"]), xytext=(1.0, 68), fontsize=7,
                 arrowprops={"arrowstyle": "->", "lw": 0.6})
-    ax.text(-9.5, 70, "x: VRECT reaches 1.95 V into 10 kOhm", fontsize=7)
+    ax.text(-9.5, 78, "x: VRECT reaches 1.95 V into 10 kOhm", fontsize=7)
     ax.set_xlabel("available power (dBm)")
     ax.set_ylabel("PCE (%)")
     ax.set_xlim(-10.5, 6.5)
-    ax.set_ylim(-5, 75)
+    ax.set_ylim(-5, 82)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, ncol=2, loc="lower right")
     save(plt, fig, os.path.join(dst, "pce.png"))
@@ -652,6 +652,7 @@ def draw(src, dst):
                        columns=3, size=(9, 3.4))
     for ax, (corner, r) in zip(axes[0], runs.items()):
         wave_panel(ax, r["startup"], corner)
+        ax.set_xlim(0, 50)
     axes[0][0].set_ylabel("V")
     axes[0][0].legend(fontsize=7, loc="lower right")
     save(plt, fig, os.path.join(dst, "startup.png"))
