@@ -135,3 +135,36 @@ coarse clamp before RDY.
 | tt | 1.680 V | 1.681 V | 14.9 / 14.5 us |
 | ss_cold | 1.833 V | 1.834 V | 23.0 / 22.2 us |
 | ff_hot | 1.493 V | 1.496 V | 9.9 / 9.7 us |
+
+## Datasheet curves (`make plots`, outside CI)
+
+`make plots` on the sources of commit e204621 (schematic blocks with wire
+loads, extracted rectifier; the PCE curves on the extracted rectifier
+alone), 2026-12-24, 39 minutes with two corners at a time. Each corner's
+run took 24.9 minutes (tt), 27.8 minutes (ss_cold) and 14.1 minutes
+(ff_hot), most of it in the PCE points. The curves and their reading are in
+the datasheet. Figures it printed:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| PCE at 0 dBm into 10 kOhm (VRECT) | 63.29 % (2.516 V) | 60.23 % (2.454 V) | 55.40 % (2.354 V) |
+| PCE at 0 dBm, VRECT held at 1.85 V | 54.61 % | 48.82 % | 58.80 % |
+| Power at which VRECT into 10 kOhm reaches 1.95 V | -1.73 dBm | -1.21 dBm | -2.04 dBm |
+| Load step 10 to 300 uA: VOUT peak, within 1 mV after | -138.2 mV, 6.65 us | -134.8 mV, 8.26 us | -144.3 mV, 5.53 us |
+| Load step 300 to 10 uA: VOUT peak, within 1 mV after | +142.3 mV, 5.83 us | +137.9 mV, 6.99 us | +147.5 mV, 5.97 us |
+| VOUT at code 0 and code 31 | 1.0809 V, 1.3058 V | 1.0813 V, 1.3057 V | 1.0748 V, 1.2994 V |
+| Supply rejection at 10 kHz | 18.31 dB | 15.88 dB | 20.11 dB |
+| VOUT span over -20 to 85 C at VRECT 1.45, 1.6, 1.75 V | 4.81, 4.39, 4.12 mV | - | - |
+| Output noise, 10 Hz-100 kHz (.noise) | 495 uV rms | - | - |
+
+Four earlier starts of the same run, on commits 190e63d to f217e68, were
+stopped because a PCE point had not settled: a point held at 1.85 V at
+ss_cold and -6 dBm still drifted 0.66 % of available over 150 cycles, and
+-7 dBm at ss_cold read 4.2 % and 6.2 % from two presets; -10 dBm into
+10 kOhm at tt still drifted 1.5 % after four presets moved by the window's
+own slope; -6 dBm into 10 kOhm at tt and ss_cold settled on a preset whose
+window still moved 0.35-0.40 % of available. The held points now start
+from the previous point's stage ratios and run up to 1200 cycles until the
+power settles within 0.1 % of available, and the 10 kOhm points refine
+their preset from an exponential's settled estimate, allow 0.5 %, and run
+up to 1200 cycles.
