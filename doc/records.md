@@ -157,14 +157,15 @@ the datasheet. Figures it printed:
 | VOUT span over -20 to 85 C at VRECT 1.45, 1.6, 1.75 V | 4.81, 4.39, 4.12 mV | - | - |
 | Output noise, 10 Hz-100 kHz (.noise) | 495 uV rms | - | - |
 
-Four earlier starts of the same run, on commits 190e63d to f217e68, were
-stopped because a PCE point had not settled: a point held at 1.85 V at
-ss_cold and -6 dBm still drifted 0.66 % of available over 150 cycles, and
--7 dBm at ss_cold read 4.2 % and 6.2 % from two presets; -10 dBm into
-10 kOhm at tt still drifted 1.5 % after four presets moved by the window's
-own slope; -6 dBm into 10 kOhm at tt and ss_cold settled on a preset whose
-window still moved 0.35-0.40 % of available. The held points now start
-from the previous point's stage ratios and run up to 1200 cycles until the
-power settles within 0.1 % of available, and the 10 kOhm points refine
-their preset from an exponential's settled estimate, allow 0.5 %, and run
-up to 1200 cycles.
+Earlier starts of the same run, on commits e896e80 to c5a7254, were
+stopped because a PCE point had not settled (one, on f217e68, was stopped
+at once to run the 10 kOhm points first). A point held at 1.85 V at ss_cold
+and -6 dBm still drifted 0.66 % of available over 150 cycles, and -7 dBm
+at ss_cold read 6.2 % and 4.2 % in the first two starts, from different
+presets. At tt, -10 dBm into 10 kOhm still drifted 1.5 % after four presets
+moved by the window's own slope, and -6 dBm into 10 kOhm at tt and ss_cold
+settled on a preset whose window still moved 0.35-0.40 % of available. The
+held points now start from the previous point's stage ratios and run up to
+1200 cycles until the power settles within 0.1 % of available, and the
+10 kOhm points refine their preset from an exponential's settled estimate,
+allow 0.5 %, and run up to 1200 cycles.
