@@ -161,3 +161,37 @@ conductance falls from 1.11 to 0.0032 S (VOUT drops 32 mV at 100 uA and
 the model's VRECT rises from 1.078 to 1.393 V). So the fault moves the
 figures the model reports. In CI the fault is caught by the row `dropout`
 ([[fault]] in signoff/nanoharvest.toml).
+
+## Datasheet curves (`make plots`, outside CI)
+
+`make plots` on the sources of commit e204621 (schematic blocks with wire
+loads, extracted rectifier; the PCE curves on the extracted rectifier
+alone), 2026-12-24, 39 minutes with two corners at a time. Each corner's
+run took 24.9 minutes (tt), 27.8 minutes (ss_cold) and 14.1 minutes
+(ff_hot), most of it in the PCE points. The curves and their reading are in
+the datasheet. Figures it printed:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| PCE at 0 dBm into 10 kOhm (VRECT) | 63.29 % (2.516 V) | 60.23 % (2.454 V) | 55.40 % (2.354 V) |
+| PCE at 0 dBm, VRECT held at 1.85 V | 54.61 % | 48.82 % | 58.80 % |
+| Power at which VRECT into 10 kOhm reaches 1.95 V | -1.73 dBm | -1.21 dBm | -2.04 dBm |
+| Load step 10 to 300 uA: VOUT peak, within 1 mV after | -138.2 mV, 6.65 us | -134.8 mV, 8.26 us | -144.3 mV, 5.53 us |
+| Load step 300 to 10 uA: VOUT peak, within 1 mV after | +142.3 mV, 5.83 us | +137.9 mV, 6.99 us | +147.5 mV, 5.97 us |
+| VOUT at code 0 and code 31 | 1.0809 V, 1.3058 V | 1.0813 V, 1.3057 V | 1.0748 V, 1.2994 V |
+| Supply rejection at 10 kHz | 18.31 dB | 15.88 dB | 20.11 dB |
+| VOUT span over -20 to 85 C at VRECT 1.45, 1.6, 1.75 V | 4.81, 4.39, 4.12 mV | - | - |
+| Output noise, 10 Hz-100 kHz (.noise) | 495 uV rms | - | - |
+
+Earlier starts of the same run, on commits e896e80 to c5a7254, were
+stopped because a PCE point had not settled (one, on f217e68, was stopped
+at once to run the 10 kOhm points first). A point held at 1.85 V at ss_cold
+and -6 dBm still drifted 0.66 % of available over 150 cycles, and -7 dBm
+at ss_cold read 6.2 % and 4.2 % in the first two starts, from different
+presets. At tt, -10 dBm into 10 kOhm still drifted 1.5 % after four presets
+moved by the window's own slope, and -6 dBm into 10 kOhm at tt and ss_cold
+settled on a preset whose window still moved 0.35-0.40 % of available. The
+held points now start from the previous point's stage ratios and run up to
+1200 cycles until the power settles within 0.1 % of available, and the
+10 kOhm points refine their preset from an exponential's settled estimate,
+allow 0.5 %, and run up to 1200 cycles.
