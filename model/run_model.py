@@ -17,11 +17,9 @@ ONSET_FEEDS = (1e-3, 2e-4)
 FIT_FEEDS = (1.5e-4, 1.5e-3)
 CLAMP_FEEDS = (5e-4, 1e-3, 2e-3)
 CLAMP_RL = 12e3
-# below the clamp each point runs from two presets, VOUT (out of
-# regulation) or VRECT (in regulation) this far above and below the
-# model's, until the two agree within AGREE; rounds by cycles
+# below regulation each point runs from two presets, VOUT this far above
+# and below the model's, until the two agree within AGREE; rounds by cycles
 PRESET_STEP = 0.010
-PRESET_VRECT = 0.020
 AGREE = 0.004
 ROUNDS = (1000, 3000)
 WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
@@ -153,10 +151,10 @@ def started(figs, where):
 
 
 def transistor_point(runner, pav, label, rl, expect, fits):
-    """VOUT of the transistor chain at one grid point: at the clamp from one
-    preset; below it from two presets, one either side, until they agree:
-    VRECT held 20 mV above and below the model's where the model's VOUT is
-    regulated, else a feed that puts VOUT 10 mV above and below it."""
+    """VOUT of the transistor chain at one grid point: at the clamp, or
+    below it with VOUT in regulation, from one preset; below regulation
+    from two presets, a feed that puts VOUT 10 mV above and one 10 mV below
+    the model's, until they agree."""
     rect, ref, ldo, lim = fits
     arf = f"{fit.amplitude(pav):.6g}"
     vrect_m, vout_m = expect["vrect"], expect["vout"]
@@ -165,24 +163,28 @@ def transistor_point(runner, pav, label, rl, expect, fits):
         ipre = fit.rectifier_current(rect, pav, clamp)
         figs = runner.run(f"tr_{pav:+g}_{label}", "chain_point",
                           {"arf": arf, "rl": rl, "ipre": f"{ipre:.6g}", "pvr": f"{clamp:.4g}", "ncyc": 300},
-                          lines=[".nodeset v(vrect)={pvr}"])
+                          lines=[".nodeset v(vrect)={pvr} v(vout)=1.2"])
         started(figs, f"{pav:+g} dBm {label}")
         rows = fit.series(figs, "vout", "vrect", "rdy")
         return {"vout": rows[-1]["vout"], "vrect": rows[-1]["vrect"], "note": "at the clamp, 300 cycles"}
     iq = fit.supply_current(ref, ldo, lim, vrect_m, vout_m)
-    regulated = vout_m > 0.99 * ldo["gain"] * ref["vmid"]
+    if vout_m > 0.99 * ldo["gain"] * ref["vmid"]:
+        # in regulation: VOUT does not hang on the state, one preset
+        figs = runner.run(f"tr_{pav:+g}_{label}", "chain_point",
+                          {"arf": arf, "rl": rl, "ipre": f"{vout_m / rl + iq:.6g}", "pvr": f"{vrect_m:.4g}",
+                           "ncyc": ROUNDS[0]},
+                          lines=[".ic v(vrect)={pvr}", f".nodeset v(vout)={vout_m:.4f}"])
+        started(figs, f"{pav:+g} dBm {label}")
+        rows = fit.series(figs, "vout", "vrect", "rdy")
+        return {"vout": rows[-1]["vout"], "vrect": rows[-1]["vrect"],
+                "note": f"in regulation, one preset, {ROUNDS[0]} cycles"}
     for ncyc in ROUNDS:
         ends = []
         for sign in (1, -1):
-            if regulated:
-                params = {"ipre": f"{vout_m / rl + iq:.6g}", "pvr": f"{vrect_m + sign * PRESET_VRECT:.4g}"}
-                hint = ".ic v(vrect)={pvr}"
-            else:
-                params = {"ipre": f"{(vout_m + sign * PRESET_STEP) / rl + iq:.6g}", "pvr": f"{vrect_m:.4g}"}
-                hint = ".nodeset v(vrect)={pvr}"
-            params.update(arf=arf, rl=rl, ncyc=ncyc)
+            vo = vout_m + sign * PRESET_STEP
+            params = {"ipre": f"{vo / rl + iq:.6g}", "pvr": f"{vrect_m:.4g}", "arf": arf, "rl": rl, "ncyc": ncyc}
             figs = runner.run(f"tr_{pav:+g}_{label}_{'hi' if sign > 0 else 'lo'}_{ncyc}", "chain_point",
-                              params, lines=[hint])
+                              params, lines=[f".nodeset v(vrect)={{pvr}} v(vout)={vo:.4f}"])
             started(figs, f"{pav:+g} dBm {label}")
             ends.append(fit.series(figs, "vout", "vrect", "rdy")[-1])
             print(f"# {pav:+g} dBm {label}: preset VOUT {figs['preset_vout']:.4f} V, "

@@ -374,11 +374,10 @@ def test_point_from_an_unstarted_preset_fails():
         run_model.transistor_point(chain, -3.0, "300u", 4e3, {"vout": 0.606, "vrect": 1.08}, grid_fits())
 
 
-def test_point_in_regulation_holds_vrect_either_side():
+def test_point_in_regulation_runs_one_preset():
     from model import run_model
     chain = FakeChain(true=1.2, tau=300)
     out = run_model.transistor_point(chain, -3.0, "100u", 12e3, {"vout": 1.2, "vrect": 1.747}, grid_fits())
-    held = sorted(p for p, _ in chain.held)
-    assert held[0] < 1.747 < held[1]
-    assert all(lines == (".ic v(vrect)={pvr}",) for _, lines in chain.held)
+    assert [(n, p) for p, n in [(c[2], c[1]) for c in chain.calls]] == [(1000, pytest.approx(1.2))]
+    assert chain.held[0][1][0] == ".ic v(vrect)={pvr}"
     assert out["vout"] == pytest.approx(1.2, abs=1e-3)

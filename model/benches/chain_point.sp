@@ -20,7 +20,7 @@ IPRE 0 VRECT PWL(0 {ipre} 1n 0)
 .param frg=1
 .ic v(xdut.xbg.x1.xsu.d)=0.24 v(xdut.xbg.x1.xsu.cd)={0.9*pvr} v(xdut.xlim.x1.rg)={frg*pvr}
 .nodeset v(xdut.xbg.x1.va)=0.7 v(xdut.xbg.vb)=0.7 v(xdut.xbg.x1.vc)=0.65 v(xdut.xbg.pg)={pvr-0.9}
-+ v(xdut.vref)=0.6 v(vout)={min(1.2, pvr-0.1)}
++ v(xdut.vref)=0.6
 .save v(vout) v(vrect) v(xdut.rdy) v(xdut.vref)
 .control
 * RG's preset at fractions of pvr until the DC solution is the started
