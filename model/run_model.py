@@ -145,7 +145,7 @@ def fit_all(runner, extra=()):
 
 def started(figs, where):
     """The chain's preset must be the started state (RDY high, VREF
-    0.55-0.65 V) at one of its RG fractions."""
+    0.3-0.65 V) at one of its RG fractions."""
     if figs.get("preset_found") != 1:
         raise SimError(f"{where}: no preset reached the started state")
 

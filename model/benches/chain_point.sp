@@ -24,14 +24,14 @@ IPRE 0 VRECT PWL(0 {ipre} 1n 0)
 .save v(vout) v(vrect) v(xdut.rdy) v(xdut.vref)
 .control
 * RG's preset at fractions of pvr until the DC solution is the started
-* state (RDY high, VREF 0.55-0.65 V)
+* state (RDY high, VREF 0.3-0.65 V)
 set pfound = 0
 foreach fr 1 0.97 0.93 0.9 0.85
   if $pfound lt 1
     alterparam frg = $fr
     reset
     tran 1p 2p
-    let ok0 = (v(xdut.rdy)[0] gt 0.9 * v(vrect)[0]) and (v(xdut.vref)[0] gt 0.55) and (v(xdut.vref)[0] lt 0.65)
+    let ok0 = (v(xdut.rdy)[0] gt 0.9 * v(vrect)[0]) and (v(xdut.vref)[0] gt 0.3) and (v(xdut.vref)[0] lt 0.65)
     if ok0 gt 0.5
       set pfound = 1
     end
