@@ -114,9 +114,8 @@ def fit_supply(runs):
     {rl: rows}, each row with vrect, vout, vref, ibg, ildo, ilim, rdy."""
     if len(runs) < 2:
         raise FitError("the supply bench needs two loads or more")
-    # only levels with RDY high: below them the reference has let go; the
-    # model holds it down to half a step under the lowest level held
-    held = [r["vrect"] for rows in runs.values() for r in rows if r["rdy"] >= 0.5 * r["vrect"]]
+    # only levels with RDY high: below them the reference has let go,
+    # which the model's start level carries
     runs = {rl: [r for r in rows if r["rdy"] >= 0.5 * r["vrect"]] for rl, rows in runs.items()}
     light = runs[max(runs)]
     heavy = runs[min(runs)]
@@ -128,7 +127,7 @@ def fit_supply(runs):
     vmid = r16["vref"] - kline * (r16["vrect"] - 1.6)
     if not 0.3 < vmid < 0.9:
         raise FitError(f"VREF {vmid!r} V at 1.6 V is not a started reference")
-    ref.update(vmid=vmid, kline=kline, vhold=min(held) - 0.025)
+    ref.update(vmid=vmid, kline=kline)
 
     # headroom: the logistic's inverse is a line in VRECT
     xs, ys = [], []

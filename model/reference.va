@@ -24,7 +24,6 @@ module nh_reference(vrect, vref, rdy, t4, t3, t2, t1, t0, vss);
   parameter real whead = 0.03 from (0:inf);
   // start-up, RDY
   parameter real vstart = 1.2;
-  parameter real vhold = 1.0;
   parameter real tarm = 1e-6 from (0:inf);
   parameter real tstart = 1e-6 from (0:inf);
   parameter real trdy = 5e-6 from (0:inf);
@@ -52,7 +51,7 @@ module nh_reference(vrect, vref, rdy, t4, t3, t2, t1, t0, vss);
     vdc = vdc * step(V(vrect, vss) - vhead, whead);
 
     // start-up and RDY
-    on = step(V(vrect, vss) - (vstart - (vstart - min(vhold, vstart)) * V(st)), 0.02);
+    on = step(V(vrect, vss) - vstart, 0.02);
     I(ar) <+ V(ar) - on;
     I(ar) <+ tarm * ddt(V(ar));
     armed = step(V(ar) - 0.5, 0.02);

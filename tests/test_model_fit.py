@@ -146,7 +146,6 @@ def test_supply_fit_recovers_reference_and_ldo(order):
     assert ref["iq0"] == pytest.approx(6e-6, rel=1e-6)
     assert ref["giq"] == pytest.approx(1e-6, rel=1e-6)
     assert lim["iq0"] == pytest.approx(2.4e-6, rel=1e-6)
-    assert ref["vhold"] == pytest.approx(1.0 - 0.025)
     assert ldo["vtp"] == pytest.approx(0.8, abs=0.03)
     # the fitted pass device carries the rows' current in dropout within 10 %
     for r in runs[4e3]:
@@ -162,8 +161,6 @@ def test_supply_fit_drops_low_rdy_levels_and_refuses_one_load():
         rows[-1]["rdy"] = 0.0
     ref, ldo, lim = fit.fit_supply(runs)
     assert ldo["gain"] == pytest.approx(2.0, rel=1e-4)
-    # held down to half a step under the lowest level with RDY high
-    assert ref["vhold"] == pytest.approx(1.05 - 0.025)
     # RDY low at 1.6 V: no started level to fit VREF at
     runs[120e3][0]["rdy"] = 0.0
     with pytest.raises(FitError):

@@ -222,7 +222,7 @@ chain.
 | Module | Equations | Fitted from |
 |---|---|---|
 | nh_rectifier | I = isc(P) - g(P) VRECT, storage C_store; isc interpolated in log and g linearly in dBm between knots at -10, -6, -3, 0, +3, +6 and +10 dBm | `rect_iv`: the rectifier and its L-match with VRECT held at 0.8, 1.4 and 2.0 V, cycles 101-150; C_store from the first rise of an onset |
-| nh_reference | VREF = ((vmid + bit steps) (1 + tc1 dT + tc2 dT^2) + kline (VRECT - 1.6)) h(VRECT) s(t), h a logistic of (VRECT - vhead)/whead; s armed above vstart (held down to vhold once started) through a lag tarm, then the core's lag tstart; RDY = VRECT once a lag trdy has passed half of s | `supply` (a staircase of VRECT, three loads; vhold half a step under its lowest level with RDY high), `ref_code` (codes 16, 17, 18, 20, 24 and 0; -20, 27 and 85 C), `ref_ramp` (vstart: VREF half-started on a 400 us ramp), `onset_point` (the lags) |
+| nh_reference | VREF = ((vmid + bit steps) (1 + tc1 dT + tc2 dT^2) + kline (VRECT - 1.6)) h(VRECT) s(t), h a logistic of (VRECT - vhead)/whead; s armed above vstart through a lag tarm, then the core's lag tstart; RDY = VRECT once a lag trdy has passed half of s | `supply` (a staircase of VRECT, three loads), `ref_code` (codes 16, 17, 18, 20, 24 and 0; -20, 27 and 85 C), `ref_ramp` (vstart: VREF half-started on a 400 us ramp), `onset_point` (the lags) |
 | nh_ldo | target 2 VREF + kline (VRECT - 1.6) through a lag tsettle; pass current the soft minimum of gloop times the error and the PMOS limit in dropout (EKV: ispec, vtp, nslope); VOUT/rdiv + iq0 + giq (VRECT - 1.6) drawn | `supply` (120, 12 and 4 kOhm); tsettle from the onset |
 | nh_limiter | fine clamp at kclamp VREF + rfine I once RDY is high; coarse clamp at min(vbase + nbase ln(I/1 mA) + u, vcoarse) + rcoarse I, where u grows as du/dt = (u + useed) (I/1 mA)^agrow / tgrow from power-up; at RDY the coarse level drops by vcut and climbs at khand | `clamp_fit` (0.5, 1 and 2 mA into the clamp), `onset_point` (0.5 and 2 mA from zero) |
 
