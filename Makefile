@@ -89,17 +89,21 @@ minutes:
 .PHONY: model-records yield
 RECORDS := $(foreach c,tt ss_cold ff_hot,build/signoff/model_records_$(c))
 model-records: layout
-	for c in tt ss_cold ff_hot; do MODEL_WORKERS=2 nice signoff sim $(OUTSIDE) model_records --corner $$c --samples 0 -j 1 --out build/signoff/model_records_$$c || exit 1; done
 	test -x build/venv/bin/python || python3 -m venv build/venv
 	build/venv/bin/pip install -q --disable-pip-version-check matplotlib
-	build/venv/bin/python model/records.py gather doc/plots $(RECORDS)
+	status=0; for c in tt ss_cold ff_hot; do \
+	  MODEL_WORKERS=2 nice signoff sim $(OUTSIDE) model_records --corner $$c --samples 0 -j 1 --out build/signoff/model_records_$$c || status=1; \
+	done; \
+	build/venv/bin/python model/records.py gather doc/plots $(RECORDS) && exit $$status
 
-# Trim yield on the model (run records): 20 mismatch samples a corner, then 1000 draws each, trimmed and judged.
+# Trim yield on the model (run records): 20 mismatch samples a corner, then 10000 draws each, trimmed and judged.
 YIELDS := $(foreach c,tt ss_cold ff_hot,build/signoff/yield_$(c))
 yield: layout
-	for c in tt ss_cold ff_hot; do nice signoff sim $(OUTSIDE) yield_samples --corner $$c --samples 20 -j 2 --out build/signoff/yield_samples_$$c || exit 1; done
-	for c in tt ss_cold ff_hot; do MODEL_WORKERS=2 nice signoff sim $(OUTSIDE) yield --corner $$c --samples 0 -j 1 --out build/signoff/yield_$$c || exit 1; done
-	python3 model/yield_.py table $(YIELDS)
+	status=0; for c in tt ss_cold ff_hot; do \
+	  nice signoff sim $(OUTSIDE) yield_samples --corner $$c --samples 20 -j 2 --out build/signoff/yield_samples_$$c || status=1; \
+	  MODEL_WORKERS=2 nice signoff sim $(OUTSIDE) yield --corner $$c --samples 0 -j 1 --out build/signoff/yield_$$c || status=1; \
+	done; \
+	python3 model/yield_.py table $(YIELDS) && exit $$status
 
 # The L-match values (benches/lmatch.spice) come from this sweep, run once at tt.
 tune-lmatch:

@@ -123,8 +123,8 @@ def regulation_edge(points, target=TARGET, band_pct=BAND_PCT):
 # ---- one corner -------------------------------------------------------------
 
 def corner_run():
-    from model import fit
-    from model.run_model import Runner, fit_all, parallel, transistor_point
+    from model.fit import FitError
+    from model.run_model import Runner, SimError, fit_all, parallel, transistor_point
 
     work = os.environ["SIGNOFF_DIR"]
     corner = os.environ["SIGNOFF_CORNER"]
@@ -167,8 +167,15 @@ def corner_run():
     trans = {}
     if corner == TRANSISTOR_CORNER:
         label, rl = TURN_ON_LOAD
-        trans = parallel([(p, lambda p=p: transistor_point(runner, p, label, rl, vout[(p, label)], fits))
-                          for p in TRANSISTOR_POWERS])
+
+        def chain(p):
+            # a failed point is recorded, and fails the run once the rest is written
+            try:
+                return transistor_point(runner, p, label, rl, vout[(p, label)], fits)
+            except (SimError, FitError) as exc:
+                return {"vout": None, "vrect": None, "note": f"failed: {exc}"}
+
+        trans = parallel([(p, lambda p=p: chain(p)) for p in TRANSISTOR_POWERS])
 
     # report
     for label, _ in LOADS:
@@ -213,12 +220,16 @@ def corner_run():
 # ---- gathering ---------------------------------------------------------------
 
 def load(folders):
-    """The records of each corner, {corner: record}, one records.json under
-    each folder; each corner once, all three there."""
-    out = {}
+    """The records in the corners' folders, one records.json under each:
+    ({corner: record}, {folder: why there is none}). A garbled record, or a
+    corner twice, fails."""
+    out, missing = {}, {}
     for folder in folders:
         found = glob.glob(os.path.join(folder, "**", RESULT), recursive=True)
-        if len(found) != 1:
+        if not found:
+            missing[folder] = failure(folder)
+            continue
+        if len(found) > 1:
             raise RecordError(f"{folder}: {len(found)} files {RESULT}, one expected")
         try:
             with open(found[0]) as f:
@@ -229,9 +240,26 @@ def load(folders):
         if record["corner"] in out:
             raise RecordError(f"corner {record['corner']} twice")
         out[record["corner"]] = record
-    missing = [c for c in CORNERS if c not in out]
-    if missing:
-        raise RecordError("no records at " + ", ".join(missing))
+    return out, missing
+
+
+def failure(folder):
+    """The reason a corner's run left no record: its command's last words."""
+    logs = glob.glob(os.path.join(folder, "**", "command.log"), recursive=True)
+    if not logs:
+        return "not run"
+    with open(logs[0]) as f:
+        lines = [line.strip() for line in f if "failed" in line]
+    return lines[-1] if lines else "no record written"
+
+
+def problems(records, missing):
+    """What keeps the records from being whole: corners without a record
+    and transistor points that failed."""
+    out = [f"{folder}: {why}" for folder, why in missing.items()]
+    out += [f"no record at {c}" for c in CORNERS if c not in records]
+    out += [f"transistor point {c} {r['pav']:+g} dBm: {r['note']}" for c in CORNERS if c in records
+            for r in records[c]["transistors"] if r["vout"] is None]
     return out
 
 
@@ -250,26 +278,32 @@ def check(record):
             if r["first_us"] is not None:
                 _finite([r["first_us"]], f"{corner} turn-on")
         for r in record["transistors"]:
-            _finite([r["vout"]], f"{corner} transistor VOUT")
+            if r["vout"] is None and not r["note"]:
+                raise RecordError(f"{corner}: a transistor point failed without a reason")
+            if r["vout"] is not None:
+                _finite([r["vout"]], f"{corner} transistor VOUT")
     except (KeyError, TypeError) as exc:
         raise RecordError(f"record garbled: {exc!r}") from None
 
 
 def table(records):
     """Markdown tables for the run records: VOUT at each load, and the
-    turn-on at 100 uA, over power and corner."""
-    head = "| Power (dBm) | " + " | ".join(f"{c} VOUT (V) 10 / 100 / 300 uA" for c in CORNERS) + " |"
-    lines = [head, "|---" * (len(CORNERS) + 1) + "|"]
+    turn-on at 100 uA, over power and corner (those with a record)."""
+    corners = [c for c in CORNERS if c in records]
+    if not corners:
+        raise RecordError("no corner has a record")
+    head = "| Power (dBm) | " + " | ".join(f"{c} VOUT (V) 10 / 100 / 300 uA" for c in corners) + " |"
+    lines = [head, "|---" * (len(corners) + 1) + "|"]
     for k, p in enumerate(POWERS):
         cells = []
-        for c in CORNERS:
+        for c in corners:
             cells.append(" / ".join(f"{records[c]['vout'][label][k]['vout']:.4f}" for label, _ in LOADS))
         lines.append(f"| {p:+g} | " + " | ".join(cells) + " |")
-    lines += ["", "| Power (dBm) | " + " | ".join(f"{c} turn-on (us), stays from (us)" for c in CORNERS) + " |",
-              "|---" * (len(CORNERS) + 1) + "|"]
+    lines += ["", "| Power (dBm) | " + " | ".join(f"{c} turn-on (us), stays from (us)" for c in corners) + " |",
+              "|---" * (len(corners) + 1) + "|"]
     for k, p in enumerate(POWERS):
         cells = []
-        for c in CORNERS:
+        for c in corners:
             r = records[c]["turn_on"][k]
             if r["first_us"] is None:
                 cells.append("not within 2 %")
@@ -277,17 +311,20 @@ def table(records):
                 cells.append(f"{r['first_us']:.2f}, " + ("left the band" if r["settled_us"] is None
                                                          else f"{r['settled_us']:.2f}"))
         lines.append(f"| {p:+g} | " + " | ".join(cells) + " |")
-    trans = [(c, r) for c in CORNERS for r in records[c]["transistors"]]
+    trans = [(c, r) for c in corners for r in records[c]["transistors"]]
     if trans:
         lines += ["", "| Corner | Power (dBm) | VOUT model (V) | VOUT transistors (V) | Difference (mV) | Transistor run |",
                   "|---|---|---|---|---|---|"]
         for c, r in trans:
             m = next(x for x in records[c]["vout"][TURN_ON_LOAD[0]] if float(x["pav"]) == float(r["pav"]))
-            lines.append(f"| {c} | {r['pav']:+g} | {m['vout']:.4f} | {r['vout']:.4f} | "
-                         f"{(m['vout'] - r['vout']) * 1e3:+.1f} | {r['note']} |")
+            if r["vout"] is None:
+                lines.append(f"| {c} | {r['pav']:+g} | {m['vout']:.4f} | none | none | {r['note'][:160]} |")
+            else:
+                lines.append(f"| {c} | {r['pav']:+g} | {m['vout']:.4f} | {r['vout']:.4f} | "
+                             f"{(m['vout'] - r['vout']) * 1e3:+.1f} | {r['note']} |")
     edges = ["", "| Corner | " + " | ".join(f"lowest power in regulation, {label}A (dBm)" for label, _ in LOADS) + " |",
              "|---" * (len(LOADS) + 1) + "|"]
-    for c in CORNERS:
+    for c in corners:
         cells = []
         for label, _ in LOADS:
             e = regulation_edge([(r["pav"], r["vout"]) for r in records[c]["vout"][label]])
@@ -304,12 +341,12 @@ def plots(records, out_dir):
     styles = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
     colours = {"10u": "tab:blue", "100u": "tab:orange", "300u": "tab:green"}
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=80)
-    for c in CORNERS:
+    for c in [c for c in CORNERS if c in records]:
         for label, _ in LOADS:
             rows = records[c]["vout"][label]
             ax.plot([r["pav"] for r in rows], [r["vout"] for r in rows], styles[c], color=colours[label],
                     lw=1.2, label=f"{c}, {label}A")
-        trans = records[c]["transistors"]
+        trans = [r for r in records[c]["transistors"] if r["vout"] is not None]
         if trans:
             ax.plot([r["pav"] for r in trans], [r["vout"] for r in trans], "kx", ms=6,
                     label=f"transistors, {c}, 100uA")
@@ -327,7 +364,7 @@ def plots(records, out_dir):
     plt.close(fig)
 
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=80)
-    for c in CORNERS:
+    for c in [c for c in CORNERS if c in records]:
         rows = [r for r in records[c]["turn_on"] if r["first_us"] is not None]
         ax.plot([r["pav"] for r in rows], [r["first_us"] for r in rows], styles[c] + "o", ms=3, label=c)
     ax.set_xlabel("available power (dBm)")
@@ -343,7 +380,7 @@ def plots(records, out_dir):
 
 
 def gather(out_dir, folders):
-    records = load(folders)
+    records, missing = load(folders)
     os.makedirs(out_dir, exist_ok=True)
     plots(records, out_dir)
     for name in ("vout_pav.png", "turn_on_pav.png"):
@@ -352,6 +389,11 @@ def gather(out_dir, folders):
         if size > 100 * 1024:
             raise RecordError(f"{name} is {size} bytes, over 100 kB")
     print(table(records), end="")
+    trouble = problems(records, missing)
+    for line in trouble:
+        print(f"# {line}")
+    if trouble:
+        raise RecordError(f"{len(trouble)} records missing or failed")
 
 
 def main():

@@ -21,9 +21,10 @@ TRIM_RL = 12e3
 PIN_HIGH = 1.2
 JUDGE_TEMPS = (-20.0, 0.0, 27.0, 50.0, 85.0)
 JUDGE_VRECT = (1.45, 1.75, 0.05)
-DRAWS = 1000
+DC_START_MAX = 1.3
+DRAWS = 10000
 SEED = 20261224
-BATCH = 250
+BATCH = 500
 PARAMS = ("vmid", "s0", "s1", "s2", "s3", "s4", "tc1", "tc2", "kline", "gain", "ldo_kline")
 LINE_LEVELS = (1.45, 1.6, 1.75)
 
@@ -308,6 +309,11 @@ def corner_run():
     runner = Runner(work)
     runner.compile()
     rect, ref, ldo, lim, _ = fit_all(runner)
+    # The model's start threshold has no hysteresis, so below it the DC
+    # solution is the unstarted part; a part under test has started.
+    if ref["vstart"] > DC_START_MAX:
+        print(f"# the reference's start threshold, {ref['vstart']:g} V, held at {DC_START_MAX:g} V for the DC solutions")
+        ref = dict(ref, vstart=DC_START_MAX)
     parts = draw(mean, cov, DRAWS, SEED)
     osdi = [p for p in runner.osdi if os.path.basename(p) in ("reference.osdi", "ldo.osdi")]
     jobs = []
@@ -361,10 +367,18 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
 def load(folders):
-    out = {}
+    """The yields in the corners' folders, one yield.json under each:
+    ({corner: summary}, {folder: why there is none}). A garbled file, or a
+    corner twice, fails."""
+    from model.records import failure
+
+    out, missing = {}, {}
     for folder in folders:
         found = glob.glob(os.path.join(folder, "**", "yield.json"), recursive=True)
-        if len(found) != 1:
+        if not found:
+            missing[folder] = failure(folder)
+            continue
+        if len(found) > 1:
             raise YieldError(f"{folder}: {len(found)} files yield.json, one expected")
         try:
             with open(found[0]) as f:
@@ -375,17 +389,18 @@ def load(folders):
         if corner in out:
             raise YieldError(f"corner {corner} twice")
         out[corner] = summary
-    missing = [c for c in CORNERS if c not in out]
-    if missing:
-        raise YieldError("no yield at " + ", ".join(missing))
-    return out
+    return out, missing
 
 
 def table(summaries):
+    """Markdown table of the corners that have a yield."""
+    corners = [c for c in CORNERS if c in summaries]
+    if not corners:
+        raise YieldError("no corner has a yield")
     lines = ["| Corner | Samples | Draws | VOUT before trim, samples (mean, sigma) | VOUT before trim, draws (mean, sigma, range) "
              "| Pass | Fail | Refused | Pass and within 2 % | Yield | Worst trimmed error |",
              "|---" * 11 + "|"]
-    for c in CORNERS:
+    for c in corners:
         s = summaries[c]
         worst = "none trimmed" if s["worst_pct"] is None else f"{s['worst_signed_pct']:+.3f} % (part {s['worst_part']})"
         lines.append(
@@ -396,6 +411,17 @@ def table(summaries):
     return "\n".join(lines) + "\n"
 
 
+def gather(folders):
+    summaries, missing = load(folders)
+    print(table(summaries), end="")
+    trouble = [f"{folder}: {why}" for folder, why in missing.items()]
+    trouble += [f"no yield at {c}" for c in CORNERS if c not in summaries]
+    for line in trouble:
+        print(f"# {line}")
+    if trouble:
+        raise YieldError(f"{len(trouble)} yields missing or failed")
+
+
 def main():
     args = sys.argv[1:]
     if args == ["sample"]:
@@ -403,7 +429,7 @@ def main():
     elif len(args) == 3 and args[0] == "batch":
         batch_main(args[1], args[2])
     elif len(args) >= 2 and args[0] == "table":
-        print(table(load(args[1:])), end="")
+        gather(args[1:])
     elif not args:
         corner_run()
     else:

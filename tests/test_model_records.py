@@ -1,6 +1,5 @@
 """Known answers for the model's records and trim yield (model/records.py, model/yield_.py)."""
 import json
-import math
 import os
 import shutil
 import subprocess
@@ -9,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from model import records, yield_
+from model import fit, records, yield_
 from model.fit import FitError
 from model.records import RecordError
 from model.yield_ import YieldError
@@ -33,7 +32,8 @@ def test_turn_on_of_a_ramp():
     assert first == pytest.approx(7.84e-6, rel=1e-9)
     assert settled == pytest.approx(7.84e-6, rel=1e-9)
     # twice the slope, half the time
-    first, _ = records.turn_on(*[list(x) for x in zip(*[(t, min(v, 1.2)) for t, v in zip(*ramp(0.30))])])
+    times, vout = ramp(0.30)
+    first, _ = records.turn_on(times, [min(v, 1.2) for v in vout])
     assert first == pytest.approx(3.92e-6, rel=1e-9)
 
 
@@ -128,7 +128,8 @@ def test_gather_table(tmp_path):
     trans = [{"pav": 0.0, "vout": 1.195, "vrect": 1.8, "note": "two presets agree"}]
     folders = [write(tmp_path, record("tt", transistors=trans)), write(tmp_path, record("ss_cold", first=20.0)),
                write(tmp_path, record("ff_hot", vout=1.0, first=None))]
-    recs = records.load(folders)
+    recs, missing = records.load(folders)
+    assert missing == {} and records.problems(recs, missing) == []
     text = records.table(recs)
     assert "| +0 | 1.2000 / 1.2000 / 1.2000 | 1.2000 / 1.2000 / 1.2000 | 1.0000 / 1.0000 / 1.0000 |" in text
     assert "| +0 | 10.00, 10.00 | 20.00, 20.00 | not within 2 % |" in text
@@ -137,26 +138,56 @@ def test_gather_table(tmp_path):
     assert "| ff_hot | none | none | none |" in text
 
 
-def test_gather_missing_or_garbled_fails(tmp_path):
-    tt, ss = write(tmp_path, record("tt")), write(tmp_path, record("ss_cold"))
+def test_gather_failed_transistor_point_is_listed(tmp_path):
+    trans = [{"pav": 3.0, "vout": None, "vrect": None, "note": "failed: ngspice failed"},
+             {"pav": 0.0, "vout": 1.19, "vrect": 1.8, "note": "at the clamp"}]
+    folders = [write(tmp_path, record("tt", transistors=trans)), write(tmp_path, record("ss_cold")),
+               write(tmp_path, record("ff_hot"))]
+    recs, missing = records.load(folders)
+    assert records.problems(recs, missing) == ["transistor point tt +3 dBm: failed: ngspice failed"]
+    assert "| tt | +3 | 1.2000 | none | none | failed: ngspice failed |" in records.table(recs)
+    trans[0]["note"] = ""
     with pytest.raises(RecordError):
-        records.load([tt, ss])
+        records.load([write(tmp_path, record("tt", transistors=trans), name="quiet")])
+
+
+def test_gather_missing_corner_is_listed_with_its_reason(tmp_path):
+    tt, ff = write(tmp_path, record("tt")), write(tmp_path, record("ff_hot"))
+    failed = tmp_path / "ss" / "spec" / "model_records" / "ss_cold"
+    failed.mkdir(parents=True)
+    (failed / "command.log").write_text("# compiled\nmodel records failed: RDY low\n")
+    recs, missing = records.load([tt, str(tmp_path / "ss"), str(tmp_path / "none")])
+    assert sorted(recs) == ["tt"]
+    assert missing == {str(tmp_path / "ss"): "model records failed: RDY low", str(tmp_path / "none"): "not run"}
+    trouble = records.problems(recs, missing)
+    assert "no record at ss_cold" in trouble and "no record at ff_hot" in trouble and len(trouble) == 4
+    # the table holds the corners that have a record
+    assert "| Power (dBm) | tt VOUT (V) 10 / 100 / 300 uA |" in records.table(recs)
+    with pytest.raises(RecordError):
+        records.table({})
+    recs, _ = records.load([tt, ff])
+    assert records.problems(recs, {}) == ["no record at ss_cold"]
+
+
+def test_gather_garbled_fails(tmp_path):
     bad = record("ff_hot")
     del bad["vout"]["100u"][3]
     with pytest.raises(RecordError):
-        records.load([tt, ss, write(tmp_path, bad)])
+        records.load([write(tmp_path, bad)])
+    tt = write(tmp_path, record("tt"))
     with pytest.raises(RecordError):
-        records.load([tt, ss, write(tmp_path, record("tt"), name="again")])
+        records.load([tt, write(tmp_path, record("tt"), name="again")])
     (tmp_path / "junk" / "x").mkdir(parents=True)
     (tmp_path / "junk" / "x" / records.RESULT).write_text("{not json")
     with pytest.raises(RecordError):
-        records.load([tt, ss, str(tmp_path / "junk")])
+        records.load([str(tmp_path / "junk")])
 
 
 # one mismatch sample
 
 def sample_figs():
-    return __import__("model.fit", fromlist=["figures"]).figures(open(os.path.join(CASES, "ref_sample.log")).read())
+    with open(os.path.join(CASES, "ref_sample.log")) as f:
+        return fit.figures(f.read())
 
 
 def test_sample_params_from_a_recorded_run():
@@ -169,7 +200,7 @@ def test_sample_params_from_a_recorded_run():
     assert p["s4"] == pytest.approx(0.593586 - 0.536099, rel=1e-9)   # sign: code 0 is lower
     assert p["gain"] == pytest.approx(1.18552 / 0.593586, rel=1e-9)
     assert p["ldo_kline"] == pytest.approx((1.18624 - 1.18434) / 0.3 - p["gain"] * 0.00359, rel=1e-6)
-    # VREF falls by 0.82 mV from 27 to -20 C? no: it is 0.824 mV higher at -20 C
+    # the quadratic through VREF at -20, 27 and 85 C, about 27 C
     assert p["tc1"] == pytest.approx(-4.787e-5, rel=1e-3)
     assert p["tc2"] == pytest.approx(-3.901e-7, rel=1e-3)
 
@@ -292,16 +323,35 @@ def test_summarize_garbled_fails():
         yield_.summarize([part(vout16=float("nan"))])
 
 
-def test_yield_table_missing_corner_fails(tmp_path):
-    for corner in ("tt", "ss_cold"):
+def summary(corner, yield_pct=99.5):
+    return {"corner": corner, "samples": 20, "parts": 1000, "sample_pretrim_mean_pct": -0.5,
+            "sample_pretrim_sigma_pct": 0.8, "pretrim_mean_pct": -0.4, "pretrim_sigma_pct": 0.7,
+            "pretrim_min_pct": -2.5, "pretrim_max_pct": 2.0, "pass": 998, "fail": 1, "refused": 1,
+            "good": 995, "yield_pct": yield_pct, "worst_pct": 2.2, "worst_signed_pct": -2.2, "worst_part": 17}
+
+
+def test_yield_table_and_missing_corner(tmp_path):
+    for corner in ("tt", "ff_hot"):
         (tmp_path / corner).mkdir()
-        (tmp_path / corner / "yield.json").write_text(json.dumps({"summary": {"corner": corner}}))
+        (tmp_path / corner / "yield.json").write_text(json.dumps({"summary": summary(corner)}))
+    (tmp_path / "ss").mkdir()
+    (tmp_path / "ss" / "command.log").write_text("yield failed: RDY low\n")
+    found, missing = yield_.load([str(tmp_path / "tt"), str(tmp_path / "ss"), str(tmp_path / "ff_hot")])
+    assert sorted(found) == ["ff_hot", "tt"] and missing == {str(tmp_path / "ss"): "yield failed: RDY low"}
+    text = yield_.table(found)
+    assert "| tt | 20 | 1000 | -0.500 %, 0.800 % | -0.400 %, 0.700 %, -2.50 to +2.00 % | 998 | 1 | 1 | 995 | 99.5 % | -2.200 % (part 17) |" in text
+    assert "ss_cold" not in text
     with pytest.raises(YieldError):
-        yield_.load([str(tmp_path / "tt"), str(tmp_path / "ss_cold")])
-    (tmp_path / "ff").mkdir()
-    (tmp_path / "ff" / "yield.json").write_text("[]")
+        yield_.gather([str(tmp_path / "tt"), str(tmp_path / "ss"), str(tmp_path / "ff_hot")])
+
+
+def test_yield_table_garbled_fails(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "yield.json").write_text("[]")
     with pytest.raises(YieldError):
-        yield_.load([str(tmp_path / "tt"), str(tmp_path / "ss_cold"), str(tmp_path / "ff")])
+        yield_.load([str(tmp_path / "tt")])
+    with pytest.raises(YieldError):
+        yield_.table({})
 
 
 # one batch through ngspice and the model
