@@ -286,6 +286,11 @@ def check(record):
         raise RecordError(f"record garbled: {exc!r}") from None
 
 
+def _volts(v):
+    # a collapsed rail reads a few hundred nanovolts either side of zero
+    return f"{v:.4f}" if abs(v) >= 5e-5 else "0.0000"
+
+
 def table(records):
     """Markdown tables for the run records: VOUT at each load, and the
     turn-on at 100 uA, over power and corner (those with a record)."""
@@ -297,7 +302,7 @@ def table(records):
     for k, p in enumerate(POWERS):
         cells = []
         for c in corners:
-            cells.append(" / ".join(f"{records[c]['vout'][label][k]['vout']:.4f}" for label, _ in LOADS))
+            cells.append(" / ".join(_volts(records[c]["vout"][label][k]["vout"]) for label, _ in LOADS))
         lines.append(f"| {p:+g} | " + " | ".join(cells) + " |")
     lines += ["", "| Power (dBm) | " + " | ".join(f"{c} turn-on (us), stays from (us)" for c in corners) + " |",
               "|---" * (len(corners) + 1) + "|"]
@@ -344,8 +349,8 @@ def plots(records, out_dir):
     for c in [c for c in CORNERS if c in records]:
         for label, _ in LOADS:
             rows = records[c]["vout"][label]
-            ax.plot([r["pav"] for r in rows], [r["vout"] for r in rows], styles[c], color=colours[label],
-                    lw=1.2, label=f"{c}, {label}A")
+            ax.plot([r["pav"] for r in rows], [r["vout"] for r in rows], styles[c] + ".", color=colours[label],
+                    lw=1.2, ms=4, label=f"{c}, {label}A")
         trans = [r for r in records[c]["transistors"] if r["vout"] is not None]
         if trans:
             ax.plot([r["pav"] for r in trans], [r["vout"] for r in trans], "kx", ms=6,

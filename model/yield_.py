@@ -20,7 +20,8 @@ TRIM_TEMP, TRIM_VRECT = 27.0, 1.6
 TRIM_RL = 12e3
 PIN_HIGH = 1.2
 JUDGE_TEMPS = (-20.0, 0.0, 27.0, 50.0, 85.0)
-JUDGE_VRECT = (1.45, 1.75, 0.05)
+JUDGE_VRECT = (1.45, 1.5, 1.55, 1.6, 1.65, 1.7, 1.75)
+DC_STEP = 0.01
 DC_START_MAX = 1.3
 DRAWS = 10000
 SEED = 20261224
@@ -246,15 +247,12 @@ def run_batch(job):
     trimmed = {k: r["code"] for k, r in enumerate(results) if r["code"] is not None}
     set_codes(trimmed)
     sweeps = {k: [] for k in trimmed}
-    lo, hi, step = JUDGE_VRECT
     for temp in JUDGE_TEMPS:
         s.cmd(f"option temp={temp}")
-        s.cmd(f"dc vsup {lo} {hi} {step}")
-        for k in trimmed:
-            values = s.vector(f"v(vout{k})")
-            if len(values) != round((hi - lo) / step) + 1:
-                raise YieldError(f"part {k}: {len(values)} points in the sweep at {temp} C")
-            sweeps[k] += values
+        for stop in (min(JUDGE_VRECT), max(JUDGE_VRECT)):
+            values = dc_sweep(s, stop, trimmed)
+            for k in trimmed:
+                sweeps[k] += values[k]
     parts = []
     for k, r in enumerate(results):
         part = {"vout16": cache[k][16], "verdict": r["verdict"], "reason": r["reason"], "code": r["code"],
@@ -263,6 +261,25 @@ def run_batch(job):
             part["worst_pct"], part["worst_signed_pct"] = judge(sweeps[k])
         parts.append(part)
     return parts
+
+
+def dc_sweep(s, stop, parts):
+    """VOUT of the parts at the judged levels from 1.6 V to stop (1.6 V
+    itself on the way down). From scratch, Newton found no solution for
+    some parts below about 1.48 V, so the sweep starts at 1.6 V and steps
+    10 mV, each point from the one before."""
+    up = stop > TRIM_VRECT
+    step = DC_STEP if up else -DC_STEP
+    count = round((stop - TRIM_VRECT) / step) + 1
+    s.cmd(f"dc vsup {TRIM_VRECT} {stop} {step}")
+    sweep = s.vector("v-sweep")
+    if len(sweep) != count or abs(sweep[-1] - stop) > 1e-9:
+        raise YieldError(f"the sweep to {stop} V has {len(sweep)} points, {count} expected")
+    levels = [v for v in JUDGE_VRECT if (v > TRIM_VRECT if up else v <= TRIM_VRECT)]
+    picks = [i for i, v in enumerate(sweep) if any(abs(v - level) < 1e-6 for level in levels)]
+    if len(picks) != len(levels):
+        raise YieldError(f"the sweep to {stop} V misses a judged level")
+    return {k: [s.vector(f"v(vout{k})")[i] for i in picks] for k in parts}
 
 
 def batch_main(job_path, out_path):
