@@ -146,6 +146,8 @@ def summarize(parts, target=TARGET, row_pct=ROW_PCT):
     good = [p for p in parts if p["verdict"] == "pass" and p["worst_pct"] <= row_pct]
     judged = [(p["worst_pct"], k) for k, p in enumerate(parts) if p.get("worst_pct") is not None]
     worst = max(judged) if judged else None
+    passed = [(p["worst_pct"], k) for k, p in enumerate(parts) if p["verdict"] == "pass"]
+    worst_pass = max(passed) if passed else None
     return {
         "parts": len(parts),
         "pretrim_mean_pct": float(pre.mean()),
@@ -160,6 +162,7 @@ def summarize(parts, target=TARGET, row_pct=ROW_PCT):
         "worst_pct": None if worst is None else worst[0],
         "worst_signed_pct": None if worst is None else parts[worst[1]]["worst_signed_pct"],
         "worst_part": None if worst is None else worst[1],
+        "worst_pass_signed_pct": None if worst_pass is None else parts[worst_pass[1]]["worst_signed_pct"],
     }
 
 
@@ -399,7 +402,8 @@ def load(folders):
             raise YieldError(f"{folder}: {len(found)} files yield.json, one expected")
         try:
             with open(found[0]) as f:
-                summary = json.load(f)["summary"]
+                stored = json.load(f)
+            summary = dict(stored["summary"], **summarize(stored["parts"]))
             corner = summary["corner"]
         except (ValueError, KeyError, TypeError) as exc:
             raise YieldError(f"{found[0]}: {exc!r}") from None
@@ -415,16 +419,17 @@ def table(summaries):
     if not corners:
         raise YieldError("no corner has a yield")
     lines = ["| Corner | Samples | Draws | VOUT before trim, samples (mean, sigma) | VOUT before trim, draws (mean, sigma, range) "
-             "| Pass | Fail | Refused | Pass and within 2 % | Yield | Worst trimmed error |",
-             "|---" * 11 + "|"]
+             "| Pass | Fail | Refused | Pass and within 2 % | Yield | Worst trimmed error, passed parts | Worst trimmed error, all |",
+             "|---" * 12 + "|"]
     for c in corners:
         s = summaries[c]
         worst = "none trimmed" if s["worst_pct"] is None else f"{s['worst_signed_pct']:+.3f} % (part {s['worst_part']})"
+        worst_pass = "none passed" if s["worst_pass_signed_pct"] is None else f"{s['worst_pass_signed_pct']:+.3f} %"
         lines.append(
             f"| {c} | {s['samples']} | {s['parts']} | {s['sample_pretrim_mean_pct']:+.3f} %, "
             f"{s['sample_pretrim_sigma_pct']:.3f} % | {s['pretrim_mean_pct']:+.3f} %, {s['pretrim_sigma_pct']:.3f} %, "
             f"{s['pretrim_min_pct']:+.2f} to {s['pretrim_max_pct']:+.2f} % | {s['pass']} | {s['fail']} | {s['refused']} "
-            f"| {s['good']} | {s['yield_pct']:.1f} % | {worst} |")
+            f"| {s['good']} | {s['yield_pct']:.2f} % | {worst_pass} | {worst} |")
     return "\n".join(lines) + "\n"
 
 

@@ -308,6 +308,7 @@ def test_summarize_counts_and_worst_in_either_order():
         assert s["yield_pct"] == pytest.approx(25.0)
         assert s["worst_pct"] == pytest.approx(2.5) and s["worst_signed_pct"] == pytest.approx(-2.5)
         assert s["pretrim_min_pct"] == pytest.approx(-50.0) and s["pretrim_max_pct"] == pytest.approx(1.0)
+        assert s["worst_pass_signed_pct"] == pytest.approx(-2.5)
     # the row's edge: exactly 2 % is within
     assert yield_.summarize([part(worst=2.0)])["good"] == 1
 
@@ -323,23 +324,27 @@ def test_summarize_garbled_fails():
         yield_.summarize([part(vout16=float("nan"))])
 
 
-def summary(corner, yield_pct=99.5):
-    return {"corner": corner, "samples": 20, "parts": 1000, "sample_pretrim_mean_pct": -0.5,
-            "sample_pretrim_sigma_pct": 0.8, "pretrim_mean_pct": -0.4, "pretrim_sigma_pct": 0.7,
-            "pretrim_min_pct": -2.5, "pretrim_max_pct": 2.0, "pass": 998, "fail": 1, "refused": 1,
-            "good": 995, "yield_pct": yield_pct, "worst_pct": 2.2, "worst_signed_pct": -2.2, "worst_part": 17}
+def stored(corner):
+    # four parts: VOUT before trim -1, +1, -2 and -9 % (mean -2.75 %); two pass,
+    # one within 2 %; one fails; one is refused with a code, 2.2 % off
+    parts = [part(worst=0.5, vout16=1.188), part(worst=2.1, vout16=1.212), part("fail", worst=1.0, vout16=1.176),
+             part("refused", worst=2.2, code=31, vout16=1.092)]
+    return {"summary": {"corner": corner, "samples": 20, "sample_pretrim_mean_pct": -0.5,
+                        "sample_pretrim_sigma_pct": 0.8}, "parts": parts}
 
 
 def test_yield_table_and_missing_corner(tmp_path):
     for corner in ("tt", "ff_hot"):
         (tmp_path / corner).mkdir()
-        (tmp_path / corner / "yield.json").write_text(json.dumps({"summary": summary(corner)}))
+        (tmp_path / corner / "yield.json").write_text(json.dumps(stored(corner)))
     (tmp_path / "ss").mkdir()
     (tmp_path / "ss" / "command.log").write_text("yield failed: RDY low\n")
     found, missing = yield_.load([str(tmp_path / "tt"), str(tmp_path / "ss"), str(tmp_path / "ff_hot")])
     assert sorted(found) == ["ff_hot", "tt"] and missing == {str(tmp_path / "ss"): "yield failed: RDY low"}
     text = yield_.table(found)
-    assert "| tt | 20 | 1000 | -0.500 %, 0.800 % | -0.400 %, 0.700 %, -2.50 to +2.00 % | 998 | 1 | 1 | 995 | 99.5 % | -2.200 % (part 17) |" in text
+    sigma = float(np.std([-1.0, 1.0, -2.0, -9.0], ddof=1))
+    assert (f"| tt | 20 | 4 | -0.500 %, 0.800 % | -2.750 %, {sigma:.3f} %, -9.00 to +1.00 % | 2 | 1 | 1 | 1 | 25.00 % "
+            "| -2.100 % | -2.200 % (part 3) |") in text
     assert "ss_cold" not in text
     with pytest.raises(YieldError):
         yield_.gather([str(tmp_path / "tt"), str(tmp_path / "ss"), str(tmp_path / "ff_hot")])
