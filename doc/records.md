@@ -274,17 +274,21 @@ from the one before, because from scratch Newton found no solution for
 some parts below about 1.48 V. The yield counts the parts that pass the
 production step and stay within 2 %. Figures are from the model, with each
 corner's own fit; the spread of the samples is from the transistors (VOUT
-at code 16, 10 uA). The run was on the sources of commit COMMIT_Y,
-2026-12-24, MINUTES_Y minutes for the three corners.
+at code 16, 10 uA). The run was on the sources of commit 2ece862,
+2026-12-24, 17 minutes for the three corners.
 
-TABLE_Y
+| Corner | Samples | Draws | VOUT before trim, samples (mean, sigma) | VOUT before trim, draws (mean, sigma, range) | Pass | Fail | Refused | Pass and within 2 % | Yield | Worst trimmed error, passed parts | Worst trimmed error, all |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 20 | 10000 | -1.228 %, 2.341 % | -1.248 %, 2.375 %, -9.84 to +7.15 % | 9993 | 0 | 7 | 9993 | 99.93 % | -0.975 % | -2.309 % (part 4153) |
+| ff_hot | 20 | 10000 | -1.794 %, 2.172 % | -1.840 %, 2.204 %, -9.83 to +5.97 % | 9993 | 0 | 7 | 9993 | 99.93 % | -1.087 % | -2.175 % (part 4153) |
 
 The ss_cold corner has no yield, for the reason given in the model's
 section (the fit stopped with RDY low at 1.05 V). Its 20 samples ran, and
-put VOUT at code 16 at SSPRE before trim.
+put VOUT at code 16 at -1.149 % (sigma 2.572 %, -5.77 to +4.25 %) before
+trim, on the transistors.
 
 The seven refused parts at each corner are out of the trim's reach: their
-VOUT at code 16 is about 9 % low, and code 31 predicts 0.66-1.67 % below
+VOUT at code 16 is 8.8-9.8 % low, and code 31 predicts 0.51-1.67 % below
 1.20 V, beyond the step's 0.5 %. The worst trimmed error of all parts is
 one of these. Every part that passed stays within 1.1 % over supply and
 temperature. The same draw (part 4153) is the worst at both corners because
