@@ -54,7 +54,7 @@ module nh_ldo(vrect, vref, vout, vss);
     I(tg) <+ tsettle * ddt(V(tg));
 
     // pass device limit
-    vds = max(V(vrect, vout), 0.0);
+    vds = 0.5 * (V(vrect, vout) + sqrt(V(vrect, vout) * V(vrect, vout) + 1e-6));
     vov = V(vrect, vss) - glow - vtp;
     imax = ispec * (ekv(vov / (nslope * ut)) - ekv((vov - nslope * vds) / (nslope * ut)));
 
@@ -66,6 +66,6 @@ module nh_ldo(vrect, vref, vout, vss);
     // divider, bias
     I(vout, vss) <+ V(vout, vss) / rdiv;
     iq = iq0 + giq * (V(vrect, vss) - 1.6);
-    I(vrect, vss) <+ max(iq, 0.0);
+    I(vrect, vss) <+ 0.5 * (iq + sqrt(iq * iq + 1e-16));
   end
 endmodule

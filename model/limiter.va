@@ -41,19 +41,19 @@ module nh_limiter(vrect, vref, rdy, vss);
     // shunt
     ifine = wfine / rfine * softplus((V(vrect, vss) - kclamp * V(vref, vss)) / wfine);
     ready = 1.0 / (1.0 + exp(-(V(rdy, vss) - 0.5 * V(vrect, vss) - 0.1) / 0.01));
-    vb = vbase + nbase * ln(sqrt(V(is) * V(is) + 1e-12));
+    vb = vbase + nbase * ln(sqrt(V(is) * V(is) + 1e-4));
     // grown: stiff at vcoarse whatever the current
     a = vb + V(up);
     b = vcoarse;
     level = 0.5 * (a + b - sqrt((a - b) * (a - b) + 1e-5)) - vcut * V(cu) + V(hd);
     icoarse = wcoarse / rcoarse * softplus((V(vrect, vss) - level) / wcoarse);
 
-    // shunt current in mA, 10 ns lag
+    // shunt current in mA, 10 ns lag; the stall's law floored at 10 uA
     I(is) <+ V(is) - icoarse / 1e-3;
     I(is) <+ 1e-8 * ddt(V(is));
 
     // coarse level's growth at power-up
-    full = 1.0 / (1.0 + exp((vb + V(up) - vcoarse - 0.3) / 2e-3));
+    full = 1.0 / (1.0 + exp((vb + V(up) - vcoarse - 0.5) / 2e-3));
     rate = pow(icoarse / 1e-3 + 1e-6, agrow) / tgrow;
     I(up) <+ ddt(V(up));
     I(up) <+ -rate * (V(up) + useed) * full / (1.0 + exp(-(V(vrect, vss) - 0.5) / 0.02));

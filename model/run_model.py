@@ -182,9 +182,15 @@ def transistor_point(runner, pav, label, rl, expect, fits):
         ends = []
         for sign in (1, -1):
             vo = vout_m + sign * PRESET_STEP
+            name = f"tr_{pav:+g}_{label}_{'hi' if sign > 0 else 'lo'}_{ncyc}"
             params = {"ipre": f"{vo / rl + iq:.6g}", "pvr": f"{vrect_m:.4g}", "arf": arf, "rl": rl, "ncyc": ncyc}
-            figs = runner.run(f"tr_{pav:+g}_{label}_{'hi' if sign > 0 else 'lo'}_{ncyc}", "chain_point",
-                              params, lines=[f".nodeset v(vrect)={{pvr}} v(vout)={vo:.4f}"])
+            figs = runner.run(name, "chain_point", params, lines=[f".nodeset v(vrect)={{pvr}} v(vout)={vo:.4f}"])
+            if figs.get("preset_found") != 1:
+                # the feed's operating point fell to RDY low: VRECT held
+                # instead, PRESET_STEP above or below the model's
+                print(f"# {pav:+g} dBm {label}: the feed's preset is not started; VRECT held instead", flush=True)
+                params["pvr"] = f"{vrect_m + sign * PRESET_STEP:.4g}"
+                figs = runner.run(name + "_held", "chain_point", params, lines=[".ic v(vrect)={pvr}"])
             started(figs, f"{pav:+g} dBm {label}")
             ends.append(fit.series(figs, "vout", "vrect", "rdy")[-1])
             print(f"# {pav:+g} dBm {label}: preset VOUT {figs['preset_vout']:.4f} V, "

@@ -381,3 +381,19 @@ def test_point_in_regulation_runs_one_preset():
     assert [(n, p) for p, n in [(c[2], c[1]) for c in chain.calls]] == [(1000, pytest.approx(1.2))]
     assert chain.held[0][1][0] == ".ic v(vrect)={pvr}"
     assert out["vout"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_point_whose_feed_preset_falls_is_held_in_vrect():
+    from model import run_model
+
+    class Falls(FakeChain):
+        def run(self, name, bench, params, model=False, lines=()):
+            figs = super().run(name, bench, params, model, lines)
+            if not name.endswith("_held"):
+                figs["preset_found"] = 0
+            return figs
+    chain = Falls(true=0.612, tau=300)
+    out = run_model.transistor_point(chain, -3.0, "300u", 4e3, {"vout": 0.606, "vrect": 1.08}, grid_fits())
+    held = sorted(p for p, lines in chain.held if lines == (".ic v(vrect)={pvr}",))
+    assert held == [pytest.approx(1.07), pytest.approx(1.09)]
+    assert out["vout"] == pytest.approx(0.612, abs=2e-3)

@@ -518,3 +518,37 @@ lim_loop, three corners, no mismatch):
   10.3. Fitted over every row from 1.0 V, the residue is within 0.3 uA in
   dropout, with the divider term an effective 132 kOhm (the divider is
   186 kOhm; the error amplifier's bias falls with VOUT).
+- **The fit stopped at ss_cold on a level with RDY low.** The supply
+  bench's staircase goes down to 1.0 V, and at ss_cold the reference lets
+  RDY go at 1.05 V. Fix: the supply fit leaves out the levels with RDY low
+  (the model's start level carries that region); it still fails if the
+  1.6 V level has RDY low.
+- **The reference's code bench read RDY low at ss_cold.** RDY rises about
+  27 us after the ramp there, after the 18-20 us window. Fix: 40 us runs,
+  read over 38-40 us.
+- **The model's transient stopped at ss_cold ("timestep too small").** At
+  RDY the coarse level fell by vcut (116 mV at ss_cold) at once, against a
+  1.4 Ohm clamp. Fix: the cut follows RDY through a 1 us lag.
+- **Two presets of a point in regulation drifted apart.** At ss_cold,
+  -3 dBm and 100 uA, VRECT held 20 mV above and below the model's ended
+  1.1979 and 1.2046 V after 3000 cycles (4.7 mV apart after 1000): with the
+  carrier switched on, VOUT dips about 8 mV and recovers over several
+  microseconds at -20 C, at a pace that depends on the preset. VOUT in
+  regulation does not hang on the state, so such a point runs from one
+  preset (1000 cycles); the two-preset rule stays for points below
+  regulation, where it matters.
+- **A hold level for the reference broke the model's start-up.** Letting
+  the started reference hold down to half a staircase step below its
+  lowest level with RDY high (as the transistors do) made the model's
+  onset at ss_cold, 0 dBm and 300 uA fail to converge (the LDO's load pulls
+  VRECT across the hysteresis, which then switches regeneratively). Taken
+  out again; the model's reference starts and stops at one level.
+- **The model misses the transistors at ff_hot, 0 dBm and 300 uA.** Below
+  the clamp with the carrier on, the transistors' VOUT climbs with VRECT
+  from 1.190 to 1.213 V over 1000 cycles (VRECT 1.70 to 1.73 V), above the
+  1.193 V the blocks regulate to from a DC supply; the model, fitted from
+  blocks on a DC supply, reads 1.1905 V, 22.7 mV off (dev run of the
+  model bench's procedure on commit b66a683). The carrier's ripple, which
+  the clamp's shunt absorbs at the other points, reaching the reference
+  and the LDO is the likely cause; it is not established and the model
+  carries no such term. The row `model` stays pending with this figure.
