@@ -106,7 +106,9 @@ Other targets: `make layout` (the rectifier's GDS into build/layout/),
 `make layout-plot` (its picture), `make sim-BENCH` (one bench at tt),
 `make corners-BENCH`, `make crossings`, and runs kept outside CI whose
 results are in the run records: `make onset`, `make onset-stress`,
-`make brownout`, `make minutes`, `make tune-lmatch`.
+`make brownout`, `make minutes`, `make tune-lmatch`, `make plots` (the
+datasheet's curves), `make model-records` (the model's VOUT and turn-on
+against available power) and `make yield` (trim yield over model draws).
 
 ## Tools this project needs
 

@@ -198,6 +198,15 @@ allow 0.5 %, and run up to 1200 cycles.
 
 ## Model: VOUT and turn-on against available power (`make model-records`)
 
+These records ran on the model as it stood at commit 2ece862. Three faults
+they met were mended afterwards (design notes, Verilog-A model): the chain
+deck's block means (so the VOUT curve has no transistor points), the
+ss_cold fit stopping on a level with RDY low (so ss_cold has no record),
+and the fine shunt conducting with VRECT and RDY both at 0 V (the zeros
+below regulation). The records were not rerun on the mended model; the
+model bench's own comparison with the transistors at -3, 0 and +3 dBm is
+in the README's results.
+
 `make model-records` runs the bench model_records of benches/outside_ci.toml
 at tt, ss_cold and ff_hot, one corner after the other, with two ngspice runs
 at a time. At each corner the Verilog-A model is first fitted from that
