@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from trim.procedure import (TOLERANCE_PCT, TrimError, box_tc_ppm_per_c,  # noqa: E402
+from trim.procedure import (MID, TOGGLED, TOLERANCE_PCT, TrimError, box_tc_ppm_per_c,  # noqa: E402
                             line_regulation_mv_per_v, production_trim, window_average,
                             window_slope, worst_error_pct, worst_signed)
 from trim.spice import Session, SpiceError  # noqa: E402
@@ -21,7 +21,13 @@ SWEEP_VRECT = (1.45, 1.6, 1.75)
 # 200 us. A step of 0.15 V in 1 us lifts VOUT by about 0.1 V, and VOUT takes
 # 20-40 us to come back within 0.1 mV (ss, 85 C), so the later levels last
 # 50 us.
-WINDOWS = ((216e-6, 220e-6), (266e-6, 270e-6), (316e-6, 320e-6))
+# The step measurement reads code 16 and each toggled bit in one power-up,
+# a code a level: after the first level each lasts 50 us, as a supply level
+# does (a code step moves VOUT by at most 0.18 V).
+CODE_WINDOWS = ((216e-6, 220e-6), (266e-6, 270e-6), (316e-6, 320e-6),
+                (366e-6, 370e-6), (416e-6, 420e-6), (466e-6, 470e-6))
+WINDOWS = CODE_WINDOWS[:3]
+STEP_CODES = [MID] + TOGGLED
 # the clamp: 1 mA fed into VRECT from zero, the tester disconnected, then
 # 2 mA. Switching from the tester to the feed at once lifts VRECT by 0.25 V
 # in under 1 us, which can knock the reference out of regulation (RDY fell
@@ -43,6 +49,8 @@ def build_deck(root, out):
              open(f"{root}/trim/instrument.sp").read(),
              # the staircase's level ends are the measurement windows' ends
              ".param " + " ".join(f"t{k + 1}={b}" for k, (_, b) in enumerate(WINDOWS)) + "\n",
+             # the code's level ends
+             ".param " + " ".join(f"s{k + 1}={b}" for k, (_, b) in enumerate(CODE_WINDOWS[:-1])) + "\n",
              f".param tl={CLAMP_ENDS[0]}\n"]
     with open(out, "w") as f:
         f.write("* nanoharvest trim instrument\n" + "\n".join(parts) + "\n.end\n")
@@ -52,6 +60,7 @@ class Instrument:
     def __init__(self, session):
         self.s = session
         self.slopes = []     # (label, V/s) of every window read
+        self.stepped = None  # {code: VOUT} of the step measurement, each handed out once
 
     def _set(self, **params):
         for name, value in params.items():
@@ -71,9 +80,12 @@ class Instrument:
         self.slopes.append((f"{label}, {node.upper()}", window_slope(first, second, b - a)))
         return (first + second) / 2
 
+    def _codes(self, codes):
+        return {f"c{k + 1}": c for k, c in enumerate(codes)}
+
     def run(self, code, temp, levels, t_stop, started=True):
         v1, v2, v3 = levels
-        self._set(code=code, v1=v1, v2=v2, v3=v3, tester=1, i1=0, i2=0)
+        self._set(**self._codes([code] * len(CODE_WINDOWS)), v1=v1, v2=v2, v3=v3, tester=1, i1=0, i2=0)
         self.s.cmd(f"option temp={temp}")
         self.s.cmd(f"tran 20n {t_stop} 0 50n")
         out = []
@@ -84,7 +96,21 @@ class Instrument:
                                     started=started))
         return out
 
+    def steps(self, codes):
+        """VOUT at each code in turn, one power-up, at 27 C and 1.6 V."""
+        self._set(**self._codes(codes), v1=TRIM_VRECT, v2=TRIM_VRECT, v3=TRIM_VRECT, tester=1, i1=0, i2=0)
+        self.s.cmd(f"option temp={TRIM_TEMP}")
+        self.s.cmd(f"tran 20n {CODE_WINDOWS[-1][1]} 0 50n")
+        return [self._window(f"vc{k}", a, b, f"code {c}, {TRIM_TEMP} C, VRECT {TRIM_VRECT} V", started=False)
+                for k, ((a, b), c) in enumerate(zip(CODE_WINDOWS, codes))]
+
     def vout(self, code):
+        """A reading of VOUT at a code: the step measurement's codes from
+        their one power-up, each once; any other reading from its own."""
+        if self.stepped is None:
+            self.stepped = dict(zip(STEP_CODES, self.steps(STEP_CODES))) if code == STEP_CODES[0] else {}
+        if code in self.stepped:
+            return self.stepped.pop(code)
         return self.run(code, TRIM_TEMP, (TRIM_VRECT,) * 3, WINDOWS[0][1], started=False)[0]
 
     def clamp(self, code, temp):
@@ -92,7 +118,7 @@ class Instrument:
         the highest VRECT after the step between the feeds."""
         s = self.s
         i1, i2 = CLAMP_FEEDS
-        self._set(code=code, tester=0, i1=i1, i2=i2)
+        self._set(**self._codes([code] * len(CODE_WINDOWS)), tester=0, i1=i1, i2=i2)
         s.cmd(f"option temp={temp}")
         s.cmd(f"tran 20n {CLAMP_WINDOWS[-1][1]} 0 50n")
         out = []

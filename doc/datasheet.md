@@ -113,7 +113,10 @@ the clamp as well.
 Trim each part once, at 27 C, with VRECT at 1.6 V from a 10 Ohm tester
 supply and 100 uA on VOUT. Take every reading after VRECT has ramped up
 and VOUT has settled (the trim bench reads each code from a ramp of VRECT,
-never from a DC solution). The production step takes seven readings:
+never from a DC solution: code 16 and the five codes of step 2 in one
+power-up, 220 us to the first reading and 50 us a code after it, and the
+verify reading from a power-up of its own). The production step takes
+seven readings:
 
 1. Read VOUT at code 16.
 2. Read the step of each of bits 0-3 by setting it on top of code 16, and
