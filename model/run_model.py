@@ -22,6 +22,13 @@ CLAMP_RL = 12e3
 PRESET_STEP = 0.010
 AGREE = 0.004
 ROUNDS = (1000, 3000)
+# a point in regulation whose VRECT moves more than this over its last 300
+# cycles runs again from where VRECT heads
+VRECT_MOVING = 0.002
+# a point at the clamp starts from a preset with VRECT this near the
+# clamp's level (a preset of the limiter's hand-over node above VRECT can
+# hold VRECT 0.12 V under it for longer than the run)
+CLAMP_TOL = 0.01
 WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -150,6 +157,20 @@ def started(figs, where):
         raise SimError(f"{where}: no preset reached the started state")
 
 
+def preset_run(runner, name, where, params, hint, held=None):
+    """A chain point from the feed's preset; if its operating point is not
+    the started state, VRECT is held instead (at held, or the feed's
+    level)."""
+    figs = runner.run(name, "chain_point", params, lines=[hint])
+    if figs.get("preset_found") == 1:
+        return figs
+    print(f"# {where}: the feed's preset is not started; VRECT held instead", flush=True)
+    params = dict(params, pvr=held or params["pvr"], vtol=1)
+    figs = runner.run(name + "_held", "chain_point", params, lines=[".ic v(vrect)={pvr}"])
+    started(figs, where)
+    return figs
+
+
 def transistor_point(runner, pav, label, rl, expect, fits):
     """VOUT of the transistor chain at one grid point: at the clamp, or
     below it with VOUT in regulation, from one preset; below regulation
@@ -161,41 +182,54 @@ def transistor_point(runner, pav, label, rl, expect, fits):
     clamp = lim["kclamp"] * ref["vmid"]
     if vrect_m > clamp - 0.03:
         ipre = fit.rectifier_current(rect, pav, clamp)
-        figs = runner.run(f"tr_{pav:+g}_{label}", "chain_point",
-                          {"arf": arf, "rl": rl, "ipre": f"{ipre:.6g}", "pvr": f"{clamp:.4g}", "ncyc": 300},
-                          lines=[".nodeset v(vrect)={pvr} v(vout)=1.2"])
-        started(figs, f"{pav:+g} dBm {label}")
+        figs = preset_run(runner, f"tr_{pav:+g}_{label}", f"{pav:+g} dBm {label}",
+                          {"arf": arf, "rl": rl, "ipre": f"{ipre:.6g}", "pvr": f"{clamp:.4g}", "ncyc": 300,
+                           "vtol": CLAMP_TOL},
+                          ".nodeset v(vrect)={pvr} v(vout)=1.2")
         rows = fit.series(figs, "vout", "vrect", "rdy")
-        return {"vout": rows[-1]["vout"], "vrect": rows[-1]["vrect"], "note": "at the clamp, 300 cycles"}
+        note = "at the clamp, 300 cycles"
+        if rows[-1]["vrect"] < clamp - 0.03:
+            # the limiter's shunt still sinks the feed below its level
+            note = f"clamp expected, VRECT {clamp - rows[-1]['vrect']:.3f} V below it after 300 cycles"
+        return {"vout": rows[-1]["vout"], "vrect": rows[-1]["vrect"], "note": note}
     iq = fit.supply_current(ref, ldo, lim, vrect_m, vout_m)
     if vout_m > 0.99 * ldo["gain"] * ref["vmid"]:
         # in regulation: VOUT does not hang on the state, one preset
-        figs = runner.run(f"tr_{pav:+g}_{label}", "chain_point",
-                          {"arf": arf, "rl": rl, "ipre": f"{vout_m / rl + iq:.6g}", "pvr": f"{vrect_m:.4g}",
-                           "ncyc": ROUNDS[0]},
-                          lines=[".ic v(vrect)={pvr}", f".nodeset v(vout)={vout_m:.4f}"])
+        params = {"arf": arf, "rl": rl, "ipre": f"{vout_m / rl + iq:.6g}", "pvr": f"{vrect_m:.4g}",
+                  "ncyc": ROUNDS[0], "vtol": 1}
+        hold = [".ic v(vrect)={pvr}", f".nodeset v(vout)={vout_m:.4f}"]
+        figs = runner.run(f"tr_{pav:+g}_{label}", "chain_point", params, lines=hold)
         started(figs, f"{pav:+g} dBm {label}")
         rows = fit.series(figs, "vout", "vrect", "rdy")
-        return {"vout": rows[-1]["vout"], "vrect": rows[-1]["vrect"],
-                "note": f"in regulation, one preset, {ROUNDS[0]} cycles"}
+        note = f"in regulation, one preset, {ROUNDS[0]} cycles"
+        if abs(rows[-1]["vrect"] - rows[-4]["vrect"]) > VRECT_MOVING:
+            # VRECT still heading away from the model's: the LDO's slow loop
+            # lets VOUT follow it, so the preset is set again where it heads
+            pvr = fit.heading([r["vrect"] for r in rows])
+            print(f"# {pav:+g} dBm {label}: VRECT {rows[-4]['vrect']:.4f} to {rows[-1]['vrect']:.4f} V "
+                  f"over the last 300 cycles; preset again at {pvr:.4f} V", flush=True)
+            figs = runner.run(f"tr_{pav:+g}_{label}_again", "chain_point", dict(params, pvr=f"{pvr:.4g}"),
+                              lines=hold)
+            started(figs, f"{pav:+g} dBm {label}")
+            rows = fit.series(figs, "vout", "vrect", "rdy")
+            note = f"in regulation, preset again at VRECT {pvr:.3f} V, {ROUNDS[0]} cycles"
+        return {"vout": rows[-1]["vout"], "vrect": rows[-1]["vrect"], "note": note}
     for ncyc in ROUNDS:
-        ends = []
-        for sign in (1, -1):
+        def one(sign, ncyc=ncyc):
             vo = vout_m + sign * PRESET_STEP
             name = f"tr_{pav:+g}_{label}_{'hi' if sign > 0 else 'lo'}_{ncyc}"
-            params = {"ipre": f"{vo / rl + iq:.6g}", "pvr": f"{vrect_m:.4g}", "arf": arf, "rl": rl, "ncyc": ncyc}
-            figs = runner.run(name, "chain_point", params, lines=[f".nodeset v(vrect)={{pvr}} v(vout)={vo:.4f}"])
-            if figs.get("preset_found") != 1:
-                # the feed's operating point fell to RDY low: VRECT held
-                # instead, PRESET_STEP above or below the model's
-                print(f"# {pav:+g} dBm {label}: the feed's preset is not started; VRECT held instead", flush=True)
-                params["pvr"] = f"{vrect_m + sign * PRESET_STEP:.4g}"
-                figs = runner.run(name + "_held", "chain_point", params, lines=[".ic v(vrect)={pvr}"])
-            started(figs, f"{pav:+g} dBm {label}")
-            ends.append(fit.series(figs, "vout", "vrect", "rdy")[-1])
+            params = {"ipre": f"{vo / rl + iq:.6g}", "pvr": f"{vrect_m:.4g}", "arf": arf, "rl": rl, "ncyc": ncyc,
+                      "vtol": 1}
+            figs = preset_run(runner, name, f"{pav:+g} dBm {label}", params,
+                              f".nodeset v(vrect)={{pvr}} v(vout)={vo:.4f}",
+                              f"{vrect_m + sign * PRESET_STEP:.4g}")
             print(f"# {pav:+g} dBm {label}: preset VOUT {figs['preset_vout']:.4f} V, "
                   f"VRECT {figs['preset_vrect']:.4f} V (the model's {vout_m:.4f} and {vrect_m:.4f} V)",
                   flush=True)
+            return fit.series(figs, "vout", "vrect", "rdy")[-1]
+        # the two presets side by side
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            ends = list(pool.map(one, (1, -1)))
         gap = abs(ends[0]["vout"] - ends[1]["vout"])
         print(f"# {pav:+g} dBm {label}: presets end at VOUT {ends[0]['vout']:.4f} and {ends[1]['vout']:.4f} V, "
               f"VRECT {ends[0]['vrect']:.4f} and {ends[1]['vrect']:.4f} V after {ncyc} cycles", flush=True)

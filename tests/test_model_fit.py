@@ -397,3 +397,63 @@ def test_point_whose_feed_preset_falls_is_held_in_vrect():
     held = sorted(p for p, lines in chain.held if lines == (".ic v(vrect)={pvr}",))
     assert held == [pytest.approx(1.07), pytest.approx(1.09)]
     assert out["vout"] == pytest.approx(0.612, abs=2e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_heading_known_answer_either_way(sign):
+    # 1.74 V approached by 0.8 a block from either side
+    values = [1.74 - sign * 0.01 * 0.8 ** k for k in range(10)]
+    assert fit.heading(values) == pytest.approx(1.74, abs=1e-9)
+    # steps that do not shrink: the last value
+    assert fit.heading([1.70, 1.71, 1.72]) == pytest.approx(1.72)
+    assert fit.heading([1.70, 1.71, 1.705]) == pytest.approx(1.705)
+
+
+@pytest.mark.parametrize("values", [[1.7, 1.71], [1.7, float("nan"), 1.72], [1.7, "1.71", 1.72]])
+def test_heading_short_or_garbled_fails(values):
+    with pytest.raises(fit.FitError):
+        fit.heading(values)
+
+
+class DriftingChain(FakeChain):
+    """VOUT settled, VRECT heading from the held preset to `vend`."""
+    def __init__(self, vend, **kw):
+        super().__init__(**kw)
+        self.vend = vend
+
+    def run(self, name, bench, params, model=False, lines=()):
+        figs = super().run(name, bench, params, model, lines)
+        pvr = float(params["pvr"])
+        for k in range(int(params["ncyc"]) // 100):
+            figs[f"vrect_{k}"] = self.vend + (pvr - self.vend) * 0.8 ** (k + 1)
+        return figs
+
+
+def test_point_in_regulation_runs_again_where_vrect_heads():
+    from model import run_model
+    chain = DriftingChain(vend=1.737, true=1.2, tau=300)
+    out = run_model.transistor_point(chain, 0.0, "300u", 4e3, {"vout": 1.19, "vrect": 1.700}, grid_fits())
+    assert [p for p, _ in chain.held] == [pytest.approx(1.700), pytest.approx(1.737, abs=5e-4)]
+    assert "preset again" in out["note"]
+    # a VRECT already settled runs once
+    chain = DriftingChain(vend=1.7001, true=1.2, tau=300)
+    run_model.transistor_point(chain, 0.0, "300u", 4e3, {"vout": 1.19, "vrect": 1.700}, grid_fits())
+    assert len(chain.held) == 1
+
+
+def test_clamp_point_asks_for_a_preset_at_its_level():
+    from model import run_model
+    fits = grid_fits()
+    clamp = fits[3]["kclamp"] * fits[1]["vmid"]
+
+    class Tolerances(FakeChain):
+        def run(self, name, bench, params, model=False, lines=()):
+            self.vtol = getattr(self, "vtol", []) + [params["vtol"]]
+            return super().run(name, bench, params, model, lines)
+    chain = Tolerances(true=1.2, tau=30)
+    run_model.transistor_point(chain, 3.0, "100u", 12e3, {"vout": 1.2, "vrect": clamp}, fits)
+    assert chain.vtol == [run_model.CLAMP_TOL] and run_model.CLAMP_TOL <= 0.01
+    # below regulation the preset's VRECT is free
+    chain = Tolerances(true=0.612, tau=300)
+    run_model.transistor_point(chain, -3.0, "300u", 4e3, {"vout": 0.606, "vrect": 1.08}, fits)
+    assert chain.vtol == [1, 1]

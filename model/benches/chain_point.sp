@@ -5,6 +5,8 @@
 .param f0=915e6
 .param fs1=0.346 fs2=0.684
 .csparam ncyc={ncyc}
+.csparam pvr_c={pvr}
+.csparam vtol_c={vtol}
 VP SP0 0 SIN(0 {arf/2} {f0})
 VN SN0 0 SIN(0 {-arf/2} {f0})
 RSP SP0 SP 25
@@ -24,7 +26,7 @@ IPRE 0 VRECT PWL(0 {ipre} 1n 0)
 .save v(vout) v(vrect) v(xdut.rdy) v(xdut.vref)
 .control
 * RG's preset at fractions of pvr until the DC solution is the started
-* state (RDY high, VREF 0.3-0.65 V)
+* state (RDY high, VREF 0.3-0.65 V, VRECT within vtol of pvr)
 set pfound = 0
 foreach fr 1 0.97 0.93 0.9 0.85
   if $pfound lt 1
@@ -32,8 +34,10 @@ foreach fr 1 0.97 0.93 0.9 0.85
     reset
     tran 1p 2p
     let ok0 = (v(xdut.rdy)[0] gt 0.9 * v(vrect)[0]) and (v(xdut.vref)[0] gt 0.3) and (v(xdut.vref)[0] lt 0.65)
-    if ok0 gt 0.5
+    let ok1 = abs(v(vrect)[0] - pvr_c) lt vtol_c
+    if ok0 * ok1 gt 0.5
       set pfound = 1
+      echo "preset_rg_fraction = $fr"
     end
   end
 end

@@ -464,6 +464,15 @@ lim_loop, three corners, no mismatch):
   a tie stays a tie; the tolerance and the verify limits are compared the
   same way, so a reading exactly 0.5 % from 1.20 V is within.
 
+- **The trim bench took 20 of CI's 36 minutes.** Each of the step
+  measurement's six readings powered the part up anew (220 us a reading,
+  20 samples at each corner). Fix: code 16 and the five toggled codes are
+  read in one power-up, the code changed every 50 us after the first
+  220 us; the verify reading keeps a power-up of its own. On sample 1 of
+  each corner the readings and the chosen code are those of the former
+  bench within 1 uV, and a sample takes 81 s instead of 121 s (six runs
+  side by side).
+
 ## Verilog-A model
 
 - **In the model's onset VRECT stayed at 15 mV.** The fine clamp's shunt was
