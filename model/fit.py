@@ -433,19 +433,15 @@ def fit_onset(runs, rl, ref, ldo, lim, vstart):
 
 # ---- comparison ------------------------------------------------------------
 
-def heading(values):
-    """Where a series of block means heads: its last three read as one
-    exponential, v3 + d2 r / (1 - r) with d1, d2 its last two steps and
-    r = d2 / d1; the last value where the steps do not shrink by at least
-    a tenth in one direction."""
-    if len(values) < 3 or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
-        raise FitError(f"a heading needs three finite values, not {values!r}")
-    v1, v2, v3 = values[-3:]
-    d1, d2 = v2 - v1, v3 - v2
-    if d1 == 0 or not 0 < d2 / d1 < 0.9:
-        return v3
-    r = d2 / d1
-    return v3 + d2 * r / (1 - r)
+def balance(v1, i1, v2, i2):
+    """The level where a current that is i1 at v1 and i2 at v2 crosses
+    zero, on the line through the two."""
+    for x in (v1, i1, v2, i2):
+        if not isinstance(x, (int, float)) or not math.isfinite(x):
+            raise FitError(f"a balance needs finite levels and currents, not {(v1, i1, v2, i2)!r}")
+    if i1 == i2 or v1 == v2:
+        raise FitError(f"currents {i1!r} and {i2!r} at {v1!r} and {v2!r} V give no crossing")
+    return v1 + (v2 - v1) * i1 / (i1 - i2)
 
 
 def worst_difference(pairs):

@@ -22,9 +22,15 @@ CLAMP_RL = 12e3
 PRESET_STEP = 0.010
 AGREE = 0.004
 ROUNDS = (1000, 3000)
-# a point in regulation whose VRECT moves more than this over its last 300
-# cycles runs again from where VRECT heads
-VRECT_MOVING = 0.002
+# a point in regulation: VRECT held at the model's level and this much
+# above, with the carrier on, for this many cycles, the mean current into
+# the hold read over the second half
+BALANCE_STEP = 0.05
+BALANCE_CYCLES = 200
+# then held where the line through the last two crosses zero, at most
+# BALANCE_ROUNDS times, until the hold's mean current is within BALANCE_TOL
+BALANCE_ROUNDS = 3
+BALANCE_TOL = 0.5e-6
 # a point at the clamp starts from a preset with VRECT this near the
 # clamp's level (a preset of the limiter's hand-over node above VRECT can
 # hold VRECT 0.12 V under it for longer than the run)
@@ -172,19 +178,22 @@ def preset_run(runner, name, where, params, hint, held=None):
 
 
 def transistor_point(runner, pav, label, rl, expect, fits):
-    """VOUT of the transistor chain at one grid point: at the clamp, or
-    below it with VOUT in regulation, from one preset; below regulation
-    from two presets, a feed that puts VOUT 10 mV above and one 10 mV below
-    the model's, until they agree."""
+    """VOUT of the transistor chain at one grid point: at the clamp from
+    one preset; below it with VOUT in regulation, with VRECT held where the
+    mean current into the hold is zero; below regulation from two presets,
+    a feed that puts VOUT 10 mV above and one 10 mV below the model's,
+    until they agree."""
     rect, ref, ldo, lim = fits
     arf = f"{fit.amplitude(pav):.6g}"
     vrect_m, vout_m = expect["vrect"], expect["vout"]
     clamp = lim["kclamp"] * ref["vmid"]
-    if vrect_m > clamp - 0.03:
+    where = f"{pav:+g} dBm {label}"
+
+    def at_clamp():
         ipre = fit.rectifier_current(rect, pav, clamp)
-        figs = preset_run(runner, f"tr_{pav:+g}_{label}", f"{pav:+g} dBm {label}",
+        figs = preset_run(runner, f"tr_{pav:+g}_{label}", where,
                           {"arf": arf, "rl": rl, "ipre": f"{ipre:.6g}", "pvr": f"{clamp:.4g}", "ncyc": 300,
-                           "vtol": CLAMP_TOL},
+                           "vtol": CLAMP_TOL, "hold": 0},
                           ".nodeset v(vrect)={pvr} v(vout)=1.2")
         rows = fit.series(figs, "vout", "vrect", "rdy")
         note = "at the clamp, 300 cycles"
@@ -192,34 +201,51 @@ def transistor_point(runner, pav, label, rl, expect, fits):
             # the limiter's shunt still sinks the feed below its level
             note = f"clamp expected, VRECT {clamp - rows[-1]['vrect']:.3f} V below it after 300 cycles"
         return {"vout": rows[-1]["vout"], "vrect": rows[-1]["vrect"], "note": note}
+
+    if vrect_m > clamp - 0.03:
+        return at_clamp()
     iq = fit.supply_current(ref, ldo, lim, vrect_m, vout_m)
     if vout_m > 0.99 * ldo["gain"] * ref["vmid"]:
-        # in regulation: VOUT does not hang on the state, one preset
-        params = {"arf": arf, "rl": rl, "ipre": f"{vout_m / rl + iq:.6g}", "pvr": f"{vrect_m:.4g}",
-                  "ncyc": ROUNDS[0], "vtol": 1}
-        hold = [".ic v(vrect)={pvr}", f".nodeset v(vout)={vout_m:.4f}"]
-        figs = runner.run(f"tr_{pav:+g}_{label}", "chain_point", params, lines=hold)
-        started(figs, f"{pav:+g} dBm {label}")
-        rows = fit.series(figs, "vout", "vrect", "rdy")
-        note = f"in regulation, one preset, {ROUNDS[0]} cycles"
-        if abs(rows[-1]["vrect"] - rows[-4]["vrect"]) > VRECT_MOVING:
-            # VRECT still heading away from the model's: the LDO's slow loop
-            # lets VOUT follow it, so the preset is set again where it heads
-            pvr = fit.heading([r["vrect"] for r in rows])
-            print(f"# {pav:+g} dBm {label}: VRECT {rows[-4]['vrect']:.4f} to {rows[-1]['vrect']:.4f} V "
-                  f"over the last 300 cycles; preset again at {pvr:.4f} V", flush=True)
-            figs = runner.run(f"tr_{pav:+g}_{label}_again", "chain_point", dict(params, pvr=f"{pvr:.4g}"),
-                              lines=hold)
-            started(figs, f"{pav:+g} dBm {label}")
-            rows = fit.series(figs, "vout", "vrect", "rdy")
-            note = f"in regulation, preset again at VRECT {pvr:.3f} V, {ROUNDS[0]} cycles"
+        # In regulation VRECT sits where the rectifier's current, falling
+        # slowly with VRECT, meets the macro's, nearly flat: a few uA move
+        # it by tens of mV, and a free-running point takes microseconds to
+        # get there while VOUT follows VRECT through the slow loops. So the
+        # chain runs with the carrier on and VRECT held: at two levels, then
+        # where the mean current into the hold is zero, the transistors' own
+        # level; VOUT is read there.
+        params = {"arf": arf, "rl": rl, "ipre": f"{vout_m / rl + iq:.6g}", "ncyc": BALANCE_CYCLES,
+                  "vtol": 1, "hold": 1}
+
+        def held(v):
+            figs = runner.run(f"tr_{pav:+g}_{label}_hold_{v:.4f}", "chain_point", dict(params, pvr=f"{v:.4f}"),
+                              lines=[f".nodeset v(vout)={vout_m:.4f}"])
+            started(figs, where)
+            return figs
+        levels = [vrect_m, vrect_m + BALANCE_STEP]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            runs = list(pool.map(held, levels))
+        for _ in range(BALANCE_ROUNDS):
+            vbal = fit.balance(levels[-2], runs[-2]["ihold"], levels[-1], runs[-1]["ihold"])
+            print(f"# {where}: {runs[-2]['ihold'] * 1e6:+.2f} and {runs[-1]['ihold'] * 1e6:+.2f} uA into VRECT "
+                  f"held at {levels[-2]:.4f} and {levels[-1]:.4f} V: balance at {vbal:.4f} V", flush=True)
+            if vbal >= clamp:
+                return at_clamp()
+            levels.append(vbal)
+            runs.append(held(vbal))
+            if abs(runs[-1]["ihold"]) <= BALANCE_TOL:
+                break
+        rows = fit.series(runs[-1], "vout", "vrect", "rdy")
+        note = (f"in regulation, VRECT held at the transistors' balance {levels[-1]:.4f} V "
+                f"({runs[-1]['ihold'] * 1e6:+.2f} uA), {BALANCE_CYCLES} cycles")
+        if abs(runs[-1]["ihold"]) > BALANCE_TOL:
+            note += f"; the hold's current still above {BALANCE_TOL * 1e6:g} uA"
         return {"vout": rows[-1]["vout"], "vrect": rows[-1]["vrect"], "note": note}
     for ncyc in ROUNDS:
         def one(sign, ncyc=ncyc):
             vo = vout_m + sign * PRESET_STEP
             name = f"tr_{pav:+g}_{label}_{'hi' if sign > 0 else 'lo'}_{ncyc}"
             params = {"ipre": f"{vo / rl + iq:.6g}", "pvr": f"{vrect_m:.4g}", "arf": arf, "rl": rl, "ncyc": ncyc,
-                      "vtol": 1}
+                      "vtol": 1, "hold": 0}
             figs = preset_run(runner, name, f"{pav:+g} dBm {label}", params,
                               f".nodeset v(vrect)={{pvr}} v(vout)={vo:.4f}",
                               f"{vrect_m + sign * PRESET_STEP:.4g}")

@@ -334,7 +334,8 @@ class FakeChain:
         preset = (ipre - 20e-6) * rl
         self.calls.append((name, ncyc, preset))
         self.held = getattr(self, "held", []) + [(float(params["pvr"]), tuple(lines))]
-        figs = {"preset_found": self.found, "preset_vout": preset, "preset_vrect": 1.1}
+        figs = {"preset_found": self.found, "preset_vout": preset, "preset_vrect": 1.1,
+                "ihold": 2e-4 * (getattr(self, "vbal", 1.1) - float(params["pvr"]))}
         for k in range(ncyc // 100):
             v = self.true + (preset - self.true) * math.exp(-(k + 1) * 100 / self.tau)
             figs.update({f"vout_{k}": v, f"vrect_{k}": 1.1, f"rdy_{k}": 1.1})
@@ -374,13 +375,47 @@ def test_point_from_an_unstarted_preset_fails():
         run_model.transistor_point(chain, -3.0, "300u", 4e3, {"vout": 0.606, "vrect": 1.08}, grid_fits())
 
 
-def test_point_in_regulation_runs_one_preset():
+def test_point_in_regulation_is_read_at_the_transistors_balance():
     from model import run_model
     chain = FakeChain(true=1.2, tau=300)
-    out = run_model.transistor_point(chain, -3.0, "100u", 12e3, {"vout": 1.2, "vrect": 1.747}, grid_fits())
-    assert [(n, p) for p, n in [(c[2], c[1]) for c in chain.calls]] == [(1000, pytest.approx(1.2))]
-    assert chain.held[0][1][0] == ".ic v(vrect)={pvr}"
-    assert out["vout"] == pytest.approx(1.2, abs=1e-3)
+    chain.vbal = 1.737
+    out = run_model.transistor_point(chain, -3.0, "100u", 12e3, {"vout": 1.2, "vrect": 1.700}, grid_fits())
+    # VRECT held at the model's level and 50 mV above, then at the balance
+    # of their currents, where the hold's current is zero
+    assert [n for _, n, _ in chain.calls] == [run_model.BALANCE_CYCLES] * 3
+    assert sorted(p for p, _ in chain.held[:2]) == [pytest.approx(1.700), pytest.approx(1.750)]
+    assert chain.held[2][0] == pytest.approx(1.737, abs=1e-4)
+    assert "1.7370" in out["note"] and out["vout"] == pytest.approx(1.2, abs=2e-3)
+
+
+@pytest.mark.parametrize("bend, settles", [(5e-4, True), (5e-3, False)])
+def test_point_in_regulation_refines_a_curved_balance(bend, settles):
+    from model import run_model
+
+    class Curved(FakeChain):
+        def run(self, name, bench, params, model=False, lines=()):
+            figs = super().run(name, bench, params, model, lines)
+            d = 1.74 - float(params["pvr"])
+            figs["ihold"] = 1e-4 * d + bend * d * abs(d)
+            return figs
+    chain = Curved(true=1.2, tau=300)
+    out = run_model.transistor_point(chain, -3.0, "100u", 12e3, {"vout": 1.2, "vrect": 1.60}, grid_fits())
+    assert len(chain.calls) <= 2 + run_model.BALANCE_ROUNDS
+    if settles:
+        assert chain.held[-1][0] == pytest.approx(1.74, abs=5e-3) and "still above" not in out["note"]
+    else:
+        # not within the hold's tolerance after the rounds: said so
+        assert "still above" in out["note"]
+
+
+def test_point_in_regulation_that_balances_above_the_clamp_runs_there():
+    from model import run_model
+    fits = grid_fits()
+    chain = FakeChain(true=1.2, tau=30)
+    chain.vbal = 1.95
+    out = run_model.transistor_point(chain, -3.0, "100u", 12e3, {"vout": 1.2, "vrect": 1.700}, fits)
+    assert chain.held[2][0] == pytest.approx(fits[3]["kclamp"] * fits[1]["vmid"], abs=1e-3)
+    assert chain.calls[2][1] == 300 and "clamp" in out["note"]
 
 
 def test_point_whose_feed_preset_falls_is_held_in_vrect():
@@ -399,46 +434,19 @@ def test_point_whose_feed_preset_falls_is_held_in_vrect():
     assert out["vout"] == pytest.approx(0.612, abs=2e-3)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_heading_known_answer_either_way(sign):
-    # 1.74 V approached by 0.8 a block from either side
-    values = [1.74 - sign * 0.01 * 0.8 ** k for k in range(10)]
-    assert fit.heading(values) == pytest.approx(1.74, abs=1e-9)
-    # steps that do not shrink: the last value
-    assert fit.heading([1.70, 1.71, 1.72]) == pytest.approx(1.72)
-    assert fit.heading([1.70, 1.71, 1.705]) == pytest.approx(1.705)
+def test_balance_known_answer_in_either_order():
+    # +3 uA at 1.70 V, -2 uA at 1.75 V: zero at 1.73 V
+    assert fit.balance(1.70, 3e-6, 1.75, -2e-6) == pytest.approx(1.73)
+    assert fit.balance(1.75, -2e-6, 1.70, 3e-6) == pytest.approx(1.73)
+    # both of one sign: on the line beyond them
+    assert fit.balance(1.70, 4e-6, 1.75, 2e-6) == pytest.approx(1.80)
 
 
-@pytest.mark.parametrize("values", [[1.7, 1.71], [1.7, float("nan"), 1.72], [1.7, "1.71", 1.72]])
-def test_heading_short_or_garbled_fails(values):
+@pytest.mark.parametrize("args", [(1.7, 1e-6, 1.75, 1e-6), (1.7, 1e-6, 1.7, -1e-6), (1.7, float("nan"), 1.75, 0.0),
+                                  (1.7, "1e-6", 1.75, 0.0)])
+def test_balance_without_a_crossing_or_garbled_fails(args):
     with pytest.raises(fit.FitError):
-        fit.heading(values)
-
-
-class DriftingChain(FakeChain):
-    """VOUT settled, VRECT heading from the held preset to `vend`."""
-    def __init__(self, vend, **kw):
-        super().__init__(**kw)
-        self.vend = vend
-
-    def run(self, name, bench, params, model=False, lines=()):
-        figs = super().run(name, bench, params, model, lines)
-        pvr = float(params["pvr"])
-        for k in range(int(params["ncyc"]) // 100):
-            figs[f"vrect_{k}"] = self.vend + (pvr - self.vend) * 0.8 ** (k + 1)
-        return figs
-
-
-def test_point_in_regulation_runs_again_where_vrect_heads():
-    from model import run_model
-    chain = DriftingChain(vend=1.737, true=1.2, tau=300)
-    out = run_model.transistor_point(chain, 0.0, "300u", 4e3, {"vout": 1.19, "vrect": 1.700}, grid_fits())
-    assert [p for p, _ in chain.held] == [pytest.approx(1.700), pytest.approx(1.737, abs=5e-4)]
-    assert "preset again" in out["note"]
-    # a VRECT already settled runs once
-    chain = DriftingChain(vend=1.7001, true=1.2, tau=300)
-    run_model.transistor_point(chain, 0.0, "300u", 4e3, {"vout": 1.19, "vrect": 1.700}, grid_fits())
-    assert len(chain.held) == 1
+        fit.balance(*args)
 
 
 def test_clamp_point_asks_for_a_preset_at_its_level():

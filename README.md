@@ -241,13 +241,19 @@ the model benches the fitted cards:
 | clamp_fit | the macro fed from zero by 0.5 mA, then 1 and 2 mA | VRECT, VOUT, VREF and RDY at the end of each level |
 | onset_point | the macro (transistors or model) from zero, fed by `isrc`, 100 uA + 100 pF, 200 us | turn-on (VOUT first within 2 % of 1.20 V), RDY, VREF's half and 98 % times, VRECT's stall, crossings of 0.9-1.6 V, coarse level, its drop at RDY and the hand-over's half time |
 | model_point | the model from zero at `pav` (dBm) and `rl`, 400 us | VOUT, VRECT and RDY over 390-400 us |
-| chain_point | the transistor chain at `arf` and `rl`, preset by a feed `ipre` with VRECT hinted at `pvr`, `ncyc` cycles | the preset, and VOUT, VRECT and RDY for each block of 100 cycles |
+| chain_point | the transistor chain at `arf` and `rl`, preset by a feed `ipre` with VRECT hinted at `pvr` (the preset within `vtol` of it), or with VRECT held at `pvr` where `hold` is 1; `ncyc` cycles | the preset, VOUT, VRECT and RDY for each block of 100 cycles, and the mean current into the hold over the second half |
 
 The comparison runs the model and the transistor chain at -3, 0 and +3 dBm
 with 10, 100 and 300 uA (12 kOhm for 100 uA), the code chosen at typical.
-A point the model puts at the clamp runs 300 cycles from one preset, and a
-point below the clamp with VOUT in regulation 1000 cycles from one preset
-(VRECT held at the model's level for the operating point). A point below
+A point the model puts at the clamp runs 300 cycles from one preset with
+VRECT within 10 mV of the clamp's level. A point below the clamp with VOUT
+in regulation runs with the carrier on and VRECT held, 200 cycles: at the
+model's VRECT and 50 mV above, then, up to three times, where the line
+through the last two mean currents into the hold crosses zero; VOUT is read
+at the last, the transistors' own VRECT (a point that balances above the
+clamp runs as a clamp point). The hold takes the ripple off VRECT; 4 mV
+peak to peak at 1.83 GHz on a held VRECT moved VOUT by under 0.1 mV (ff_hot,
+0 dBm, 300 uA). A point below
 regulation runs from a preset feed that puts VOUT 10 mV above the model's
 and one 10 mV below, 1000 cycles, and again for 3000 if the two end more
 than 4 mV apart; a point whose presets still disagree fails (the figure reads 1000 mV). The bench prints `vout_err_mv` (locked row `model`,

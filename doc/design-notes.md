@@ -552,6 +552,23 @@ lim_loop, three corners, no mismatch):
   onset at ss_cold, 0 dBm and 300 uA fail to converge (the LDO's load pulls
   VRECT across the hysteresis, which then switches regeneratively). Taken
   out again; the model's reference starts and stops at one level.
+- **The model bench failed at ss_cold, +3 dBm and 300 uA (CI on c5934a2).**
+  The clamp point's feed preset, with VOUT hinted at 1.2 V, was not the
+  started state at any preset of the hand-over node, and the bench fails
+  such a point. Fix: as below regulation, the point then runs with VRECT
+  held at the clamp level (VOUT 1.1997 V against the model's 1.2004 V in
+  a dev run at ss_cold).
+- **Three clamp points at ss_cold sat 0.12 V under the clamp.** At +3 dBm
+  and 100 uA, 0 dBm and 10 uA, and -3 dBm and 10 uA the accepted preset
+  had VRECT 1.729 V with RDY high: the limiter's hand-over node, preset at
+  the clamp level above VRECT, kept the shunt sinking the feed there, and
+  VRECT did not move in 300 cycles. Holding VRECT at the level instead
+  overshot it to 1.879 V once the carrier came on (the shunt then carried
+  none of the feed), and VOUT rose 27 mV with it. Fix: a clamp point's
+  preset must have VRECT within 10 mV of the level; the hand-over node's
+  preset at 0.9 of it gives that at ss_cold, and the three points read
+  0.5-1.6 mV from the model (dev run of the bench's procedure at ss_cold
+  against an earlier dev fit of the model).
 - **The model misses the transistors at ff_hot, 0 dBm and 300 uA.** Below
   the clamp with the carrier on, the transistors' VOUT climbs with VRECT
   from 1.190 to 1.213 V over 1000 cycles (VRECT 1.70 to 1.73 V), above the
