@@ -4,7 +4,7 @@
 module nh_reference(vrect, vref, rdy, t4, t3, t2, t1, t0, vss);
   inout vrect, vref, rdy, t4, t3, t2, t1, t0, vss;
   electrical vrect, vref, rdy, t4, t3, t2, t1, t0, vss;
-  electrical ar, st, rd;
+  electrical ar, st, rd, hr;
 
   // VREF at code 16, tfit, 1.6 V
   parameter real vmid = 0.6 from (0:inf);
@@ -22,6 +22,7 @@ module nh_reference(vrect, vref, rdy, t4, t3, t2, t1, t0, vss);
   // headroom
   parameter real vhead = 0.9;
   parameter real whead = 0.03 from (0:inf);
+  parameter real thead = 0.1e-6 from (0:inf);
   // start-up, RDY
   parameter real vstart = 1.2;
   parameter real tarm = 1e-6 from (0:inf);
@@ -48,7 +49,11 @@ module nh_reference(vrect, vref, rdy, t4, t3, t2, t1, t0, vss);
     // VREF, started
     dt = $temperature - 273.15 - tfit;
     vdc = (vmid + code_shift) * (1.0 + tc1 * dt + tc2 * dt * dt) + kline * (V(vrect, vss) - 1.6);
-    vdc = vdc * step(V(vrect, vss) - vhead, whead);
+    // headroom, through a lag: VREF must not follow VRECT at once where
+    // kclamp VREF would climb faster than VRECT (the fine shunt then folds)
+    I(hr) <+ V(hr) - step(V(vrect, vss) - vhead, whead);
+    I(hr) <+ thead * ddt(V(hr));
+    vdc = vdc * V(hr);
 
     // start-up and RDY
     on = step(V(vrect, vss) - vstart, 0.02);

@@ -34,7 +34,7 @@ BALANCE_TOL = 0.5e-6
 # a point at the clamp starts from a preset with VRECT this near the
 # clamp's level (a preset of the limiter's hand-over node above VRECT can
 # hold VRECT 0.12 V under it for longer than the run)
-CLAMP_TOL = 0.01
+CLAMP_TOL = 0.03
 WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -191,15 +191,25 @@ def transistor_point(runner, pav, label, rl, expect, fits):
 
     def at_clamp():
         ipre = fit.rectifier_current(rect, pav, clamp)
-        figs = preset_run(runner, f"tr_{pav:+g}_{label}", where,
-                          {"arf": arf, "rl": rl, "ipre": f"{ipre:.6g}", "pvr": f"{clamp:.4g}", "ncyc": 300,
-                           "vtol": CLAMP_TOL, "hold": 0},
-                          ".nodeset v(vrect)={pvr} v(vout)=1.2")
-        rows = fit.series(figs, "vout", "vrect", "rdy")
-        note = "at the clamp, 300 cycles"
-        if rows[-1]["vrect"] < clamp - 0.03:
-            # the limiter's shunt still sinks the feed below its level
-            note = f"clamp expected, VRECT {clamp - rows[-1]['vrect']:.3f} V below it after 300 cycles"
+        params = {"arf": arf, "rl": rl, "ipre": f"{ipre:.6g}", "pvr": f"{clamp:.4g}", "ncyc": 300,
+                  "vtol": CLAMP_TOL, "hold": 0}
+        figs = runner.run(f"tr_{pav:+g}_{label}", "chain_point", params, lines=[".nodeset v(vrect)={pvr} v(vout)=1.2"])
+        if figs.get("preset_found") == 1:
+            rows = fit.series(figs, "vout", "vrect", "rdy")
+            note = "at the clamp, 300 cycles"
+            if rows[-1]["vrect"] < clamp - 0.03:
+                # the limiter's shunt still sinks the feed below its level
+                note = f"clamp expected, VRECT {clamp - rows[-1]['vrect']:.3f} V below it after 300 cycles"
+        else:
+            # released from a held VRECT the shunt carries none of the feed,
+            # and VRECT swings; so VRECT stays held at the level
+            print(f"# {where}: the feed's preset is not started; VRECT held at the clamp's level instead",
+                  flush=True)
+            figs = runner.run(f"tr_{pav:+g}_{label}_held", "chain_hold", dict(params, vtol=1, hold=1),
+                              lines=[".nodeset v(vout)=1.2"])
+            started(figs, where)
+            rows = fit.series(figs, "vout", "vrect", "rdy")
+            note = "VRECT held at the clamp's level, 300 cycles"
         return {"vout": rows[-1]["vout"], "vrect": rows[-1]["vrect"], "note": note}
 
     if vrect_m > clamp - 0.03:
@@ -217,7 +227,7 @@ def transistor_point(runner, pav, label, rl, expect, fits):
                   "vtol": 1, "hold": 1}
 
         def held(v):
-            figs = runner.run(f"tr_{pav:+g}_{label}_hold_{v:.4f}", "chain_point", dict(params, pvr=f"{v:.4f}"),
+            figs = runner.run(f"tr_{pav:+g}_{label}_hold_{v:.4f}", "chain_hold", dict(params, pvr=f"{v:.4f}"),
                               lines=[f".nodeset v(vout)={vout_m:.4f}"])
             started(figs, where)
             return figs

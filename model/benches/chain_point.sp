@@ -18,15 +18,14 @@ RLOAD VOUT 0 {rl}
 XF VOUT T4 T3 T2 T1 T0 0 fuses code={code_typ}
 * the preset feed, for the DC solution only
 IPRE 0 VRECT PWL(0 {ipre} 1n 0)
-* VRECT held at pvr where hold is 1, open otherwise
-VHOLD VH 0 {pvr}
-RHOLD VH VRECT {hold > 0.5 ? 0.01 : 1e12}
+* with hold 1, chain_hold.sp holds VRECT at pvr
+.csparam hold_c={hold}
 .ic v(xdut.xrect.s1)={fs1*pvr} v(xdut.xrect.s2)={fs2*pvr}
 .param frg=1
 .ic v(xdut.xbg.x1.xsu.d)=0.24 v(xdut.xbg.x1.xsu.cd)={0.9*pvr} v(xdut.xlim.x1.rg)={frg*pvr}
 .nodeset v(xdut.xbg.x1.va)=0.7 v(xdut.xbg.vb)=0.7 v(xdut.xbg.x1.vc)=0.65 v(xdut.xbg.pg)={pvr-0.9}
 + v(xdut.vref)=0.6
-.save v(vout) v(vrect) v(xdut.rdy) v(xdut.vref) vhold#branch
+.save v(vout) v(vrect) v(xdut.rdy) v(xdut.vref)
 .control
 * RG's preset at fractions of pvr until the DC solution is the started
 * state (RDY high, VREF 0.3-0.65 V, VRECT within vtol of pvr)
@@ -53,10 +52,12 @@ let pvo = v(vout)[0]
 echo "preset_vrect = $&pv"
 echo "preset_vout = $&pvo"
 * the mean current into the hold over the second half
-let h0 = ncyc / 2 * tp
-let h1 = ncyc * tp
-meas tran ih avg vhold#branch from=$&h0 to=$&h1
-echo "ihold = $&ih"
+if hold_c gt 0.5
+  let h0 = ncyc / 2 * tp
+  let h1 = ncyc * tp
+  meas tran ih avg vhold#branch from=$&h0 to=$&h1
+  echo "ihold = $&ih"
+end
 * means over each block of 100 cycles
 let k = 0
 while k < ncyc / 100

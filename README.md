@@ -241,7 +241,8 @@ the model benches the fitted cards:
 | clamp_fit | the macro fed from zero by 0.5 mA, then 1 and 2 mA | VRECT, VOUT, VREF and RDY at the end of each level |
 | onset_point | the macro (transistors or model) from zero, fed by `isrc`, 100 uA + 100 pF, 200 us | turn-on (VOUT first within 2 % of 1.20 V), RDY, VREF's half and 98 % times, VRECT's stall, crossings of 0.9-1.6 V, coarse level, its drop at RDY and the hand-over's half time |
 | model_point | the model from zero at `pav` (dBm) and `rl`, 400 us | VOUT, VRECT and RDY over 390-400 us |
-| chain_point | the transistor chain at `arf` and `rl`, preset by a feed `ipre` with VRECT hinted at `pvr` (the preset within `vtol` of it), or with VRECT held at `pvr` where `hold` is 1; `ncyc` cycles | the preset, VOUT, VRECT and RDY for each block of 100 cycles, and the mean current into the hold over the second half |
+| chain_point | the transistor chain at `arf` and `rl`, preset by a feed `ipre` with VRECT hinted at `pvr` (the preset within `vtol` of it), `ncyc` cycles | the preset, and VOUT, VRECT and RDY for each block of 100 cycles |
+| chain_hold | chain_point with VRECT held at `pvr` (`hold` 1) | as chain_point, and the mean current into the hold over the second half |
 
 The comparison runs the model and the transistor chain at -3, 0 and +3 dBm
 with 10, 100 and 300 uA (12 kOhm for 100 uA), the code chosen at typical.
