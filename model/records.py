@@ -120,6 +120,18 @@ def regulation_edge(points, target=TARGET, band_pct=BAND_PCT):
     return edge
 
 
+def edge_of(rows):
+    """regulation_edge over a load's rows, failed model points left out;
+    'unknown' where a failed point lies at or above the edge, 'none' where
+    the highest power is out of the band."""
+    edge = regulation_edge([(r["pav"], r["vout"]) for r in rows if r["vout"] is not None])
+    if edge is None:
+        return "none"
+    if any(r["vout"] is None and float(r["pav"]) >= edge for r in rows):
+        return "unknown (a failed point at or above it)"
+    return edge
+
+
 # ---- one corner -------------------------------------------------------------
 
 def corner_run():
@@ -133,15 +145,20 @@ def corner_run():
     rect, ref, ldo, lim, _ = fit_all(runner)
     fits = (rect, ref, ldo, lim)
 
-    # model: VOUT over power and load
-    jobs = [((p, label), lambda p=p, rl=rl, label=label:
-             runner.run(f"vout_{p:+g}_{label}", "model_point", {"pav": p, "rl": rl}, model=True))
-            for p in POWERS for label, rl in LOADS]
-    vout = parallel(jobs)
-    for key, figs in vout.items():
+    # model: VOUT over power and load; a model run that fails is recorded
+    # as failed, and fails the run once the rest is written
+    def point(p, rl, label):
+        try:
+            figs = runner.run(f"vout_{p:+g}_{label}", "model_point", {"pav": p, "rl": rl}, model=True)
+        except SimError as exc:
+            return {"vout": None, "vrect": None, "rdy": None, "failed": str(exc)[:200]}
         for name in ("vout", "vrect", "rdy"):
             if name not in figs:
-                raise RecordError(f"model point {key}: no {name}")
+                raise RecordError(f"model point {p:+g} dBm {label}: no {name}")
+        return figs
+
+    vout = parallel([((p, label), lambda p=p, rl=rl, label=label: point(p, rl, label))
+                     for p in POWERS for label, rl in LOADS])
     print("# model VOUT sweep done", flush=True)
 
     # model: turn-on from carrier onset
@@ -149,7 +166,11 @@ def corner_run():
 
     def onset(p):
         name = f"turn_on_{p:+g}"
-        figs = runner.run(name, TURN_ON_DECK, {"pav": p, "rl": rl}, model=True)
+        try:
+            figs = runner.run(name, TURN_ON_DECK, {"pav": p, "rl": rl}, model=True)
+        except SimError as exc:
+            return {"first_us": None, "settled_us": None, "rdy_us": None, "vout_end": None, "vrect_end": None,
+                    "failed": str(exc)[:200]}
         wave = read_wrdata(os.path.join(work, "runs", name, "turn_on.txt"), ("vout", "vrect", "rdy"))
         if wave["time"][-1] < TURN_ON_STOP * (1 - 1e-6):
             raise RecordError(f"{name}: the run ends at {wave['time'][-1]!r} s")
@@ -181,9 +202,15 @@ def corner_run():
     for label, _ in LOADS:
         for p in POWERS:
             m = vout[(p, label)]
+            if m["vout"] is None:
+                print(f"# {p:+g} dBm, {label}A: the model run failed ({m['failed']})")
+                continue
             print(f"# {p:+g} dBm, {label}A: VOUT {m['vout']:.4f} V, VRECT {m['vrect']:.3f} V, RDY {m['rdy']:.2f} V")
     for p in POWERS:
         t = turn[p]
+        if t.get("failed"):
+            print(f"# {p:+g} dBm, 100uA: the model's onset failed ({t['failed']})")
+            continue
         words = "never within 2 %" if t["first_us"] is None else f"first within 2 % at {t['first_us']:.2f} us"
         if t["first_us"] is not None:
             words += ", stays from " + ("-" if t["settled_us"] is None else f"{t['settled_us']:.2f} us")
@@ -193,15 +220,18 @@ def corner_run():
     for p, t in trans.items():
         m = vout[(p, TURN_ON_LOAD[0])]
         if t["vout"] is None:
-            failed.append(p)
+            failed.append(f"transistors at {p:+g} dBm")
             print(f"# transistors {p:+g} dBm, 100uA: failed ({t['note']})")
+        elif m["vout"] is None:
+            print(f"# transistors {p:+g} dBm, 100uA: VOUT {t['vout']:.4f} V ({t['note']}), model failed")
         else:
             print(f"# transistors {p:+g} dBm, 100uA: VOUT {t['vout']:.4f} V ({t['note']}), "
                   f"model {m['vout']:.4f} V, difference {(m['vout'] - t['vout']) * 1e3:+.1f} mV")
     for label, _ in LOADS:
-        edge = regulation_edge([(p, vout[(p, label)]["vout"]) for p in POWERS])
-        print(f"reg_edge_dbm_{label} = {edge:g}" if edge is not None
-              else f"# {label}A: VOUT is out of its 2 % band at {POWERS[-1]:+g} dBm")
+        edge = edge_of([dict(vout[(p, label)], pav=p) for p in POWERS])
+        print(f"reg_edge_dbm_{label} = {edge:g}" if isinstance(edge, float) else f"# {label}A: edge {edge}")
+    failed += [f"model at {p:+g} dBm, {label}A" for p in POWERS for label, _ in LOADS if vout[(p, label)]["vout"] is None]
+    failed += [f"model onset at {p:+g} dBm" for p in POWERS if turn[p].get("failed")]
     on0 = turn[0.0]["first_us"]
     print(f"turn_on_0dbm_us = {on0:.4f}" if on0 is not None else "# 0 dBm, 100uA: VOUT never within 2 %")
     record = {
@@ -214,7 +244,7 @@ def corner_run():
     with open(os.path.join(work, RESULT), "w") as f:
         json.dump(record, f, indent=1)
     if failed:
-        raise RecordError("transistor points failed at " + ", ".join(f"{p:+g}" for p in failed) + " dBm")
+        raise RecordError("failed: " + ", ".join(failed))
 
 
 # ---- gathering ---------------------------------------------------------------
@@ -260,6 +290,10 @@ def problems(records, missing):
     out += [f"no record at {c}" for c in CORNERS if c not in records]
     out += [f"transistor point {c} {r['pav']:+g} dBm: {r['note']}" for c in CORNERS if c in records
             for r in records[c]["transistors"] if r["vout"] is None]
+    out += [f"model point {c} {r['pav']:+g} dBm {label}A: {r['failed']}" for c in CORNERS if c in records
+            for label, _ in LOADS for r in records[c]["vout"][label] if r["vout"] is None]
+    out += [f"model onset {c} {r['pav']:+g} dBm: {r['failed']}" for c in CORNERS if c in records
+            for r in records[c]["turn_on"] if r.get("failed")]
     return out
 
 
@@ -271,7 +305,10 @@ def check(record):
             got = [float(r["pav"]) for r in record["vout"][label]]
             if got != list(POWERS):
                 raise RecordError(f"{corner} {label}A: powers {got}")
-            _finite([r["vout"] for r in record["vout"][label]], f"{corner} {label}A VOUT")
+            for r in record["vout"][label]:
+                if r["vout"] is None and not r.get("failed"):
+                    raise RecordError(f"{corner} {label}A: a model point failed without a reason")
+            _finite([r["vout"] for r in record["vout"][label] if r["vout"] is not None], f"{corner} {label}A VOUT")
         if [float(r["pav"]) for r in record["turn_on"]] != list(POWERS):
             raise RecordError(f"{corner}: turn-on powers")
         for r in record["turn_on"]:
@@ -302,7 +339,8 @@ def table(records):
     for k, p in enumerate(POWERS):
         cells = []
         for c in corners:
-            cells.append(" / ".join(_volts(records[c]["vout"][label][k]["vout"]) for label, _ in LOADS))
+            cells.append(" / ".join("failed" if records[c]["vout"][label][k]["vout"] is None
+                                    else _volts(records[c]["vout"][label][k]["vout"]) for label, _ in LOADS))
         lines.append(f"| {p:+g} | " + " | ".join(cells) + " |")
     lines += ["", "| Power (dBm) | " + " | ".join(f"{c} turn-on (us), stays from (us)" for c in corners) + " |",
               "|---" * (len(corners) + 1) + "|"]
@@ -310,7 +348,9 @@ def table(records):
         cells = []
         for c in corners:
             r = records[c]["turn_on"][k]
-            if r["first_us"] is None:
+            if r.get("failed"):
+                cells.append("model failed")
+            elif r["first_us"] is None:
                 cells.append("not within 2 %")
             else:
                 cells.append(f"{r['first_us']:.2f}, " + ("left the band" if r["settled_us"] is None
@@ -322,8 +362,10 @@ def table(records):
                   "|---|---|---|---|---|---|"]
         for c, r in trans:
             m = next(x for x in records[c]["vout"][TURN_ON_LOAD[0]] if float(x["pav"]) == float(r["pav"]))
-            if r["vout"] is None:
-                lines.append(f"| {c} | {r['pav']:+g} | {m['vout']:.4f} | none | none | {r['note'][:160]} |")
+            if r["vout"] is None or m["vout"] is None:
+                model = "failed" if m["vout"] is None else f"{m['vout']:.4f}"
+                trans_v = "none" if r["vout"] is None else f"{r['vout']:.4f}"
+                lines.append(f"| {c} | {r['pav']:+g} | {model} | {trans_v} | none | {r['note'][:160]} |")
             else:
                 lines.append(f"| {c} | {r['pav']:+g} | {m['vout']:.4f} | {r['vout']:.4f} | "
                              f"{(m['vout'] - r['vout']) * 1e3:+.1f} | {r['note']} |")
@@ -332,8 +374,8 @@ def table(records):
     for c in corners:
         cells = []
         for label, _ in LOADS:
-            e = regulation_edge([(r["pav"], r["vout"]) for r in records[c]["vout"][label]])
-            cells.append("none" if e is None else f"{e:+g}")
+            e = edge_of(records[c]["vout"][label])
+            cells.append(f"{e:+g}" if isinstance(e, float) else e)
         edges.append(f"| {c} | " + " | ".join(cells) + " |")
     return "\n".join(lines + edges) + "\n"
 
@@ -348,7 +390,7 @@ def plots(records, out_dir):
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=80)
     for c in [c for c in CORNERS if c in records]:
         for label, _ in LOADS:
-            rows = records[c]["vout"][label]
+            rows = [r for r in records[c]["vout"][label] if r["vout"] is not None]
             ax.plot([r["pav"] for r in rows], [r["vout"] for r in rows], styles[c] + ".", color=colours[label],
                     lw=1.2, ms=4, label=f"{c}, {label}A")
         trans = [r for r in records[c]["transistors"] if r["vout"] is not None]

@@ -409,3 +409,27 @@ def test_batch_with_a_bad_card_fails(osdi, tmp_path):
                         str(tmp_path / "job.json"), str(tmp_path / "out.json")], capture_output=True, text=True)
     assert r.returncode != 0
     assert not (tmp_path / "out.json").exists()
+
+
+def test_gather_failed_model_points_are_listed_and_shown():
+    rec = record("tt")
+    low = rec["vout"]["100u"]
+    for r in low:
+        r["vout"] = 1.2 if r["pav"] >= -4 else 0.3
+    low[4] = {"pav": -6.0, "vout": None, "vrect": None, "rdy": None, "failed": "timestep too small"}
+    rec["turn_on"][4] = {"pav": -6.0, "first_us": None, "settled_us": None, "rdy_us": None, "failed": "timestep"}
+    records.check(rec)
+    recs = {"tt": rec}
+    assert records.problems(recs, {}) == ["no record at ss_cold", "no record at ff_hot",
+                                          "model point tt -6 dBm 100uA: timestep too small",
+                                          "model onset tt -6 dBm: timestep"]
+    text = records.table(recs)
+    assert "| -6 | 1.2000 / failed / 1.2000 |" in text and "| -6 | model failed |" in text
+    # a failed point below the edge leaves it; one at or above it makes it unknown
+    assert "| tt | -10 | -4 | -10 |" in text
+    low[8] = {"pav": -2.0, "vout": None, "vrect": None, "rdy": None, "failed": "x"}
+    assert records.edge_of(low).startswith("unknown")
+    # a failed point without its reason is garbled
+    low[8]["failed"] = ""
+    with pytest.raises(RecordError):
+        records.check(rec)
