@@ -66,6 +66,7 @@ module nh_ldo(vrect, vref, vout, vss);
     // divider, bias
     I(vout, vss) <+ V(vout, vss) / rdiv;
     iq = iq0 + giq * (V(vrect, vss) - 1.6);
-    I(vrect, vss) <+ 0.5 * (iq + sqrt(iq * iq + 1e-16));
+    // none without a supply, as the reference's
+    I(vrect, vss) <+ 0.5 * (iq + sqrt(iq * iq + 1e-16)) / (1.0 + exp(-(V(vrect, vss) - 0.3) / 0.05));
   end
 endmodule

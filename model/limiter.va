@@ -68,6 +68,7 @@ module nh_limiter(vrect, vref, rdy, vss);
 
     // supply current
     iq = iq0 + giq * (V(vrect, vss) - 1.6);
-    I(vrect, vss) <+ max(iq, 0.0);
+    // none without a supply, as the reference's
+    I(vrect, vss) <+ max(iq, 0.0) / (1.0 + exp(-(V(vrect, vss) - 0.3) / 0.05));
   end
 endmodule

@@ -343,24 +343,23 @@ from the one before, because from scratch Newton found no solution for
 some parts below about 1.48 V. The yield counts the parts that pass the
 production step and stay within 2 %. Figures are from the model, with each
 corner's own fit; the spread of the samples is from the transistors (VOUT
-at code 16, 10 uA). The run was on the sources of commit 2ece862,
-2026-12-24, 17 minutes for the three corners.
+at code 16, 10 uA). The run was on the sources of commit c8ccca9
+(ff_hot with the reference model's headroom lag of commit ac74073, which
+changes no DC solution), 2026-12-24, 35 minutes for the three corners run
+beside other work.
 
 | Corner | Samples | Draws | VOUT before trim, samples (mean, sigma) | VOUT before trim, draws (mean, sigma, range) | Pass | Fail | Refused | Pass and within 2 % | Yield | Worst trimmed error, passed parts | Worst trimmed error, all |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 20 | 10000 | -1.228 %, 2.341 % | -1.248 %, 2.375 %, -9.84 to +7.15 % | 9993 | 0 | 7 | 9993 | 99.93 % | -0.975 % | -2.309 % (part 4153) |
+| ss_cold | 20 | 10000 | -1.149 %, 2.572 % | -1.170 %, 2.607 %, -10.73 to +8.07 % | 9988 | 0 | 12 | 9988 | 99.88 % | -1.034 % | -3.378 % (part 4153) |
 | ff_hot | 20 | 10000 | -1.794 %, 2.172 % | -1.840 %, 2.204 %, -9.83 to +5.97 % | 9993 | 0 | 7 | 9993 | 99.93 % | -1.087 % | -2.175 % (part 4153) |
 
-The ss_cold corner has no yield, for the reason given in the model's
-section (the fit stopped with RDY low at 1.05 V). Its 20 samples ran, and
-put VOUT at code 16 at -1.149 % (sigma 2.572 %, -5.77 to +4.25 %) before
-trim, on the transistors.
-
-The seven refused parts at each corner are out of the trim's reach: their
-VOUT at code 16 is 8.8-9.8 % low, and code 31 predicts 0.51-1.67 % below
-1.20 V, beyond the step's 0.5 %. The worst trimmed error of all parts is
-one of these. Every part that passed stays within 1.1 % over supply and
-temperature. The same draw (part 4153) is the worst at both corners because
-both corners draw from the same seed and their spreads are alike. The model
+The refused parts (7 at tt and ff_hot, 12 at ss_cold) are out of the
+trim's reach: their VOUT at code 16 is 8.8-10.7 % low, and code 31, the
+highest, predicts more than the step's 0.5 % below 1.20 V. The
+worst trimmed error of all parts is one of these. Every part that passed
+stays within 1.1 % over supply and temperature. The same draw (part 4153)
+is the worst at every corner because the corners draw from the same seed
+and their spreads are alike. The model
 holds the LDO's gain constant over temperature, so an offset of the LDO
 that drifts with temperature is not in these figures.
