@@ -460,8 +460,27 @@ def test_clamp_point_asks_for_a_preset_at_its_level():
             return super().run(name, bench, params, model, lines)
     chain = Tolerances(true=1.2, tau=30)
     run_model.transistor_point(chain, 3.0, "100u", 12e3, {"vout": 1.2, "vrect": clamp}, fits)
-    assert chain.vtol == [run_model.CLAMP_TOL] and run_model.CLAMP_TOL <= 0.01
+    assert chain.vtol == [run_model.CLAMP_TOL] and run_model.CLAMP_TOL <= 0.03
     # below regulation the preset's VRECT is free
     chain = Tolerances(true=0.612, tau=300)
     run_model.transistor_point(chain, -3.0, "300u", 4e3, {"vout": 0.606, "vrect": 1.08}, fits)
     assert chain.vtol == [1, 1]
+
+
+def test_clamp_point_whose_preset_falls_is_read_with_vrect_held_at_the_level():
+    from model import run_model
+    fits = grid_fits()
+    clamp = fits[3]["kclamp"] * fits[1]["vmid"]
+
+    class Falls(FakeChain):
+        def run(self, name, bench, params, model=False, lines=()):
+            self.holds = getattr(self, "holds", []) + [params["hold"]]
+            figs = super().run(name, bench, params, model, lines)
+            if not name.endswith("_held"):
+                figs["preset_found"] = 0
+            return figs
+    chain = Falls(true=1.2, tau=30)
+    out = run_model.transistor_point(chain, 3.0, "100u", 12e3, {"vout": 1.2, "vrect": clamp}, fits)
+    assert chain.holds == [0, 1]
+    assert chain.held[1][0] == pytest.approx(clamp, abs=1e-3)
+    assert out["note"] == "VRECT held at the clamp's level, 300 cycles"

@@ -144,11 +144,18 @@ prediction, the verify reading and its error, and one of three verdicts:
 
 A reading that is missing or not a number raises `TrimError` rather than
 giving a verdict. The README's Trimming section gives the reasons for each
-limit. In the whole run named above, parts trimmed this way at 27 C and
-1.6 V stayed within 0.90 % of 1.20 V over VRECT 1.45-1.75 V and -20 to 85 C
-(row trim, 20 mismatch samples a corner). The verdict itself was run on two
-samples at tt, where both passed within 0.3 % of 1.20 V. It has not yet
-been run at ss_cold or ff_hot.
+limit. In the whole run named under Characteristics, every one of the 20
+mismatch samples at each corner passed the step (row trim_verdict), and
+parts trimmed this way at 27 C and 1.6 V stayed within TRIM_WORST of 1.20 V
+over VRECT 1.45-1.75 V and -20 to 85 C (row trim); schematic blocks,
+extracted rectifier.
+
+Over many parts the model gives the yield (`make yield`, run records):
+10000 model draws at each corner, spread as 20 transistor mismatch samples
+are, each trimmed by the same step and judged over supply and temperature
+against the 2 % row. 99.93 % (tt), 99.88 % (ss_cold) and 99.93 % (ff_hot)
+pass and stay within 2 %; the rest are refused, their VOUT at code 16
+8.8-10.7 % low, beyond the trim's reach. None fails.
 
 ## Behaviour at power-up
 
@@ -334,11 +341,18 @@ within 0.01 %. The poly resistors give 10 % of the noise power at 10 kHz.
 
 ![VOUT against available power](plots/vout_pav.png)
 
-(model records, `make model-records`)
+(model records, `make model-records`, commit 39becaf: the model
+fitted at each corner from that corner's block benches; the crosses are
+the transistor chain at tt, 100 uA, within 1 mV of the model)
 
 ![turn-on time against available power](plots/turn_on_pav.png)
 
-(model records, `make model-records`)
+(model records, `make model-records`, commit 39becaf: the model from
+zero with the carrier on at t = 0, 100 uA; the first time VOUT is within
+2 % of 1.20 V. The transistors' VOUT leaves the band again at the
+limiter's hand-over after RDY, which the model does not carry: at tt and
++3 dBm the model reads 11.3 us, and the transistors are within 2 % for
+good from 21.5 us, with RDY at 18.8 and 18.9 us.)
 
 ## Layout
 

@@ -545,7 +545,9 @@ lim_loop, three corners, no mismatch):
   microseconds at -20 C, at a pace that depends on the preset. VOUT in
   regulation does not hang on the state, so such a point runs from one
   preset (1000 cycles); the two-preset rule stays for points below
-  regulation, where it matters.
+  regulation, where it matters. (Later replaced: such a point is read
+  with VRECT held at the transistors' own level; see the miss at ff_hot
+  below.)
 - **A hold level for the reference broke the model's start-up.** Letting
   the started reference hold down to half a staircase step below its
   lowest level with RDY high (as the transistors do) made the model's
@@ -569,12 +571,41 @@ lim_loop, three corners, no mismatch):
   preset at 0.9 of it gives that at ss_cold, and the three points read
   0.5-1.6 mV from the model (dev run of the bench's procedure at ss_cold
   against an earlier dev fit of the model).
-- **The model misses the transistors at ff_hot, 0 dBm and 300 uA.** Below
-  the clamp with the carrier on, the transistors' VOUT climbs with VRECT
-  from 1.190 to 1.213 V over 1000 cycles (VRECT 1.70 to 1.73 V), above the
-  1.193 V the blocks regulate to from a DC supply; the model, fitted from
-  blocks on a DC supply, reads 1.1905 V, 22.7 mV off (dev run of the
-  model bench's procedure on commit b66a683). The carrier's ripple, which
-  the clamp's shunt absorbs at the other points, reaching the reference
-  and the LDO is the likely cause; it is not established and the model
-  carries no such term. The row `model` stays pending with this figure.
+- **The model missed the transistors at ff_hot, 0 dBm and 300 uA.** Below
+  the clamp with the carrier on, the transistors' VOUT climbed with VRECT
+  from 1.190 to 1.213 V over 1000 cycles (VRECT 1.70 to 1.73 V, still
+  rising), 22.7 mV above the model's 1.1905 V (CI on c5934a2). Runs at the
+  point (dev runs on the ff_hot netlist, 1000 cycles each): VRECT fed from a
+  stiff 1.74 V with 4 mV peak to peak at 1.83 GHz on it, VOUT stayed at
+  1.1907-1.1908 V, so the carrier's ripple is not the cause; an RC filter
+  (1 kOhm, 5 pF) on the reference's supply changed nothing, and 200 pF more
+  on VRECT slowed the climb with VRECT's. The cause is the point's own
+  settling: there VRECT sits where the rectifier's current, falling by
+  about 80 uA/V, meets the macro's, nearly flat, so 10 uA of model error
+  puts the model's VRECT 0.1 V off, and from a preset at the model's level
+  VRECT creeps to the transistors' level over microseconds while VOUT
+  follows it through the reference's and LDO's slow loops (VREF 0.5973 to
+  0.6023 V, ratio VOUT/VREF 1.9935 to 2.0013). A second preset where the
+  first run headed (1.740 V) climbed again, to 1.761 V, with VOUT at
+  1.2053 V. Fix: a point in regulation runs with the carrier on and VRECT
+  held, first at the model's level and 50 mV above, then where the mean
+  current into the hold is zero (1.812, then 1.8033 V, 0.29 uA); there
+  VOUT reads 1.1911 V, 0.6 mV from the model. At ss_cold, -3 dBm and
+  100 uA the same reads 1.1995 V at 1.7478 V, 0.5 mV from the model, where
+  the free-running point still recovered at 1.1961 V after 1000 cycles.
+- **The model's records stopped at a point below regulation ("timestep
+  too small" on VRECT).** Where the rectifier cannot carry the load (tt,
+  -6 dBm and 100 uA, for one) the model hiccups: VRECT climbs to the
+  reference's start, the LDO's load pulls it back, and the reference stops.
+  VREF followed VRECT at once through the headroom step (39 mV wide), so
+  kclamp VREF climbed faster than VRECT there and the fine shunt's current
+  fell as VRECT rose: a fold that ngspice cannot step through. Fix: the
+  headroom reaches VREF through a 0.1 us lag. Of the 189 points (63 a
+  corner), 6 then still failed (tt -6 dBm 100 uA; ss_cold -5 and
+  -4 dBm at 100 and 300 uA; ff_hot -8 dBm 100 uA), all where VRECT swings
+  between the coarse stall and the start level; the records keep them as
+  failed points and list them, and the target exits with an error.
+- **VRECT read -0.19 V in the model at ss_cold, -10 dBm.** The LDO's and
+  limiter's supply currents (iq0 + giq (VRECT - 1.6), floored at zero)
+  stayed near 1 uA at VRECT = 0, above the rectifier's 0.59 uA there. Fix:
+  both fade below 0.3 V, as the reference's does (VRECT 0.197 V there).

@@ -52,23 +52,35 @@ All five are listed in signoff/pending (key `crossings`).
 ## Carrier onset from zero (`make onset`, outside CI)
 
 The whole macro from zero with a +3 dBm carrier switched on at t = 0
-(L-match, 50 Ohm source, 100 uA + 100 pF, code 16), 120 us at 25 steps a
-cycle, no preset (`make onset`; rows onset_rf_peak and onset_rf_reach of
-benches/outside_ci.toml, both met), on the sources of commit 94a266b, before
-the rectifier was drawn and the limiter's compensation changed; about 67
-minutes for the three corners side by side. It has not been run on the
-present design, whose run now lasts 200 us (about two hours a corner with
-the extracted rectifier); its first 30 us are under "Device stress":
+(L-match, 50 Ohm source, 100 uA + 100 pF, code 16), no preset (`make
+onset`; rows onset_rf_peak and onset_rf_reach of benches/outside_ci.toml).
+
+On the present design (sources of commit e53c386; the cells and the
+rectifier's layout are unchanged since), 200 us at 25 steps a cycle with
+the extracted rectifier, at tt only: 5 hours 47 minutes on one core.
+
+| Corner | Peak VRECT | RDY at | VOUT within 2 % of 1.20 V for good from | VRECT at 195-200 us | VOUT at 195-200 us | Peak VOUT |
+|---|---|---|---|---|---|---|
+| tt | 1.8526 V (row: at most 1.95, met) | 18.90 us | 21.49 us | 1.8504 V | 1.1983 V, 0.14 % (row: at most 2, met) | 1.2087 V at 107.6 us |
+
+ss_cold and ff_hot were not run on the present design. The model's
+turn-on from the same carrier (records below, model fitted at tt) comes
+first within 2 % at 11.3 us and stays, with RDY at 18.8 us. RDY agrees
+within 0.2 us; the turn-on does not, because the transistors' VOUT,
+within its band before RDY like the model's, leaves it at the limiter's
+hand-over and comes back at 21.5 us (the dip of the project's row
+onset_hold, pending), which the model does not carry. The run printed
+only the last entry into the band, so the transistors' first entry is not
+known from it.
+
+An earlier run on commit 94a266b (schematic rectifier, first-cut limiter,
+120 us, about 67 minutes for the three corners side by side):
 
 | Corner | Peak VRECT | RDY at | Turn-on (VOUT within 2 % of 1.20 V from) | VRECT at 115-120 us | VOUT at 115-120 us |
 |---|---|---|---|---|---|
 | tt | 1.818 V | 14.9 us | 17.4 us | 1.806 V (hand-over still climbing) | 1.2060 V (+0.50 %) |
 | ss_cold | 1.833 V (coarse clamp, before RDY) | 22.9 us | 25.6 us | 1.720 V (coarse level dipped at RDY) | 1.2000 V (0.00 %) |
 | ff_hot | 1.845 V | 9.9 us | 7.4 us | 1.842 V | 1.1915 V (-0.71 %) |
-
-VOUT's highest value over the run was 1.210 V (tt, ff_hot) and 1.206 V
-(ss_cold). An earlier run on commit 0e12dad (before the bandgap's mirrors
-grew and RDY's capacitor) gave the same picture within 3 mV and 0.5 us.
 
 ## Minutes per bench (`make minutes`)
 
@@ -198,15 +210,6 @@ allow 0.5 %, and run up to 1200 cycles.
 
 ## Model: VOUT and turn-on against available power (`make model-records`)
 
-These records ran on the model as it stood at commit 2ece862. Three faults
-they met were mended afterwards (design notes, Verilog-A model): the chain
-deck's block means (so the VOUT curve has no transistor points), the
-ss_cold fit stopping on a level with RDY low (so ss_cold has no record),
-and the fine shunt conducting with VRECT and RDY both at 0 V (the zeros
-below regulation). The records were not rerun on the mended model; the
-model bench's own comparison with the transistors at -3, 0 and +3 dBm is
-in the README's results.
-
 `make model-records` runs the bench model_records of benches/outside_ci.toml
 at tt, ss_cold and ff_hot, one corner after the other, with two ngspice runs
 at a time. At each corner the Verilog-A model is first fitted from that
@@ -221,102 +224,95 @@ at every available power from -10 to +10 dBm in 1 dB steps:
   interpolated between the 20 ns points of a 200 us run. The table also
   gives the time from which VOUT stays within 2 % to the end of the run.
 
-Every figure of this section comes from the model, each corner's from that
-corner's own fit. The run was on the sources of commit 2ece862, 2026-12-24,
-12 minutes for the three corners.
+At tt the transistor chain is also run at -3, 0 and +3 dBm, 100 uA, by the
+model bench's procedure. Every other figure of this section comes from the
+model, each corner's from that corner's own fit. The run was on the
+sources of commit 39becaf with the supply-current fade of the commit after
+it, 2026-12-24, 13 minutes for the three corners beside other work.
 
 ![VOUT against available power](plots/vout_pav.png)
 
 ![Turn-on against available power](plots/turn_on_pav.png)
 
-The ss_cold corner has no record. Its fit stopped with "RL 120000: RDY low
-at VRECT 1.050 V": the supply bench steps VRECT down to 1.0 V, the reference
-drops RDY at 1.05 V at ss_cold, and the fit refuses any level with RDY low.
-The figures below are those of tt and ff_hot.
+Six of the 189 model runs failed ("timestep too small" on VRECT) and are
+marked failed: tt -6 dBm at 100 uA, ss_cold -5 and -4 dBm at 100 and
+300 uA, ff_hot -8 dBm at 100 uA. Each lies where the rectifier cannot
+carry the load: there the model hiccups (VRECT climbs to the reference's
+start, the load pulls it down, the reference stops) and one of its
+switchings is too steep to step through (design notes, Verilog-A model).
+The target exits with an error for them.
 
 VOUT (V) at 10 / 100 / 300 uA, then the turn-on at 100 uA, the transistor
 points and the lowest power from which VOUT stays within 2 % at every
 higher power:
 
-| Power (dBm) | tt VOUT (V) 10 / 100 / 300 uA | ff_hot VOUT (V) 10 / 100 / 300 uA |
-|---|---|---|
-| -10 | 0.0000 / 0.0000 / 0.0000 | 0.4201 / 0.0498 / 0.0197 |
-| -9 | 0.0000 / 0.0000 / 0.0000 | 0.0014 / 0.2314 / 0.1023 |
-| -8 | 0.0051 / 0.0020 / 0.0013 | 1.1872 / 0.3744 / 0.1558 |
-| -7 | 0.0000 / 0.2292 / 0.0796 | 1.1882 / 0.5155 / 0.2231 |
-| -6 | 1.1978 / 0.4837 / 0.1916 | 1.1884 / 0.0012 / 0.2983 |
-| -5 | 1.1979 / 0.0000 / 0.2699 | 1.1886 / 0.0000 / 0.3804 |
-| -4 | 1.1980 / 1.1942 / 0.3837 | 1.1887 / 1.1877 / 0.4823 |
-| -3 | 1.1981 / 1.1975 / 0.4131 | 1.1888 / 1.1881 / 0.5165 |
-| -2 | 1.1981 / 1.1976 / 0.4686 | 1.1889 / 1.1883 / 0.0006 |
-| -1 | 1.1982 / 1.1977 / 0.0000 | 1.1890 / 1.1885 / 0.0000 |
-| +0 | 1.1982 / 1.1977 / 1.1732 | 1.1892 / 1.1886 / 1.1874 |
-| +1 | 1.1982 / 1.1978 / 1.1972 | 1.1893 / 1.1888 / 1.1879 |
-| +2 | 1.1983 / 1.1979 / 1.1974 | 1.1893 / 1.1888 / 1.1881 |
-| +3 | 1.1983 / 1.1979 / 1.1974 | 1.1894 / 1.1889 / 1.1882 |
-| +4 | 1.1983 / 1.1979 / 1.1975 | 1.1895 / 1.1890 / 1.1884 |
-| +5 | 1.1984 / 1.1979 / 1.1976 | 1.1896 / 1.1891 / 1.1885 |
-| +6 | 1.1984 / 1.1980 / 1.1976 | 1.1898 / 1.1893 / 1.1886 |
-| +7 | 1.1984 / 1.1980 / 1.1977 | 1.1899 / 1.1894 / 1.1888 |
-| +8 | 1.1985 / 1.1980 / 1.1977 | 1.1900 / 1.1896 / 1.1889 |
-| +9 | 1.1985 / 1.1981 / 1.1977 | 1.1902 / 1.1897 / 1.1891 |
-| +10 | 1.1985 / 1.1981 / 1.1978 | 1.1904 / 1.1899 / 1.1893 |
+| Power (dBm) | tt VOUT (V) 10 / 100 / 300 uA | ss_cold VOUT (V) 10 / 100 / 300 uA | ff_hot VOUT (V) 10 / 100 / 300 uA |
+|---|---|---|---|
+| -10 | 0.0000 / 0.0000 / 0.0000 | 0.0000 / 0.0000 / 0.0000 | 0.9072 / 0.2073 / 0.0784 |
+| -9 | 0.0017 / 0.0014 / 0.0012 | 0.0000 / 0.0000 / 0.0000 | 1.1092 / 0.3493 / 0.1302 |
+| -8 | 0.4247 / 0.0761 / 0.0290 | 0.0000 / 0.0000 / 0.0000 | 1.1877 / failed / 0.2028 |
+| -7 | 1.1949 / 0.2509 / 0.0910 | 0.0002 / 0.0000 / 0.0000 | 1.1925 / 0.7553 / 0.2760 |
+| -6 | 1.1995 / failed / 0.2101 | 1.1993 / 0.3110 / 0.1007 | 1.1928 / 0.9477 / 0.3634 |
+| -5 | 1.1995 / 0.9085 / 0.3209 | 1.2011 / failed / failed | 1.1928 / 1.1469 / 0.4667 |
+| -4 | 1.1995 / 1.1942 / 0.4450 | 1.2011 / failed / failed | 1.1929 / 1.1914 / 0.5914 |
+| -3 | 1.1995 / 1.1991 / 0.6061 | 1.2011 / 1.2000 / 0.4913 | 1.1929 / 1.1925 / 0.7412 |
+| -2 | 1.1995 / 1.1991 / 0.7630 | 1.2011 / 1.2007 / 0.6409 | 1.1929 / 1.1925 / 0.8968 |
+| -1 | 1.1995 / 1.1991 / 0.9534 | 1.2011 / 1.2007 / 0.8281 | 1.1929 / 1.1925 / 1.0690 |
+| +0 | 1.1995 / 1.1991 / 1.1732 | 1.2011 / 1.2007 / 1.0610 | 1.1929 / 1.1925 / 1.1905 |
+| +1 | 1.1995 / 1.1991 / 1.1988 | 1.2011 / 1.2007 / 1.2004 | 1.1929 / 1.1925 / 1.1920 |
+| +2 | 1.1995 / 1.1991 / 1.1988 | 1.2011 / 1.2007 / 1.2004 | 1.1929 / 1.1925 / 1.1920 |
+| +3 | 1.1995 / 1.1991 / 1.1988 | 1.2011 / 1.2007 / 1.2004 | 1.1929 / 1.1925 / 1.1921 |
+| +4 | 1.1995 / 1.1991 / 1.1988 | 1.2011 / 1.2007 / 1.2004 | 1.1929 / 1.1925 / 1.1921 |
+| +5 | 1.1995 / 1.1991 / 1.1988 | 1.2011 / 1.2008 / 1.2004 | 1.1929 / 1.1925 / 1.1921 |
+| +6 | 1.1995 / 1.1991 / 1.1988 | 1.2012 / 1.2008 / 1.2004 | 1.1929 / 1.1925 / 1.1921 |
+| +7 | 1.1995 / 1.1991 / 1.1988 | 1.2012 / 1.2008 / 1.2005 | 1.1929 / 1.1925 / 1.1921 |
+| +8 | 1.1996 / 1.1992 / 1.1988 | 1.2012 / 1.2008 / 1.2005 | 1.1930 / 1.1926 / 1.1921 |
+| +9 | 1.1996 / 1.1992 / 1.1988 | 1.2012 / 1.2008 / 1.2005 | 1.1930 / 1.1926 / 1.1921 |
+| +10 | 1.1996 / 1.1992 / 1.1989 | 1.2012 / 1.2008 / 1.2005 | 1.1930 / 1.1926 / 1.1922 |
 
-| Power (dBm) | tt turn-on (us), stays from (us) | ff_hot turn-on (us), stays from (us) |
-|---|---|---|
-| -10 | not within 2 % | not within 2 % |
-| -9 | not within 2 % | not within 2 % |
-| -8 | not within 2 % | not within 2 % |
-| -7 | not within 2 % | not within 2 % |
-| -6 | not within 2 % | not within 2 % |
-| -5 | not within 2 % | not within 2 % |
-| -4 | 18.93, 18.93 | 14.13, 14.13 |
-| -3 | 17.29, 17.29 | 13.36, 13.36 |
-| -2 | 16.30, 16.30 | 12.76, 12.76 |
-| -1 | 15.44, 15.44 | 12.23, 12.23 |
-| +0 | 14.67, 14.67 | 11.75, 11.75 |
-| +1 | 14.07, 14.07 | 11.36, 11.36 |
-| +2 | 13.53, 13.53 | 10.99, 10.99 |
-| +3 | 13.03, 13.03 | 10.65, 10.65 |
-| +4 | 12.61, 12.61 | 10.36, 10.36 |
-| +5 | 12.22, 12.22 | 10.08, 10.08 |
-| +6 | 11.86, 11.86 | 9.82, 9.82 |
-| +7 | 11.54, 11.54 | 9.59, 9.59 |
-| +8 | 11.25, 11.25 | 9.38, 9.38 |
-| +9 | 10.97, 10.97 | 9.17, 9.17 |
-| +10 | 10.71, 10.71 | 8.98, 8.98 |
+| Power (dBm) | tt turn-on (us), stays from (us) | ss_cold turn-on (us), stays from (us) | ff_hot turn-on (us), stays from (us) |
+|---|---|---|---|
+| -10 | not within 2 % | not within 2 % | not within 2 % |
+| -9 | not within 2 % | not within 2 % | not within 2 % |
+| -8 | not within 2 % | not within 2 % | not within 2 % |
+| -7 | not within 2 % | not within 2 % | not within 2 % |
+| -6 | not within 2 % | not within 2 % | not within 2 % |
+| -5 | not within 2 % | not within 2 % | not within 2 % |
+| -4 | 17.31, 17.31 | not within 2 % | 11.72, 11.72 |
+| -3 | 15.60, 15.60 | 28.24, 28.24 | 10.80, 10.80 |
+| -2 | 14.57, 14.57 | 25.29, 25.29 | 10.20, 10.20 |
+| -1 | 13.69, 13.69 | 22.86, 22.86 | 9.70, 9.70 |
+| +0 | 12.91, 12.91 | 20.82, 20.82 | 9.24, 9.24 |
+| +1 | 12.32, 12.32 | 19.37, 19.37 | 8.85, 8.85 |
+| +2 | 11.78, 11.78 | 18.09, 18.09 | 8.49, 8.49 |
+| +3 | 11.29, 11.29 | 16.95, 16.95 | 8.15, 8.15 |
+| +4 | 10.89, 10.89 | 16.06, 16.06 | 7.88, 7.88 |
+| +5 | 10.51, 10.51 | 15.25, 15.25 | 7.67, 7.67 |
+| +6 | 10.16, 10.16 | 14.51, 14.51 | 7.52, 7.52 |
+| +7 | 9.86, 9.86 | 13.91, 13.91 | 7.43, 7.43 |
+| +8 | 9.58, 9.58 | 13.35, 13.35 | 7.37, 7.37 |
+| +9 | 9.32, 9.32 | 12.85, 12.85 | 7.34, 7.34 |
+| +10 | 9.07, 9.07 | 12.38, 12.38 | 7.33, 7.33 |
 
 | Corner | Power (dBm) | VOUT model (V) | VOUT transistors (V) | Difference (mV) | Transistor run |
 |---|---|---|---|---|---|
-| tt | -3 | 1.1975 | none | none | failed: the chain deck's block means (see below) |
-| tt | +0 | 1.1977 | none | none | failed: the chain deck's block means (see below) |
-| tt | +3 | 1.1979 | none | none | failed: the chain deck's block means (see below) |
+| tt | -3 | 1.1991 | 1.1982 | +0.9 | at the clamp, 300 cycles |
+| tt | +0 | 1.1991 | 1.1987 | +0.4 | at the clamp, 300 cycles |
+| tt | +3 | 1.1991 | 1.1986 | +0.6 | at the clamp, 300 cycles |
 
 | Corner | lowest power in regulation, 10uA (dBm) | lowest power in regulation, 100uA (dBm) | lowest power in regulation, 300uA (dBm) |
 |---|---|---|---|
-| tt | -6 | -4 | +1 |
+| tt | -7 | -4 | +1 |
+| ss_cold | -6 | -3 | +1 |
 | ff_hot | -8 | -4 | +0 |
 
-Note that VOUT is not monotonic in power below regulation. Where the
-rectifier cannot carry the load (for example -5 dBm at 100 uA, -1 dBm at
-300 uA), the model's reference starts and stops as VRECT crosses its start
-threshold (1.2 V), and VRECT swings between about 1.0 and 1.55 V. Once the
-model's RDY rises during such a swing while VREF is low, the model's fine
-shunt, whose level kclamp VREF is then near zero, pulls VRECT to zero and
-holds it there, because the limiter model's RDY input reads half high at
-VRECT = RDY = 0. The same shunt keeps VRECT at about -0.02 V at -10 and
--9 dBm at tt (10.9 uA of rectifier current against a shunt that conducts
-at zero). The transistors were not run at these points. The zeros in the
-table are therefore the model's and must not be read as the macro's; the
-regulated points and the lowest power in regulation are not affected.
-
-The three transistor points on the VOUT curve (whole chain at tt, -3, 0
-and +3 dBm, 100 uA, the model bench's preset procedure) failed, so the
-curve holds none. The chain deck of the model bench sets the carrier period
-tp before its long transient and uses it after, where the vector is no
-longer visible, so every block mean of the run fails ("RHS k * 100 * tp
-invalid"). The gather step lists the three failures and the target exits
-with an error.
+VOUT is not monotonic in power below regulation, where the rectifier
+cannot carry the load and the model's reference starts and stops as VRECT
+crosses its start level; the figures there are the mean of a hiccup over
+390-400 us, not a settled level, and the transistors were not run there.
+At the lowest powers VRECT stays below the reference's start level and
+VOUT at zero: -10 and -9 dBm at tt (VRECT 0.54-0.89 V), -10 to -7 dBm at
+ss_cold (0.20-0.79 V).
 
 ## Trim yield on the model (`make yield`)
 
