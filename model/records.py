@@ -255,22 +255,29 @@ def load(folders):
     corner twice, fails."""
     out, missing = {}, {}
     for folder in folders:
-        found = glob.glob(os.path.join(folder, "**", RESULT), recursive=True)
-        if not found:
+        path = find_one(folder, RESULT, RecordError)
+        if path is None:
             missing[folder] = failure(folder)
             continue
-        if len(found) > 1:
-            raise RecordError(f"{folder}: {len(found)} files {RESULT}, one expected")
         try:
-            with open(found[0]) as f:
+            with open(path) as f:
                 record = json.load(f)
         except ValueError as exc:
-            raise RecordError(f"{found[0]}: {exc}") from None
+            raise RecordError(f"{path}: {exc}") from None
         check(record)
         if record["corner"] in out:
             raise RecordError(f"corner {record['corner']} twice")
         out[record["corner"]] = record
     return out, missing
+
+
+def find_one(folder, name, error):
+    """The one file `name` under folder, or None where there is none; two
+    or more raise `error`."""
+    found = glob.glob(os.path.join(folder, "**", name), recursive=True)
+    if len(found) > 1:
+        raise error(f"{folder}: {len(found)} files {name}, one expected")
+    return found[0] if found else None
 
 
 def failure(folder):

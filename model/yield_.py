@@ -390,23 +390,21 @@ def load(folders):
     """The yields in the corners' folders, one yield.json under each:
     ({corner: summary}, {folder: why there is none}). A garbled file, or a
     corner twice, fails."""
-    from model.records import failure
+    from model.records import failure, find_one
 
     out, missing = {}, {}
     for folder in folders:
-        found = glob.glob(os.path.join(folder, "**", "yield.json"), recursive=True)
-        if not found:
+        path = find_one(folder, "yield.json", YieldError)
+        if path is None:
             missing[folder] = failure(folder)
             continue
-        if len(found) > 1:
-            raise YieldError(f"{folder}: {len(found)} files yield.json, one expected")
         try:
-            with open(found[0]) as f:
+            with open(path) as f:
                 stored = json.load(f)
             summary = dict(stored["summary"], **summarize(stored["parts"]))
             corner = summary["corner"]
         except (ValueError, KeyError, TypeError) as exc:
-            raise YieldError(f"{found[0]}: {exc!r}") from None
+            raise YieldError(f"{path}: {exc!r}") from None
         if corner in out:
             raise YieldError(f"corner {corner} twice")
         out[corner] = summary
