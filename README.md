@@ -36,54 +36,63 @@ shunt, and a slow ramp lifts the coarse clamp above it, so VRECT climbs to
 ## Results
 
 The whole run is `make test` (`signoff run signoff/rectifier.toml`, then
-`signoff run signoff/nanoharvest.toml`) on the sources of commit b652c58 (later commits change documents only),
-2026-12-24, 17.6 minutes on 8 cores. The drawn rectifier's configuration
-ended SIGNOFF PASS (DRC, LVS, extraction, PCE at every corner, its layout
-fault). The macro's ended SIGNOFF OPEN, so nothing is signed off: every
-failure is on the pending list (the model row, not built, and the project's
-own row onset_hold). The table is the run's spec/table.md; the last column
-says which netlist each row ran on (the rectifier from its extracted
-layout, C only; the other blocks from their schematics with estimated wire
-loads). The trim and clamp rows are 20 fixed-seed mismatch samples at each
-corner.
+`signoff run signoff/nanoharvest.toml`), here `.ci/run` in a fresh clone of
+commit a33c7cb with an empty HOME (later commits change documents only),
+2026-12-24, 27 minutes on 8 cores, pytest included. The drawn rectifier's
+configuration ended SIGNOFF PASS (DRC, LVS, extraction, PCE at every
+corner, its layout fault). The macro's ended SIGNOFF OPEN, so nothing is
+signed off: the one failure, the project's own row onset_hold, is on the
+pending list; the stretch row psrr_stretch is missed and gates nothing.
+Both planted circuit faults were caught. The table is the run's
+spec/table.md, with a last column saying what each row ran on: the
+rectifier alone from its extracted layout (C only), the macro with its
+schematic blocks (estimated wire loads) and the extracted rectifier, or
+the Verilog-A model against those. The trim, trim_verdict and clamp rows
+are 20 fixed-seed mismatch samples at each corner.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
 | rectifier PCE at 0 dBm available, 915 MHz, into 10 kOhm, mean of cycles 201-300, extracted once drawn | at least 15 | 55.504 | % | ff_hot | 55.504 | 63.304 | met | extracted |
 | stretch: rectifier PCE at 0 dBm, extracted, typical | at least 30 | 63.304 | % | tt | 63.304 | 63.304 | met (stretch) | extracted |
-| whole chain at +3 dBm, 100 uA: worst \ | VOUT - 1.20 V\ | over cycles 201-300, typical | at most 2 | 0.13642 | % | tt | 0.13642 | 0.13642 | met on the schematic | schematic, extracted rectifier |
-| whole chain at +3 dBm, 100 uA, code chosen at typical: worst \ | VOUT - 1.20 V\ | over cycles 201-300 | at most 2 | 0.7015 | % | ff_hot | 0.0099167 | 0.7015 | met on the schematic | schematic, extracted rectifier |
-| whole chain at +3 dBm, 100 uA: highest rectified node over cycles 201-300 | at most 1.95 | 1.8542 | V | ss_cold | 1.8446 | 1.8542 | met | schematic, extracted rectifier |
-| reference and LDO: time from the start of a 1 us ramp of VRECT to 1.6 V until VOUT stays within 2% of its final value, 100 uA | at most 10 | 9.9003 | us | ss_cold | 6.3735 | 9.9003 | met | schematic, extracted rectifier |
-| self-biased start-up: VRECT ramps to the corner's supply in 1 ms; \ | VOUT - final\ | 50 us after the ramp ends, 100 uA | at most 2 | 0.0002519 | % | ff_hot | 0.00016704 | 0.0002519 | met on the schematic | schematic, extracted rectifier |
-| each mismatch sample trimmed by the production procedure at 27 C and 1.6 V, then worst \ | VOUT - 1.20 V\ | over VRECT 1.45-1.75 V and -20 to 85 C, 100 uA | at most 2 | 0.9038 | % | ff_hot sample 8 | 0.2584 | 0.9038 | met on the schematic | schematic, extracted rectifier |
-| VOUT at VRECT = 1.45 V and 300 uA, code chosen at typical | at least 1.176 | 1.1877 | V | ff_hot | 1.1877 | 1.1961 | met | schematic, extracted rectifier |
-| LDO loop phase margin, least over loads from 0 to 300 uA, 100 pF | at least 45 | 49.683 | deg | ff_hot | 49.683 | 59.88 | met | schematic |
-| quiescent current of reference, start-up, LDO and limiter at 1.6 V, no load, from a transient | at most 40 | 20.105 | uA | tt | 20.105 | 20.105 | met | schematic, extracted rectifier |
-| stretch: supply rejection from VRECT to VOUT at 10 kHz, 100 uA | at least 40 | 15.876 | dB | ss_cold | 15.876 | 20.114 | missed (stretch) | schematic, extracted rectifier |
-| trim segment: VOUT at mid code less VOUT at the lowest code, as % of mid code | at least 8 | 9.6881 | % | ss_cold | 9.6881 | 9.7121 | met | schematic |
-| trim segment: VOUT at the highest code less VOUT at mid code, as % of mid code | at least 8 | 9.0563 | % | ss_cold | 9.0563 | 9.0835 | met | schematic |
-| trim segment: highest voltage on any of its nodes, over all codes | at most 0.5 | 0.11315 | V | tt | 0.1128 | 0.11315 | met | schematic |
-| trim segment: largest transmission-gate on-resistance as % of the smallest step's resistance | at most 1 | 0.57381 | % | ff_hot | 0.4751 | 0.57381 | met | schematic |
-| bandgap op-amp loop phase margin | at least 45 | 57.48 | deg | ss_cold | 57.48 | 63.587 | met | schematic |
-| limiter loop phase margin, least over shunt currents from 10 uA to 1 mA at the clamp | at least 45 | 76.169 | deg | ss_cold | 76.169 | 85.556 | met | schematic |
-| Verilog-A model against the transistors: worst \ | VOUT difference\ | across available power and load, parameters from block benches at the same corner | at most 15 |  | mV |  |  |  | not measured | - |
-| limiter fine loop: damping ratio of VRECT's ring after a 10 % step of the rectifier stand-in's current, least over shunt currents 10 uA, 100 uA, 1, 1.5 and 2 mA at the clamp (0.42 is the damping of a 45 deg margin, a ring falling to 23 % each half period) | at least 0.42 | 0.47392 |  | tt | 0.47392 | 0.50664 | met | schematic |
-| coarse clamp (RDY low) loop phase margin at the shunt-gate break, least over shunt currents 10 uA, 100 uA, 1 mA and 2 mA, every crossing of unity | at least 45 | 59.447 | deg | ss_cold | 59.447 | 84.715 | met | schematic |
-| shunt current at VRECT = 1.85 V with its gate driven fully on by the fine loop (tap 0.1 V above its own at the OTA), started bandgap | at least 2.5 | 11.586 | mA | ff_hot | 11.586 | 19.095 | met | schematic |
-| self-biased start-up from a 1 ms ramp of VRECT to the corner's supply at -20 C, op-amp offset +3 mV and -3 mV: worse \ | VOUT - final\ | 50 us after the ramp, final from the started solution with the same offset, 100 uA | at most 2 | 0.00032476 | % | ff_hot temp=-20 | 0.00016216 | 0.00032476 | met on the schematic | schematic |
-| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF: highest VRECT | at most 1.95 | 1.8547 | V | tt | 1.8468 | 1.8547 | met | schematic, extracted rectifier |
-| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF, code chosen at typical: worse \ | VOUT - 1.20 V\ | over 45-50 us | at most 2 | 0.85792 | % | ff_hot | 0.2265 | 0.85792 | met on the schematic | schematic, extracted rectifier |
-| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF, code chosen at typical: worse \ | VOUT - 1.20 V\ | from the first time VOUT is within 1 % of 1.20 V to 200 us (counted from 1 %, so the figure reads at least about 1 % and shows the margin to the 2 % limit) | at most 2 | 5.5675 | % | ss_cold | 1.9619 | 5.5675 | missed on the schematic | schematic, extracted rectifier |
-| each mismatch sample at its trimmed code and the corner's temperature, VRECT fed from zero by 1 mA, then 2 mA, into the macro and its storage, 100 uA + 100 pF: VRECT at the clamp, settled, RDY high; the higher of the two | at most 1.95 | 1.9466 | V | tt sample 10 | 1.8001 | 1.9466 | met | schematic, extracted rectifier |
-| whole chain at +3 and +6 dBm, 100 uA: largest voltage across any terminal pair of any rectifier device over cycles 201-300 | at most 1.95 | 1.8577 | V | ss_cold arf=1.262 | 1.8446 | 1.8577 | met | schematic, extracted rectifier |
-| drawn rectifier, extracted: PCE at 0 dBm available, 915 MHz, into 10 kOhm, mean of cycles 201-300 | at least 15 | 55.504 | % | ff_hot | 55.504 | 63.304 | met | extracted |
+| whole chain at +3 dBm, 100 uA: worst \|VOUT - 1.20 V\| over cycles 201-300, typical | at most 2 | 0.13642 | % | tt | 0.13642 | 0.13642 | met on the schematic | schematic, extracted rectifier |
+| whole chain at +3 dBm, 100 uA, code chosen at typical: worst \|VOUT - 1.20 V\| over cycles 201-300 | at most 2 | 0.7015 | % | ff_hot | 0.0099167 | 0.7015 | met on the schematic | schematic, extracted rectifier |
+| whole chain at +3 dBm, 100 uA: highest rectified node over cycles 201-300 | at most 1.95 | 1.8542 | V | ss_cold | 1.8446 | 1.8542 | met on the schematic | schematic, extracted rectifier |
+| reference and LDO: time from the start of a 1 us ramp of VRECT to 1.6 V until VOUT stays within 2% of its final value, 100 uA | at most 10 | 9.9003 | us | ss_cold | 6.3735 | 9.9003 | met on the schematic | schematic, extracted rectifier |
+| self-biased start-up: VRECT ramps to the corner's supply in 1 ms; \|VOUT - final\| 50 us after the ramp ends, 100 uA | at most 2 | 0.0002519 | % | ff_hot | 0.00016704 | 0.0002519 | met on the schematic | schematic, extracted rectifier |
+| each mismatch sample trimmed by the production procedure at 27 C and 1.6 V, then worst \|VOUT - 1.20 V\| over VRECT 1.45-1.75 V and -20 to 85 C, 100 uA | at most 2 | 0.9038 | % | ff_hot sample 8 | 0.2584 | 0.9038 | met on the schematic | schematic, extracted rectifier |
+| VOUT at VRECT = 1.45 V and 300 uA, code chosen at typical | at least 1.176 | 1.1877 | V | ff_hot | 1.1877 | 1.1961 | met on the schematic | schematic, extracted rectifier |
+| LDO loop phase margin, least over loads from 0 to 300 uA, 100 pF | at least 45 | 49.683 | deg | ff_hot | 49.683 | 59.88 | met on the schematic | schematic |
+| quiescent current of reference, start-up, LDO and limiter at 1.6 V, no load, from a transient | at most 40 | 20.105 | uA | tt | 20.105 | 20.105 | met on the schematic | schematic, extracted rectifier |
+| stretch: supply rejection from VRECT to VOUT at 10 kHz, 100 uA | at least 40 | 15.876 | dB | ss_cold | 15.876 | 20.114 | missed on the schematic (stretch) | schematic, extracted rectifier |
+| trim segment: VOUT at mid code less VOUT at the lowest code, as % of mid code | at least 8 | 9.6881 | % | ss_cold | 9.6881 | 9.7121 | met on the schematic | schematic |
+| trim segment: VOUT at the highest code less VOUT at mid code, as % of mid code | at least 8 | 9.0563 | % | ss_cold | 9.0563 | 9.0835 | met on the schematic | schematic |
+| trim segment: highest voltage on any of its nodes, over all codes | at most 0.5 | 0.11315 | V | tt | 0.1128 | 0.11315 | met on the schematic | schematic |
+| trim segment: largest transmission-gate on-resistance as % of the smallest step's resistance | at most 1 | 0.57381 | % | ff_hot | 0.4751 | 0.57381 | met on the schematic | schematic |
+| bandgap op-amp loop phase margin | at least 45 | 57.48 | deg | ss_cold | 57.48 | 63.587 | met on the schematic | schematic |
+| limiter loop phase margin, least over shunt currents from 10 uA to 1 mA at the clamp | at least 45 | 76.169 | deg | ss_cold | 76.169 | 85.556 | met on the schematic | schematic |
+| Verilog-A model against the transistors: worst \|VOUT difference\| across available power and load, parameters from block benches at the same corner | at most 15 | 9.837 | mV | ff_hot | 1.581 | 9.837 | met on the schematic | model, against schematic blocks and extracted rectifier |
+| limiter fine loop: damping ratio of VRECT's ring after a 10 % step of the rectifier stand-in's current, least over shunt currents 10 uA, 100 uA, 1, 1.5 and 2 mA at the clamp (0.42 is the damping of a 45 deg margin, a ring falling to 23 % each half period) | at least 0.42 | 0.47392 |  | tt | 0.47392 | 0.50664 | met on the schematic | schematic |
+| coarse clamp (RDY low) loop phase margin at the shunt-gate break, least over shunt currents 10 uA, 100 uA, 1 mA and 2 mA, every crossing of unity | at least 45 | 59.447 | deg | ss_cold | 59.447 | 84.715 | met on the schematic | schematic |
+| shunt current at VRECT = 1.85 V with its gate driven fully on by the fine loop (tap 0.1 V above its own at the OTA), started bandgap | at least 2.5 | 11.586 | mA | ff_hot | 11.586 | 19.095 | met on the schematic | schematic |
+| each mismatch sample through the production trim step at 27 C and 1.6 V, 100 uA: 1 when it passes (the verify reading within 0.5 % of 1.20 V, within 1.8 mV of its prediction and 0.5 mV of an earlier reading of its code), 0 when it fails or is refused (a reading outside 0.90-1.50 V, a bit that moves VOUT by less than 1 mV, no code predicted within 0.5 %) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | schematic, extracted rectifier |
+| self-biased start-up from a 1 ms ramp of VRECT to the corner's supply at -20 C, op-amp offset +3 mV and -3 mV: worse \|VOUT - final\| 50 us after the ramp, final from the started solution with the same offset, 100 uA | at most 2 | 0.00032476 | % | ff_hot temp=-20 | 0.00016216 | 0.00032476 | met on the schematic | schematic, extracted rectifier |
+| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF: highest VRECT | at most 1.95 | 1.8547 | V | tt | 1.8468 | 1.8547 | met on the schematic | schematic, extracted rectifier |
+| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF, code chosen at typical: worse \|VOUT - 1.20 V\| over 45-50 us | at most 2 | 0.85792 | % | ff_hot | 0.2265 | 0.85792 | met on the schematic | schematic, extracted rectifier |
+| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF, code chosen at typical: worse \|VOUT - 1.20 V\| from the first time VOUT is within 1 % of 1.20 V to 200 us (counted from 1 %, so the figure reads at least about 1 % and shows the margin to the 2 % limit) | at most 2 | 5.5675 | % | ss_cold | 1.9619 | 5.5675 | missed on the schematic | schematic, extracted rectifier |
+| each mismatch sample at its trimmed code and the corner's temperature, VRECT fed from zero by 1 mA, then 2 mA, into the macro and its storage, 100 uA + 100 pF: VRECT at the clamp, settled, RDY high; the higher of the two | at most 1.95 | 1.9466 | V | tt sample 10 | 1.8001 | 1.9466 | met on the schematic | schematic, extracted rectifier |
+| onset from zero, the rectifier's output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF: the larger \|difference\| of the turn-on times (VOUT first within 2 % of 1.20 V), Verilog-A model against the transistors | at most 2 | 1.555 | us | ff_hot | 0.339 | 1.555 | met on the schematic | model, against schematic blocks and extracted rectifier |
+| whole chain at +3 and +6 dBm, 100 uA: largest voltage across any terminal pair of any rectifier device over cycles 201-300 | at most 1.95 | 1.8577 | V | ss_cold arf=1.262 | 1.8446 | 1.8577 | met on the schematic | schematic, extracted rectifier |
 
-`.ci/run` in a fresh clone of commit 7e94b79 (the same circuits and
-benches), with an empty HOME, printed the same table, ended with the same
-two verdicts and took 18.9 minutes.
+The rectifier's own configuration judged its locked row on the extracted
+layout in the same run:
 
-Rows of the project's own (from startup_offset on) follow the design
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| drawn rectifier, extracted: PCE at 0 dBm available, 915 MHz, into 10 kOhm, mean of cycles 201-300 | at least 15 | 55.504 | % | ff_hot | 55.504 | 63.304 | met |
+
+At ss_cold it read 61.268 %.
+
+Rows of the project's own (from lim_step_damping on) follow the design
 reviews. What is not met or not built is listed, with its reason, in
 `signoff/pending`, which CI prints. Failures met in the design, with cause
 and fix, are in the design notes; the review findings and the runs that
@@ -224,9 +233,9 @@ chain.
 | Module | Equations | Fitted from |
 |---|---|---|
 | nh_rectifier | I = isc(P) - g(P) VRECT, storage C_store; isc interpolated in log and g linearly in dBm between knots at -10, -6, -3, 0, +3, +6 and +10 dBm | `rect_iv`: the rectifier and its L-match with VRECT held at 0.8, 1.4 and 2.0 V, cycles 101-150; C_store from the first rise of an onset |
-| nh_reference | VREF = ((vmid + bit steps) (1 + tc1 dT + tc2 dT^2) + kline (VRECT - 1.6)) h(VRECT) s(t), h a logistic of (VRECT - vhead)/whead; s armed above vstart through a lag tarm, then the core's lag tstart; RDY = VRECT once a lag trdy has passed half of s | `supply` (a staircase of VRECT, three loads), `ref_code` (codes 16, 17, 18, 20, 24 and 0; -20, 27 and 85 C), `ref_ramp` (vstart: VREF half-started on a 400 us ramp), `onset_point` (the lags) |
-| nh_ldo | target 2 VREF + kline (VRECT - 1.6) through a lag tsettle; pass current the soft minimum of gloop times the error and the PMOS limit in dropout (EKV: ispec, vtp, nslope); VOUT/rdiv + iq0 + giq (VRECT - 1.6) drawn | `supply` (120, 12 and 4 kOhm); tsettle from the onset |
-| nh_limiter | fine clamp at kclamp VREF + rfine I once RDY is high; coarse clamp at min(vbase + nbase ln(I/1 mA) + u, vcoarse) + rcoarse I, where u grows as du/dt = (u + useed) (I/1 mA)^agrow / tgrow from power-up; at RDY the coarse level drops by vcut and climbs at khand | `clamp_fit` (0.5, 1 and 2 mA into the clamp), `onset_point` (0.5 and 2 mA from zero) |
+| nh_reference | VREF = ((vmid + bit steps) (1 + tc1 dT + tc2 dT^2) + kline (VRECT - 1.6)) h(t) s(t), h a logistic of (VRECT - vhead)/whead through a 0.1 us lag; s armed above vstart through a lag tarm, then the core's lag tstart; RDY = VRECT once a lag trdy has passed half of s | `supply` (a staircase of VRECT, three loads), `ref_code` (codes 16, 17, 18, 20, 24 and 0; -20, 27 and 85 C), `ref_ramp` (vstart: VREF half-started on a 400 us ramp), `onset_point` (the lags) |
+| nh_ldo | target 2 VREF + kline (VRECT - 1.6) through a lag tsettle; pass current the soft minimum of gloop times the error and the PMOS limit in dropout (EKV: ispec, vtp, nslope); VOUT/rdiv + iq0 + giq (VRECT - 1.6) drawn, fading below VRECT 0.3 V | `supply` (120, 12 and 4 kOhm); tsettle from the onset |
+| nh_limiter | fine clamp at kclamp VREF + rfine I once RDY is high; coarse clamp at min(vbase + nbase ln(I/1 mA) + u, vcoarse) + rcoarse I, where u grows as du/dt = (u + useed) (I/1 mA)^agrow / tgrow from power-up; at RDY the coarse level drops by vcut and climbs at khand; iq0 + giq (VRECT - 1.6) drawn, fading below VRECT 0.3 V | `clamp_fit` (0.5, 1 and 2 mA into the clamp), `onset_point` (0.5 and 2 mA from zero) |
 
 Model benches (model/benches/), each run by the model bench in a folder of
 its own; the transistor benches include the corner's header and netlist,

@@ -82,29 +82,38 @@ An earlier run on commit 94a266b (schematic rectifier, first-cut limiter,
 | ss_cold | 1.833 V (coarse clamp, before RDY) | 22.9 us | 25.6 us | 1.720 V (coarse level dipped at RDY) | 1.2000 V (0.00 %) |
 | ff_hot | 1.845 V | 9.9 us | 7.4 us | 1.842 V | 1.1915 V (-0.71 %) |
 
-## Minutes per bench (`make minutes`)
+## Minutes per bench
 
-Wall time of each bench alone at the three corners (`make minutes`, one
-bench at a time, signoff running each bench's corners and samples side by
-side on this 8-core machine while three onset runs took three of the
-cores; 2026-12-24, sources of commit 94a266b with the chain's preset
-retries of commit 3a6eecc):
+In the whole run of the README's Results (`.ci/run` in a fresh clone of
+commit a33c7cb, empty HOME, 27 minutes in all; 2026-12-24), signoff ran
+the benches' corners and samples side by side on the 8 cores, so these
+are the wall-clock spans from each bench's first run to its last, read
+from the run folders' file times, and they overlap. The rectifier's own
+configuration (DRC 21 s, LVS 4 s, extraction 3 s, its pce bench 52 s and
+its layout fault 6 s) ran first; the macro's spec check took 26.4
+minutes and its two faults 18 s.
 
-| Bench | Seconds | Bench | Seconds |
+| Bench | Minutes | Bench | Minutes |
 |---|---|---|---|
-| pce | 4 | iq | 10 |
-| chain | 22 | ldo_loop | 3 |
-| startup | 8 | bgr_loop | 1 |
-| startup_slow | 7 | lim_loop | 2 |
-| startup_offset | 14 | psrr | 1 |
-| onset_dc | 6 | trim_dc | 6 |
-| dropout | 4 | trim (60 samples) | 351 |
+| pce | 0.8 | ldo_loop | 0.3 |
+| chain | 1.0 | bgr_loop | 0.1 |
+| startup | 0.7 | lim_loop | 1.1 |
+| startup_slow | 0.5 | clamp_loop | 0.5 |
+| startup_offset | 0.6 | psrr | 0.1 |
+| onset_dc | 1.5 | trim_dc | 0.1 |
+| dropout | 0.1 | trim (60 samples) | 13.1 |
+| iq | 0.3 | stress | 3.1 |
+| model (3 corners) | 13.6 | | |
 
-The trim bench is the longest: each of its 60 runs trims from a 150 us
-staircase, waiting for the limiter's hand-over. The whole run in CI
-(`.ci/run` in a fresh clone of commit 3a6eecc, pytest included, with its
-planted fault) took 7.9 minutes, with three other runs on the machine. The
-model bench, the one the plan expected to be longest, is not built yet.
+The trim bench and the model bench are the long ones. signoff starts the
+benches in the order of their rows, so the model bench, the last locked
+row, starts when the trim samples have left the cores (13 minutes in); its
+fit takes about 5 minutes a corner and its grid of nine transistor points
+about 8, three points at a time. The trim bench's six step readings come
+from one power-up (design notes, Trim procedure), which took it from 19.9
+to 13.1 minutes; the whole run before, on commit c5934a2, took 36 minutes
+with its model bench stopped early at ss_cold. `make minutes`, which times
+each bench alone, was not rerun on this design.
 
 ## Rectifier, drawn and extracted
 
