@@ -604,7 +604,13 @@ lim_loop, three corners, no mismatch):
   corner), 6 then still failed (tt -6 dBm 100 uA; ss_cold -5 and
   -4 dBm at 100 and 300 uA; ff_hot -8 dBm 100 uA), all where VRECT swings
   between the coarse stall and the start level; the records keep them as
-  failed points and list them, and the target exits with an error.
+  failed points and list them, and the target exits with an error. A
+  second attempt lengthened the lag to the core's own (0.3 us) and to
+  1 us: at 0.3 us all six still failed, at 1 us two of the six ran (tt
+  -6 dBm, ss_cold -5 dBm at 300 uA) and four failed; not kept (dev runs
+  on the records' fitted cards). Widening the coarse clamp's knee to
+  10 mV, the fine clamp's to 5 mV or the headroom step to 0.1 V did not
+  help either.
 - **VRECT read -0.19 V in the model at ss_cold, -10 dBm.** The LDO's and
   limiter's supply currents (iq0 + giq (VRECT - 1.6), floored at zero)
   stayed near 1 uA at VRECT = 0, above the rectifier's 0.59 uA there. Fix:
