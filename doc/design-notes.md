@@ -610,7 +610,12 @@ lim_loop, three corners, no mismatch):
   -6 dBm, ss_cold -5 dBm at 300 uA) and four failed; not kept (dev runs
   on the records' fitted cards). Widening the coarse clamp's knee to
   10 mV, the fine clamp's to 5 mV or the headroom step to 0.1 V did not
-  help either.
+  help either. A third attempt weighted the fine shunt by VREF (its
+  loop's bias comes from the reference, so it should fade once VREF falls
+  under 0.3 V): all six still failed, now as VRECT climbed at 2 V/us into
+  the coarse clamp after the LDO let go of its load; not kept. The stiff
+  coarse clamp (1.9 Ohm, 2 mV knee) with its level following the lagged
+  shunt current's logarithm is the next suspect.
 - **VRECT read -0.19 V in the model at ss_cold, -10 dBm.** The LDO's and
   limiter's supply currents (iq0 + giq (VRECT - 1.6), floored at zero)
   stayed near 1 uA at VRECT = 0, above the rectifier's 0.59 uA there. Fix:
