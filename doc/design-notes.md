@@ -615,7 +615,11 @@ lim_loop, three corners, no mismatch):
   under 0.3 V): all six still failed, now as VRECT climbed at 2 V/us into
   the coarse clamp after the LDO let go of its load; not kept. The stiff
   coarse clamp (1.9 Ohm, 2 mV knee) with its level following the lagged
-  shunt current's logarithm is the next suspect.
+  shunt current's logarithm is the next suspect. With both clamps off the
+  six run; with either on they fail. Further variants on top of the VREF
+  weighting (the growth rate floored at 1 uA of shunt current; ngspice's
+  trtol 1; Gear integration) each ran some of the six and failed others,
+  the failure moving with the hiccup's trajectory; none kept.
 - **VRECT read -0.19 V in the model at ss_cold, -10 dBm.** The LDO's and
   limiter's supply currents (iq0 + giq (VRECT - 1.6), floored at zero)
   stayed near 1 uA at VRECT = 0, above the rectifier's 0.59 uA there. Fix:
