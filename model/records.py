@@ -216,11 +216,9 @@ def corner_run():
             words += ", stays from " + ("-" if t["settled_us"] is None else f"{t['settled_us']:.2f} us")
         print(f"# {p:+g} dBm, 100uA: {words}, RDY at "
               + ("-" if t["rdy_us"] is None else f"{t['rdy_us']:.2f} us"))
-    failed = []
     for p, t in trans.items():
         m = vout[(p, TURN_ON_LOAD[0])]
         if t["vout"] is None:
-            failed.append(f"transistors at {p:+g} dBm")
             print(f"# transistors {p:+g} dBm, 100uA: failed ({t['note']})")
         elif m["vout"] is None:
             print(f"# transistors {p:+g} dBm, 100uA: VOUT {t['vout']:.4f} V ({t['note']}), model failed")
@@ -230,8 +228,6 @@ def corner_run():
     for label, _ in LOADS:
         edge = edge_of([dict(vout[(p, label)], pav=p) for p in POWERS])
         print(f"reg_edge_dbm_{label} = {edge:g}" if isinstance(edge, float) else f"# {label}A: edge {edge}")
-    failed += [f"model at {p:+g} dBm, {label}A" for p in POWERS for label, _ in LOADS if vout[(p, label)]["vout"] is None]
-    failed += [f"model onset at {p:+g} dBm" for p in POWERS if turn[p].get("failed")]
     on0 = turn[0.0]["first_us"]
     print(f"turn_on_0dbm_us = {on0:.4f}" if on0 is not None else "# 0 dBm, 100uA: VOUT never within 2 %")
     record = {
@@ -243,8 +239,9 @@ def corner_run():
     }
     with open(os.path.join(work, RESULT), "w") as f:
         json.dump(record, f, indent=1)
+    failed = failures(corner, record)
     if failed:
-        raise RecordError("failed: " + ", ".join(failed))
+        raise RecordError("; ".join(failed))
 
 
 # ---- gathering ---------------------------------------------------------------
@@ -295,12 +292,20 @@ def problems(records, missing):
     and transistor points that failed."""
     out = [f"{folder}: {why}" for folder, why in missing.items()]
     out += [f"no record at {c}" for c in CORNERS if c not in records]
-    out += [f"transistor point {c} {r['pav']:+g} dBm: {r['note']}" for c in CORNERS if c in records
-            for r in records[c]["transistors"] if r["vout"] is None]
-    out += [f"model point {c} {r['pav']:+g} dBm {label}A: {r['failed']}" for c in CORNERS if c in records
-            for label, _ in LOADS for r in records[c]["vout"][label] if r["vout"] is None]
-    out += [f"model onset {c} {r['pav']:+g} dBm: {r['failed']}" for c in CORNERS if c in records
-            for r in records[c]["turn_on"] if r.get("failed")]
+    for c in CORNERS:
+        if c in records:
+            out += failures(c, records[c])
+    return out
+
+
+def failures(corner, record):
+    """The failed runs of one corner's record: transistor points, model
+    points, model onsets."""
+    out = [f"transistor point {corner} {r['pav']:+g} dBm: {r['note']}" for r in record["transistors"]
+           if r["vout"] is None]
+    out += [f"model point {corner} {r['pav']:+g} dBm {label}A: {r['failed']}" for label, _ in LOADS
+            for r in record["vout"][label] if r["vout"] is None]
+    out += [f"model onset {corner} {r['pav']:+g} dBm: {r['failed']}" for r in record["turn_on"] if r.get("failed")]
     return out
 
 

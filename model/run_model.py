@@ -256,7 +256,7 @@ def transistor_point(runner, pav, label, rl, expect, fits):
             name = f"tr_{pav:+g}_{label}_{'hi' if sign > 0 else 'lo'}_{ncyc}"
             params = {"ipre": f"{vo / rl + iq:.6g}", "pvr": f"{vrect_m:.4g}", "arf": arf, "rl": rl, "ncyc": ncyc,
                       "vtol": 1, "hold": 0}
-            figs = preset_run(runner, name, f"{pav:+g} dBm {label}", params,
+            figs = preset_run(runner, name, where, params,
                               f".nodeset v(vrect)={{pvr}} v(vout)={vo:.4f}",
                               f"{vrect_m + sign * PRESET_STEP:.4g}")
             print(f"# {pav:+g} dBm {label}: preset VOUT {figs['preset_vout']:.4f} V, "

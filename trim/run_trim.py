@@ -81,11 +81,14 @@ class Instrument:
         return (first + second) / 2
 
     def _codes(self, codes):
+        """The code of each level, or one code for all of them."""
+        if isinstance(codes, int):
+            codes = [codes] * len(CODE_WINDOWS)
         return {f"c{k + 1}": c for k, c in enumerate(codes)}
 
     def run(self, code, temp, levels, t_stop, started=True):
         v1, v2, v3 = levels
-        self._set(**self._codes([code] * len(CODE_WINDOWS)), v1=v1, v2=v2, v3=v3, tester=1, i1=0, i2=0)
+        self._set(**self._codes(code), v1=v1, v2=v2, v3=v3, tester=1, i1=0, i2=0)
         self.s.cmd(f"option temp={temp}")
         self.s.cmd(f"tran 20n {t_stop} 0 50n")
         out = []
@@ -118,7 +121,7 @@ class Instrument:
         the highest VRECT after the step between the feeds."""
         s = self.s
         i1, i2 = CLAMP_FEEDS
-        self._set(**self._codes([code] * len(CODE_WINDOWS)), tester=0, i1=i1, i2=i2)
+        self._set(**self._codes(code), tester=0, i1=i1, i2=i2)
         s.cmd(f"option temp={temp}")
         s.cmd(f"tran 20n {CLAMP_WINDOWS[-1][1]} 0 50n")
         out = []
