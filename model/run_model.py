@@ -177,6 +177,29 @@ def preset_run(runner, name, where, params, hint, held=None):
     return figs
 
 
+def regime(expect, fits):
+    """Where the model puts a grid point: "clamp" (VRECT within 30 mV of
+    the clamp's level), "regulation" (VOUT within 1 % of its target) or
+    "below" (the rectifier cannot carry the load)."""
+    _, ref, ldo, lim = fits
+    if expect["vrect"] > lim["kclamp"] * ref["vmid"] - 0.03:
+        return "clamp"
+    if expect["vout"] > 0.99 * ldo["gain"] * ref["vmid"]:
+        return "regulation"
+    return "below"
+
+
+# the points' run lengths: below regulation two presets of at least 1000
+# cycles each, in regulation two to five holds of 200, at the clamp one of 300
+COST = {"below": 0, "regulation": 1, "clamp": 2}
+
+
+def longest_first(grid, model, fits):
+    """The grid in the order the workers take it: the longest points
+    first, so that the short ones fill in behind them."""
+    return sorted(grid, key=lambda g: COST[regime(model[(g[0], g[1])], fits)])
+
+
 def transistor_point(runner, pav, label, rl, expect, fits):
     """VOUT of the transistor chain at one grid point: at the clamp from
     one preset; below it with VOUT in regulation, with VRECT held where the
@@ -212,10 +235,11 @@ def transistor_point(runner, pav, label, rl, expect, fits):
             note = "VRECT held at the clamp's level, 300 cycles"
         return {"vout": rows[-1]["vout"], "vrect": rows[-1]["vrect"], "note": note}
 
-    if vrect_m > clamp - 0.03:
+    kind = regime(expect, fits)
+    if kind == "clamp":
         return at_clamp()
     iq = fit.supply_current(ref, ldo, lim, vrect_m, vout_m)
-    if vout_m > 0.99 * ldo["gain"] * ref["vmid"]:
+    if kind == "regulation":
         # In regulation VRECT sits where the rectifier's current, falling
         # slowly with VRECT, meets the macro's, nearly flat: a few uA move
         # it by tens of mV, and a free-running point takes microseconds to
@@ -300,7 +324,7 @@ def main():
     # transistors: grid
     trans = parallel([((p, label), lambda p=p, rl=rl, label=label:
                        transistor_point(runner, p, label, rl, model[(p, label)], fits))
-                      for p, label, rl in grid])
+                      for p, label, rl in longest_first(grid, model, fits)])
 
     for p, label, rl in grid:
         m, t = model[(p, label)], trans[(p, label)]

@@ -484,3 +484,22 @@ def test_clamp_point_whose_preset_falls_is_read_with_vrect_held_at_the_level():
     assert chain.holds == [0, 1]
     assert chain.held[1][0] == pytest.approx(clamp, abs=1e-3)
     assert out["note"] == "VRECT held at the clamp's level, 300 cycles"
+
+
+def test_regime_of_a_point():
+    from model import run_model
+    fits = grid_fits()
+    # clamp at 3.08 * 0.6 = 1.848 V, regulation from 0.99 * 1.2 = 1.188 V
+    assert run_model.regime({"vrect": 1.83, "vout": 1.2}, fits) == "clamp"
+    assert run_model.regime({"vrect": 1.80, "vout": 1.2}, fits) == "regulation"
+    assert run_model.regime({"vrect": 1.80, "vout": 1.18}, fits) == "below"
+
+
+def test_longest_points_first_in_both_orders():
+    from model import run_model
+    fits = grid_fits()
+    model = {(3.0, "10u"): {"vrect": 1.85, "vout": 1.2}, (0.0, "100u"): {"vrect": 1.7, "vout": 1.2},
+             (-3.0, "300u"): {"vrect": 1.1, "vout": 0.6}}
+    grid = [(3.0, "10u", 120e3), (0.0, "100u", 12e3), (-3.0, "300u", 4e3)]
+    for g in (grid, grid[::-1]):
+        assert [p for p, _, _ in run_model.longest_first(g, model, fits)] == [-3.0, 0.0, 3.0]

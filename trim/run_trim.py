@@ -36,6 +36,11 @@ STEP_CODES = [MID] + TOGGLED
 # hand-over: within 10 uV from 250 us at ss_cold. After the step to 2 mA it
 # overshoots by about 5 mV and settles within 30 us.
 CLAMP_FEEDS = (1e-3, 2e-3)
+# time steps at most: 200 ns for the readings (VOUT within 0.3 uV of 50 ns
+# steps on three samples), 50 ns for the clamp run, whose step peak read
+# 0.3-0.4 mV lower at 200 ns
+MAX_STEP = "200n"
+CLAMP_MAX_STEP = "50n"
 CLAMP_ENDS = (260e-6, 300e-6)
 CLAMP_WINDOWS = tuple((b - 4e-6, b) for b in CLAMP_ENDS)
 # below this the reference has not started. A trim reading is handed to the
@@ -90,7 +95,7 @@ class Instrument:
         v1, v2, v3 = levels
         self._set(**self._codes(code), v1=v1, v2=v2, v3=v3, tester=1, i1=0, i2=0)
         self.s.cmd(f"option temp={temp}")
-        self.s.cmd(f"tran 20n {t_stop} 0 50n")
+        self.s.cmd(f"tran 20n {t_stop} 0 {MAX_STEP}")
         out = []
         for k, ((a, b), level) in enumerate(zip(WINDOWS, levels)):
             if b > t_stop * 1.0001:
@@ -103,7 +108,7 @@ class Instrument:
         """VOUT at each code in turn, one power-up, at 27 C and 1.6 V."""
         self._set(**self._codes(codes), v1=TRIM_VRECT, v2=TRIM_VRECT, v3=TRIM_VRECT, tester=1, i1=0, i2=0)
         self.s.cmd(f"option temp={TRIM_TEMP}")
-        self.s.cmd(f"tran 20n {CODE_WINDOWS[-1][1]} 0 50n")
+        self.s.cmd(f"tran 20n {CODE_WINDOWS[-1][1]} 0 {MAX_STEP}")
         return [self._window(f"vc{k}", a, b, f"code {c}, {TRIM_TEMP} C, VRECT {TRIM_VRECT} V", started=False)
                 for k, ((a, b), c) in enumerate(zip(CODE_WINDOWS, codes))]
 
@@ -123,7 +128,7 @@ class Instrument:
         i1, i2 = CLAMP_FEEDS
         self._set(**self._codes(code), tester=0, i1=i1, i2=i2)
         s.cmd(f"option temp={temp}")
-        s.cmd(f"tran 20n {CLAMP_WINDOWS[-1][1]} 0 50n")
+        s.cmd(f"tran 20n {CLAMP_WINDOWS[-1][1]} 0 {CLAMP_MAX_STEP}")
         out = []
         for k, ((a, b), feed) in enumerate(zip(CLAMP_WINDOWS, CLAMP_FEEDS)):
             label = f"code {code}, {temp} C, clamp at {feed * 1e3:g} mA"

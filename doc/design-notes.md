@@ -473,6 +473,26 @@ lim_loop, three corners, no mismatch):
   bench within 1 uV, and a sample takes 81 s instead of 121 s (six runs
   side by side).
 
+- **CI took 34 minutes (commit 0416502), over its 30.** The benches use
+  the cores in full (trim 16.5 minutes of sample runs, then the model 16.9
+  minutes, its three corners' workers sharing the cores with the last
+  benches), so the time is the work's. The trim runs stepped at 50 ns at
+  most; at 200 ns a sample took 27-36 s on its own against 73 s at 50 ns, and
+  its readings move by at most 0.3 uV (samples ff_hot 19, ss_cold 5 and
+  tt 7 of that CI run, each against its CI log), the clamp step's peak
+  by 0.3-0.4 mV. Fix: the readings at 200 ns, the clamp run still at
+  50 ns; the model bench now starts its longest transistor points (below
+  regulation, two presets each) first.
+- **KLU broke the chain's operating point.** ngspice's KLU solver ran the
+  trim sample 7 % and the carrier onset 15 % faster with the same figures,
+  but in the model's clamp point (tt, -3 dBm, 10 uA) the operating point
+  failed (gmin and source stepping) and fell back to a transient one: 22
+  minutes and still running, against 43 s with the default solver, and at
+  the crossing ss_cold_rclow the chain bench found a different preset
+  (VRECT 1.73 V, falling 11 mV/us). Fix: the default solver wherever a
+  bench solves an operating point; KLU only in the carrier onset, which
+  starts from zero without one.
+
 ## Verilog-A model
 
 - **In the model's onset VRECT stayed at 15 mV.** The fine clamp's shunt was
