@@ -10,6 +10,7 @@
 * extracted layout, VRECT held, cycles 201-300); the corner is told by vdd.
 .param ipre={vdd < 1.5 ? 488u : (vdd > 1.7 ? 551u : 523u)}
 .param fs1=0.346 fs2=0.684 pvr=1.85
+.csparam pvr_c={pvr}
 * differential 50 Ohm source: 0.894 V peak open circuit is +3 dBm available
 VP SP0 0 SIN(0 {arf/2} {f0})
 VN SN0 0 SIN(0 {-arf/2} {f0})
@@ -45,10 +46,13 @@ IPRE 0 VRECT PWL(0 {ipre} 1n 0)
 * ngspice falls back to a transient operating point that can leave RDY low.
 * So RG's preset is tried at several fractions of the clamp level, each by
 * a 2 ps run, until the solution is the regulating state (RDY high, VREF
-* within 0.55-0.65 V); the full run below uses the first that is, and
-* reports 100 % if none is.
+* within 0.55-0.65 V, VRECT within 30 mV of the clamp's level); the full
+* run below uses the first that is, and reports 100 % if none is. A
+* solution can leave the coarse stack's bypass on, VRECT near 1.73 V (seen
+* at ss_cold with R and C low), which the VRECT test refuses; RG above
+* VRECT, the last try, gave the regulating state there.
 set pfound = 0
-foreach fr 1 0.97 0.93 0.9 0.85
+foreach fr 1 0.97 0.93 0.9 0.85 1.05
   if $pfound lt 1
     alterparam frg = $fr
     reset
@@ -56,7 +60,7 @@ foreach fr 1 0.97 0.93 0.9 0.85
     let r0 = v(xdut.rdy)[0]
     let v0 = v(vrect)[0]
     let f0 = v(xdut.vref)[0]
-    let ok0 = (r0 gt 0.9 * v0) and (f0 gt 0.55) and (f0 lt 0.65)
+    let ok0 = (r0 gt 0.9 * v0) and (f0 gt 0.55) and (f0 lt 0.65) and (abs(v0 - pvr_c) lt 0.03)
     if ok0 gt 0.5
       set pfound = 1
       echo "preset_rg_fraction = $fr"
