@@ -247,6 +247,14 @@ What it costs, and what is still open:
   2 ps run, and runs the chain from the first whose solution is the
   regulating state (1 at the three corners, 0.97 at that crossing); if none
   is, it reports 100 %.
+- **No preset at ss_cold with R and C low (make crossings).** The 2 ps run
+  at RG 0.97 passed the test (RDY high, VREF 0.599 V), but with VRECT at
+  1.73 V, the coarse stack's bypass still on, and the full run's own
+  operating point then came out with RDY low: 100 %. At RG 1.05 of the
+  level the solution was the regulating one (VRECT 1.849 V). Fix: the test
+  also wants VRECT within 30 mV of the clamp's level, and 1.05 is the last
+  try; the bench took RG 0.85 there and met the row (0.075 %), and the
+  three corners' figures are unchanged.
 - **Control-language scoping (start-up benches).** Vectors made by `meas`
   or `let` live in their run's plot and vanish after the next `tran`; a `>`
   inside `let` is taken as output redirection. Fix: values carried across

@@ -9,14 +9,15 @@ The crossings of process and temperature that the ranges allow
 (benches/crossings.toml: ss_cold with R and C low, ff_hot with R and C high,
 ff_hot at 1.45 V, ss at 85 C and 1.45 V with R and C high, ff at -20 C and
 1.75 V with R and C low), once each, no mismatch, on the sources of commit
-b652c58 (schematic blocks, extracted rectifier), about 5 minutes. Worst
+1d9789a (schematic blocks, extracted rectifier; the cells as at b652c58, where
+they were first run), 3.2 minutes beside two other runs. Worst
 figure of each row at each crossing (the locked limits; psrr_stretch is a
 stretch row):
 
 | Row | ss_cold_rclow | ff_hot_rchigh | ff_hot_145 | ss_hot_145 | ff_cold_175 |
 |---|---|---|---|---|---|
-| chain_vout (%) | **100** (preset) | 0.73 | 0.34 | 0.20 | 0.52 |
-| chain_vrect (V) | 1.836 | 1.845 | 1.850 | 1.856 | 1.847 |
+| chain_vout (%) | 0.075 | 0.73 | 0.34 | 0.20 | 0.52 |
+| chain_vrect (V) | 1.852 | 1.845 | 1.850 | 1.856 | 1.847 |
 | startup (us) | 6.94 | 9.53 | 6.37 | **10.26** | 6.17 |
 | startup_slow (%) | 0.0002 | 0.0003 | 0.0004 | 0.0003 | 0.0003 |
 | dropout (V) | 1.192 | 1.189 | 1.188 | 1.194 | 1.194 |
@@ -34,9 +35,11 @@ stretch row):
 | onset_reach (%) | 0.18 | 0.84 | 0.86 | 0.41 | 0.36 |
 | onset_hold (%) | **5.06** | **3.21** | 1.96 | 1.00 | **7.42** |
 
-- chain at ss_cold_rclow: no preset of the bench's list gave the
-  regulating state (RDY high, VREF 0.55-0.65 V), so the bench reported
-  100 %; the chain itself was not judged there.
+- chain at ss_cold_rclow: on b652c58 no preset of the bench's list gave
+  the regulating state and the bench reported 100 %. The bench now also
+  wants VRECT within 30 mV of the clamp's level and tries RG above VRECT
+  last; there it took RG at 0.85 of the level and met the row (0.075 %).
+  Its other figures and every other crossing are as on b652c58.
 - startup at ss_hot_145: the RDY-low clamp (1.50 V) holds the 1.6 V, 10 Ohm
   feed until the hand-over and slows VOUT's last approach.
 - iq at ss_hot_145: RG, which ends the hand-over, climbs at about 7 mV/us
@@ -47,7 +50,7 @@ stretch row):
   after a feed step is damped less than a 45 deg margin there.
 - onset_hold: the hand-over's dip, as at the design corners.
 
-All five are listed in signoff/pending (key `crossings`).
+The other four are listed in signoff/pending (key `crossings`).
 
 ## Carrier onset from zero (`make onset`, outside CI)
 
