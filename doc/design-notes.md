@@ -326,6 +326,22 @@ What it costs, and what is still open:
   `vrect_clamp_step_peak_v`, two samples). Cause and fix under "Loop
   fixtures" below.
 
+- **A feed step peaks above 1.95 V in some samples (clamp_step_peak,
+  open).** In the CI run of commit 0416502 the settled clamp spread with a
+  standard deviation of 32-35 mV at each corner (mean 1.852-1.854 V, 20
+  samples), and a 1 to 2 mA step in 100 ns overshot it by 56-64 mV on
+  average, so the highest samples peaked at 2.00-2.01 V. A clamp at
+  3.08 VREF puts 11 mV at the OTA's input for each 33 mV. Attempt 1 (not
+  kept): the OTA's pair (lvt W/L 4/1 to 12/3) and its mirror (1/2 to 3/6)
+  at nine times their area, the same W/L so the same headroom. At tt
+  (trim bench, 20 samples, dev run) the spread fell to 22.5 mV (so the
+  OTA is not the only source; the LDO's offset moves the trimmed VREF, and
+  the divider's units their ratio), the mean overshoot rose to 66 mV, the
+  highest peak fell from 2.007 to 1.977 V; `lim_pm` read 74.7 / 73.0 deg
+  and `lim_step_damping` 0.456 / 0.485 at tt / ss_cold (78.9 / 76.2 deg
+  and 0.474 / 0.507 before), less damping where the crossings already
+  miss. Not kept, and the records outside CI stand on the present limiter.
+
 ## Limiter hand-over
 
 - **VOUT left its band at RDY (onset_dc).** VOUT reached its 2 % band a few
