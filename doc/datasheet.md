@@ -178,11 +178,13 @@ pass and stay within 2 %; the rest are refused, their VOUT at code 16
 - A brown-out of VRECT to 0.8 V for 10 us drops RDY and re-arms the
   start-up. VOUT returns to within 0.03 % of its value 110 us after the dip
   (`make brownout`, each corner).
-- The whole macro from zero with a +3 dBm carrier was last run before the
-  rectifier was drawn and the limiter's compensation changed (`make onset`,
-  commit 94a266b). VOUT was then within 2 % of 1.20 V from 17.4 us (tt),
-  25.6 us (ss_cold) and 7.4 us (ff_hot), and VRECT stayed at or below
-  1.845 V. It has not been run on the present design.
+- The whole macro from zero with a +3 dBm carrier, 100 uA and 100 pF,
+  200 us, schematic blocks and the extracted rectifier (`make onset`, run
+  records): VRECT peaks at 1.853 V (tt), 1.843 V (ss_cold) and 1.844 V
+  (ff_hot); VOUT is within 2 % of 1.20 V for good from 21.5 us, 34.4 us
+  and 7.4 us, RDY rises at 18.9, 31.3 and 11.8 us, and VOUT reads 1.1983,
+  1.2015 and 1.1915 V at 195-200 us (rows onset_rf_peak and
+  onset_rf_reach, met).
 
 ## Curves
 
