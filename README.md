@@ -37,8 +37,10 @@ shunt, and a slow ramp lifts the coarse clamp above it, so VRECT climbs to
 
 The whole run is `make test` (`signoff run signoff/rectifier.toml`, then
 `signoff run signoff/nanoharvest.toml`), here `.ci/run` in a fresh clone of
-commit a33c7cb with an empty HOME (later commits change documents only),
-2026-12-24, 27 minutes on 8 cores, pytest included. The drawn rectifier's
+commit 8c2d275 with an empty HOME (later commits change documents and
+rows of the pending list that signoff does not judge), 2026-12-24, 31
+minutes on 8 cores, pytest included; every figure of the table is the
+same as in the run on commit a33c7cb before it. The drawn rectifier's
 configuration ended SIGNOFF PASS (DRC, LVS, extraction, PCE at every
 corner, its layout fault). The macro's ended SIGNOFF OPEN, so nothing is
 signed off: the one failure, the project's own row onset_hold, is on the
