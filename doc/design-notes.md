@@ -506,7 +506,10 @@ lim_loop, three corners, no mismatch):
   tt 7 of that CI run, each against its CI log), the clamp step's peak
   by 0.3-0.4 mV. Fix: the readings at 200 ns, the clamp run still at
   50 ns; the model bench now starts its longest transistor points (below
-  regulation, two presets each) first.
+  regulation, two presets each) first. The CI run on commit 8c2d275 took
+  31 minutes, every figure unchanged: trim 9.1 minutes, then the model
+  19.8, now the last to end (run records, minutes per bench). Open: the
+  model's transistor points.
 - **KLU broke the chain's operating point.** ngspice's KLU solver ran the
   trim sample 7 % and the carrier onset 15 % faster with the same figures,
   but in the model's clamp point (tt, -3 dBm, 10 uA) the operating point
