@@ -509,7 +509,13 @@ lim_loop, three corners, no mismatch):
   regulation, two presets each) first. The CI run on commit 8c2d275 took
   31 minutes, every figure unchanged: trim 9.1 minutes, then the model
   19.8, now the last to end (run records, minutes per bench). Open: the
-  model's transistor points.
+  model's transistor points. Their carrier runs at 50 steps a cycle; at
+  25 the model bench took 8.6 minutes for the three corners on a quiet
+  machine, but the transistors' VOUT fell by up to 5.3 mV where the
+  rectifier carries 300 uA below or at the edge of regulation (0 dBm:
+  -5.1 mV at tt, -5.3 mV at ss_cold; -3 dBm: -1.9 to -2.9 mV) and by at
+  most 0.5 mV elsewhere (dev run against the CI run's points). A
+  reference that moves by a third of the model row's 15 mV is not kept.
 - **KLU broke the chain's operating point.** ngspice's KLU solver ran the
   trim sample 7 % and the carrier onset 15 % faster with the same figures,
   but in the model's clamp point (tt, -3 dBm, 10 uA) the operating point
