@@ -341,6 +341,19 @@ What it costs, and what is still open:
   and `lim_step_damping` 0.456 / 0.485 at tt / ss_cold (78.9 / 76.2 deg
   and 0.474 / 0.507 before), less damping where the crossings already
   miss. Not kept, and the records outside CI stand on the present limiter.
+  Attempt 2 (not kept yet): the same OTA with its tail doubled to 2 uA
+  (four units of the IB diode). Dev runs of the trim bench, 20 samples a
+  corner: spread 20.5 / 20.9 / 19.3 mV, settled clamp at most 1.889 V,
+  step peak at most 1.947 / 1.939 / 1.942 V at tt / ss_cold / ff_hot,
+  trim row 0.90 % worst and 60 of 60 passing the verdict. Without
+  mismatch: `lim_pm` 63.5 / 62.1 / 70.1 deg, `lim_step_damping` 0.474 at
+  worst, `startup` 7.65 / 9.92 / 6.81 us, `iq` 21.1 uA, `onset_peak`
+  1.850 V, and `onset_hold` 1.98 / 4.05 / 1.60 % (4.14 / 5.57 / 1.96 %
+  now: the OTA's larger sink takes more of the shunt gate at RDY). Not
+  run with it: the chain, stress, psrr, the model bench, the faults and
+  the crossings, and every record outside CI (carrier onset, slow rises,
+  the model's records, yield, the datasheet's curves), which stand on the
+  present limiter. It is the next step, with those runs.
 
 ## Limiter hand-over
 
