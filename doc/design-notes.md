@@ -353,7 +353,15 @@ What it costs, and what is still open:
   run with it: the chain, stress, psrr, the model bench, the faults and
   the crossings, and every record outside CI (carrier onset, slow rises,
   the model's records, yield, the datasheet's curves), which stand on the
-  present limiter. It is the next step, with those runs.
+  present limiter. At the crossings (make crossings' benches lim_loop,
+  onset_dc, startup, iq and chain, dev run) it is worse where they
+  already miss: `startup` 23.6 us at ss_hot_145 (10.26 now) and 10.04 us
+  at ff_hot_rchigh, `lim_step_damping` 0.253 and 0.288 at ss_cold_rclow
+  and ff_cold_175 (0.30 and 0.34 now); better for `iq` at ss_hot_145
+  (47.8 uA, against 3732) and `onset_hold` (6.22 % at worst, against
+  7.42); and the chain at ss_cold_rclow took a preset at VRECT 1.768 V.
+  So the tail's current needs the fine loop's compensation and the
+  hand-over's pace looked at again with it.
 
 ## Limiter hand-over
 
