@@ -362,6 +362,13 @@ What it costs, and what is still open:
   7.42); and the chain at ss_cold_rclow took a preset at VRECT 1.768 V.
   So the tail's current needs the fine loop's compensation and the
   hand-over's pace looked at again with it.
+  Attempt 3 (not kept): attempt 1's OTA with its 1 uA tail, and the
+  divider's 37 units at four times their area (res_high_po 0.69 x 100 um
+  in place of 0.35 x 50 um, the same ratio). At tt (trim bench, 20
+  samples, dev run) the spread read 22.4 mV against attempt 1's 22.5, the
+  highest peak 1.978 V: the divider is not a source of the spread. What
+  is left after the OTA is still to be found; the LDO's offset, which
+  moves the trimmed VREF, is the next suspect.
 
 ## Limiter hand-over
 
