@@ -32,11 +32,13 @@ XRT22 RT21 RT22 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XRT23 RT22 RT23 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XRT24 RT23 RT24 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XRT25 RT24 FBOUT VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
-* ---- lead across the upper string: 8.4 pF, zero ~15 kHz, pole ~46 kHz
-* Above ~50 kHz the tap follows VRECT at ~1 instead of 0.324. VREF follows
+* ---- lead across the upper string: 2.9 pF, zero ~43 kHz, pole ~130 kHz
+* Above the pole the tap follows VRECT at ~1 instead of 0.324. VREF follows
 * VRECT too, up to about the divider ratio near the bandgap's own crossover;
 * with the tap alone at 0.324 the two paths cancel there and the loop rings.
-XCFF FBOUT VRECT sky130_fd_pr__cap_mim_m3_1 w=64 l=64 m=1
+* 8.4 pF (zero ~15 kHz) over-led it: a feed step rang with damping 0.30 at
+* 10 uA of shunt at ss, -20 C, R and C low; at 2.9 pF 0.62 there.
+XCFF FBOUT VRECT sky130_fd_pr__cap_mim_m3_1 w=38 l=38 m=1
 XRB1 FBOUT RB1 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1

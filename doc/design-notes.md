@@ -428,7 +428,7 @@ What it costs, and what is still open:
      at ff_hot.
   Fix: an 8.4 pF lead (zero about 15 kHz, pole about 46 kHz) and 2 pF of
   Miller capacitance: lim_pm 76-86 deg, damping 0.47-0.72 (limiter before
-  the hand-over change below was merged).
+  the hand-over change below was merged). Later cut to 2.9 pF (Crossings).
 - **The clamp's 225 kHz ring after a 1 to 2 mA step** is the same loop.
 
 ## RDY on slow rises
@@ -469,6 +469,42 @@ What it costs, and what is still open:
   crossing's onset already peaks at 1.918 V. Listed.
 - **onset_hold at ff, -20 C, 1.75 V read 2.88 %:** an overshoot before RDY
   while the reference settles, 0.78 % from RDY on. Listed.
+- **The startup miss at ss, 85 C, 1.45 V is the LDO's slew.** Read from
+  the startup bench's waveform there (commit 747017a): VREF is within 1 %
+  by 5 us, then VOUT climbs at about 0.13 V/us (the pair's 0.75 uA into
+  the 7.2 pF Miller capacitor) and approaches with a 1.6 us tail; VRECT
+  sits at the RDY-low clamp's 1.50 V throughout. At ss_cold (a CI corner)
+  the same slew leaves 9.90 us against the row's 10.
+
+Three attempts at the crossings' misses, each on commit 747017a plus one
+change, run on the crossings' benches at the three corners and the five
+crossings (no mismatch):
+1. **RG charged at once to its working range.** A pfet diode (W/L 0.42/8)
+   from VRECT into RG carries a microamp while RG is more than a threshold
+   below VRECT and nothing near it, so the 13 nA ramp covers only the last
+   0.8 V or so. The ramp's slope where the bypass turns off is unchanged
+   (7-18 mV/us), the hand-over ends at 153 us at ss_hot_145 (246 before)
+   and iq there reads 17.3 uA (3732). But the chain bench's preset at
+   ss_cold_rclow no longer finds the started state (its DC solutions hold
+   RG at 0.85 V and VRECT at the coarse 1.755 V), and onset_peak at
+   ss_cold rose 9 mV (1.856 V). Not kept.
+2. **The LDO's tail twice (3 uA), its sinks with it, the pair W/L 4/2.4.**
+   The longer pair keeps gm near its former value (moderate inversion), so
+   the slew doubles and the margin holds: startup 7.77 us at ss_hot_145
+   and 7.86 us at ss_cold, ldo_pm 48.9 deg worst (ff_hot), iq +3 uA; with
+   the pair unchanged ldo_pm fell to 37 deg. But the faster LDO passes the
+   hand-over's dip on to VOUT: onset_hold 3.35 % at ff_hot (1.96 %) and
+   7.0 % at ss_cold_rclow (5.06 %). Not kept.
+3. **The fine loop's lead from 8.4 pF down.** lim_step_damping at the two
+   cold crossings with R and C low (0.30, 0.34) is the 10 uA point: the
+   lead's zero at about 15 kHz put a lightly damped pair under the
+   crossover. Damping, least over the three corners and those two
+   crossings, against the lead: 8.4 pF 0.30, 5.9 pF 0.43, 4.6 pF 0.48, 3.9 pF 0.52,
+   2.9 pF 0.62, 1.8 pF 0.75 (lim_loop); lim_pm rose with each cut (74 to
+   81 deg worst at 2.9 pF). The clamp's step peak (trim bench, three
+   corners, no mismatch) moved by at most 0.2 mV, onset_peak by at most
+   11 mV (1.776 V at ss_hot_145) and onset_hold by -0.7 to +0.5 points.
+   Kept at 2.9 pF: damping 0.62-1 at every crossing and corner.
 
 ## The limiter's and LDO's changes together
 
