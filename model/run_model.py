@@ -18,10 +18,12 @@ FIT_FEEDS = (1.5e-4, 1.5e-3)
 CLAMP_FEEDS = (5e-4, 1e-3, 2e-3)
 CLAMP_RL = 12e3
 # below regulation each point runs from two presets, VOUT this far above
-# and below the model's, until the two agree within AGREE; rounds by cycles
+# and below the model's, until the two agree within AGREE; rounds by cycles.
+# On the whole run of commit 747017a the five such points' presets were
+# 2.9-4.1 mV apart after 700 cycles and 1.5-3.2 mV after 800.
 PRESET_STEP = 0.010
 AGREE = 0.004
-ROUNDS = (1000, 3000)
+ROUNDS = (800, 3000)
 # a point in regulation: VRECT held at the model's level and this much
 # above, with the carrier on, for this many cycles, the mean current into
 # the hold read over the second half

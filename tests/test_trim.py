@@ -529,8 +529,8 @@ class FakeInstrument:
     def __init__(self, measure):
         self.vout, self.slopes = measure, [("window", 1e-8)]
 
-    def run(self, code, temp, levels, t_stop):
-        return [predict(1.170, BINARY, code) + 0.001 * (temp - 27) / 58] * len(levels)
+    def sweep(self, code, temp):
+        return [predict(1.170, BINARY, code) + 0.001 * (temp - 27) / 58] * 3
 
     def clamp(self, code, temp):
         return [1.845, 1.850], 1.91
@@ -583,3 +583,67 @@ def test_bench_garbled_reading_raises(monkeypatch, capsys, tmp_path):
     # a reading that is not a number is a failed run (exit 1), not a verdict
     with pytest.raises(TrimError):
         bench(monkeypatch, capsys, tmp_path, lambda code: float("nan"))
+
+
+# ---- the instrument's sweep (trim/run_trim.py), on a made-up session
+
+class FakeSession:
+    """VOUT = 1.19 V + 10 mV per volt of VRECT above 1.6 V + 1 mV per 10 C
+    above 27 C at every window; VREF as given."""
+    def __init__(self, vref=0.6):
+        self.params, self.temp, self.trans, self.vref = {}, 27.0, [], vref
+
+    def cmd(self, command):
+        words = command.split()
+        if words[0] == "alterparam":
+            name, value = words[1].split("=")
+            self.params[name] = float(value)
+        elif words[0] == "option":
+            self.temp = float(words[1].split("=")[1])
+        elif words[0] == "tran":
+            self.trans.append(self.temp)
+
+    def value(self, name):
+        return self.vref
+
+    def vector(self, name):
+        from trim import run_trim
+        times, values = [], []
+        for k, (a, b) in enumerate(run_trim.WINDOWS):
+            level = self.params[f"v{k + 1}"]
+            v = 1.19 + 0.010 * (level - 1.6) + 0.0001 * (self.temp - 27)
+            for t in (a, (a + b) / 2, b):
+                times.append(t)
+                values.append(v)
+        return times if name == "time" else values
+
+
+def test_verify_reading_serves_the_27c_sweep():
+    from trim import run_trim
+    s = FakeSession()
+    inst = run_trim.Instrument(s)
+    inst.stepped = {}
+    # the verify reading: the 1.6 V level of one power-up at 27 C
+    assert inst.vout(13) == pytest.approx(1.19, abs=1e-9)
+    assert s.trans == [27.0]
+    # the 27 C sweep of that code runs nothing more, the others each once
+    rows = {t: inst.sweep(13, t) for t in run_trim.SWEEP_TEMPS}
+    assert s.trans == [27.0, -20.0, 85.0]
+    assert rows[27] == pytest.approx([1.1885, 1.19, 1.1915], abs=1e-9)
+    assert rows[85] == pytest.approx([1.1943, 1.1958, 1.1973], abs=1e-9)
+    # read once: a second sweep at 27 C powers up again, as does another code
+    inst.sweep(13, 27)
+    inst.sweep(14, 27)
+    assert s.trans == [27.0, -20.0, 85.0, 27.0, 27.0]
+
+
+def test_verify_run_not_started_fails_the_sweep():
+    from trim import run_trim
+    from trim.spice import SpiceError
+    inst = run_trim.Instrument(FakeSession(vref=0.1))
+    inst.stepped = {}
+    # the verify reading is handed to the procedure (which refuses it), but
+    # its row is no sweep
+    assert inst.vout(13) == pytest.approx(1.19, abs=1e-9)
+    with pytest.raises(SpiceError, match="not started"):
+        inst.sweep(13, 27)

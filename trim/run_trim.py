@@ -24,6 +24,10 @@ SWEEP_VRECT = (1.45, 1.6, 1.75)
 # The step measurement reads code 16 and each toggled bit in one power-up,
 # a code a level: after the first level each lasts 50 us, as a supply level
 # does (a code step moves VOUT by at most 0.18 V).
+# The verify reading is the 1.6 V level of the 27 C sweep (50 us after the
+# 1.45 V level), so that sweep needs no power-up of its own. On the 60
+# samples of the whole run of commit 8c2d275 the two readings agreed to the
+# sweep's printed 10 uV.
 CODE_WINDOWS = ((216e-6, 220e-6), (266e-6, 270e-6), (316e-6, 320e-6),
                 (366e-6, 370e-6), (416e-6, 420e-6), (466e-6, 470e-6))
 WINDOWS = CODE_WINDOWS[:3]
@@ -66,6 +70,7 @@ class Instrument:
         self.s = session
         self.slopes = []     # (label, V/s) of every window read
         self.stepped = None  # {code: VOUT} of the step measurement, each handed out once
+        self.swept = {}      # {code: (row, least VREF)} of a verify run at 27 C, for the sweep
 
     def _set(self, **params):
         for name, value in params.items():
@@ -74,11 +79,12 @@ class Instrument:
 
     def _window(self, name, a, b, label, node="vout", started=True):
         """Mean of a node over the window, its slope kept; VREF must be started
-        where `started` says so."""
+        where `started` says so. The window's mean VREF is kept in self.vref."""
         s, mid = self.s, (a + b) / 2
         s.cmd(f"meas tran {name}r avg v(xdut.vref) from={a} to={b}")
-        if started and s.value(f"{name}r") < VREF_STARTED:
-            raise SpiceError(f"{label}: reference not started (VREF {s.value(f'{name}r'):.3f} V)")
+        self.vref = s.value(f"{name}r")
+        if started and self.vref < VREF_STARTED:
+            raise SpiceError(f"{label}: reference not started (VREF {self.vref:.3f} V)")
         # from the waveform itself: meas keeps only six digits (10 uV)
         times, values = s.vector("time"), s.vector(f"v({node})")
         first, second = window_average(times, values, a, mid), window_average(times, values, mid, b)
@@ -96,13 +102,24 @@ class Instrument:
         self._set(**self._codes(code), v1=v1, v2=v2, v3=v3, tester=1, i1=0, i2=0)
         self.s.cmd(f"option temp={temp}")
         self.s.cmd(f"tran 20n {t_stop} 0 {MAX_STEP}")
-        out = []
+        out, self.least_vref = [], None
         for k, ((a, b), level) in enumerate(zip(WINDOWS, levels)):
             if b > t_stop * 1.0001:
                 break
             out.append(self._window(f"vo{k}", a, b, f"code {code}, {temp} C, VRECT {level} V",
                                     started=started))
+            self.least_vref = self.vref if self.least_vref is None else min(self.least_vref, self.vref)
         return out
+
+    def sweep(self, code, temp):
+        """VOUT at each level of SWEEP_VRECT, one power-up: at 27 C the
+        verify run's, if it read this code."""
+        if temp == TRIM_TEMP and code in self.swept:
+            row, least = self.swept.pop(code)
+            if least < VREF_STARTED:
+                raise SpiceError(f"code {code}, {temp} C: reference not started (VREF {least:.3f} V)")
+            return row
+        return self.run(code, temp, SWEEP_VRECT, WINDOWS[-1][1])
 
     def steps(self, codes):
         """VOUT at each code in turn, one power-up, at 27 C and 1.6 V."""
@@ -114,12 +131,16 @@ class Instrument:
 
     def vout(self, code):
         """A reading of VOUT at a code: the step measurement's codes from
-        their one power-up, each once; any other reading from its own."""
+        their one power-up, each once; any other reading (the verify
+        reading) from the 27 C sweep's power-up, at its 1.6 V level, the
+        row kept for the sweep."""
         if self.stepped is None:
             self.stepped = dict(zip(STEP_CODES, self.steps(STEP_CODES))) if code == STEP_CODES[0] else {}
         if code in self.stepped:
             return self.stepped.pop(code)
-        return self.run(code, TRIM_TEMP, (TRIM_VRECT,) * 3, WINDOWS[0][1], started=False)[0]
+        row = self.run(code, TRIM_TEMP, SWEEP_VRECT, WINDOWS[-1][1], started=False)
+        self.swept[code] = (row, self.least_vref)
+        return row[SWEEP_VRECT.index(TRIM_VRECT)]
 
     def clamp(self, code, temp):
         """VRECT at the clamp for each feed, RDY high and VREF started, and
@@ -171,7 +192,7 @@ def main():
         return
     rows = []
     for temp in SWEEP_TEMPS:
-        row = inst.run(code, temp, SWEEP_VRECT, WINDOWS[-1][1])
+        row = inst.sweep(code, temp)
         for vr, vo in zip(SWEEP_VRECT, row):
             print(f"# {temp} C, VRECT {vr} V: VOUT {vo:.5f} V ({(vo - TARGET) / TARGET * 100:+.2f} %)")
         rows.append(row)

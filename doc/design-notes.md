@@ -589,6 +589,19 @@ lim_loop, three corners, no mismatch):
   (VRECT 1.73 V, falling 11 mV/us). Fix: the default solver wherever a
   bench solves an operating point; KLU only in the carrier onset, which
   starts from zero without one.
+- **CI took 31-32 minutes (commits 8c2d275, 747017a).** Counted from the
+  run folders of the CI run on 747017a, the benches' runs add up to about
+  225 core-minutes on 8 cores, so no order of the runs brings CI under 30;
+  the work must shrink. The model bench's runs took 214 process-minutes
+  (two processes a core from its start), trim 68, stress 15. KLU on a
+  point below regulation (tt, -3 dBm, 300 uA) saved 5 % and was left out.
+  Two cuts: the points below regulation (ten run pairs, 92
+  process-minutes) read their presets after 800 cycles, not 1000 (the
+  pairs were 1.5-3.2 mV apart there, against the 4 mV they must agree
+  within; 2.9-4.1 mV after 700); and the trim's verify reading is the
+  1.6 V level of the 27 C sweep (50 us after 1.45 V), which saves one
+  220 us power-up of six in each sample (the two readings agreed to the
+  10 uV printed on all 60 samples of the CI run on 8c2d275).
 
 ## Verilog-A model
 
