@@ -591,11 +591,12 @@ lim_loop, three corners, no mismatch):
   starts from zero without one.
 - **CI took 31-32 minutes (commits 8c2d275, 747017a).** Counted from the
   run folders of the CI run on 747017a, the benches' runs add up to about
-  225 core-minutes on 8 cores, so no order of the runs brings CI under 30;
-  the work must shrink. The model bench's runs took 214 process-minutes
+  225 core-minutes on 8 cores (28 minutes if packed without a gap), so a
+  new order of the runs would gain a minute at most; the work must shrink.
+  The model bench's runs took 214 process-minutes
   (two processes a core from its start), trim 68, stress 15. KLU on a
   point below regulation (tt, -3 dBm, 300 uA) saved 5 % and was left out.
-  Two cuts: the points below regulation (ten run pairs, 92
+  Two cuts: the points below regulation (five points, ten runs, 92
   process-minutes) read their presets after 800 cycles, not 1000 (the
   pairs were 1.5-3.2 mV apart there, against the 4 mV they must agree
   within; 2.9-4.1 mV after 700); and the trim's verify reading is the
