@@ -9,48 +9,45 @@ The crossings of process and temperature that the ranges allow
 (benches/crossings.toml: ss_cold with R and C low, ff_hot with R and C high,
 ff_hot at 1.45 V, ss at 85 C and 1.45 V with R and C high, ff at -20 C and
 1.75 V with R and C low), once each, no mismatch, on the sources of commit
-1d9789a (schematic blocks, extracted rectifier; the cells as at b652c58, where
-they were first run), 3.2 minutes beside two other runs. Worst
+9ad4f4f (schematic blocks, extracted rectifier; the limiter's lead at
+2.9 pF), 2026-12-25, about 6 minutes beside the carrier onset's runs. Worst
 figure of each row at each crossing (the locked limits; psrr_stretch is a
 stretch row):
 
 | Row | ss_cold_rclow | ff_hot_rchigh | ff_hot_145 | ss_hot_145 | ff_cold_175 |
 |---|---|---|---|---|---|
-| chain_vout (%) | 0.075 | 0.73 | 0.34 | 0.20 | 0.52 |
+| chain_vout (%) | 0.077 | 0.73 | 0.31 | 0.20 | 0.53 |
 | chain_vrect (V) | 1.852 | 1.845 | 1.850 | 1.856 | 1.847 |
-| startup (us) | 6.94 | 9.53 | 6.37 | **10.26** | 6.17 |
+| startup (us) | 6.94 | 9.49 | 6.34 | **10.24** | 6.16 |
 | startup_slow (%) | 0.0002 | 0.0003 | 0.0004 | 0.0003 | 0.0003 |
 | dropout (V) | 1.192 | 1.189 | 1.188 | 1.194 | 1.194 |
 | ldo_pm (deg) | 56.2 | 53.7 | 50.8 | 57.1 | 50.5 |
-| iq (uA) | 23.6 | 17.6 | 23.0 | **3732** | 23.7 |
+| iq (uA) | 23.6 | 17.6 | 23.0 | **3516** | 23.7 |
 | psrr_stretch (dB) | 18.9 | 16.9 | 18.3 | 14.1 | 22.5 |
 | trim_reach_down / up (%) | 9.69 / 9.05 | 9.71 / 9.08 | 9.69 / 9.05 | 9.69 / 9.05 | 9.71 / 9.09 |
 | trim_node (V) | 0.113 | 0.113 | 0.112 | 0.113 | 0.113 |
 | trim_ron (%) | 0.63 | 0.43 | 0.67 | 0.60 | 0.32 |
 | bgr_pm (deg) | 47.3 | 71.3 | 57.9 | 64.4 | 59.5 |
-| lim_pm (deg) | 78.2 | 86.2 | 80.9 | 81.7 | 74.1 |
-| lim_step_damping | **0.30** | 0.56 | 0.45 | 0.55 | **0.34** |
+| lim_pm (deg) | 88.0 | 92.0 | 87.2 | 86.0 | 87.3 |
+| lim_step_damping | 0.62 | 1 (no ring) | 0.75 | 1 (no ring) | 0.64 |
 | lim_shunt_reach (mA) | 19.1 | 11.2 | 11.6 | 14.2 | 22.5 |
-| onset_peak (V) | 1.853 | 1.846 | 1.847 | 1.765 | 1.850 |
-| onset_reach (%) | 0.18 | 0.84 | 0.86 | 0.41 | 0.36 |
-| onset_hold (%) | **5.06** | **3.21** | 1.96 | 1.00 | **7.42** |
+| onset_peak (V) | 1.853 | 1.848 | 1.847 | 1.776 | 1.850 |
+| onset_reach (%) | 0.17 | 0.84 | 0.85 | 0.42 | 0.36 |
+| onset_hold (%) | **5.58** | **2.51** | 1.52 | 1.00 | **7.07** |
 
-- chain at ss_cold_rclow: on b652c58 no preset of the bench's list gave
-  the regulating state and the bench reported 100 %. The bench now also
-  wants VRECT within 30 mV of the clamp's level and tries RG above VRECT
-  last; there it took RG at 0.85 of the level and met the row (0.075 %).
-  Its other figures and every other crossing are as on b652c58.
 - startup at ss_hot_145: the RDY-low clamp (1.50 V) holds the 1.6 V, 10 Ohm
-  feed until the hand-over and slows VOUT's last approach.
+  feed until the hand-over; VOUT's rise is the LDO's slew, about 0.13 V/us.
 - iq at ss_hot_145: RG, which ends the hand-over, climbs at about 7 mV/us
-  there (13 mV/us at tt) and reaches VRECT only about 250 us after power-up,
-  so at 140-150 us the coarse clamp still sinks the feed's current. It is a
-  clamp current, not a quiescent one.
-- lim_step_damping at ss_cold_rclow and ff_cold_175: the fine loop's ring
-  after a feed step is damped less than a 45 deg margin there.
+  there (11.5 mV/us at tt) and reaches VRECT only about 250 us after
+  power-up, so at 140-150 us the coarse clamp still sinks the feed's
+  current. It is a clamp current, not a quiescent one.
 - onset_hold: the hand-over's dip, as at the design corners.
+- lim_step_damping: 0.30 at ss_cold_rclow and 0.34 at ff_cold_175 on
+  commit 1d9789a, with the 8.4 pF lead; mended by the 2.9 pF lead (design
+  notes, crossings).
 
-The other four are listed in signoff/pending (key `crossings`).
+These three are listed in signoff/pending (key `crossings`, and onset_hold
+under its own row), with the three attempts made at them.
 
 ## Carrier onset from zero (`make onset`, outside CI)
 
