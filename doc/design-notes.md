@@ -603,13 +603,14 @@ lim_loop, three corners, no mismatch):
   1.6 V level of the 27 C sweep (50 us after 1.45 V), which saves one
   220 us power-up of six in each sample (the two readings agreed to the
   10 uV printed on all 60 samples of the CI run on 8c2d275).
-- **The clamp run read differently after the verify change.** Same deck
-  and code, but with one run fewer before it, the clamp run at ss_cold (no
-  mismatch, dev run) read 1.8557 V at 1 mA instead of 1.8558 V, its window
-  slope 8.1 uV/us instead of 0.3: at 256-260 us VRECT is still ending the
-  hand-over there, so the solver's steps from earlier runs show. The 2 mA
-  reading, which the clamp row takes, and the step's peak moved by under
-  0.1 mV. Left as is; the slope is printed with every sample.
+- **The clamp run read differently after the verify change.** At ss_cold
+  (no mismatch, dev runs, same code) the clamp run read 1.8557 V at 1 mA
+  with a window slope of 8.1 uV/us in the new order of runs (lead 8.4 pF),
+  against 1.8558 V and 0.3-0.5 uV/us in the former order (leads 2.9 and
+  3.9 pF): at 256-260 us VRECT is still ending the hand-over there, so
+  small changes before it show. The 2 mA reading, which the clamp row
+  takes, and the step's peak moved by under 0.1 mV. Left as is; the slope
+  is printed with every sample.
 
 ## Verilog-A model
 
