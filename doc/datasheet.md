@@ -116,8 +116,10 @@ Trim each part once, at 27 C, with VRECT at 1.6 V from a 10 Ohm tester
 supply and 100 uA on VOUT. Take every reading after VRECT has ramped up
 and VOUT has settled (the trim bench reads each code from a ramp of VRECT,
 never from a DC solution: code 16 and the five codes of step 2 in one
-power-up, 220 us to the first reading and 50 us a code after it, and the
-verify reading from a power-up of its own). The production step takes
+power-up, 220 us to the first reading and 50 us a code after it; the
+verify reading from a power-up at 1.45 V, stepped to 1.6 V 50 us before
+the reading, the same power-up giving the bench's 27 C line readings). The
+production step takes
 seven readings:
 
 1. Read VOUT at code 16.
