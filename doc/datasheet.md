@@ -347,13 +347,13 @@ within 0.01 %. The poly resistors give 10 % of the noise power at 10 kHz.
 
 ![VOUT against available power](plots/vout_pav.png)
 
-(model records, `make model-records`, commit 39becaf: the model
+(model records, `make model-records`, commit 9ad4f4f: the model
 fitted at each corner from that corner's block benches; the crosses are
 the transistor chain at tt, 100 uA, within 1 mV of the model)
 
 ![turn-on time against available power](plots/turn_on_pav.png)
 
-(model records, `make model-records`, commit 39becaf: the model from
+(model records, `make model-records`, commit 9ad4f4f: the model from
 zero with the carrier on at t = 0, 100 uA; the first time VOUT is within
 2 % of 1.20 V. The transistors' VOUT leaves the band again at the
 limiter's hand-over after RDY, which the model does not carry: at tt and
