@@ -366,10 +366,10 @@ from the one before, because from scratch Newton found no solution for
 some parts below about 1.48 V. The yield counts the parts that pass the
 production step and stay within 2 %. Figures are from the model, with each
 corner's own fit; the spread of the samples is from the transistors (VOUT
-at code 16, 10 uA). The run was on the sources of commit c8ccca9
-(ff_hot with the reference model's headroom lag of commit ac74073, which
-changes no DC solution), 2026-12-24, 35 minutes for the three corners run
-beside other work.
+at code 16, 10 uA). The run was on the sources of commit 9ad4f4f,
+2026-12-25, 32 minutes for the three corners run beside other work; every
+figure of the table is the same as in the run on commit c8ccca9 before the
+limiter's lead was cut.
 
 | Corner | Samples | Draws | VOUT before trim, samples (mean, sigma) | VOUT before trim, draws (mean, sigma, range) | Pass | Fail | Refused | Pass and within 2 % | Yield | Worst trimmed error, passed parts | Worst trimmed error, all |
 |---|---|---|---|---|---|---|---|---|---|---|---|
