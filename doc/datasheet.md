@@ -190,8 +190,8 @@ pass and stay within 2 %; the rest are refused, their VOUT at code 16
 
 ## Curves
 
-The curves come from `make plots` on the sources of commit e204621 (39
-minutes for the three corners, two at a time). The PCE curve is the extracted
+The curves come from `make plots` on the sources of commit 9ad4f4f (48
+minutes for the three corners, two at a time, beside other runs). The PCE curve is the extracted
 rectifier alone with the bench's L-match and 50 Ohm source. Every other curve
 is the whole macro, with its blocks as schematics with estimated wire loads
 and the extracted rectifier, whose RF port is idle (50 Ohm). The macro runs
@@ -202,7 +202,7 @@ the design and not the spread of parts.
 
 ![PCE against available power](plots/pce.png)
 
-(`make plots`, commit e204621, extracted rectifier)
+(`make plots`, commit 9ad4f4f, extracted rectifier)
 
 The rectifier alone (extracted), driven from the 50 Ohm source through the
 bench's L-match. The solid lines hold VRECT at the 1.85 V clamp with an
@@ -242,7 +242,7 @@ two runs from different presets).
 
 ![start-up](plots/startup.png)
 
-(`make plots`, commit e204621, schematic blocks and extracted rectifier)
+(`make plots`, commit 9ad4f4f, schematic blocks and extracted rectifier)
 
 VRECT is ramped from zero to 1.6 V in 1 us through 10 Ohm at each corner,
 with 100 uA and 100 pF on VOUT. VOUT stays within 2 % of its final value
@@ -255,25 +255,26 @@ after the start.
 
 ![carrier onset](plots/onset.png)
 
-(`make plots`, commit e204621, schematic blocks and extracted rectifier)
+(`make plots`, commit 9ad4f4f, schematic blocks and extracted rectifier)
 
 The macro starts from zero with the rectifier's output as a current source
 into VRECT and its storage, as the onset_dc bench drives it: 1 mA (more
 than the rectifier gives at +3 dBm) and 0.2 mA (a weak carrier), with
 100 uA and 100 pF on VOUT. Before RDY the coarse clamp holds VRECT. After
 RDY the hand-over lifts it to the 1.85 V clamp within about 150 us, and
-VRECT peaks at 1.855 V (tt), 1.847 V (ss_cold) and 1.847 V (ff_hot).
-VOUT is first within 2 % of 1.20 V at 20.1 us and 24.7 us (tt, 1 mA and
-0.2 mA), 31.0 us and 40.9 us (ss_cold), and 7.2 us and 9.4 us (ff_hot).
-The notch in VOUT just after RDY is the hand-over's dip of row onset_hold.
-On the drawn curves it reaches 4.0-4.1 % below 1.20 V at tt, 5.3-5.6 % at
-ss_cold and 1.9-2.0 % at ff_hot.
+VRECT peaks at 1.855 V (tt), 1.852 V (ss_cold) and 1.847 V (ff_hot).
+VOUT is within 2 % of 1.20 V for good from 20.3 us and 24.9 us (tt, 1 mA
+and 0.2 mA), 31.6 us and 41.4 us (ss_cold), and 7.1 us and 9.4 us
+(ff_hot). At tt and ss_cold it is within 2 % before RDY too, and leaves
+the band at RDY: the notch in VOUT just after RDY is the hand-over's dip
+of row onset_hold. On the drawn curves it reaches 3.9-4.1 % below 1.20 V
+at tt, 5.6-5.7 % at ss_cold and 1.1-1.5 % at ff_hot.
 
 ### VOUT against trim code
 
 ![VOUT against trim code](plots/trim.png)
 
-(`make plots`, commit e204621, schematic blocks and extracted rectifier)
+(`make plots`, commit 9ad4f4f, schematic blocks and extracted rectifier)
 
 Each corner runs every code in one transient at its own VRECT from
 10 Ohm, with 100 uA and no mismatch. The code steps every 20 us after a
@@ -288,7 +289,7 @@ comes from mismatch, which the trim removes (see Trimming).
 
 ![supply rejection](plots/psrr.png)
 
-(`make plots`, commit e204621, schematic blocks and extracted rectifier)
+(`make plots`, commit 9ad4f4f, schematic blocks and extracted rectifier)
 
 The macro is driven as the psrr bench drives it, with 1 V of AC on VRECT
 through 1 Ohm, 100 uA and 100 pF on VOUT, at the started operating point of
@@ -302,7 +303,7 @@ the 100 pF takes over.
 
 ![load step](plots/load_step.png)
 
-(`make plots`, commit e204621, schematic blocks and extracted rectifier)
+(`make plots`, commit 9ad4f4f, schematic blocks and extracted rectifier)
 
 The load on VOUT steps from 10 uA to 300 uA in 1 us, stays for 100 us and
 returns in 1 us, with 100 pF and VRECT at each corner's supply from
@@ -319,7 +320,7 @@ capacitance on VOUT without rerunning it.
 
 ![VOUT against temperature](plots/vout_temperature.png)
 
-(`make plots`, commit e204621, schematic blocks and extracted rectifier)
+(`make plots`, commit 9ad4f4f, schematic blocks and extracted rectifier)
 
 VOUT at code 16 and 100 uA at tt, from operating points that are each
 checked for the started state. The point at 27 C and 1.6 V agrees with the
@@ -332,7 +333,7 @@ and 1.75 V it moves by about 7 mV/V.
 
 ![output noise density](plots/noise.png)
 
-(`make plots`, commit e204621, schematic blocks and extracted rectifier, .noise)
+(`make plots`, commit 9ad4f4f, schematic blocks and extracted rectifier, .noise)
 
 The output noise density comes from ngspice's .noise at the started
 operating point (tt, code 16, 100 uA, 100 pF, direct solver). ngspice's

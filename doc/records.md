@@ -202,12 +202,15 @@ figures the model reports. In CI the fault is caught by the row `dropout`
 
 ## Datasheet curves (`make plots`, outside CI)
 
-`make plots` on the sources of commit e204621 (schematic blocks with wire
+`make plots` on the sources of commit 9ad4f4f (schematic blocks with wire
 loads, extracted rectifier; the PCE curves on the extracted rectifier
-alone), 2026-12-24, 39 minutes with two corners at a time. Each corner's
-run took 24.9 minutes (tt), 27.8 minutes (ss_cold) and 14.1 minutes
-(ff_hot), most of it in the PCE points. The curves and their reading are in
-the datasheet. Figures it printed:
+alone), 2026-12-25, 48 minutes with two corners at a time beside other
+runs. Each corner's run took 26.3 minutes (tt), 29.3 minutes (ss_cold) and
+17.9 minutes (ff_hot), most of it in the PCE points. The curves and their
+reading are in the datasheet. Every figure it printed is the same as in
+the run on commit e204621, before the limiter's lead was cut (the lead
+acts only at the clamp; the onset curves, which reach it, moved: VRECT's
+peak at ss_cold from 1.847 to 1.852 V). Figures it printed:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
