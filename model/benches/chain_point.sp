@@ -28,18 +28,30 @@ IPRE 0 VRECT PWL(0 {ipre} 1n 0)
 .save v(vout) v(vrect) v(xdut.rdy) v(xdut.vref)
 .control
 * RG's preset at fractions of pvr until the DC solution is the started
-* state (RDY high, VREF 0.3-0.65 V, VRECT within vtol of pvr)
+* state (RDY high, VREF 0.3-0.65 V, VRECT within vtol of pvr); if none is,
+* the same fractions again with the operating point found by gmin stepping
+* from the start (noopiter), another path among the macro's DC solutions
+* (commit 9ad4f4f, ss_cold, 0 dBm, 300 uA: no fraction gave the started state by the
+* first path, 0.95 did by the second)
 set pfound = 0
-foreach fr 1 0.97 0.93 0.9 0.85
+foreach path 0 1
   if $pfound lt 1
-    alterparam frg = $fr
-    reset
-    tran 1p 2p
-    let ok0 = (v(xdut.rdy)[0] gt 0.9 * v(vrect)[0]) and (v(xdut.vref)[0] gt 0.3) and (v(xdut.vref)[0] lt 0.65)
-    let ok1 = abs(v(vrect)[0] - pvr_c) lt vtol_c
-    if ok0 * ok1 gt 0.5
-      set pfound = 1
-      echo "preset_rg_fraction = $fr"
+    foreach fr 1 0.97 0.95 0.93 0.9 0.85
+      if $pfound lt 1
+        alterparam frg = $fr
+        reset
+        if $path gt 0
+          option noopiter
+        end
+        tran 1p 2p
+        let ok0 = (v(xdut.rdy)[0] gt 0.9 * v(vrect)[0]) and (v(xdut.vref)[0] gt 0.3) and (v(xdut.vref)[0] lt 0.65)
+        let ok1 = abs(v(vrect)[0] - pvr_c) lt vtol_c
+        if ok0 * ok1 gt 0.5
+          set pfound = 1
+          echo "preset_rg_fraction = $fr"
+          echo "preset_op_path = $path"
+        end
+      end
     end
   end
 end

@@ -603,6 +603,18 @@ lim_loop, three corners, no mismatch):
   1.6 V level of the 27 C sweep (50 us after 1.45 V), which saves one
   220 us power-up of six in each sample (the two readings agreed to the
   10 uV printed on all 60 samples of the CI run on 8c2d275).
+- **The model's point at ss_cold, 0 dBm, 300 uA lost its started preset
+  with the 2.9 pF lead.** A capacitor changes no DC solution, but the
+  point's feed (from the refitted model) moved in its sixth digit, and
+  Newton's path among the macro's DC solutions with it: no fraction of
+  RG's preset gave the started state (1 and 0.97: RDY low; 0.93-0.85:
+  VREF at 0.2 V), where on commit 747017a 0.93 had. Held at VRECT instead,
+  the two presets ended 9.5 mV apart after 800 cycles and the point went
+  on to 3000, which would have added about 20 minutes to CI. Fix: the
+  preset search tries the fractions again with ngspice's noopiter (the
+  operating point by gmin stepping from the start), set after each reset;
+  there 0.95 gives the started state (VRECT 1.258 V, VOUT 1.071 V). The
+  first path and its fractions are as before, with 0.95 added.
 - **The clamp run read differently after the verify change.** At ss_cold
   (no mismatch, dev runs, same code) the clamp run read 1.8557 V at 1 mA
   with a window slope of 8.1 uV/us in the new order of runs (lead 8.4 pF),
