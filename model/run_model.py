@@ -20,10 +20,11 @@ CLAMP_RL = 12e3
 # below regulation each point runs from two presets, VOUT this far above
 # and below the model's, until the two agree within AGREE; rounds by cycles.
 # On the whole run of commit 747017a the five such points' presets were
-# 2.9-4.1 mV apart after 700 cycles and 1.5-3.2 mV after 800.
+# 2.2-4.1 mV apart after 800 cycles, 1.5-3.2 mV after 900 and 0.9-2.6 mV
+# after 1000.
 PRESET_STEP = 0.010
 AGREE = 0.004
-ROUNDS = (800, 3000)
+ROUNDS = (900, 3000)
 # a point in regulation: VRECT held at the model's level and this much
 # above, with the carrier on, for this many cycles, the mean current into
 # the hold read over the second half

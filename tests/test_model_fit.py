@@ -357,7 +357,7 @@ def test_point_below_regulation_brackets_and_agrees():
     presets = sorted(p for _, _, p in chain.calls)
     assert presets[0] < 0.606 < presets[1]             # one below, one above
     assert out["vout"] == pytest.approx(0.612, abs=2e-3)
-    assert [n for _, n, _ in chain.calls] == [800, 800]
+    assert [n for _, n, _ in chain.calls] == [900, 900]
 
 
 def test_point_that_never_agrees_fails():
@@ -365,7 +365,7 @@ def test_point_that_never_agrees_fails():
     chain = FakeChain(true=0.612, tau=1e6)
     out = run_model.transistor_point(chain, -3.0, "300u", 4e3, {"vout": 0.606, "vrect": 1.08}, grid_fits())
     assert out["vout"] is None
-    assert [n for _, n, _ in chain.calls] == [800, 800, 3000, 3000]
+    assert [n for _, n, _ in chain.calls] == [900, 900, 3000, 3000]
 
 
 def test_point_from_an_unstarted_preset_fails():

@@ -267,7 +267,7 @@ clamp runs as a clamp point). The hold takes the ripple off VRECT; 4 mV
 peak to peak at 1.83 GHz on a held VRECT moved VOUT by under 0.1 mV (ff_hot,
 0 dBm, 300 uA). A point below
 regulation runs from a preset feed that puts VOUT 10 mV above the model's
-and one 10 mV below, 800 cycles, and again for 3000 if the two end more
+and one 10 mV below, 900 cycles, and again for 3000 if the two end more
 than 4 mV apart; a point whose presets still disagree fails (the figure reads 1000 mV). The bench prints `vout_err_mv` (locked row `model`,
 15 mV) and `turn_on_diff_us`, the larger difference of the turn-on times
 (VOUT first within 2 % of 1.20 V) in onsets from a 1 mA and a 0.2 mA source

@@ -597,9 +597,9 @@ lim_loop, three corners, no mismatch):
   (two processes a core from its start), trim 68, stress 15. KLU on a
   point below regulation (tt, -3 dBm, 300 uA) saved 5 % and was left out.
   Two cuts: the points below regulation (five points, ten runs, 92
-  process-minutes) read their presets after 800 cycles, not 1000 (the
+  process-minutes) read their presets after 900 cycles, not 1000 (the
   pairs were 1.5-3.2 mV apart there, against the 4 mV they must agree
-  within; 2.9-4.1 mV after 700); and the trim's verify reading is the
+  within; 2.2-4.1 mV after 800); and the trim's verify reading is the
   1.6 V level of the 27 C sweep (50 us after 1.45 V), which saves one
   220 us power-up of six in each sample (the two readings agreed to the
   10 uV printed on all 60 samples of the CI run on 8c2d275).
@@ -615,6 +615,12 @@ lim_loop, three corners, no mismatch):
   operating point by gmin stepping from the start), set after each reset;
   there 0.95 gives the started state (VRECT 1.258 V, VOUT 1.071 V). The
   first path and its fractions are as before, with 0.95 added.
+- **800 cycles were too few below regulation.** The cut from 1000 cycles
+  was first made to 800, from the CI log's means over blocks of 100
+  cycles read one block late (the block of cycles 801-900 taken for the
+  800th). At ss_cold, 0 dBm, 300 uA the presets then ended 4.1 mV apart
+  (dev run), over the 4 mV, and the point went on to 3000 cycles. Fix:
+  900 cycles (at most 3.2 mV in that CI log).
 - **The clamp run read differently after the verify change.** At ss_cold
   (no mismatch, dev runs, same code) the clamp run read 1.8557 V at 1 mA
   with a window slope of 8.1 uV/us in the new order of runs (lead 8.4 pF),
