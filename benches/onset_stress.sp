@@ -12,8 +12,13 @@ let tstep = tp/25
 * the first 30 us from zero: the peak, RDY and the start of the hand-over
 tran $&tstep 30u 0 $&tstep uic
 meas tran vrect_peak_v max v(vrect)
-meas tran t_rdy when v(xdut.rdy)=0.8 rise=1
-let rdy_us = t_rdy * 1e6
+* RDY's time from the carrier's start (-1: not within the window; at
+* ss_cold and +3 dBm it rises at about 31 us)
+let rdy_us = -1
+if vecmax(v(xdut.rdy)) gt 0.8
+  meas tran t_rdy when v(xdut.rdy)=0.8 rise=1
+  let rdy_us = t_rdy * 1e6
+end
 echo "rdy_us = $&rdy_us"
 let ta = 0
 let tb = 30u
