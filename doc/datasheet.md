@@ -52,7 +52,7 @@ the ratings below.
 | Quantity | Rating | Largest simulated | Run |
 |---|---|---|---|
 | Voltage across any terminal pair of any rectifier device, carrier on | 1.95 V | 1.857 V (tt), 1.858 V (ss_cold), 1.849 V (ff_hot), in every case VRECT to VSS | row rectifier_stress (whole chain at +3 and +6 dBm, 100 uA, cycles 201-300) in the whole run of commit b652c58, extracted rectifier |
-| Voltage across any terminal pair of any rectifier device, carrier switched on from zero, first 30 us | 1.95 V | 1.49-1.83 V, VRECT to VSS at the coarse clamp | `make onset-stress`, commit 88fbeb6, extracted rectifier |
+| Voltage across any terminal pair of any rectifier device, carrier switched on from zero, first 30 us | 1.95 V | 1.49-1.83 V, VRECT to VSS at the coarse clamp | `make onset-stress`, commit 9ad4f4f (ss_cold at +3 dBm from the voided run's log, run records), extracted rectifier |
 | VRECT | 1.95 V | 1.855 V at carrier onset (row onset_peak), 1.947 V at the clamp of the worst trimmed mismatch sample (row clamp) | whole run of commit b652c58, extracted rectifier |
 | Available carrier power | +6 dBm, the highest power at which device stress was simulated | 1.858 V at +6 dBm | row rectifier_stress |
 

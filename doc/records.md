@@ -164,15 +164,23 @@ isolated p-wells (schematic, commit a840b4c) and after (extracted layout):
 | ff_hot | 2.051 V (X3P to body) | 2.103 V | 1.841 V | 1.850 V |
 
 Carrier onset from zero (`make onset-stress`, the first 30 us, extracted
-rectifier, sources of commit 88fbeb6, about 50 minutes for the six runs side
-by side): the largest pair is VRECT to VSS at every corner and power, at the
-coarse clamp before RDY.
+rectifier, sources of commit 9ad4f4f, 2026-12-25, 112 minutes for the six
+runs three at a time beside other runs): the largest pair is VRECT to VSS
+at every corner and power, at the coarse clamp before RDY.
 
 | Corner | +3 dBm | +6 dBm | RDY at |
 |---|---|---|---|
-| tt | 1.680 V | 1.681 V | 14.9 / 14.5 us |
-| ss_cold | 1.833 V | 1.834 V | 23.0 / 22.2 us |
-| ff_hot | 1.493 V | 1.496 V | 9.9 / 9.7 us |
+| tt | 1.678 V | 1.680 V | 18.9 / 17.7 us |
+| ss_cold | 1.832 V (run voided, see below) | 1.833 V | after 30 us / 28.8 us |
+| ff_hot | 1.486 V | 1.489 V | 11.8 / 11.2 us |
+
+At ss_cold and +3 dBm RDY rose after the 30 us window (at 31.3 us in the
+carrier onset record above), and the deck's RDY measure then failed, so
+signoff voided the run; its log gives the peak, stress_max_v = 1.832 V.
+The deck now prints rdy_us = -1 when RDY stays low in the window (commit
+7e805cb); that case was not rerun. On commit 88fbeb6 the same runs read
+1.680 / 1.681 V (tt), 1.833 / 1.834 V (ss_cold) and 1.493 / 1.496 V
+(ff_hot), with RDY at 14.5-23.0 us.
 
 ## The second circuit fault in the model
 
