@@ -260,6 +260,13 @@ What it costs, and what is still open:
   inside `let` is taken as output redirection. Fix: values carried across
   runs in `set` variables, comparisons written with `gt`, `lt` and `and`.
 
+- **The onset stress run at ss_cold, +3 dBm was voided (make
+  onset-stress, commit 9ad4f4f).** RDY now rises at about 31 us there,
+  after the bench's 30 us window, and the deck's measure of RDY's time
+  failed, which voids the run, although its stress figure (1.832 V) was
+  read. Fix: RDY's time reads -1 when RDY stays low in the window, as in
+  the startup bench. The case was not rerun.
+
 ## Supply rejection of the whole macro
 
 - **The bench used an ideal reference and bias (psrr, R10).** It drove the
