@@ -37,10 +37,10 @@ shunt, and a slow ramp lifts the coarse clamp above it, so VRECT climbs to
 
 The whole run is `make test` (`signoff run signoff/rectifier.toml`, then
 `signoff run signoff/nanoharvest.toml`), here `.ci/run` in a fresh clone of
-commit 8c2d275 with an empty HOME (later commits change documents and
-rows of the pending list that signoff does not judge), 2026-12-24, 31
-minutes on 8 cores, pytest included; every figure of the table is the
-same as in the run on commit a33c7cb before it. The drawn rectifier's
+commit 3cd5f70 with an empty HOME (later commits change documents and
+rows of the pending list that signoff does not judge), 2026-12-25, 21
+minutes on 8 cores, pytest included, with three carrier-onset runs of the
+run records on the machine at the lowest priority. The drawn rectifier's
 configuration ended SIGNOFF PASS (DRC, LVS, extraction, PCE at every
 corner, its layout fault). The macro's ended SIGNOFF OPEN, so nothing is
 signed off: the one failure, the project's own row onset_hold, is on the
@@ -56,10 +56,10 @@ are 20 fixed-seed mismatch samples at each corner.
 |---|---|---|---|---|---|---|---|---|
 | rectifier PCE at 0 dBm available, 915 MHz, into 10 kOhm, mean of cycles 201-300, extracted once drawn | at least 15 | 55.504 | % | ff_hot | 55.504 | 63.304 | met | extracted |
 | stretch: rectifier PCE at 0 dBm, extracted, typical | at least 30 | 63.304 | % | tt | 63.304 | 63.304 | met (stretch) | extracted |
-| whole chain at +3 dBm, 100 uA: worst \|VOUT - 1.20 V\| over cycles 201-300, typical | at most 2 | 0.13642 | % | tt | 0.13642 | 0.13642 | met on the schematic | schematic, extracted rectifier |
-| whole chain at +3 dBm, 100 uA, code chosen at typical: worst \|VOUT - 1.20 V\| over cycles 201-300 | at most 2 | 0.7015 | % | ff_hot | 0.0099167 | 0.7015 | met on the schematic | schematic, extracted rectifier |
+| whole chain at +3 dBm, 100 uA: worst \|VOUT - 1.20 V\| over cycles 201-300, typical | at most 2 | 0.13792 | % | tt | 0.13792 | 0.13792 | met on the schematic | schematic, extracted rectifier |
+| whole chain at +3 dBm, 100 uA, code chosen at typical: worst \|VOUT - 1.20 V\| over cycles 201-300 | at most 2 | 0.69958 | % | ff_hot | 0.00675 | 0.69958 | met on the schematic | schematic, extracted rectifier |
 | whole chain at +3 dBm, 100 uA: highest rectified node over cycles 201-300 | at most 1.95 | 1.8542 | V | ss_cold | 1.8446 | 1.8542 | met on the schematic | schematic, extracted rectifier |
-| reference and LDO: time from the start of a 1 us ramp of VRECT to 1.6 V until VOUT stays within 2% of its final value, 100 uA | at most 10 | 9.9003 | us | ss_cold | 6.3735 | 9.9003 | met on the schematic | schematic, extracted rectifier |
+| reference and LDO: time from the start of a 1 us ramp of VRECT to 1.6 V until VOUT stays within 2% of its final value, 100 uA | at most 10 | 9.9005 | us | ss_cold | 6.3379 | 9.9005 | met on the schematic | schematic, extracted rectifier |
 | self-biased start-up: VRECT ramps to the corner's supply in 1 ms; \|VOUT - final\| 50 us after the ramp ends, 100 uA | at most 2 | 0.0002519 | % | ff_hot | 0.00016704 | 0.0002519 | met on the schematic | schematic, extracted rectifier |
 | each mismatch sample trimmed by the production procedure at 27 C and 1.6 V, then worst \|VOUT - 1.20 V\| over VRECT 1.45-1.75 V and -20 to 85 C, 100 uA | at most 2 | 0.9038 | % | ff_hot sample 8 | 0.2584 | 0.9038 | met on the schematic | schematic, extracted rectifier |
 | VOUT at VRECT = 1.45 V and 300 uA, code chosen at typical | at least 1.176 | 1.1877 | V | ff_hot | 1.1877 | 1.1961 | met on the schematic | schematic, extracted rectifier |
@@ -71,18 +71,18 @@ are 20 fixed-seed mismatch samples at each corner.
 | trim segment: highest voltage on any of its nodes, over all codes | at most 0.5 | 0.11315 | V | tt | 0.1128 | 0.11315 | met on the schematic | schematic |
 | trim segment: largest transmission-gate on-resistance as % of the smallest step's resistance | at most 1 | 0.57381 | % | ff_hot | 0.4751 | 0.57381 | met on the schematic | schematic |
 | bandgap op-amp loop phase margin | at least 45 | 57.48 | deg | ss_cold | 57.48 | 63.587 | met on the schematic | schematic |
-| limiter loop phase margin, least over shunt currents from 10 uA to 1 mA at the clamp | at least 45 | 76.169 | deg | ss_cold | 76.169 | 85.556 | met on the schematic | schematic |
-| Verilog-A model against the transistors: worst \|VOUT difference\| across available power and load, parameters from block benches at the same corner | at most 15 | 9.837 | mV | ff_hot | 1.581 | 9.837 | met on the schematic | model, against schematic blocks and extracted rectifier |
-| limiter fine loop: damping ratio of VRECT's ring after a 10 % step of the rectifier stand-in's current, least over shunt currents 10 uA, 100 uA, 1, 1.5 and 2 mA at the clamp (0.42 is the damping of a 45 deg margin, a ring falling to 23 % each half period) | at least 0.42 | 0.47392 |  | tt | 0.47392 | 0.50664 | met on the schematic | schematic |
-| coarse clamp (RDY low) loop phase margin at the shunt-gate break, least over shunt currents 10 uA, 100 uA, 1 mA and 2 mA, every crossing of unity | at least 45 | 59.447 | deg | ss_cold | 59.447 | 84.715 | met on the schematic | schematic |
+| limiter loop phase margin, least over shunt currents from 10 uA to 1 mA at the clamp | at least 45 | 80.788 | deg | ss_cold | 80.788 | 97.864 | met on the schematic | schematic |
+| Verilog-A model against the transistors: worst \|VOUT difference\| across available power and load, parameters from block benches at the same corner | at most 15 | 9.509 | mV | ff_hot | 1.15 | 9.509 | met on the schematic | model, against schematic blocks and extracted rectifier |
+| limiter fine loop: damping ratio of VRECT's ring after a 10 % step of the rectifier stand-in's current, least over shunt currents 10 uA, 100 uA, 1, 1.5 and 2 mA at the clamp (0.42 is the damping of a 45 deg margin, a ring falling to 23 % each half period) | at least 0.42 | 1 |  | tt | 1 | 1 | met on the schematic | schematic |
+| coarse clamp (RDY low) loop phase margin at the shunt-gate break, least over shunt currents 10 uA, 100 uA, 1 mA and 2 mA, every crossing of unity | at least 45 | 59.419 | deg | ss_cold | 59.419 | 84.653 | met on the schematic | schematic |
 | shunt current at VRECT = 1.85 V with its gate driven fully on by the fine loop (tap 0.1 V above its own at the OTA), started bandgap | at least 2.5 | 11.586 | mA | ff_hot | 11.586 | 19.095 | met on the schematic | schematic |
 | each mismatch sample through the production trim step at 27 C and 1.6 V, 100 uA: 1 when it passes (the verify reading within 0.5 % of 1.20 V, within 1.8 mV of its prediction and 0.5 mV of an earlier reading of its code), 0 when it fails or is refused (a reading outside 0.90-1.50 V, a bit that moves VOUT by less than 1 mV, no code predicted within 0.5 %) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | schematic, extracted rectifier |
 | self-biased start-up from a 1 ms ramp of VRECT to the corner's supply at -20 C, op-amp offset +3 mV and -3 mV: worse \|VOUT - final\| 50 us after the ramp, final from the started solution with the same offset, 100 uA | at most 2 | 0.00032476 | % | ff_hot temp=-20 | 0.00016216 | 0.00032476 | met on the schematic | schematic, extracted rectifier |
 | carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF: highest VRECT | at most 1.95 | 1.8547 | V | tt | 1.8468 | 1.8547 | met on the schematic | schematic, extracted rectifier |
-| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF, code chosen at typical: worse \|VOUT - 1.20 V\| over 45-50 us | at most 2 | 0.85792 | % | ff_hot | 0.2265 | 0.85792 | met on the schematic | schematic, extracted rectifier |
-| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF, code chosen at typical: worse \|VOUT - 1.20 V\| from the first time VOUT is within 1 % of 1.20 V to 200 us (counted from 1 %, so the figure reads at least about 1 % and shows the margin to the 2 % limit) | at most 2 | 5.5675 | % | ss_cold | 1.9619 | 5.5675 | missed on the schematic | schematic, extracted rectifier |
-| each mismatch sample at its trimmed code and the corner's temperature, VRECT fed from zero by 1 mA, then 2 mA, into the macro and its storage, 100 uA + 100 pF: VRECT at the clamp, settled, RDY high; the higher of the two | at most 1.95 | 1.9466 | V | tt sample 10 | 1.8001 | 1.9466 | met on the schematic | schematic, extracted rectifier |
-| onset from zero, the rectifier's output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF: the larger \|difference\| of the turn-on times (VOUT first within 2 % of 1.20 V), Verilog-A model against the transistors | at most 2 | 1.555 | us | ff_hot | 0.339 | 1.555 | met on the schematic | model, against schematic blocks and extracted rectifier |
+| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF, code chosen at typical: worse \|VOUT - 1.20 V\| over 45-50 us | at most 2 | 0.85125 | % | ff_hot | 0.22 | 0.85125 | met on the schematic | schematic, extracted rectifier |
+| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF, code chosen at typical: worse \|VOUT - 1.20 V\| from the first time VOUT is within 1 % of 1.20 V to 200 us (counted from 1 %, so the figure reads at least about 1 % and shows the margin to the 2 % limit) | at most 2 | 5.7443 | % | ss_cold | 1.5214 | 5.7443 | missed on the schematic | schematic, extracted rectifier |
+| each mismatch sample at its trimmed code and the corner's temperature, VRECT fed from zero by 1 mA, then 2 mA, into the macro and its storage, 100 uA + 100 pF: VRECT at the clamp, settled, RDY high; the higher of the two | at most 1.95 | 1.9466 | V | tt sample 10 | 1.8 | 1.9466 | met on the schematic | schematic, extracted rectifier |
+| onset from zero, the rectifier's output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF: the larger \|difference\| of the turn-on times (VOUT first within 2 % of 1.20 V), Verilog-A model against the transistors | at most 2 | 1.509 | us | ff_hot | 0.334 | 1.509 | met on the schematic | model, against schematic blocks and extracted rectifier |
 | whole chain at +3 and +6 dBm, 100 uA: largest voltage across any terminal pair of any rectifier device over cycles 201-300 | at most 1.95 | 1.8577 | V | ss_cold arf=1.262 | 1.8446 | 1.8577 | met on the schematic | schematic, extracted rectifier |
 
 The rectifier's own configuration judged its locked row on the extracted

@@ -97,40 +97,40 @@ An earlier run on commit 94a266b (schematic rectifier, first-cut limiter,
 ## Minutes per bench
 
 In the whole run of the README's Results (`.ci/run` in a fresh clone of
-commit 8c2d275, empty HOME, 31 minutes in all; 2026-12-24), signoff ran
+commit 3cd5f70, empty HOME, 21 minutes in all; 2026-12-25), signoff ran
 the benches' corners and samples side by side on the 8 cores, so these
 are the wall-clock spans from each bench's first run to its last, read
-from the run folders' file times, and they overlap. The rectifier's own
-configuration (DRC 28 s, LVS 4 s, extraction 4 s, its pce bench 52 s and
-its layout fault 7 s) ran first; the macro's spec check took 29.9
-minutes and its two faults 24 s.
+from the run folders' file times, and they overlap. Three carrier-onset
+runs of the run records were on the machine throughout, at the lowest
+priority. The rectifier's own configuration (DRC 17 s, LVS 3 s,
+extraction 3 s, its pce bench 37 s and its layout fault 4 s) ran first;
+the macro's spec check took 19.6 minutes and its two faults 26 s.
 
 | Bench | Minutes | Bench | Minutes |
 |---|---|---|---|
-| pce | 1.1 | ldo_loop | 0.6 |
-| chain | 1.7 | bgr_loop | 0.1 |
-| startup | 0.9 | lim_loop | 2.2 |
-| startup_slow | 0.6 | clamp_loop | 1.3 |
-| startup_offset | 1.0 | psrr | 0.2 |
-| onset_dc | 2.6 | trim_dc | 0.2 |
-| dropout | 0.5 | trim (60 samples) | 9.1 |
-| iq | 1.0 | stress | 5.7 |
-| model (3 corners) | 19.8 | | |
+| pce | 0.6 | ldo_loop | 0.4 |
+| chain | 0.8 | bgr_loop | 0.1 |
+| startup | 0.5 | lim_loop | 1.4 |
+| startup_slow | 0.4 | clamp_loop | 0.8 |
+| startup_offset | 0.7 | psrr | 0.1 |
+| onset_dc | 1.3 | trim_dc | 0.1 |
+| dropout | 0.2 | trim (60 samples) | 4.7 |
+| iq | 0.3 | stress | 2.7 |
+| model (3 corners) | 14.3 | | |
 
 signoff starts the benches in the order of their rows, so the model
 bench, the last locked row, starts when the trim samples have left the
-cores, here 10 minutes in, and it is the last to end. Its fit took about
-6.5 minutes a corner and its grid of nine transistor points about 13; the
-other benches were on the cores for its first 8 minutes. Against the
-run on commit a33c7cb (27 minutes, trim 13.1, model 13.6) and the one on
-0416502 (34 minutes, trim 16.5, model 16.9), the trim readings now step at
-200 ns and the trim bench took 9.1 minutes, and the model bench starts
-its four longest runs a corner (the two points below regulation, two
-presets each) first: those ran 9 minutes each side by side, and a preset
-that was not started (tt, 0 dBm, 300 uA) added a held run of 3.5 minutes
-at the end. The run is still a minute over CI's 30; the model's
-transistor points are what is left to shorten. `make minutes`, which
-times each bench alone, was not rerun on this design.
+cores, here 5.3 minutes in, and it is the last to end. Against the run on
+commit 8c2d275 (31 minutes: trim 9.1, model 19.8), two cuts of work came
+in: the trim's verify reading now comes from the 27 C sweep's power-up
+(one of six power-ups a sample fewer) and the model's points below
+regulation read their presets after 900 cycles, not 1000 (design notes,
+trim procedure). Those account for about a tenth of each bench's work.
+Benches that neither touched (pce, chain, stress) also took about half
+their spans of that run, so the machine ran faster or carried less
+beside CI than it did then; the 21 minutes are this run's, not a margin
+to count on. `make minutes`, which times each bench alone, was not rerun
+on this design.
 
 ## Rectifier, drawn and extracted
 
