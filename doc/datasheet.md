@@ -173,7 +173,7 @@ pass and stay within 2 %; the rest are refused, their VOUT at code 16
 - At RDY the fine loop takes the shunt and the coarse clamp's sink is cut.
   A slow ramp (about 13 mV/us) then puts the stack's third element back, so
   VRECT climbs to its 1.85 V regulation. At the cut the coarse level falls,
-  and VOUT with it: 4.1 % (tt), 5.6 % (ss_cold) and 1.96 % (ff_hot) below
+  and VOUT with it: 4.1 % (tt), 5.7 % (ss_cold) and 1.5 % (ff_hot) below
   1.20 V after it had been within 1 % (row onset_hold, missed and pending).
   RDY is not a pin, so allow for this dip, which comes 10-40 us after the
   carrier arrives (see Carrier onset under Curves).
@@ -181,12 +181,12 @@ pass and stay within 2 %; the rest are refused, their VOUT at code 16
   start-up. VOUT returns to within 0.03 % of its value 110 us after the dip
   (`make brownout`, each corner).
 - The whole macro from zero with a +3 dBm carrier, 100 uA and 100 pF,
-  200 us, schematic blocks and the extracted rectifier (`make onset`, run
-  records): VRECT peaks at 1.853 V (tt), 1.843 V (ss_cold) and 1.844 V
-  (ff_hot); VOUT is within 2 % of 1.20 V for good from 21.5 us, 34.4 us
-  and 7.4 us, RDY rises at 18.9, 31.3 and 11.8 us, and VOUT reads 1.1983,
-  1.2015 and 1.1915 V at 195-200 us (rows onset_rf_peak and
-  onset_rf_reach, met).
+  200 us, schematic blocks and the extracted rectifier (`make onset`,
+  commit 9ad4f4f, run records): VRECT peaks at 1.853 V (tt), 1.849 V
+  (ss_cold) and 1.844 V (ff_hot); VOUT is within 2 % of 1.20 V for good
+  from 21.8 us, 35.0 us and 7.4 us, RDY rises at 18.9, 31.3 and 11.8 us,
+  and VOUT reads 1.1983, 1.2010 and 1.1915 V at 195-200 us (rows
+  onset_rf_peak and onset_rf_reach, met).
 
 ## Curves
 
@@ -359,7 +359,7 @@ zero with the carrier on at t = 0, 100 uA; the first time VOUT is within
 2 % of 1.20 V. The transistors' VOUT leaves the band again at the
 limiter's hand-over after RDY, which the model does not carry: at tt and
 +3 dBm the model reads 11.3 us, and the transistors are within 2 % for
-good from 21.5 us, with RDY at 18.8 and 18.9 us.)
+good from 21.8 us, with RDY at 18.8 and 18.9 us.)
 
 ## Layout
 

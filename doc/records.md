@@ -55,32 +55,34 @@ The whole macro from zero with a +3 dBm carrier switched on at t = 0
 (L-match, 50 Ohm source, 100 uA + 100 pF, code 16), no preset (`make
 onset`; rows onset_rf_peak and onset_rf_reach of benches/outside_ci.toml).
 
-On the present design, with the extracted rectifier, each corner run whole
-for 200 us: tt on the sources of commit e53c386 at 25 steps a cycle (5
-hours 47 minutes on one core); ss_cold and ff_hot at 16 steps a cycle with
-KLU, the onset deck of commit c18e510 (the runs started from the working
-copy just before that commit, which added only comments to the deck), 2
-hours 28 minutes, the two side by side. The cells and the rectifier's
-layout are the same in both commits. Against 25 steps, 16 steps moved the
-figures by at most 0.1 mV and 30 ns: over the first 25 us at tt (both with
-KLU, side by side), peak VRECT 1.6781 and 1.6780 V, VOUT at 24-25 us
-1.1935 V in both, RDY 18.896 and 18.926 us, VOUT within 2 % for good from
-21.49 and 21.52 us; the 25-step run also gave the tt record's RDY and
-turn-on to 10 ns.
+On the present design (commit 9ad4f4f, the limiter's lead at 2.9 pF),
+with the extracted rectifier, each corner run whole for 200 us at 16 steps
+a cycle with KLU, 2026-12-25, 3 hours 33 minutes for the three side by
+side, beside the other records' runs and, at the lowest priority, CI.
+Against 25 steps, 16 steps moved the figures by at most 0.1 mV and 30 ns
+(over the first 25 us at tt, both with KLU, side by side, on commit
+c18e510: peak VRECT 1.6781 and 1.6780 V, VOUT at 24-25 us 1.1935 V in
+both, RDY 18.896 and 18.926 us, VOUT within 2 % for good from 21.49 and
+21.52 us).
 
 | Corner | Peak VRECT | RDY at | VOUT within 2 % of 1.20 V for good from | VRECT at 195-200 us | VOUT at 195-200 us | Peak VOUT |
 |---|---|---|---|---|---|---|
-| tt | 1.8526 V | 18.90 us | 21.49 us | 1.8504 V | 1.1983 V, 0.14 % | 1.2087 V at 107.6 us |
-| ss_cold | 1.8430 V | 31.34 us | 34.37 us | 1.8391 V | 1.2015 V, 0.12 % | 1.2054 V |
-| ff_hot | 1.8441 V | 11.83 us | 7.42 us | 1.8419 V | 1.1915 V, 0.71 % | 1.2081 V |
+| tt | 1.8525 V | 18.92 us | 21.81 us | 1.8505 V | 1.1983 V, 0.14 % | 1.2097 V at 107.3 us |
+| ss_cold | 1.8490 V | 31.34 us | 35.00 us | 1.8458 V | 1.2010 V, 0.08 % | 1.2062 V |
+| ff_hot | 1.8441 V | 11.82 us | 7.41 us | 1.8419 V | 1.1915 V, 0.71 % | 1.2096 V |
+
+With the 8.4 pF lead (tt at 25 steps on commit e53c386, ss_cold and
+ff_hot at 16 steps on c18e510) the same runs read peaks of 1.8526,
+1.8430 and 1.8441 V, VOUT for good from 21.49, 34.37 and 7.42 us and
+VOUT at the end 1.1983, 1.2015 and 1.1915 V.
 
 Both rows are met at the three corners: onset_rf_peak (at most 1.95 V)
 and onset_rf_reach (at most 2 %). At ff_hot VOUT's last entry into its
 2 % band comes before RDY, so it stays in the band through the limiter's
-hand-over; at tt and ss_cold the last entry comes 2.6 and 3.0 us after
+hand-over; at tt and ss_cold the last entry comes 2.9 and 3.7 us after
 RDY. The runs print only the last entry, so whether VOUT was within the
 band before RDY is not known from them (onset_dc's row onset_hold reads
-the hand-over's dip at 4.1 and 5.6 % there). The model's turn-on from the
+the hand-over's dip at 4.1 and 5.7 % there). The model's turn-on from the
 same carrier (records below, model fitted at tt) comes first within 2 % at
 11.3 us and stays, with RDY at 18.8 us: RDY agrees with tt's within
 0.2 us, the turn-on does not, as the model carries no hand-over dip.
