@@ -179,7 +179,8 @@ pass and stay within 2 %; the rest are refused, their VOUT at code 16
   carrier arrives (see Carrier onset under Curves).
 - A brown-out of VRECT to 0.8 V for 10 us drops RDY and re-arms the
   start-up. VOUT returns to within 0.03 % of its value 110 us after the dip
-  (`make brownout`, each corner, run before the limiter's lead was cut to 2.9 pF and not rerun since).
+  (`make brownout`, each corner, run before the limiter's lead was cut to
+  2.9 pF and not rerun since).
 - The whole macro from zero with a +3 dBm carrier, 100 uA and 100 pF,
   200 us, schematic blocks and the extracted rectifier (`make onset`,
   commit 9ad4f4f, run records): VRECT peaks at 1.853 V (tt), 1.849 V
