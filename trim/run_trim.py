@@ -79,12 +79,11 @@ class Instrument:
 
     def _window(self, name, a, b, label, node="vout", started=True):
         """Mean of a node over the window, its slope kept; VREF must be started
-        where `started` says so. The window's mean VREF is kept in self.vref."""
+        where `started` says so; the mean VREF stays in the measure {name}r."""
         s, mid = self.s, (a + b) / 2
         s.cmd(f"meas tran {name}r avg v(xdut.vref) from={a} to={b}")
-        self.vref = s.value(f"{name}r")
-        if started and self.vref < VREF_STARTED:
-            raise SpiceError(f"{label}: reference not started (VREF {self.vref:.3f} V)")
+        if started and s.value(f"{name}r") < VREF_STARTED:
+            raise SpiceError(f"{label}: reference not started (VREF {s.value(f'{name}r'):.3f} V)")
         # from the waveform itself: meas keeps only six digits (10 uV)
         times, values = s.vector("time"), s.vector(f"v({node})")
         first, second = window_average(times, values, a, mid), window_average(times, values, mid, b)
@@ -98,18 +97,19 @@ class Instrument:
         return {f"c{k + 1}": c for k, c in enumerate(codes)}
 
     def run(self, code, temp, levels, t_stop, started=True):
+        """VOUT at each level read, and the least of their mean VREFs."""
         v1, v2, v3 = levels
         self._set(**self._codes(code), v1=v1, v2=v2, v3=v3, tester=1, i1=0, i2=0)
         self.s.cmd(f"option temp={temp}")
         self.s.cmd(f"tran 20n {t_stop} 0 {MAX_STEP}")
-        out, self.least_vref = [], None
+        out, vrefs = [], []
         for k, ((a, b), level) in enumerate(zip(WINDOWS, levels)):
             if b > t_stop * 1.0001:
                 break
             out.append(self._window(f"vo{k}", a, b, f"code {code}, {temp} C, VRECT {level} V",
                                     started=started))
-            self.least_vref = self.vref if self.least_vref is None else min(self.least_vref, self.vref)
-        return out
+            vrefs.append(self.s.value(f"vo{k}r"))
+        return out, min(vrefs)
 
     def sweep(self, code, temp):
         """VOUT at each level of SWEEP_VRECT, one power-up: at 27 C the
@@ -119,7 +119,7 @@ class Instrument:
             if least < VREF_STARTED:
                 raise SpiceError(f"code {code}, {temp} C: reference not started (VREF {least:.3f} V)")
             return row
-        return self.run(code, temp, SWEEP_VRECT, WINDOWS[-1][1])
+        return self.run(code, temp, SWEEP_VRECT, WINDOWS[-1][1])[0]
 
     def steps(self, codes):
         """VOUT at each code in turn, one power-up, at 27 C and 1.6 V."""
@@ -138,8 +138,8 @@ class Instrument:
             self.stepped = dict(zip(STEP_CODES, self.steps(STEP_CODES))) if code == STEP_CODES[0] else {}
         if code in self.stepped:
             return self.stepped.pop(code)
-        row = self.run(code, TRIM_TEMP, SWEEP_VRECT, WINDOWS[-1][1], started=False)
-        self.swept[code] = (row, self.least_vref)
+        row, least = self.run(code, TRIM_TEMP, SWEEP_VRECT, WINDOWS[-1][1], started=False)
+        self.swept[code] = (row, least)
         return row[SWEEP_VRECT.index(TRIM_VRECT)]
 
     def clamp(self, code, temp):
