@@ -23,8 +23,13 @@ II 0 oain DC 0 AC 0
 * high, RN low, RDY high), the limiter's hand-over node RG charged
 .nodeset v(xb.va)=0.62 v(vb)=0.62 v(xb.vc)=0.57 v(oain)={vdd-0.75} v(vref)=0.6
 + v(vout)=1.2 v(xb.xsu.d)=0.24 v(xb.xsu.cd)={0.9*vdd} v(xb.xsu.rn)=0 v(rdy)={vdd}
-+ v(xlim.x1.rg)={vdd}
++ v(xlim.x1.rg)={vdd} v(xlim.x1.rdyb)=0
 .control
+* Take the operating point from a 400 us power-up when Newton's own steps
+* fail: gmin and source stepping pass through the coarse clamp's state, and
+* ngspice's fallback transient of 10 us leaves the limiter's hand-over node
+* RG near VSS (design notes, loop fixtures).
+optran 1 1 1 50n 400u 0
 op
 * the core must sit in its wanted state (VREF near 0.6 V, V(R1) = dVBE)
 let vref_op = v(vref)
@@ -32,12 +37,14 @@ let vr1_op = v(vb) - v(xb.vc)
 let rdy_op = v(rdy)
 let vrect_op = v(vrect)
 let vout_op = v(vout)
+let rg_op = v(xlim.x1.rg)
 echo "vref_op = $&vref_op"
 echo "vr1_op_v = $&vr1_op"
 echo "rdy_op_v = $&rdy_op"
 echo "vout_op_v = $&vout_op"
-* the started state: VREF on its branch, RDY high, the PNP branch on
-let ok = (vref_op gt 0.55) and (vref_op lt 0.65) and (rdy_op gt 0.9 * vrect_op) and (vr1_op gt 0.02)
+* the started state: VREF on its branch, RDY high, the PNP branch on, the
+* limiter's hand-over over
+let ok = (vref_op gt 0.55) and (vref_op lt 0.65) and (rdy_op gt 0.9 * vrect_op) and (vr1_op gt 0.02) and (rg_op gt vrect_op - 0.05)
 set okv = "$&ok"
 echo "started_ok = $&ok"
 * the op-amp's systematic input offset as the loop leaves it: VB - VA at the

@@ -18,3 +18,4 @@ RLOAD VOUT 0 12k
 .nodeset v(xdut.xbg.x1.va)=0.7 v(xdut.xbg.vb)=0.7 v(xdut.xbg.x1.vc)=0.65
 + v(xdut.xbg.pg)={vdd-0.9} v(xdut.vref)=0.6 v(vout)=1.2
 + v(xdut.xbg.x1.xsu.d)=0.24 v(xdut.xbg.x1.xsu.cd)={0.9*vdd} v(xdut.xlim.x1.rg)={vdd}
++ v(xdut.xlim.x1.rdyb)=0

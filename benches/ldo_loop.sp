@@ -25,10 +25,15 @@ CWVOUT vout 0 50f
 .nodeset v(xbg.x1.va)=0.7 v(xbg.vb)=0.7 v(xbg.x1.vc)=0.65 v(xbg.pg)={vdd-0.9}
 + v(vref)=0.6 v(vout)=1.2 v(fbout)=0.6 v(fbin)=0.6
 + v(xbg.x1.xsu.d)=0.24 v(xbg.x1.xsu.cd)={0.9*vdd} v(xbg.x1.xsu.rn)=0 v(rdy)={vdd}
-+ v(xlim.x1.rg)={vdd}
++ v(xlim.x1.rg)={vdd} v(xlim.x1.rdyb)=0
 .options savecurrents=0
-.save v(fbin) i(vi) v(vout) v(vref) v(rdy) v(vrect) v(xbg.vb) v(xbg.x1.vc)
+.save v(fbin) i(vi) v(vout) v(vref) v(rdy) v(vrect) v(xbg.vb) v(xbg.x1.vc) v(xlim.x1.rg)
 .control
+* Take the operating point from a 400 us power-up when Newton's own steps
+* fail: gmin and source stepping pass through the coarse clamp's state, and
+* ngspice's fallback transient of 10 us leaves the limiter's hand-over node
+* RG near VSS (design notes, loop fixtures).
+optran 1 1 1 50n 400u 0
 * figures kept in variables: vectors stay with their run's plot
 set pmmin = 1000
 set ugfmin = 1e12
@@ -45,8 +50,10 @@ foreach ua 0 10 100 300
   let rd = v(rdy)
   let vs = v(vrect)
   let vr1 = v(xbg.vb) - v(xbg.x1.vc)
-  * the started state: VREF on its branch, RDY high, the PNP branch on
-  let ok = (vr gt 0.55) and (vr lt 0.65) and (rd gt 0.9 * vs) and (vr1 gt 0.02)
+  let rg = v(xlim.x1.rg)
+  * the started state: VREF on its branch, RDY high, the PNP branch on, the
+  * limiter's hand-over over
+  let ok = (vr gt 0.55) and (vr lt 0.65) and (rd gt 0.9 * vs) and (vr1 gt 0.02) and (rg gt vs - 0.05)
   set okv = "$&ok"
   if ok lt 0.5
     set allok = 0

@@ -24,7 +24,8 @@ Limiter fine loop gain
 * shunt's shortfall, until within 2 %), then checks the state: VREF within
 * 0.55-0.65 V, RDY high, the dVBE resistor R1 above 20 mV (bandgap started),
 * the tap within 10 mV of VREF (the fine loop holds VRECT, not the coarse
-* clamp), the shunt within 5 % of its target, and each ac analysis finding
+* clamp), the hand-over over (its node RG within 50 mV of VRECT), the
+* shunt within 5 % of its target, and each ac analysis finding
 * the same operating point again (the shunt's current, the reference
 * branch's current, the RDY buffer's input). A point that is not in that
 * state prints a margin of 0.
@@ -48,8 +49,13 @@ Limiter fine loop gain
 * current, in mA (0 if the bandgap is not started).
 .include benches/lim_fixture.spice
 XLIM vrect vref ibm rdy 0 fbout fbin sgout sgin limiter_core
-.save v(vrect) v(vref) v(rdy) v(fbout) v(fbin) v(sgin) v(xbg.vb) v(xbg.x1.vc) i(vif) i(vis)
+.save v(vrect) v(vref) v(rdy) v(fbout) v(fbin) v(sgin) v(xbg.vb) v(xbg.x1.vc) v(xlim.rg) i(vif) i(vis)
 .control
+* Take the operating point from a 400 us power-up when Newton's own steps
+* fail: gmin and source stepping pass through the coarse clamp's state, and
+* ngspice's fallback transient of 10 us leaves the limiter's hand-over node
+* RG near VSS (design notes, loop fixtures).
+optran 1 1 1 50n 400u 0
 let rv = @rpr[resistance]
 set rv = "$&rv"
 echo "lim_loop: rectifier stand-in $rv Ohm"
@@ -84,11 +90,12 @@ foreach ua 10 100 1000 1500 2000
   let rd = v(rdy)
   let vr1 = v(xbg.vb) - v(xbg.x1.vc)
   let dtap = abs(v(fbout) - v(vref))
-  let ok = (vr gt 0.55) and (vr lt 0.65) and (rd gt 0.9 * vs) and (vr1 gt 0.02) and (dtap lt 0.01) and (er lt 0.05)
+  let rg = v(xlim.rg)
+  let ok = (vr gt 0.55) and (vr lt 0.65) and (rd gt 0.9 * vs) and (vr1 gt 0.02) and (dtap lt 0.01) and (er lt 0.05) and (rg gt vs - 0.05)
   set okv = "$&ok"
   set vsv = "$&vs"
   set vrv = "$&vr"
-  echo "lim_loop: shunt $ua uA: drain $&ish A, vrect $&vs vref $&vr rdy $&rd v(R1) $&vr1 |tap-vref| $&dtap state $&ok"
+  echo "lim_loop: shunt $ua uA: drain $&ish A, vrect $&vs vref $&vr rdy $&rd RG $&rg v(R1) $&vr1 |tap-vref| $&dtap state $&ok"
   * the state's fingerprint: the shunt's current, the reference branch's
   * current and the RDY buffer's input (low once ready)
   let fp1 = @m.xbg.x1.xmpr.msky130_fd_pr__pfet_01v8_lvt[id]

@@ -24,21 +24,29 @@ RLOAD VOUT 0 12k
 .nodeset v(xdut.xbg.x1.va)=0.7 v(xdut.xbg.vb)=0.7 v(xdut.xbg.x1.vc)=0.65
 + v(xdut.xbg.pg)={vdd-0.9} v(xdut.vref)=0.6 v(vout)=1.2
 + v(xdut.xbg.x1.xsu.d)=0.24 v(xdut.xbg.x1.xsu.cd)={0.9*vdd} v(xdut.xlim.x1.rg)={vdd}
++ v(xdut.xlim.x1.rdyb)=0
 
 .control
+* Take the operating point from a 400 us power-up when Newton's own steps
+* fail: gmin and source stepping pass through the coarse clamp's state, and
+* ngspice's fallback transient of 10 us leaves the limiter's hand-over node
+* RG near VSS (design notes, loop fixtures).
+optran 1 1 1 50n 400u 0
 op
 let vref_op_v = v(xdut.vref)
 let rdy_op_v = v(xdut.rdy)
 let vrect_op_v = v(vrect)
 let vr1_op_v = v(xdut.xbg.vb) - v(xdut.xbg.x1.vc)
 let vout_op_v = v(vout)
+let rg_op_v = v(xdut.xlim.x1.rg)
 echo "vref_op_v = $&vref_op_v"
 echo "rdy_op_v = $&rdy_op_v"
 echo "vr1_op_v = $&vr1_op_v"
 echo "vout_op_v = $&vout_op_v"
-* The started state: VREF near 0.6 V, the PNP branch conducting, RDY high.
-* Any other solution measures something else, so no figure is printed.
-let started = (vref_op_v gt 0.55) and (vref_op_v lt 0.65) and (vr1_op_v gt 0.02) and (rdy_op_v gt 0.9*vrect_op_v)
+* The started state: VREF near 0.6 V, the PNP branch conducting, RDY high,
+* the limiter's hand-over over. Any other solution measures something else,
+* so no figure is printed.
+let started = (vref_op_v gt 0.55) and (vref_op_v lt 0.65) and (vr1_op_v gt 0.02) and (rdy_op_v gt 0.9*vrect_op_v) and (rg_op_v gt vrect_op_v - 0.05)
 echo "started_op = $&started"
 if started gt 0.5
   ac dec 40 100 1meg

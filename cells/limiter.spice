@@ -63,18 +63,28 @@ XM2 OTAO VREF TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=
 * NMOS mirror load W/L 1/2: tap above VREF -> less current in DA -> OTAO rises -> shunt on
 XM3 DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4 OTAO DA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail steering: XOD takes the whole tail while RG is low, so the OTA neither
+*   sinks nor sources; as RG rises past ~0.3-0.45 V the tail moves to the pair
+*   over ~15 us, and the OTA's sink on the shunt gate comes in as a current.
+*   lvt W/L 0.42/1: strong enough to pull TAIL below the pair's turn-on at
+*   RG = 0, weak enough to let go early in the ramp (W/L 4/0.5 let go at
+*   RG ~0.5 V, after the coarse sink had faded: VOUT -2.2 % at ff_hot)
+XOD VSS RG TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- RDY gating: the OTA reaches the shunt gate only with RDY high
 * series switch W/L 2/0.15: ~10 kOhm at VGS 1.3 V, pole with the shunt gate > 10 MHz
 XSW OTAO RDY SGOUT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * shunt gate pull-down while RDY is low: a sink kept in saturation, so the
-* trip does not move with the shunt gate voltage. XBP (gate RDY) feeds it only while
-* RDY is low: no bias or reference needed, no current once RDY is high.
+* trip does not move with the shunt gate voltage. XBP (gate RG) feeds it
+* while RG is low: no bias or reference needed, no current once RG is up.
+* Let the coarse sink fade with RG, not cut at RDY: cut at once, the OTA's
+* weaker sink took over and the coarse level fell 0.09-0.17 V within 1 us,
+* VOUT with it (6.1 % at tt, 10.5 % at ss_cold).
 * XBP is lvt and long (l=16), so it
 * still conducts at VRECT ~0.9 V in the cold. As a regular pfet (l=10) it gave
 * only nA there, and at onset the Miller capacitor lifted the shunt gate with
 * VRECT: a 0.2 mA source stalled at 0.89-1.15 V for 50 us at ss_cold.
-XBP PB RDY VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBP PB RG VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPB PB PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPD SGOUT PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -83,7 +93,7 @@ XPD SGOUT PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 
 XMS VRECT SGIN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---- coarse clamp: diode stack VRECT -> PD1 -> PD2 -> ND, no bias, no reference
-* PD1 is bypassed by PBY while RDY is low (gate RDY: on when RDY = 0)
+* PD1 is bypassed by PBY while RDY is low (gate RG: on while RG is low)
 XPD1 K1 K1 VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPBY K1 RG VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * slow hand-over: the bypass's gate RG follows RDY up slowly, so the coarse
@@ -94,10 +104,14 @@ XPBY K1 RG VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 *   At twice that rate VOUT left its 2 % band during the hand-over at ff_hot
 *   (+2.06 %, from the LDO's supply rejection at low frequency); at this rate
 *   +1.05 %, the hand-over ending 67 us after power-up at 1.6 V.
-*   Down: XRD (gate PB, high only while RDY is low) empties RG at once, so a
-*   fall of RDY (brown-out) brings the low clamp back at once.
+*   RG also fades the coarse sink (XBP) and steers the OTA's tail in (XOD).
+*   Down: XRD (gate RDYB) empties RG at once, so a fall of RDY (brown-out)
+*   brings the low clamp, its sink and the idle OTA back at once.
 XRC RG IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRD RG PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRD RG RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* RDY inverter
+XIRP RDYB RDY VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIRN RDYB RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCRG RG VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=1
 XPD2 S S K1 VRECT sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND S S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -481,11 +481,14 @@ def ac_curves(b, corner, reference):
 
 def check_started(b):
     """Solve the operating point and require the started state."""
+    # Fall back on a 400 us power-up, as the psrr bench does
+    b.lenient("optran 1 1 1 50n 400u 0")
     b.lenient("op")
     vref, rdy, vrect = (b.spice.value(n) for n in ("v(xdut.vref)", "v(xdut.rdy)", "v(vrect)"))
     vr1 = b.spice.value("v(xdut.xbg.vb)") - b.spice.value("v(xdut.xbg.x1.vc)")
-    say(f"operating point: VREF {vref:.4f} V, RDY {rdy:.3f} V, VRECT {vrect:.3f} V, V(R1) {vr1:.4f} V")
-    if not (started(vref, rdy, vrect) and vr1 > 0.02):
+    rg = b.spice.value("v(xdut.xlim.x1.rg)")
+    say(f"operating point: VREF {vref:.4f} V, RDY {rdy:.3f} V, VRECT {vrect:.3f} V, V(R1) {vr1:.4f} V, RG {rg:.3f} V")
+    if not (started(vref, rdy, vrect) and vr1 > 0.02 and rg > vrect - 0.05):
         raise SpiceError("the operating point is not the started state")
 
 
