@@ -158,16 +158,19 @@ run" is the run named in the README's results.
      - Below regulation a model-row point run from one preset measures the
        preset (time constant near 1.3 us against a 0.33 us run).
      - Medium
-     - Not built yet: each point will run from one preset above and one
-       below the expected VOUT until both agree within a few mV.
-     - Pending list (model row)
+     - Each point below regulation runs from a preset 10 mV above and one
+       10 mV below the model's VOUT, 900 cycles, then 3000 more if the two
+       end more than 4 mV apart; a point whose presets still disagree
+       fails.
+     - Row ``model``
    * - S6
      - A model without storage, reference delay, RDY and LDO settling
        gives a turn-on time 50-100 times too short.
      - Medium
-     - Not built yet: the model carries them and its turn-on time is
-       checked against the transistor onset.
-     - Pending list (model row)
+     - The model carries the storage, the reference's start-up lags, RDY
+       and the LDO's settling; its turn-on from a 1 mA and a 0.2 mA source
+       is compared with the transistors'.
+     - Row ``model_turn_on``; ``make model-records`` (run records)
    * - N1
      - A 1 ms rise from a weak carrier at ss_cold: RDY rises at VRECT
        0.45-1.08 V and the fine loop takes the shunt 23-35 us later, at
