@@ -399,7 +399,25 @@ What it costs, and what is still open:
   the coarse sink still carries most of its current, RG emptied by an
   inverter on RDY. Alone, `onset_hold` (new row, counted from the first time
   VOUT is within 1 %) read 0.99-1.43 % at the three corners, both sources.
-  Not kept: see the next section.
+  Not kept at first: see "The limiter's and LDO's changes together".
+- **The loop benches found no started state with that hand-over
+  (lim_loop, ss_cold).** With the hand-over back on the limiter with the
+  2.9 pF lead, lim_loop at ss_cold read 0 at 100 uA, 1.5 mA and 2 mA: the
+  printed state had RDY low, or RDY high with RG at 3 mV. Cause: Newton,
+  gmin stepping and source stepping all failed there, and ngspice then
+  takes the operating point from its default transient of 10 us, which
+  leaves RG (charged at about 13 nA) near VSS and the coarse sink on.
+  bgr_loop at ff_hot fell into the same state (loop gain 14.8 dB at DC).
+  Fix: the loop benches and the psrr bench set the fallback to a 400 us
+  power-up (`optran 1 1 1 50n 400u 0`; with 300 us RG stopped 3-8 mV short
+  of VRECT) and their state checks require RG within 50 mV of VRECT.
+  `optran 0 0 0 50n 400u 10u` (no Newton, supplies ramped in 10 us) gave
+  VRECT 0.35-0.92 V with the shunt off and was not used. With the fix
+  (three corners, no mismatch): lim_pm 80.8-93.9 deg, lim_step_damping 1
+  at every current, lim_coarse_pm 59.4-84.7 deg, onset_hold 0.99 / 1.00 /
+  1.52 %, the trim bench's 60 samples as before (trim 0.90 %, clamp
+  1.9467 V, all passing the verdict), the model 1.15 mV at tt. The
+  hand-over is kept.
 
 ## Loop fixtures
 
