@@ -63,7 +63,7 @@ brownout:
 	signoff sim $(OUTSIDE) brownout --corner tt
 
 # The plan's crossed corners (benches/crossings.toml), outside CI, no mismatch.
-CROSSED := ss_cold_rclow,ff_hot_rchigh,ff_hot_145,ss_hot_145,ff_cold_175
+CROSSED := ss_cold_rclow,ff_hot_rchigh,ff_hot_145,ss_hot_145,ff_cold_175,sf_cold_145,fs_hot_145
 crossings:
 	signoff sim benches/crossings.toml chain startup startup_slow dropout iq trim_dc onset_dc ldo_loop bgr_loop lim_loop psrr --corner $(CROSSED) --samples 0
 
