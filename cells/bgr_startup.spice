@@ -25,6 +25,18 @@ XMK5 K4 VSS K5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 p
 XMK6 K5 VSS K6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMK7 K6 VSS K7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMK8 K7 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* --- power-up lift -----------------------------------------------------------
+* The keeper's 160 um of channel (~0.6 pF to VSS) charges D slowly on a
+*   fast rise. CU (150 fF, 8.7 um square MIM) lifts D with VDD until the
+*   kick is on; then it is cut off and emptied (K high), so that a VRECT
+*   still rising does not hold D up at the release; rejoined empty, it
+*   pulls D down.
+XCU  CU VDD sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 m=1
+* gate CU-D: on while K is low
+XSUP CU K  D VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSUN CU DN D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* empties CU while K is high
+XSUD CU K  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * --- kick --------------------------------------------------------------------
 * D (high = off) squared up by two inverters; l=1 limits crowbar while D moves
 XI1P DN D  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -61,6 +73,7 @@ XI4P RDY RN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 XI4N RDY RN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * estimated wire loads
 CWD  D   VSS 3f
+CWCU CU  VSS 3f
 CWK  K   VSS 5f
 CWS  S   VSS 3f
 CWCD CD  VSS 3f
