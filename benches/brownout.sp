@@ -3,12 +3,13 @@
 .include benches/fixture.spice
 .include benches/trim_code.spice
 .include benches/started.spice
-.param vsup=1.6 s0=0
+.param vsup={vdd} s0=0
 XDUT RFP RFN VRECT VOUT T4 T3 T2 T1 T0 0 nanoharvest
 XRF RFP RFN 0 rfidle
-* supply: 10 Ohm, up in 1 us, dip to 0.8 V from 100 us to 110 us with 1 us edges
-* (100 us: after the limiter's hand-over from its coarse clamp)
-VSUP VS 0 PWL(0 {s0*1.6} 1u 1.6 100u 1.6 101u 0.8 110u 0.8 111u 1.6)
+* supply: 10 Ohm, up in 1 us to the corner's input, dip to 0.8 V from
+* 100 us to 110 us with 1 us edges (100 us: after the limiter's hand-over
+* from its coarse clamp)
+VSUP VS 0 PWL(0 {s0*vsup} 1u {vsup} 100u {vsup} 101u 0.8 110u 0.8 111u {vsup})
 RSUP VS VRECT 10
 CL VOUT 0 100p
 RLOAD VOUT 0 12k
