@@ -16,13 +16,14 @@ RLOAD VOUT 0 12k
 XF VOUT T4 T3 T2 T1 T0 0 fuses code={code_typ}
 .save v(vout) v(vrect) v(xdut.rdy)
 .control
-* 45 us, or 90 us where RDY rises after 35 us
+* 45 us, or 90 us where RDY rises after 35 us; steps of 50 ns at most (the
+* peak within 0.4 mV of 20 ns steps over 20 samples a corner)
 set covered = 0
 foreach tstop 45 90
   if $covered lt 0.5
     let tstopv = $tstop * 1e-6
     reset
-    tran 20n $&tstopv 0 20n uic
+    tran 20n $&tstopv 0 50n uic
     let trdyu = -1
     if vecmax(v(xdut.rdy)) gt 0.8
       meas tran trdy when v(xdut.rdy)=0.8 rise=1
