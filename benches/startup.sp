@@ -16,13 +16,13 @@ XF VOUT T4 T3 T2 T1 T0 0 fuses code={code_typ}
 .control
 * Final value: VOUT over the run's last 5 us, once it holds within 0.2 %
 * over the last 10 us; a run whose VOUT still moves more (a hand-over not
-* yet ended) is run again for 150 us and read at its end. Against the
+* yet ended) is run again for 400 us and read at its end. Against the
 * 145-150 us value of a separately started solution, the 45-50 us value
 * moves the figure by at most 0.005 us at tt and ss_cold and 0.075 us at
 * ff_hot, where the hand-over is still lifting VRECT (20 mismatch samples
 * a corner; design notes, start-up under mismatch).
 set final = 0
-foreach tstop 50 150
+foreach tstop 50 400
   if $final lt 0.5
     let tstopv = $tstop * 1e-6
     reset
