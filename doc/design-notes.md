@@ -788,3 +788,103 @@ lim_loop, three corners, no mismatch):
   limiter's supply currents (iq0 + giq (VRECT - 1.6), floored at zero)
   stayed near 1 uA at VRECT = 0, above the rectifier's 0.59 uA there. Fix:
   both fade below 0.3 V, as the reference's does (VRECT 0.197 V there).
+
+## Start-up under mismatch, the onset peak's samples and the skewed crossings
+
+- **Start-up over 20 samples at ss_cold: 12 of 20 over 10 us, worst
+  11.35 us (startup bench, sample 14).** The reference itself comes up at
+  the same time in slow and fast samples (VREF within 1 % by about 7 us);
+  the spread is the LDO's slew, its pair's 0.75 uA into its 7.2 pF Miller
+  capacitor as mismatch moves it: 0.13 V/us on sample 14 against 0.2 V/us
+  on sample 12, with VOUT 1.144-1.255 V at the code chosen at typical.
+  Inside the start-up, the kick came on late: on a 1 us ramp at ss_cold the
+  keeper (eight pfets of l=20 with their gates on VSS, about 0.6 pF of
+  channel) held the comparator's output D at 0.3-0.4 V until 2.8 us, so the
+  kick was off while VRECT rose and the core crept up on the mirror current
+  the ramp had coupled onto the gate bus. Attempts (startup and onset_dc,
+  three corners, no mismatch unless said):
+  1. 150 fF (MIM) from D to VDD: the kick on at 0.7 us; startup 5.80 /
+     8.85 / 4.94 us (tt / ss_cold / ff_hot), 20 samples at ss_cold worst
+     9.80 us. But onset_hold rose to 3.02 / 3.06 / 4.17 % (0.99 / 1.00 /
+     1.52 % before): on the 0.2 mA onset VRECT still rises at the release,
+     the capacitor holds D up, the kick lets go about 0.7 us later and VREF
+     overshoots to 0.708 V (0.663 V before), VOUT to 1.235 V at ff_hot. With
+     50 fF: 9.02 us, onset_hold 1.79 %; 100 fF: 8.92 us, 2.88 %; 150 fF with
+     the comparator's tail doubled: 8.96 us, 2.72 %. With the capacitor cut
+     off at 5 us (dev bench, ff_hot, 0.2 mA) the release and VOUT were those
+     of the design before, so the release is what the capacitor harmed. Not
+     kept.
+  2. The keeper at l=10 a device (twice the current, a quarter of the RC):
+     startup 9.23 us, but at ss_cold the onset never raised RDY and VOUT
+     ended 7.6 % off (onset_reach): the keeper held the kick half on against
+     the comparator. Not kept.
+  3. Kept: the same 150 fF lifts D only until the kick is on. A
+     transmission gate (pfet on K low, nfet on DN high) joins it to D; once
+     K rises it is cut off and emptied to VSS, and at the release it rejoins
+     D empty, which pulls D down. The kick comes on at 0.75 us at ss_cold;
+     startup 7.14 / 9.22 / 6.18 us, onset_hold 1.00 / 0.95 / 1.51 % (the
+     same as before at the three corners), and over 20 samples a corner
+     10.33 us worst at ss_cold (samples 6, 10 and 14 over 10 us), 7.80 us
+     at tt, 7.22 us at ff_hot. The rest is the LDO's slew; listed. Its cost
+     is at a crossing: at ss, -20 C, R and C low the onsets used to start
+     the kick only at about 12.7 us, once VRECT had left its stall near
+     0.85 V and reached the clamp; with the lift it is on from about 3 us,
+     the reference runs while VRECT climbs 0.25 V/us to the clamp, VREF
+     overshoots to 0.76 V and a VOUT already near its band follows to
+     1.243 V: onset_hold 4.13 % there (0.99 % without the lift). The same
+     overshoot on a fast climb, with the kick on early from the keeper
+     alone, gave 5.05 % at fs, 85 C, 1.45 V before the lift (5.30 % with
+     it). A pfet alone in the gate (no nfet) changed neither figure.
+  4. Beside 3, a sink of about 0.5 uA on the gate bus while the kick is on
+     (two nfets of l=20, gate K), for the op-amp whose weak tail slews the
+     bus during start-up: the ss_cold runs stopped (timestep too small) and
+     onset_hold read 4.38 % at tt. Not kept.
+- **The start-up bench's final value.** The bench ran a 150 us started
+  solution for its final value and then a 100 us ramp (about 60 s a run).
+  VOUT's mean over 45-50 us of the ramp run stands in for it: over 20
+  samples a corner (dev run of both) the figure moved by at most 0.005 us
+  at tt and ss_cold and 0.075 us at ff_hot, where the hand-over still lifts
+  VRECT (VOUT moves 0.06-0.16 % over 40-50 us there). A run whose VOUT
+  moves more than 0.2 % over its last 10 us is rerun to 400 us: at ss,
+  85 C, 1.45 V the hand-over ends about 250 us after power-up and a rerun
+  to 150 us still moved 0.22 % (the bench printed 100); at 400 us it read
+  9.70 us there and 9.40 us at ff_hot with R and C high, against 9.70 and
+  9.41 us from the former bench. The started-state check (VREF
+  0.55-0.65 V, V(R1) above 20 mV) reads the same window, with VOUT/VREF
+  within 1.8-2.2. A run takes about 13 s of one core. Steps of 50 ns at
+  most moved the figure by 0.42 us at tt (100 ns: 0.77 us at ss_cold);
+  10 ns agreed with 20 ns within 0.004 us, so the bench keeps 20 ns.
+- **The 1 mA onset does not peak in its first tens of us.** Over 200 us
+  (onset_dc's 1 mA run) the highest VRECT is the settled fine clamp at the
+  hand-over's end: 1.8547 V at 186 us (tt), still climbing at 200 us at
+  ss_cold (1.852 V), 1.8468 V at ff_hot; up to 30 us it is the coarse
+  clamp, 1.677 / 1.831 / 1.488 V. A sample's settled clamp at the code
+  chosen at typical is an untrimmed part's, and a run to the hand-over's
+  end costs a minute or more, so the sampled row reads until 10 us after
+  RDY (45 us, or 90 us where RDY rises after 35 us: RDY at 26.5-29.4 us
+  over the ss_cold samples) and each sample's settled clamp at its trimmed
+  code stays with the clamp row. With steps of 50 ns at most (20 ns in
+  onset_dc) the peak moved by at most 0.4 mV over 20 samples a corner;
+  a run takes about 9 s of one core.
+- **The brown-out bench would not run.** It fed a fixed 1.6 V and never
+  used the corner's supply, which signoff refuses for a bench without a
+  row. Fix: the supply's level is the corner's input. At ss_cold RDY stays
+  at VRECT (0.80 V) through the 10 us dip to 0.8 V, as it did before the
+  start-up's change (the ready flag has no supply condition; pending).
+- **The skewed crossings.** sf (slow NMOS, fast PMOS) at -20 C and fs at
+  85 C, both at 1.45 V with R and C at the end that hurts, joined the
+  crossings (make crossings, run records). No loop row read 0: every loop
+  bench reached its started state from its power-up at all seven
+  crossings. Misses there, each with its cause:
+  - onset_reach at sf, -20 C had read 4.7 %, and 2.22 % on the sources
+    before the lift; with it 0.97 %, VOUT within 2 % only from 45.5 us. With the 0.2 mA source VRECT
+    stalls at 0.74-0.90 V for about 35 us: the shunt's gate sits at
+    0.64 V, lifted at the first jump of VRECT, and with slow NMOS in the
+    cold its RDY-low pull-down cannot empty it, so the shunt sinks the
+    whole feed. RDY at 55 us follows from the stall (the kick lets go at
+    about 43 us, the ready delay is 13 us); the start-up and the ready
+    delay are not its cause. The stall lies in the limiter; listed.
+  - startup at sf, -20 C, 1.45 V: 10.03 us. The kick is on at 0.85 us and
+    VREF within 1 % by about 7 us; VOUT then slews at about 0.15 V/us (the
+    LDO). Listed.
+  - onset_hold at fs, 85 C and at ss, -20 C with R and C low: above.

@@ -49,6 +49,53 @@ stretch row):
 These three are listed in signoff/pending (key `crossings`, and onset_hold
 under its own row), with the three attempts made at them.
 
+### Seven crossings, with sf and fs
+
+The same benches at the five crossings above and at sf (slow NMOS, fast
+PMOS) at -20 C, 1.45 V, R and C high (sf_cold_145) and fs at 85 C, 1.45 V,
+R and C low (fs_hot_145), once each, no mismatch, on the sources of commit
+cc1de51 (schematic blocks, extracted rectifier; the limiter's hand-over
+with RG, the loop benches' 400 us power-up, the start-up's power-up lift),
+2026-12-25, one run at a time beside other work. startup at ss_hot_145 and
+ff_hot_rchigh is from the start-up bench of the next commit, which reruns
+to 400 us where VOUT still moves at 50 us (with a rerun to 150 us it
+printed 100 at ss_hot_145: VOUT still moving 0.22 %).
+
+| Row | ss_cold_rclow | ff_hot_rchigh | ff_hot_145 | ss_hot_145 | ff_cold_175 | sf_cold_145 | fs_hot_145 |
+|---|---|---|---|---|---|---|---|
+| chain_vout (%) | 0.077 | 0.73 | 0.31 | 0.20 | 0.53 | 0.45 | 0.16 |
+| chain_vrect (V) | 1.852 | 1.845 | 1.850 | 1.856 | 1.847 | 1.848 | 1.854 |
+| startup (us) | 6.32 | 9.40 | 6.18 | 9.70 | 5.85 | **10.03** | 5.10 |
+| startup_slow (%) | 0.0002 | 0.0003 | 0.0004 | 0.0003 | 0.0003 | 0.0002 | 0.0003 |
+| dropout (V) | 1.192 | 1.189 | 1.188 | 1.194 | 1.194 | 1.191 | 1.189 |
+| ldo_pm (deg) | 56.2 | 53.7 | 50.8 | 57.1 | 50.5 | 60.6 | 51.1 |
+| iq (uA) | 23.6 | 17.6 | 23.0 | **3601** | 23.7 | 17.6 | 23.2 |
+| psrr_stretch (dB) | 18.9 | 16.9 | 18.3 | 14.1 | 22.3 | 15.5 | 17.4 |
+| trim_reach_down / up (%) | 9.69 / 9.05 | 9.71 / 9.08 | 9.69 / 9.05 | 9.69 / 9.05 | 9.71 / 9.09 | 9.69 / 9.06 | 9.68 / 9.04 |
+| trim_node (V) | 0.113 | 0.113 | 0.112 | 0.113 | 0.113 | 0.113 | 0.113 |
+| trim_ron (%) | 0.63 | 0.43 | 0.67 | 0.60 | 0.32 | 0.38 | 0.75 |
+| bgr_pm (deg) | 47.3 | 73.6 | 60.3 | 66.7 | 61.8 | 55.7 | 60.1 |
+| lim_pm (deg) | 87.4 | 91.3 | 86.9 | 85.0 | 87.5 | 80.6 | 83.5 |
+| lim_step_damping | 0.63 | 1 (no ring) | 0.75 | 1 (no ring) | 0.64 | 1 (no ring) | 1 (no ring) |
+| lim_shunt_reach (mA) | 19.1 | 11.2 | 11.6 | 14.2 | 22.5 | 25.4 | 8.07 |
+| onset_peak (V) | 1.853 | 1.848 | 1.847 | 1.768 | 1.870 | 1.849 | 1.853 |
+| onset_reach (%) | 0.34 | 0.58 | 0.90 | 0.54 | 0.49 | 0.97 | 0.73 |
+| onset_hold (%) | **4.13** | 1.34 | 1.51 | 1.00 | 0.97 | 1.00 | **5.30** |
+
+- Every loop bench reached its started state from its power-up at every
+  crossing (lim_loop, ldo_loop, bgr_loop and psrr print their started-state
+  checks as 1); no loop row reads 0.
+- onset_hold at ss_cold_rclow and fs_hot_145: an overshoot before RDY
+  (from RDY on 0.41 % and 1.14 %). VREF overshoots while VRECT climbs
+  about 0.25 V/us to the clamp with the reference already running, and
+  VOUT follows. On the sources before the start-up's power-up lift:
+  0.99 % and 5.05 % (design notes, start-up under mismatch).
+- onset_reach at sf_cold_145: met by 0.5 us. The 0.2 mA onset stalls at
+  VRECT 0.74-0.90 V for about 35 us with the limiter's shunt gate at
+  0.64 V; RDY at 55 us follows. On the sources before the lift 2.22 %.
+- startup at sf_cold_145: the LDO's slew, as at ss_cold.
+- iq at ss_hot_145: the hand-over's clamp current, as above.
+
 ## Carrier onset from zero (`make onset`, outside CI)
 
 The whole macro from zero with a +3 dBm carrier switched on at t = 0
