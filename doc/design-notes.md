@@ -888,3 +888,14 @@ lim_loop, three corners, no mismatch):
     VREF within 1 % by about 7 us; VOUT then slews at about 0.15 V/us (the
     LDO). Listed.
   - onset_hold at fs, 85 C and at ss, -20 C with R and C low: above.
+- **RDY's supply condition: the stack named as the next attempt cannot set
+  the window.** A pfet_01v8 diode over an nfet_01v8 diode, both W/L
+  0.42/10, fed 10 nA (dev bench, DC): 1.48 V at tt, 1.59 V at ss_cold,
+  1.32 V at ff_hot, 1.59 V at sf, -20 C and 1.35 V at fs, 85 C (at 3 nA
+  1.17-1.48 V, at 30 nA 1.47-1.73 V). The spread, 0.27 V, is twice the
+  1.20-1.35 V window, and at ss_cold the stack alone needs more than the
+  lowest operating VRECT, 1.45 V; most of it is the pfet (0.99 V at
+  ss_cold against 0.84 V at ff_hot) and the temperature. A threshold from
+  two bias-free junctions in series does not fit; one taken against the
+  reference (VRECT divided against VREF) would, but only once VREF is
+  known to be valid, which is what the flag is for. Not built; pending.
