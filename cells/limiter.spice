@@ -52,17 +52,22 @@ XRB10 RB9 RB10 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XRB11 RB10 RB11 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XRB12 RB11 VSS VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 
-* ---- OTA: PMOS input five-transistor OTA, 1.0 uA tail (slew at the RDY handover)
-* IB diode one lvt unit, tail two (W/L 2/2, weak inversion, IB pin ~VRECT-0.5 V)
+* ---- OTA: PMOS input five-transistor OTA, 0.4 uA tail
+* IB diode one lvt unit (W/L 2/2, weak inversion, IB pin ~VRECT-0.5 V at 0.5 uA)
+* tail 0.8 unit: with 8.2 nF on VRECT the loop crosses unity between the
+* shunt-gate and VRECT poles, and gm/CC sets the zero where the Miller path
+* takes over (lim_pm at 100 uA)
 XMBI IB IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT1 TAIL IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2 TAIL IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pair lvt W/L 4/1: VREF 0.6 + VSG 0.6 + tail 0.15 fits at 1.45 V, ss -20 C
-XM1 DA FBIN TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 OTAO VREF TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* NMOS mirror load W/L 1/2: tap above VREF -> less current in DA -> OTAO rises -> shunt on
-XM3 DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4 OTAO DA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1 TAIL IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78
+* pair lvt W/L 16/1, weak inversion: gm near I/(n Vt) for the clamp's
+* return, 16 um2 a device for offset; L 1 keeps the output resistance low,
+* so the shunt-gate pole stays above a few kHz with 8.2 nF on VRECT
+XM1 DA FBIN TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2 OTAO VREF TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* NMOS mirror load W/L 2/4: tap above VREF -> less current in DA -> OTAO rises -> shunt on
+* 8 um2 a device: the mirror's share of the offset as the pair's
+XM3 DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 OTAO DA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail steering: XOD takes the whole tail while RG is low, so the OTA neither
 *   sinks nor sources; as RG rises past ~0.3-0.45 V the tail moves to the pair
 *   over ~15 us, and the OTA's sink on the shunt gate comes in as a current.
@@ -70,6 +75,18 @@ XM4 OTAO DA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 *   RG = 0, weak enough to let go early in the ramp (W/L 4/0.5 let go at
 *   RG ~0.5 V, after the coarse sink had faded: VOUT -2.2 % at ff_hot)
 XOD VSS RG TAIL VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- shunt-gate floor: under the clamp the OTA sinks its whole tail and
+* the follower XFL holds OTAO just below the shunt's threshold, so a
+* returning carrier meets a conducting shunt, not a gate slewing up from VSS.
+* Floor = V(FR) - n Vt ln(I_tail / I_F); XFR is a fifth of the shunt (4 of
+* its fingers), XFA is XFL's twin. The follower's share at the loop's
+* operating point falls as 1 / I_shunt (a few nA at 10 uA).
+* I_F 0.1 uA: lvt W/L 0.42/2 off the IB diode
+XFI FA IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFA FA FA FR VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFR FR FR VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XFL VRECT FA OTAO VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- RDY gating: the OTA reaches the shunt gate only with RDY high
 * series switch W/L 2/0.15: ~10 kOhm at VGS 1.3 V, pole with the shunt gate > 10 MHz
