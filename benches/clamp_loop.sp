@@ -3,7 +3,9 @@ Coarse clamp loop gain
 * coarse clamp, which holds VRECT while RDY is low (the diode stack PD1-PD2-ND
 * mirrored by MP2 onto the shunt gate against the sink XPD), is a feedback
 * loop; its least phase margin over shunt currents 10 uA, 100 uA, 1 mA and
-* 2 mA (coarse_pm_min_deg).
+* 2 mA, with no storage on VRECT and with the tag's 8.2 nF
+* (coarse_pm_min_nocs_deg, coarse_pm_min_cs_deg; the worse of the two is
+* coarse_pm_min_deg).
 * Fixture: the limiter loop fixture with the limiter's RDY wired to VSS
 * while the bandgap runs started, its own RDY on its wire load (RDY low
 * exists at DC only with the start-up's kick on; the ready delay that keeps
@@ -31,6 +33,14 @@ set pmmin = 1000
 set allok = 1
 alterparam rgn = 0
 alterparam vrn = 1.7
+* no storage on VRECT, then the tag's largest, 8.2 nF (CS of the fixture)
+foreach cs 0 8.2e-9
+alterparam cs = $cs
+set lab = ""
+if $cs gt 0
+  set lab = "_cs"
+end
+set pmc = 1000
 foreach ua 10 100 1000 2000
   destroy all
   * feed: the shunt's target, the stand-in's resistor at 1.85 V, and about
@@ -60,7 +70,7 @@ foreach ua 10 100 1000 2000
   let rg = v(xlim.rg)
   let ok = (vr gt 0.55) and (vr lt 0.65) and (rg lt 0.3) and (vr1 gt 0.02) and (er lt 0.05)
   set okv = "$&ok"
-  echo "clamp_loop: shunt $ua uA: drain $&ish A, vrect $&vs vref $&vr v(R1) $&vr1 RG $&rg state $&ok"
+  echo "clamp_loop: storage $cs F, shunt $ua uA: drain $&ish A, vrect $&vs vref $&vr v(R1) $&vr1 RG $&rg state $&ok"
   * the state's fingerprint: the shunt's current, the reference branch's
   * current and the RDY buffer's input (low once ready)
   let fp1 = @m.xbg.x1.xmpr.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -81,7 +91,7 @@ foreach ua 10 100 1000 2000
   let gp2 = @m.xbg.x1.xsu.xi4n.msky130_fd_pr__nfet_01v8[vgs]
   let same = (abs(gp0 - $fp0) lt 0.01 * abs($fp0)) and (abs(gp1 - $fp1) lt 0.01 * abs($fp1)) and (abs(gp2 - $fp2) lt 0.01)
   if same lt 0.5
-    echo "clamp_loop: shunt $ua uA: the ac analysis found another operating point"
+    echo "clamp_loop: storage $cs F, shunt $ua uA: the ac analysis found another operating point"
     set okv = 0
   end
   let vy1 = {$pa}.v(sgin)
@@ -119,14 +129,23 @@ foreach ua 10 100 1000 2000
     let pm = 0
     set allok = 0
   end
-  echo "coarse_pm_{$ua}ua_deg = $&pm"
-  echo "coarse_ugf_{$ua}ua_hz = $&ugf"
-  if pm lt $pmmin
-    set pmmin = "$&pm"
+  echo "coarse_pm_{$ua}ua{$lab}_deg = $&pm"
+  echo "coarse_ugf_{$ua}ua{$lab}_hz = $&ugf"
+  if pm lt $pmc
+    set pmc = "$&pm"
   end
 end
+if $cs gt 0
+  echo "coarse_pm_min_cs_deg = $pmc"
+else
+  echo "coarse_pm_min_nocs_deg = $pmc"
+end
+if $pmc lt $pmmin
+  set pmmin = "$pmc"
+end
+end
 echo "state_ok = $allok"
-* row lim_coarse_pm: least over 10 uA to 2 mA
+* row lim_coarse_pm: least over 10 uA to 2 mA, with and without storage
 echo "coarse_pm_min_deg = $pmmin"
 .endc
 .end

@@ -7,7 +7,8 @@
 * (design notes, rectifier output resistance): 25.5 kOhm tt, 29.0 kOhm ss_cold, 12.1 kOhm ff_hot,
 * told by the corner's vdd as the chain bench does. The storage is the
 * rectifier's own, four MIM capacitors of 7.4 pF (29.6 pF, moving with the
-* corner's capacitance).
+* corner's capacitance). The tag's own storage on VRECT, off the macro, is
+* a plain capacitor CS of cs (none by default; 6.8 nF is the design value).
 * The macro's other blocks on the same VRECT: the bandgap (started; VREF,
 * IB_LIM and RDY to the limiter), the LDO with 100 pF and 100 uA on VOUT, the
 * fuse bank at code 16 from VOUT, the top level's wire loads.
@@ -21,7 +22,7 @@
 .include benches/fixture.spice
 .include benches/trim_code.spice
 .param rout={vdd < 1.5 ? 29.0k : (vdd > 1.7 ? 12.1k : 25.5k)}
-.param ifeed=300u istep=0 stiff=0
+.param ifeed=300u istep=0 stiff=0 cs=0
 IF 0 vrect {ifeed}
 ISTEP 0 vrect DC 0 PULSE(0 {istep} 2u 10n 10n 1 2)
 RPR vrect 0 {rout}
@@ -29,6 +30,8 @@ XCO1 vrect 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=86 m=1
 XCO2 vrect 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=86 m=1
 XCO3 vrect 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=86 m=1
 XCO4 vrect 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=86 m=1
+* the tag's storage on VRECT, off the macro (cs: 0 or up to 8.2 nF)
+CS vrect 0 {cs}
 VST vst 0 1.85
 RST vst vrect {1m + (1-stiff)*1e15}
 XBG vrect vref ibl ibm rdy t4 t3 t2 t1 t0 0 bandgap

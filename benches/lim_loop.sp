@@ -2,7 +2,10 @@ Limiter fine loop gain
 * Rows: lim_pm (locked; least margin over shunt currents 10 uA, 100 uA,
 * 1 mA at the clamp: pm_min_deg), lim_step_damping (the project's own; least
 * damping ratio of a feed step's ring over 10 uA-2 mA: step_zeta_min) and
-* lim_shunt_reach (the project's own: shunt_ma).
+* lim_shunt_reach (the project's own: shunt_ma). Both loop figures are the
+* worse of two runs: no storage on VRECT (pm_min_nocs_deg,
+* step_zeta_min_nocs) and the tag's largest storage, 8.2 nF, which moves
+* VRECT's pole down by up to 280 times (pm_min_cs_deg, step_zeta_min_cs).
 * Fixture: the limiter loop fixture (the bandgap started on the same VRECT,
 * the LDO, the rectifier's stand-in with its output resistance and storage).
 * One copy of limiter_core, probed twice at the same operating point (Tian:
@@ -32,17 +35,17 @@ Limiter fine loop gain
 * The step: from the same started state (VRECT and VREF within 1 mV of the
 * checked ones at its start), the stand-in's current steps up by 10 % of
 * the shunt's current (at 2 us, 10 ns edges) and VRECT is followed for
-* 40 us. Its extrema are found with a hysteresis of 2 % of the first
-* excursion. Each swing between neighbouring extrema is compared with the
-* one before, and the largest ratio r gives the damping ratio of the
-* lightest ring, zeta = -ln r / sqrt(pi^2 + ln^2 r) (a second-order ring's
-* swings fall by r every half period); with only two extrema, r is the
-* second's distance from the final level over the first's. No ring prints
-* zeta = 1, a growing one a negative zeta. A margin of 45 deg is a damping
-* ratio of 0.42 (r = 0.23). The step sees what the margin at |T| = 1 can
-* miss: a lightly damped pair of closed-loop poles near a pair of zeros of
-* T where |T| stays above 1, as when VREF's response to VRECT cancels the
-* tap's near the bandgap's own crossover.
+* 40 us (300 us with 8.2 nF). Its extrema are found with a hysteresis of
+* 2 % of the first excursion. Each swing between neighbouring extrema is
+* compared with the one before, and the largest ratio r gives the damping
+* ratio of the lightest ring, zeta = -ln r / sqrt(pi^2 + ln^2 r) (a
+* second-order ring's swings fall by r every half period); with only two
+* extrema, r is the second's distance from the final level over the
+* first's. No ring prints zeta = 1, a growing one a negative zeta. A
+* margin of 45 deg is a damping ratio of 0.42 (r = 0.23). The step sees
+* what the margin at |T| = 1 can miss: a lightly damped pair of closed-loop
+* poles near a pair of zeros of T where |T| stays above 1, as when VREF's
+* response to VRECT cancels the tap's near the bandgap's own crossover.
 * The shunt's reach: VRECT held at 1.85 V by a stiff source, the tap seen by
 * the OTA pulled 0.1 V above its own (VIF at 0.1 V), so the OTA drives the
 * shunt gate as high as it can through the RDY switch; the shunt's drain
@@ -62,6 +65,20 @@ echo "lim_loop: rectifier stand-in $rv Ohm"
 set pmmin = 1000
 set zmin = 1000
 set allok = 1
+* no storage on VRECT, then the tag's largest, 8.2 nF (CS of the fixture);
+* with it the step is followed for 300 us, since its ring is slower
+foreach cs 0 8.2e-9
+alterparam cs = $cs
+set lab = ""
+set tstep = 20n
+set tlen = 42u
+if $cs gt 0
+  set lab = "_cs"
+  set tstep = 100n
+  set tlen = 302u
+end
+set pmc = 1000
+set zc = 1000
 foreach ua 10 100 1000 1500 2000
   destroy all
   * feed: the shunt's target, the stand-in's resistor at 1.85 V, and about
@@ -95,7 +112,7 @@ foreach ua 10 100 1000 1500 2000
   set okv = "$&ok"
   set vsv = "$&vs"
   set vrv = "$&vr"
-  echo "lim_loop: shunt $ua uA: drain $&ish A, vrect $&vs vref $&vr rdy $&rd RG $&rg v(R1) $&vr1 |tap-vref| $&dtap state $&ok"
+  echo "lim_loop: storage $cs F, shunt $ua uA: drain $&ish A, vrect $&vs vref $&vr rdy $&rd RG $&rg v(R1) $&vr1 |tap-vref| $&dtap state $&ok"
   * the state's fingerprint: the shunt's current, the reference branch's
   * current and the RDY buffer's input (low once ready)
   let fp1 = @m.xbg.x1.xmpr.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -116,7 +133,7 @@ foreach ua 10 100 1000 1500 2000
   let gp2 = @m.xbg.x1.xsu.xi4n.msky130_fd_pr__nfet_01v8[vgs]
   let same = (abs(gp0 - $fp0) lt 0.01 * abs($fp0)) and (abs(gp1 - $fp1) lt 0.01 * abs($fp1)) and (abs(gp2 - $fp2) lt 0.01)
   if same lt 0.5
-    echo "lim_loop: shunt $ua uA: the ac analysis found another operating point"
+    echo "lim_loop: storage $cs F, shunt $ua uA: the ac analysis found another operating point"
     set okv = 0
   end
   let vy1 = {$pa}.v(sgin)
@@ -154,11 +171,11 @@ foreach ua 10 100 1000 1500 2000
     let pm = 0
     set allok = 0
   end
-  echo "pm_{$ua}ua_deg = $&pm"
-  echo "ugf_{$ua}ua_hz = $&ugf"
+  echo "pm_{$ua}ua{$lab}_deg = $&pm"
+  echo "ugf_{$ua}ua{$lab}_hz = $&ugf"
   if $ua lt 1001
-    if pm lt $pmmin
-      set pmmin = "$&pm"
+    if pm lt $pmc
+      set pmc = "$&pm"
     end
   end
 
@@ -166,13 +183,13 @@ foreach ua 10 100 1000 1500 2000
   let ist = 0.1 * $tgt
   alterparam istep = $&ist
   reset
-  tran 20n 42u 0 20n
+  tran $tstep $tlen 0 $tstep
   let v0 = v(vrect)[0]
   let r0 = v(vref)[0]
   let st = (abs(v0 - $vsv) lt 1m) and (abs(r0 - $vrv) lt 1m)
   set v0s = "$&v0"
   if st lt 0.5
-    echo "lim_loop: shunt $ua uA: the step did not start from the checked state"
+    echo "lim_loop: storage $cs F, shunt $ua uA: the step did not start from the checked state"
     set okv = 0
   end
   linearize v(vrect)
@@ -268,19 +285,34 @@ foreach ua 10 100 1000 1500 2000
     let zeta = 0
     set allok = 0
   end
-  echo "lim_loop: shunt $ua uA: step first excursion $&ex V, $&nx extrema"
-  echo "step_ratio_{$ua}ua = $&rmax"
-  echo "ring_{$ua}ua_hz = $&fring"
-  echo "zeta_{$ua}ua = $&zeta"
-  if zeta lt $zmin
-    set zmin = "$&zeta"
+  echo "lim_loop: storage $cs F, shunt $ua uA: step first excursion $&ex V, $&nx extrema"
+  echo "step_ratio_{$ua}ua{$lab} = $&rmax"
+  echo "ring_{$ua}ua{$lab}_hz = $&fring"
+  echo "zeta_{$ua}ua{$lab} = $&zeta"
+  if zeta lt $zc
+    set zc = "$&zeta"
   end
   alterparam istep = 0
 end
+if $cs gt 0
+  echo "pm_min_cs_deg = $pmc"
+  echo "step_zeta_min_cs = $zc"
+else
+  echo "pm_min_nocs_deg = $pmc"
+  echo "step_zeta_min_nocs = $zc"
+end
+if $pmc lt $pmmin
+  set pmmin = "$pmc"
+end
+if $zc lt $zmin
+  set zmin = "$zc"
+end
+end
+alterparam cs = 0
 echo "state_ok = $allok"
-* row lim_pm: least over 10 uA, 100 uA and 1 mA
+* row lim_pm: least over 10 uA, 100 uA and 1 mA, with and without storage
 echo "pm_min_deg = $pmmin"
-* row lim_step_damping: least over 10 uA to 2 mA
+* row lim_step_damping: least over 10 uA to 2 mA, with and without storage
 echo "step_zeta_min = $zmin"
 
 * ---- the shunt's reach at VRECT = 1.85 V, gate driven fully on by the loop
