@@ -533,14 +533,17 @@ class FakeInstrument:
         return [predict(1.170, BINARY, code) + 0.001 * (temp - 27) / 58] * 3
 
     def clamp(self, code, temp):
-        return [1.845, 1.850], 1.91
+        return {"clamps": [1.845, 1.850], "step_peak": 1.91, "rise_peak": 1.86, "return_base": 1.848,
+                "pulse_min": 1.62, "return_peak": 1.87,
+                "parts": {"vref_v": 0.6, "ratio": 3.0833, "ota_offset_mv": 0.1, "ldo_offset_mv": -0.2,
+                          "vout_v": 1.2}}
 
 
 def bench(monkeypatch, capsys, tmp_path, measure):
     from trim import run_trim
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setattr(run_trim, "build_deck", lambda root, out: None)
+    monkeypatch.setattr(run_trim, "build_deck", lambda root, out, temp: None)
     monkeypatch.setattr(run_trim, "Session", lambda: type("S", (), {"load": lambda self, deck: None})())
     monkeypatch.setattr(run_trim, "Instrument", lambda session: FakeInstrument(measure))
     run_trim.main()
@@ -563,7 +566,8 @@ def test_bench_prints_failed_part(monkeypatch, capsys, tmp_path):
     assert figures["verdict_pass"] == "0"
     assert comments[0].startswith("# verdict fail: ")
     for name in ("code", "vout_pretrim_pct", "vout_trimmed_pct", "vout_err_pct", "line_mv_per_v",
-                 "tc_ppm_per_c", "vrect_clamp_v", "step_min_mv"):
+                 "tc_ppm_per_c", "vrect_clamp_v", "step_min_mv", "vrect_clamp_rise_peak_v",
+                 "vrect_return_peak_v", "vrect_clamp_step_peak_v"):
         assert name in figures
 
 
@@ -647,3 +651,81 @@ def test_verify_run_not_started_fails_the_sweep():
     assert inst.vout(13) == pytest.approx(1.19, abs=1e-9)
     with pytest.raises(SpiceError, match="not started"):
         inst.sweep(13, 27)
+
+
+# ---- the instrument's clamp run (trim/run_trim.py), on a made-up session
+
+class FakeClampSession:
+    """The clamp run's waveforms: VRECT settled at 1.850 V before the low
+    pulse, at 1.855 V at 1 mA and 1.860 V at 2 mA, with a peak after the
+    return, the 1.5 us rise and the 100 ns step; RG as given before the
+    pulse; VREF and the tap at 0.6 V, VOUT at 1.2 V."""
+    def __init__(self, rg=1.85):
+        self.rg, self.temp, self.ends = rg, 27.0, []
+
+    def cmd(self, command):
+        words = command.split()
+        if words[0] == "option":
+            self.temp = float(words[1].split("=")[1])
+        elif words[0] == "tran":
+            self.ends.append(float(words[2]))
+
+    def value(self, name):
+        return 0.6
+
+    def _vrect(self, t):
+        from trim import run_trim
+        tp, tb, ta, tf, tl, end = run_trim.clamp_times(self.temp)
+        if t < tb:
+            if tp + 14.6e-6 < t < tp + 20e-6:
+                return 1.870
+            return 1.850 if t <= tp + 1e-6 else 1.70
+        if ta < t < ta + 5e-6:
+            return 1.890
+        if tl < t < tl + 2e-6:
+            return 1.920
+        return 1.860 if ta <= t <= tf else 1.855
+
+    def vector(self, name):
+        from trim import run_trim
+        end = run_trim.clamp_times(self.temp)[-1]
+        times = [k * 0.5e-6 for k in range(int(round(end / 0.5e-6)) + 1)]
+        if name == "time":
+            return times
+        tp = run_trim.clamp_times(self.temp)[0]
+        node = name[2:-1]
+        if node == "vrect" or node == "xdut.rdy":
+            return [self._vrect(t) for t in times]
+        if node == "xdut.xlim.x1.rg":
+            return [self.rg if t <= tp else 1.85 for t in times]
+        if node == "vout":
+            return [1.2] * len(times)
+        return [0.6] * len(times)
+
+
+def test_clamp_run_reads_its_peaks():
+    from trim import run_trim
+    s = FakeClampSession()
+    r = run_trim.Instrument(s).clamp(13, 27.0)
+    assert r["return_base"] == pytest.approx(1.850) and r["return_peak"] == pytest.approx(1.870)
+    assert r["pulse_min"] == pytest.approx(1.70)
+    assert r["rise_peak"] == pytest.approx(1.890) and r["step_peak"] == pytest.approx(1.920)
+    assert r["clamps"] == pytest.approx([1.855, 1.860])
+    assert r["parts"]["ratio"] == pytest.approx(1.855 / 0.6)
+    assert s.ends == [pytest.approx(run_trim.clamp_times(27.0)[-1])]
+
+
+def test_clamp_run_waits_longer_in_the_cold():
+    from trim import run_trim
+    assert run_trim.clamp_times(-20.0)[0] > run_trim.clamp_times(27.0)[0] == run_trim.clamp_times(85.0)[0]
+    s = FakeClampSession()
+    run_trim.Instrument(s).clamp(13, -20.0)
+    assert s.ends == [pytest.approx(run_trim.clamp_times(-20.0)[-1])]
+
+
+def test_clamp_run_refuses_an_unfinished_hand_over():
+    # RG 0.3 V under VRECT before the low pulse: no figure, a failed run
+    from trim import run_trim
+    from trim.spice import SpiceError
+    with pytest.raises(SpiceError, match="hand-over over"):
+        run_trim.Instrument(FakeClampSession(rg=1.55)).clamp(13, 27.0)

@@ -11,8 +11,29 @@ RSUP VSW VRECT 10
 VTS TS 0 {tester}
 .model tester sw vt=0.5 vh=0.1 ron=1m roff=1e12
 
-* clamp feed: a current source into VRECT and its storage
-ICL 0 VRECT PWL(0 0 100n {i1} {tl} {i1} {tl+100n} {i2})
+* clamp run (stand = 1). First the rectifier's stand-in at +3 dBm with the
+* tag's storage: a current isi less VRECT over the output resistance rsi
+* (the limiter loop fixture's: 25.5 kOhm tt, 29.0 kOhm ss_cold, 12.1 kOhm
+* ff_hot; isi gives the extracted rectifier and L-match's current at
+* 1.85 V, 521 / 486 / 521 uA), never negative, as a rectifier with no
+* carrier gives nothing back; and 6.8 nF on VRECT, off the macro. A low
+* pulse of a reader command at tp: the stand-in's current falls to zero in
+* 1.5 us, stays off 13.1 us and returns in 1.5 us. At tb the stand-in
+* fades out and the storage is switched out; the clamp feed ICL comes in
+* at i1, rises to i2 in 1.5 us at ta, falls back at tf and steps to i2 in
+* 100 ns at tl.
+.param stand=0 cs=6.8n
+.param isi={vdd < 1.5 ? 549.5u : (vdd > 1.7 ? 674u : 593.5u)}
+.param rsi={vdd < 1.5 ? 29.0k : (vdd > 1.7 ? 12.1k : 25.5k)}
+VCAR CAR 0 PWL(0 0 10n {stand} {tp} {stand} {tp+1.5u} 0 {tp+14.6u} 0
++ {tp+16.1u} {stand} {tb} {stand} {tb+1.5u} 0)
+BSI 0 VRECT I = v(CAR) * max({isi} - v(VRECT) / {rsi}, 0)
+VTAG TAG 0 PWL(0 {stand} {tb} {stand} {tb+10n} 0)
+STC VRECT CSN TAG 0 tagsw
+CS CSN 0 {cs}
+.model tagsw sw vt=0.5 vh=0.1 ron=1m roff=1e12
+ICL 0 VRECT PWL(0 0 {tb} 0 {tb+1.5u} {i1} {ta} {i1} {ta+1.5u} {i2} {tf} {i2}
++ {tf+1.5u} {i1} {tl} {i1} {tl+100n} {i2})
 
 * next stage: 100 pF and 100 uA (12 kOhm at 1.20 V, so it follows the supply up)
 CL VOUT 0 100p
@@ -75,4 +96,4 @@ RH4 H4 VOUT 10k
 SL4 T4 L4 0 B4 pinl
 RL4 L4 0 10k
 
-.save v(vout) v(vrect) v(xdut.vref) v(xdut.rdy)
+.save v(vout) v(vrect) v(xdut.vref) v(xdut.rdy) v(xdut.xlim.fb) v(xdut.xldo.fb) v(xdut.xlim.x1.rg)

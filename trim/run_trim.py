@@ -32,27 +32,46 @@ CODE_WINDOWS = ((216e-6, 220e-6), (266e-6, 270e-6), (316e-6, 320e-6),
                 (366e-6, 370e-6), (416e-6, 420e-6), (466e-6, 470e-6))
 WINDOWS = CODE_WINDOWS[:3]
 STEP_CODES = [MID] + TOGGLED
-# the clamp: 1 mA fed into VRECT from zero, the tester disconnected, then
-# 2 mA. Switching from the tester to the feed at once lifts VRECT by 0.25 V
-# in under 1 us, which can knock the reference out of regulation (RDY fell
-# at ss_cold), so the feed starts the macro itself, as the rectifier does.
-# At 1 mA VRECT then climbs to the fine level at the pace of the limiter's
-# hand-over: within 10 uV from 250 us at ss_cold. After the step to 2 mA it
-# overshoots by about 5 mV and settles within 30 us.
+# the clamp run, at the corner's temperature. First the rectifier's stand-in
+# at +3 dBm with the tag's 6.8 nF on VRECT starts the macro from zero, as the
+# rectifier does (switching from the tester to a feed at once lifts VRECT by
+# 0.25 V in under 1 us, which can knock the reference out: RDY fell at
+# ss_cold). The pulse waits for the limiter's hand-over (its node RG
+# within 50 mV of VRECT): 300 us at 27 C and above; at -20 C RG climbs at
+# about 7 mV/us and four of ten samples at ss_cold had it 0.12-0.38 V under
+# VRECT at 300 us, so there 420 us. At TP the stand-in's current falls to
+# zero in 1.5 us, stays off 13.1 us (a reader's longest low pulse) and
+# returns in 1.5 us: the highest VRECT after its return. At TB the
+# stand-in and the storage are switched out and 1 mA comes in; at TA it
+# rises to 2 mA in 1.5 us, a reader's edge (the highest VRECT after it); at
+# TF it falls back to 1 mA; at TL it steps to 2 mA in 100 ns (the highest
+# VRECT after it is printed, with no row: no carrier rises so fast). The
+# settled clamp at 1 mA is read before TL and at 2 mA before TF, each 40 us
+# after its change.
 CLAMP_FEEDS = (1e-3, 2e-3)
+
+
+def clamp_times(temp):
+    """The clamp run's event times TP, TB, TA, TF, TL and its end (seconds)."""
+    tp = 300e-6 if temp >= 0 else 420e-6
+    return tp, tp + 30e-6, tp + 70e-6, tp + 110e-6, tp + 150e-6, tp + 170e-6
+
+
+# the state before the low pulse: the fine loop holds VRECT (tap within
+# 10 mV of VREF), the hand-over is over (RG within 50 mV of VRECT), RDY
+# high, and VRECT settled (within 10 uV/us)
+PRESET_SLOPE = 10.0   # V/s, that is uV/us
 # time steps at most: 200 ns for the readings (VOUT within 0.3 uV of 50 ns
 # steps on three samples), 50 ns for the clamp run, whose step peak read
 # 0.3-0.4 mV lower at 200 ns
 MAX_STEP = "200n"
 CLAMP_MAX_STEP = "50n"
-CLAMP_ENDS = (260e-6, 300e-6)
-CLAMP_WINDOWS = tuple((b - 4e-6, b) for b in CLAMP_ENDS)
 # below this the reference has not started. A trim reading is handed to the
 # procedure all the same: VOUT is then under 0.90 V, and the part refused.
 VREF_STARTED = 0.45
 
 
-def build_deck(root, out):
+def build_deck(root, out, temp):
     parts = [open(os.environ["SIGNOFF_HEADER"]).read(), open(os.environ["SIGNOFF_NETLIST"]).read(),
              f".include {root}/cells/nanoharvest.spice\n", f".include {root}/benches/fixture.spice\n",
              open(f"{root}/trim/instrument.sp").read(),
@@ -60,7 +79,8 @@ def build_deck(root, out):
              ".param " + " ".join(f"t{k + 1}={b}" for k, (_, b) in enumerate(WINDOWS)) + "\n",
              # the code's level ends
              ".param " + " ".join(f"s{k + 1}={b}" for k, (_, b) in enumerate(CODE_WINDOWS[:-1])) + "\n",
-             f".param tl={CLAMP_ENDS[0]}\n"]
+             ".param " + " ".join(f"{n}={t}" for n, t in zip(("tp", "tb", "ta", "tf", "tl"),
+                                                          clamp_times(temp))) + "\n"]
     with open(out, "w") as f:
         f.write("* nanoharvest trim instrument\n" + "\n".join(parts) + "\n.end\n")
 
@@ -99,7 +119,7 @@ class Instrument:
     def run(self, code, temp, levels, t_stop, started=True):
         """VOUT at each level read, and the least of their mean VREFs."""
         v1, v2, v3 = levels
-        self._set(**self._codes(code), v1=v1, v2=v2, v3=v3, tester=1, i1=0, i2=0)
+        self._set(**self._codes(code), v1=v1, v2=v2, v3=v3, tester=1, i1=0, i2=0, stand=0)
         self.s.cmd(f"option temp={temp}")
         self.s.cmd(f"tran 20n {t_stop} 0 {MAX_STEP}")
         out, vrefs = [], []
@@ -123,7 +143,8 @@ class Instrument:
 
     def steps(self, codes):
         """VOUT at each code in turn, one power-up, at 27 C and 1.6 V."""
-        self._set(**self._codes(codes), v1=TRIM_VRECT, v2=TRIM_VRECT, v3=TRIM_VRECT, tester=1, i1=0, i2=0)
+        self._set(**self._codes(codes), v1=TRIM_VRECT, v2=TRIM_VRECT, v3=TRIM_VRECT, tester=1, i1=0, i2=0,
+                  stand=0)
         self.s.cmd(f"option temp={TRIM_TEMP}")
         self.s.cmd(f"tran 20n {CODE_WINDOWS[-1][1]} 0 {MAX_STEP}")
         return [self._window(f"vc{k}", a, b, f"code {c}, {TRIM_TEMP} C, VRECT {TRIM_VRECT} V", started=False)
@@ -142,25 +163,72 @@ class Instrument:
         self.swept[code] = (row, least)
         return row[SWEEP_VRECT.index(TRIM_VRECT)]
 
+    def _mean(self, node, a, b):
+        times, values = self.s.vector("time"), self.s.vector(f"v({node})")
+        return window_average(times, values, a, b)
+
+    def _extreme(self, node, a, b, pick):
+        """The highest (pick=max) or lowest VRECT-like value over [a, b]."""
+        times, values = self.s.vector("time"), self.s.vector(f"v({node})")
+        inside = [v for t, v in zip(times, values) if a <= t <= b]
+        if not inside:
+            raise SpiceError(f"no samples of {node} in {a:g}-{b:g} s")
+        return pick(inside)
+
     def clamp(self, code, temp):
-        """VRECT at the clamp for each feed, RDY high and VREF started, and
-        the highest VRECT after the step between the feeds."""
+        """The clamp run: VRECT's peak on the carrier's return with the tag's
+        storage, the settled clamp at each feed (RDY high, VREF started), the
+        peaks after the 1.5 us rise and the 100 ns step, and the clamp's
+        parts at 1 mA."""
         s = self.s
         i1, i2 = CLAMP_FEEDS
-        self._set(**self._codes(code), tester=0, i1=i1, i2=i2)
+        tp, tb, ta, tf, tl, end = clamp_times(temp)
+        self._set(**self._codes(code), tester=0, i1=i1, i2=i2, stand=1)
         s.cmd(f"option temp={temp}")
-        s.cmd(f"tran 20n {CLAMP_WINDOWS[-1][1]} 0 {CLAMP_MAX_STEP}")
+        s.cmd(f"tran 20n {end} 0 {CLAMP_MAX_STEP}")
+        label = f"code {code}, {temp} C, clamp run"
+        # the preset: the started state, settled, before the low pulse
+        a, b = tp - 4e-6, tp
+        base = self._window("cp", a, b, f"{label}, before the low pulse", node="vrect")
+        slope = self.slopes[-1][1]
+        ref, tap = self._mean("xdut.vref", a, b), self._mean("xdut.xlim.fb", a, b)
+        rg = self._mean("xdut.xlim.x1.rg", a, b)
+        rdy = self._extreme("xdut.rdy", a, b, min)
+        state = {"RDY high": rdy > 0.9 * base, "hand-over over": rg > base - 0.05,
+                 "fine loop holds VRECT": abs(tap - ref) < 0.01,
+                 "VRECT settled": abs(slope) < PRESET_SLOPE}
+        missing = [what for what, ok in state.items() if not ok]
+        if missing:
+            raise SpiceError(f"{label}: not in the clamp's settled state before the low pulse ("
+                             + ", ".join(missing) + f"; VRECT {base:.4f} V, RG {rg:.4f} V, "
+                             f"tap - VREF {(tap - ref) * 1e3:.2f} mV, RDY {rdy:.3f} V)")
+        # RDY stays high through the pulse and the return
+        times, vr, rd = s.vector("time"), s.vector("v(vrect)"), s.vector("v(xdut.rdy)")
+        low = [r - 0.9 * v for t, v, r in zip(times, vr, rd) if tp <= t <= tb]
+        if not low or min(low) < 0:
+            raise SpiceError(f"{label}: RDY fell in the low pulse")
+        result = {"return_base": base,
+                  "pulse_min": self._extreme("vrect", tp, tb, min),
+                  "return_peak": self._extreme("vrect", tp + 14.6e-6, tb, max),
+                  "rise_peak": self._extreme("vrect", ta, tf, max),
+                  "step_peak": self._extreme("vrect", tl, end, max)}
+        windows = ((tl - 4e-6, tl), (tf - 4e-6, tf))
         out = []
-        for k, ((a, b), feed) in enumerate(zip(CLAMP_WINDOWS, CLAMP_FEEDS)):
-            label = f"code {code}, {temp} C, clamp at {feed * 1e3:g} mA"
-            vrect = self._window(f"cl{k}", a, b, label, node="vrect")
-            s.cmd(f"meas tran cy{k} min v(xdut.rdy) from={a} to={b}")
-            if s.value(f"cy{k}") < 0.9 * vrect:
-                raise SpiceError(f"{label}: RDY low ({s.value(f'cy{k}'):.3f} V)")
+        for k, ((a, b), feed) in enumerate(zip(windows, CLAMP_FEEDS)):
+            flabel = f"code {code}, {temp} C, clamp at {feed * 1e3:g} mA"
+            vrect = self._window(f"cl{k}", a, b, flabel, node="vrect")
+            if self._extreme("xdut.rdy", a, b, min) < 0.9 * vrect:
+                raise SpiceError(f"{flabel}: RDY low")
             out.append(vrect)
-        # the highest VRECT after the step to 2 mA (the limiter's step response)
-        s.cmd(f"meas tran cpk max v(vrect) from={CLAMP_ENDS[0]} to={CLAMP_ENDS[1]}")
-        return out, s.value("cpk")
+        result["clamps"] = out
+        # the clamp's parts at 1 mA: VRECT = ratio (VREF + the OTA's offset),
+        # and the LDO's offset, which moves the trimmed VREF
+        a, b = windows[0]
+        ref, tap = self._mean("xdut.vref", a, b), self._mean("xdut.xlim.fb", a, b)
+        ldo = self._mean("xdut.xldo.fb", a, b)
+        result["parts"] = {"vref_v": ref, "ratio": out[0] / tap, "ota_offset_mv": (tap - ref) * 1e3,
+                           "ldo_offset_mv": (ldo - ref) * 1e3, "vout_v": self._mean("vout", a, b)}
+        return result
 
 
 def main():
@@ -168,7 +236,7 @@ def main():
     work = os.environ["SIGNOFF_DIR"]
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     deck = os.path.join(work, "trim.cir")
-    build_deck(root, deck)
+    build_deck(root, deck, corner_temp)
     session = Session()
     session.load(deck)
     inst = Instrument(session)
@@ -196,8 +264,8 @@ def main():
         for vr, vo in zip(SWEEP_VRECT, row):
             print(f"# {temp} C, VRECT {vr} V: VOUT {vo:.5f} V ({(vo - TARGET) / TARGET * 100:+.2f} %)")
         rows.append(row)
-    clamps, peak = inst.clamp(code, corner_temp)
-    for feed, v in zip(CLAMP_FEEDS, clamps):
+    clamp = inst.clamp(code, corner_temp)
+    for feed, v in zip(CLAMP_FEEDS, clamp["clamps"]):
         print(f"# {corner_temp:g} C, {feed * 1e3:g} mA into VRECT: VRECT {v:.4f} V")
     for label, slope in inst.slopes:
         print(f"# {label} slope {slope:+.3f} uV/us")
@@ -209,10 +277,16 @@ def main():
     print(f"tc_ppm_per_c = {box_tc_ppm_per_c(SWEEP_TEMPS, rows):.4f}")
     # V/s is uV/us
     print(f"slope_worst_uv_per_us = {worst_signed([v for _, v in inst.slopes]):.4f}")
-    for feed, v in zip(CLAMP_FEEDS, clamps):
+    for feed, v in zip(CLAMP_FEEDS, clamp["clamps"]):
         print(f"vrect_clamp_{feed * 1e3:g}ma_v = {v:.5f}")
-    print(f"vrect_clamp_v = {max(clamps):.5f}")
-    print(f"vrect_clamp_step_peak_v = {peak:.5f}")
+    print(f"vrect_clamp_v = {max(clamp['clamps']):.5f}")
+    print(f"vrect_clamp_step_peak_v = {clamp['step_peak']:.5f}")
+    print(f"vrect_clamp_rise_peak_v = {clamp['rise_peak']:.5f}")
+    print(f"vrect_return_settled_v = {clamp['return_base']:.5f}")
+    print(f"vrect_return_low_v = {clamp['pulse_min']:.5f}")
+    print(f"vrect_return_peak_v = {clamp['return_peak']:.5f}")
+    for name, value in clamp["parts"].items():
+        print(f"clamp_{name} = {value:.6f}")
 
 
 if __name__ == "__main__":
