@@ -788,3 +788,83 @@ lim_loop, three corners, no mismatch):
   limiter's supply currents (iq0 + giq (VRECT - 1.6), floored at zero)
   stayed near 1 uA at VRECT = 0, above the rectifier's 0.59 uA there. Fix:
   both fade below 0.3 V, as the reference's does (VRECT 0.197 V there).
+
+## The clamp with the tag's storage (revision 3)
+
+Runs on the schematic blocks and the extracted rectifier; "dev" marks a
+run of a variant that was not kept, from a scratch bench or cell copy.
+
+- **Where the clamp's spread comes from (trim bench, tt, 20 samples, on
+  commit 627e47b).** Each sample's clamp at 1 mA was split into its parts,
+  VRECT = ratio (VREF + the OTA's offset), which rebuilds it within
+  0.01 mV: the limiter's OTA offset, standard deviation 10.0 mV at the tap
+  (30.9 mV at the clamp); the trimmed VREF, 7.48 mV (23.1 mV at the
+  clamp), which is the LDO's offset, 6.86 mV (21.2 mV at the clamp,
+  correlation -0.97 with VREF: VOUT = 2 VREF is trimmed, so the LDO's
+  offset moves VREF the other way); the divider's ratio, 0.092 %
+  (1.7 mV). The clamp read 34.3 mV; with each sample's OTA offset set to
+  the mean, 23.1 mV, so the LDO's offset alone exceeds the 20 mV budget.
+  On the OTA alone (dev bench, 60 samples) its 7.2 mV was 6.3 mV from the
+  pair and 3.5 mV from the mirror. Fix in the limiter: pair lvt W/L 16/1
+  (weak inversion, four times the area), mirror W/L 2/4 (four times the
+  area). Now the OTA reads 4.0 mV (12.3 mV at the clamp) and the clamp
+  27.4 mV at tt. The 20 mV budget is not met (attempts below).
+- **With 8.2 nF on VRECT the fine loop's margin fell to 41-43 deg
+  (lim_loop, 100 uA, three corners; 48-49 deg at 10 uA, 57-61 deg at
+  1 mA).** With the storage the loop crosses unity between two poles, the
+  shunt gate's (OTA output resistance with the gate and Miller
+  capacitance) and VRECT's (the shunt's gm through the Miller capacitor,
+  over the storage); phase comes back only from the divider's lead (at
+  most 31 deg, its ratio being 3.08) and from the zero where the Miller
+  path takes over, near gm/CC. Dev runs at tt moved margin between 10 uA
+  and 100 uA but not their sum (about 90 deg): a larger Miller capacitor
+  (3 pF: 44.8 / 45.6 deg), a larger lead (4.2 pF: 52.3 / 35.3), a
+  1.5 uA tail (50.3 / 39.8), a pair in strong inversion (W/L 1/4:
+  37.5 / 48.3). Fix, in two parts. A floor on the shunt gate (R25,
+  below) whose follower carries a few nA at 10 uA of shunt current and
+  lowers the gate node's resistance there: 10 uA went to 62-92 deg. Then
+  a 0.4 uA tail (gm/CC lower) for 100 uA: lim_pm with 8.2 nF 48.3 / 49.6 /
+  46.2 deg (tt / ss_cold / ff_hot), 95-101 deg without storage.
+- **A second Miller capacitor behind the RDY switch kept RDY from rising
+  (dev power-up, tt).** 2.6 pF from the OTA's output to VRECT, the output
+  held at VSS while RDY was low, gave lim_pm 47-48 deg with 8.2 nF and a
+  1 uA tail; but at RDY the coarse clamp's shunt gate sat at 0.61 V, the
+  switch shared its charge with the empty capacitor, the gate fell to
+  about 0.35 V, VRECT jumped to 1.9 V and RDY fell; the start-up repeated
+  for 400 us. Not kept: the 0.4 uA tail does the same for the margin
+  without a charged node behind the switch.
+- **The coarse clamp with 8.2 nF: 14.3 / 11.9 / 18.0 deg (clamp_loop,
+  tt / ss_cold / ff_hot; 59-84 deg without storage).** The stack's mirror
+  is a transconductance of about 26 uS into the shunt gate, fifteen times
+  the fine loop's, with no divider lead, so the same two-pole crossing
+  has nothing to lift it. Three recorded attempts (dev runs, tt, 8.2 nF,
+  margins at 10 uA / 100 uA / 1 mA / 2 mA):
+  1. The shunt-gate floor also while RDY is low: 31.8 / 16.5 / 33.1 /
+     39.2 deg.
+  2. A lead on the stack's node S (1.8 pF to VSS, so the mirror sees the
+     whole of VRECT's fast change instead of half): 15.9 / 20.7 / 41.1 /
+     47.0 deg.
+  3. Both, with 4 pF on S and the floor at twice its current: 53.4 /
+     25.7 / 42.5 / 45.8 deg.
+  Best 25.7 deg; none kept, and lim_coarse_pm is pending. Cutting the
+  mirror's transconductance tenfold would move the coarse sink that the
+  hand-over fades (onset_hold).
+- **On the carrier's return the shunt gate slewed up from VSS (R25;
+  return bench, dev, tt, no mismatch: the stand-in at 593.5 uA with
+  25.5 kOhm and 6.8 nF, a 13.1 us low pulse).** VRECT fell to 1.457 V
+  (the stand-in's resistance stays on VRECT) and on the return peaked
+  69 mV over its settled 1.851 V. Fix: a follower holds the OTA's output
+  at a floor just under the shunt's threshold (a replica of four of the
+  shunt's fingers at 0.1 uA, less n Vt ln(I_tail / 0.1 uA)). With the old
+  OTA the return then peaked 3 mV over; with the 0.4 uA tail that the
+  storage's margin needs, 19.8 mV (trim bench below: 9.1 mV on average
+  over the 2 mA clamp, 19.7 mV over its own settled level).
+- **The slower OTA lifts the clamp at 1-2 mA.** With the 0.4 uA tail and
+  the wide pair's L of 1 (kept short so the shunt-gate pole stays up with
+  the storage), the fine loop's gain is about 37: VRECT moves 31-41 mV
+  from 10 uA to 2 mA of shunt current (lim_loop, three corners), and the
+  OTA's mean offset at 1 mA is +3.7 mV (trim bench, tt), so the clamp's
+  mean at 2 mA went from 1.854 to 1.865 V. A weaker output mirror
+  (0.9 of the diode) would centre it, but at ff_hot it put the tap 14 mV
+  under VREF at 10 uA (dev), outside the loop bench's started state; a
+  longer mirror costs the storage's margin. Not changed.
