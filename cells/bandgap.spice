@@ -28,6 +28,19 @@ XU5 M4 M5 VSS sky130_fd_pr__res_high_po_0p69 l=60 mult=1 m=1
 XU6 M5 B VSS sky130_fd_pr__res_high_po_0p69 l=60 mult=1 m=1
 .ends bandgap_units6
 
+* filter string: eight units of res_high_po 0.35 x 200 um, ~1.5 MOhm, over
+* a well on VW
+.subckt bandgap_filter8 A B VW
+XU1 A M1 VW sky130_fd_pr__res_high_po_0p35 l=200 mult=1 m=1
+XU2 M1 M2 VW sky130_fd_pr__res_high_po_0p35 l=200 mult=1 m=1
+XU3 M2 M3 VW sky130_fd_pr__res_high_po_0p35 l=200 mult=1 m=1
+XU4 M3 M4 VW sky130_fd_pr__res_high_po_0p35 l=200 mult=1 m=1
+XU5 M4 M5 VW sky130_fd_pr__res_high_po_0p35 l=200 mult=1 m=1
+XU6 M5 M6 VW sky130_fd_pr__res_high_po_0p35 l=200 mult=1 m=1
+XU7 M6 M7 VW sky130_fd_pr__res_high_po_0p35 l=200 mult=1 m=1
+XU8 M7 B VW sky130_fd_pr__res_high_po_0p35 l=200 mult=1 m=1
+.ends bandgap_filter8
+
 .subckt bandgap_core VRECT VREF IB_LDO IB_LIM RDY TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS OAOUT OAIN VB OAP
 
 * PMOS mirror
@@ -37,9 +50,32 @@ XU6 M5 B VSS sky130_fd_pr__res_high_po_0p69 l=60 mult=1 m=1
 * reach. Four times the area halves it at the same VSG.
 XMPA VA OAIN VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; branch A, 1 uA
 XMPB VB OAIN VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; branch B, 1 uA
-XMPR VREF OAIN VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; into R3, 1 uA
+XMPR VREF PGF VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; into R3, 1 uA
 XMPO IBO OAIN VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; op-amp bias, 0.25 uA
-XMPN NB OAIN VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bias reference, 0.5 uA
+XMPN NB PGF VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bias reference, 0.5 uA
+
+* output gate filter
+* XMPR and XMPN take the bus through 9 MOhm against 3 pF to VRECT, a pole
+* near 6 kHz: above it their gates ride on VRECT, so VREF and the bias
+* currents hold while the loop cannot follow the supply. String and
+* capacitor sit over VRECT, so their parasitics ride too. A code step
+* changes R3 alone and is not filtered.
+XRF1 OAIN PF1 VRECT bandgap_filter8
+XRF2 PF1 PF2 VRECT bandgap_filter8
+XRF3 PF2 PF3 VRECT bandgap_filter8
+XRF4 PF3 PF4 VRECT bandgap_filter8
+XRF5 PF4 PF5 VRECT bandgap_filter8
+XRF6 PF5 PGF VRECT bandgap_filter8
+XCPF PGF VRECT sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 m=1
+
+* filter bypass while RDY is low
+* 115 kOhm and a transmission gate: the gates follow the bus within 0.4 us
+* at power-up and after a brown-out
+XRPB OAIN PB VRECT bandgap_units4
+XSPN PB RDYB PGF VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPP PB RDY PGF VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIRP RDYB RDY VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIRN RDYB RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias outputs
 * l=4 so the sinks copy the diode well over their 0.4-1.5 V pins
@@ -190,6 +226,7 @@ XCF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
 
 * estimated wire loads
 CWG  OAIN VSS 30f
+CWF  PGF  VSS 5f
 CWA  VA   VSS 15f
 CWB  VB   VSS 15f
 CWC  VC   VSS 15f

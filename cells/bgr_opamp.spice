@@ -1,22 +1,16 @@
 * Bandgap op-amp
 
-* load resistor string: six units of res_high_po 0.35 x 60 um
-.subckt bgr_opamp_load6 A B VSS
-XU1 A M1 VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
-XU2 M1 M2 VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
-XU3 M2 M3 VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
-XU4 M3 M4 VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
-XU5 M4 M5 VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
-XU6 M5 B VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
-.ends bgr_opamp_load6
-
-* zero resistor string: four units of res_high_po 0.69 x 60 um
-.subckt bgr_opamp_zero4 A B VSS
+* zero resistor string: eight units of res_high_po 0.69 x 60 um
+.subckt bgr_opamp_zero8 A B VSS
 XU1 A M1 VSS sky130_fd_pr__res_high_po_0p69 l=60 mult=1 m=1
 XU2 M1 M2 VSS sky130_fd_pr__res_high_po_0p69 l=60 mult=1 m=1
 XU3 M2 M3 VSS sky130_fd_pr__res_high_po_0p69 l=60 mult=1 m=1
-XU4 M3 B VSS sky130_fd_pr__res_high_po_0p69 l=60 mult=1 m=1
-.ends bgr_opamp_zero4
+XU4 M3 M4 VSS sky130_fd_pr__res_high_po_0p69 l=60 mult=1 m=1
+XU5 M4 M5 VSS sky130_fd_pr__res_high_po_0p69 l=60 mult=1 m=1
+XU6 M5 M6 VSS sky130_fd_pr__res_high_po_0p69 l=60 mult=1 m=1
+XU7 M6 M7 VSS sky130_fd_pr__res_high_po_0p69 l=60 mult=1 m=1
+XU8 M7 B VSS sky130_fd_pr__res_high_po_0p69 l=60 mult=1 m=1
+.ends bgr_opamp_zero8
 
 .subckt bgr_opamp INP INN OUT VDD VSS IB
 
@@ -49,23 +43,29 @@ XM3  Y Y VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=
 XM4  X Y VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second stage
-* three units of M3 at 3 x 0.25 uA, so VSG6 = VSG3 (no systematic offset)
-XM6A OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6B OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6C OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* six units of M3 at 6 x 0.25 uA, so VSG6 = VSG3 (no systematic offset)
+XM6 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=13.58 ps=13.58
 
-* second-stage load, 18 units (1.09 MOhm)
+* second-stage load, 9 units (500 kOhm)
 * A resistor, not a sink mirrored from IB: IB comes from the mirror bus that
 * OUT drives, so a mirrored sink closes a local positive loop of gain ~1
-* (phase margin -33 degrees in the first cut).
-XRL1 OUT L1 VSS bgr_opamp_load6
-XRL2 L1 L2 VSS bgr_opamp_load6
-XRL3 L2 VSS VSS bgr_opamp_load6
+* (phase margin -33 degrees in the first cut). 1.4 uA, so that at power-up
+* it pulls the bus and the output gate filter's 3 pF down within microseconds.
+XRL1 OUT L1 VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
+XRL2 L1 L2 VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
+XRL3 L2 L3 VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
+XRL4 L3 L4 VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
+XRL5 L4 L5 VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
+XRL6 L5 L6 VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
+XRL7 L6 L7 VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
+XRL8 L7 L8 VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
+XRL9 L8 VSS VSS sky130_fd_pr__res_high_po_0p35 l=60 mult=1 m=1
 
 * Miller compensation
-XCC  CZ OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=1
-XRZ1 X Z1 VSS bgr_opamp_zero4 ; RZ ~ 1/gm6, 8 units
-XRZ2 Z1 CZ VSS bgr_opamp_zero4
+* 0.6 pF: crossing near 0.6 MHz, so the bus settles before the LDO slews;
+* RZ 230 kOhm, several times 1/gm6, puts a zero below the crossing
+XCC  CZ OUT sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3 m=1
+XRZ X CZ VSS bgr_opamp_zero8
 
 * estimated wire loads
 CWX  X VSS 5f
