@@ -788,3 +788,96 @@ lim_loop, three corners, no mismatch):
   limiter's supply currents (iq0 + giq (VRECT - 1.6), floored at zero)
   stayed near 1 uA at VRECT = 0, above the rectifier's 0.59 uA there. Fix:
   both fade below 0.3 V, as the reference's does (VRECT 0.197 V there).
+
+## Reader commands and supply rejection
+
+The command bench (`command`) powers the macro up from the rectifier's
+output at +3 dBm with the tag's 6.8 nF on VRECT, then sends a 12.5 us
+delimiter and four data-0 symbols at Tari 25 us with 13.1 us low pulses.
+The rectifier enters as its Norton equivalent over VRECT 1.6-1.9 V, from
+the extracted rectifier and its L-match with VRECT held at 1.6, 1.7, 1.8
+and 1.9 V (cycles 101-150): tt 589.6 uA and 27.1 kOhm, ss_cold 543.9 uA
+and 31.8 kOhm, ff_hot 711.3 uA and 11.4 kOhm. On the design before this
+section the bench read, at tt, VOUT 1.1628-1.2949 V (7.90 %) and VRECT up
+to 1.928 V.
+
+- **The LDO's gate followed VOUT above the loop's crossing (ldo).** The
+  Miller capacitor from the pass gate to VOUT held the gate on VOUT above
+  100 kHz, so every millivolt of VRECT reached the pass device's VSG: about
+  0 dB from 100 kHz to 1 MHz. Fix: cascode compensation, 5.4 pF from VOUT
+  into the NMOS folding node, so the gate rides on VRECT through the pass
+  device's own capacitance; the folding sinks carry 3 uA a side, so the
+  cascode that passes the feedback current to the gate stays fast. The LDO
+  alone (bandgap on a quiet supply) then read 31-38 dB from 100 to 300 kHz
+  at 100 uA, tt.
+- **The LDO's input pair carried VRECT into VREF (ldo).** With its bulk on
+  VRECT, the pair's tail moved with the supply through the body effect
+  (-15 dB at 500 kHz) and the gate capacitance coupled it into VREF's
+  600 kOhm: VREF read -34.5 dB at 500 kHz with the bandgap on a quiet
+  supply. Fix: the pair's bulk on its tail; -67 dB. The limiter's OTA pair
+  still has its bulk on VRECT and couples -52 dB at 100 kHz and -43 dB at
+  300 kHz into VREF.
+- **VREF followed the reference's loop error (bandgap).** The op-amp drives
+  the mirror bus against a resistor to VSS, so above a few kilohertz the
+  bus, and every mirror current, moves with VRECT: VREF 12.5 dB at
+  100 kHz, 6 dB at 300 kHz. Fix: the VREF and bias mirrors (XMPR, XMPN)
+  take the bus through 9 MOhm against 3 pF to VRECT, a pole near 6 kHz,
+  bypassed while RDY is low. A code step changes R3 only, so the trim
+  procedure's readings are not slowed. Three things were learnt on the
+  way: the filter string's parasitic capacitance to VSS set a floor
+  (-40 dB at the filtered gate) until the string was put over a well on
+  VRECT; a pole at 1.8 kHz (10 pF, 9 MOhm) left the startup bench's
+  preset run at ff_hot unsettled at 150 us (VREF 0.6427 V against
+  0.5999 V from zero, startup read 100 us), so the pole stays near 6 kHz;
+  and a 10 pF filter capacitor on the bus through the bypass held the
+  bus up at power-up (startup 95 us at ss_cold) until the bypass went
+  through 115 kOhm and the capacitor came down to 3 pF.
+- **VOUT jumped to VRECT at power-up (ldo).** Without capacitance of its
+  own on the pass gate, the gate fell faster than the loop could follow
+  as the amplifier's bias came up: VOUT 1.55 V at 4.3 us, ss_cold (startup
+  bench). 0.05 pF from the gate to VRECT still let it reach 1.30 V. Fix:
+  0.1 pF, peak 1.201 V.
+- **The op-amp's crossing at 0.6 MHz left 31 degrees (bgr_opamp).** The
+  start-up attempts below moved the op-amp's compensation from 2.45 to
+  0.6 pF (crossing 0.2 to 0.6 MHz, so the bus settles before the LDO
+  slews) and its load resistor from 1.09 MOhm to 500 kOhm (1.4 uA, so the
+  bus pulls the filter capacitor down at power-up). With the zero resistor
+  at 58 kOhm (about 1/gm6) the second stage's pole sat near the crossing:
+  bgr_pm 31.1 / 30.7 / 35.1 deg (tt / ss_cold / ff_hot). Fix: the zero
+  resistor back at 230 kOhm, a zero below the crossing: 50.6 / 56.3 /
+  53.4 deg.
+- **Attempt at a VRECT-referenced bus (bgr_opamp, not kept).** The op-amp's
+  output as a current into a PMOS diode on the bus (second stage
+  degenerated, an NMOS mirror sinking from the diode, the dominant pole on
+  the first stage's output to VDD), so that the bus follows VRECT without
+  the loop. DC loop gain 34-35 dB (the lvt pair's output conductance),
+  systematic offset -0.9 mV and, with the mirror load degenerated too,
+  +0.5 mV; bgr_pm 45-50 deg; startup 19.4 us at ss_cold, since nothing
+  draws current from the bus until the start-up's kick and the first
+  stage then slews on the 80 nA trickle. Reverted.
+
+Start-up within 8 us (startup read 9.90 us at ss_cold before; the LDO's
+slew was 0.75 uA into 7.2 pF). Three attempts, each with the filtered
+reference above:
+1. LDO tail 3 uA and 5.4 pF, the op-amp's load resistor at 180 kOhm (the
+   bus falls fast enough at power-up to pull the filter's capacitor down):
+   startup 4.7 / 6.3 / 5.6 us (tt / ss_cold / ff_hot), but onset_hold
+   19.8 / 8.7 / 17.9 %. At carrier onset VRECT still ramps through
+   1.0-1.6 V when the reference starts; the bus lags the ramp (the
+   op-amp's load resistor ties it to VSS, and below 1.4 V the first stage
+   has little headroom), so VREF runs 10-25 % high (0.77 V at VRECT 1.19 V,
+   tt, 0.2 mA) until VRECT stops, and the fast LDO, in dropout, carries
+   VOUT up with it once VOUT has entered its band.
+2. The same with the LDO slower, 1.5 uA and 5.4 pF: onset_hold 2.76 % at
+   tt, startup 10.24 us at ss_cold; with 7.2 pF 0.99 % and 12.2 us.
+3. The op-amp's load resistor at 500 kOhm, so that the core starts later
+   in a slow onset, and the LDO at 1.5 uA and 5.4 pF without capacitance on
+   the pass gate: startup 8.11 us at ss_cold and onset_hold met at every
+   corner, but VOUT jumped to 1.55 V at power-up (above); bgr_pm was then
+   31 deg (above). With 0.5 pF on the gate startup read 10.5 us, with
+   0.1 pF 9.33 us, and with the zero resistor at 230 kOhm 9.53 us.
+Kept: attempt 3 with 0.1 pF on the gate and the 230 kOhm zero resistor.
+Best figure with every row met: 9.53 us at ss_cold.
+The next step is a reference that follows a VRECT ramp before RDY without
+the loop (the attempt at a VRECT-referenced bus above, with a start-up
+path of its own).
