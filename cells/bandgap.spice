@@ -55,17 +55,14 @@ XMPO IBO OAIN VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 p
 XMPN NB PGF VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bias reference, 0.5 uA
 
 * output gate filter
-* XMPR and XMPN take the bus through 9 MOhm against 3 pF to VRECT, a pole
-* near 6 kHz: above it their gates ride on VRECT, so VREF and the bias
+* XMPR and XMPN take the bus through 3 MOhm against 3 pF to VRECT, a pole
+* near 18 kHz: above it their gates ride on VRECT, so VREF and the bias
 * currents hold while the loop cannot follow the supply. String and
-* capacitor sit over VRECT, so their parasitics ride too. A code step
-* changes R3 alone and is not filtered.
+* capacitor sit over VRECT, so their parasitics ride too. The pole is no
+* lower so that a supply step settles within 0.1 mV in 50 us, as the trim
+* procedure's readings need; a code step changes R3 alone.
 XRF1 OAIN PF1 VRECT bandgap_filter8
-XRF2 PF1 PF2 VRECT bandgap_filter8
-XRF3 PF2 PF3 VRECT bandgap_filter8
-XRF4 PF3 PF4 VRECT bandgap_filter8
-XRF5 PF4 PF5 VRECT bandgap_filter8
-XRF6 PF5 PGF VRECT bandgap_filter8
+XRF2 PF1 PGF VRECT bandgap_filter8
 XCPF PGF VRECT sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 m=1
 
 * filter bypass while RDY is low

@@ -832,6 +832,16 @@ to 1.928 V.
   and a 10 pF filter capacitor on the bus through the bypass held the
   bus up at power-up (startup 95 us at ss_cold) until the bypass went
   through 115 kOhm and the capacitor came down to 3 pF.
+- **The trim procedure refused 4 of 20 samples at tt (trim_verdict).**
+  With the filter's pole at 6 kHz a 0.15 V step of VRECT lifted VOUT by
+  4.4 mV at once (the filtered gate rides on VRECT only to within its
+  capacitive divider, and above the pole the loop no longer cancels
+  XMPR's output conductance), and the error decayed with the filter's
+  27 us: 0.84 mV off 50 us later, against the procedure's 0.5 mV between
+  two readings of one code (samples 5, 14, 16 and 19; the trim row itself
+  was met at 0.94 %). Fix: 3 MOhm, a pole near 18 kHz: 0.08 mV off after
+  50 us (tt, no mismatch); VREF's rejection fell by about 3 dB from 30 to
+  300 kHz.
 - **VOUT jumped to VRECT at power-up (ldo).** Without capacitance of its
   own on the pass gate, the gate fell faster than the loop could follow
   as the amplifier's bias came up: VOUT 1.55 V at 4.3 us, ss_cold (startup
