@@ -4,7 +4,7 @@ CONFIG  := signoff/nanoharvest.toml
 OUTSIDE := benches/outside_ci.toml
 PYTHON  ?= python3
 
-.PHONY: chain test pytest signoff layout dnw-net layout-plot sim-% corners-% onset onset-stress brownout crossings plots minutes tune-lmatch clean
+.PHONY: chain test pytest signoff layout dnw-net layout-plot sim-% corners-% onset onset-stress brownout command-rf crossings plots minutes tune-lmatch clean
 
 # The main job: the whole chain, carrier in, 1.20 V out, at typical.
 chain:
@@ -61,6 +61,12 @@ onset-stress: layout
 
 brownout:
 	signoff sim $(OUTSIDE) brownout --corner tt
+
+# A reader command on the carrier itself, 6.8 nF on VRECT, from a settled
+# preset (several hours a corner, side by side; one corner: CORNERS=tt).
+CORNERS ?= tt,ss_cold,ff_hot
+command-rf: layout
+	signoff sim $(OUTSIDE) command_rf --corner $(CORNERS) --samples 0
 
 # The plan's crossed corners (benches/crossings.toml), outside CI, no mismatch.
 CROSSED := ss_cold_rclow,ff_hot_rchigh,ff_hot_145,ss_hot_145,ff_cold_175,sf_cold_145,fs_hot_145
