@@ -39,6 +39,11 @@ alterparam cs = $cs
 set lab = ""
 if $cs gt 0
   set lab = "_cs"
+  * with the storage the fallback's 10 us transient ends with VRECT still
+  * charging (8.2 nF takes about 75 us at these feeds) and the operating
+  * point lands in another state; RDY is tied low here, so a power-up of
+  * 400 us reaches the same coarse-clamp state as without storage
+  optran 1 1 1 50n 400u 0
 end
 set pmc = 1000
 foreach ua 10 100 1000 2000

@@ -6,10 +6,16 @@ VS vs 0 {vdd}
 RS vs vrect 10
 XBG vrect vref ibl ibm rdy t4 t3 t2 t1 t0 0 bandgap
 XLIM vrect vref ibm rdy 0 limiter
-XL vrect vref vout ibl 0 fbout fbin ldo_core
-* Tian probe: x = fbout (driver), y = fbin (load)
-VI fbin fbout DC 0 AC 1
+XL vrect vref vout ibl 0 fbout fbin gout gin ldo_core
+* Tian probes: at the divider, x = fbout (driver), y = fbin (load); at the
+* pass gate, x = gout (the amplifier and its Miller capacitor), y = gin
+* (the pass device). Every loop passes the gate; the divider break misses a
+* local loop around the pass device (a cascode-compensated variant read
+* 88 deg there and 6 deg at the gate, design notes).
+VI fbin fbout DC 0 AC 0
 II 0 fbin DC 0 AC 0
+VIG gin gout DC 0 AC 0
+IIG 0 gin DC 0 AC 0
 CL vout 0 100p
 IL vout 0 {iload}
 XF vout t4 t3 t2 t1 t0 0 fuses code={code_typ}
@@ -27,7 +33,7 @@ CWVOUT vout 0 50f
 + v(xbg.x1.xsu.d)=0.24 v(xbg.x1.xsu.cd)={0.9*vdd} v(xbg.x1.xsu.rn)=0 v(rdy)={vdd}
 + v(xlim.x1.rg)={vdd} v(xlim.x1.rdyb)=0
 .options savecurrents=0
-.save v(fbin) i(vi) v(vout) v(vref) v(rdy) v(vrect) v(xbg.vb) v(xbg.x1.vc) v(xlim.x1.rg)
+.save v(fbin) i(vi) v(gin) i(vig) v(vout) v(vref) v(rdy) v(vrect) v(xbg.vb) v(xbg.x1.vc) v(xlim.x1.rg)
 .control
 * Take the operating point from a 400 us power-up when Newton's own steps
 * fail: gmin and source stepping pass through the coarse clamp's state, and
@@ -67,31 +73,80 @@ foreach ua 0 10 100 300
   let fp2 = @m.xbg.x1.xsu.xi4n.msky130_fd_pr__nfet_01v8[vgs]
   set fp1 = "$&fp1"
   set fp2 = "$&fp2"
-  alter VI acmag = 1
-  alter II acmag = 0
-  ac dec 40 10 100meg
-  set pa = "$curplot"
-  alter VI acmag = 0
-  alter II acmag = 1
-  ac dec 40 10 100meg
-  let gp1 = @m.xbg.x1.xmpr.msky130_fd_pr__pfet_01v8_lvt[id]
-  let gp2 = @m.xbg.x1.xsu.xi4n.msky130_fd_pr__nfet_01v8[vgs]
-  let same = (abs(gp1 - $fp1) lt 0.01 * abs($fp1)) and (abs(gp2 - $fp2) lt 0.01)
-  if same lt 0.5
-    echo "ldo_loop: load $ua uA: the ac analysis found another operating point"
-    set okv = 0
-    set allok = 0
+  set pmu = 1000
+  foreach br 1 2
+    if $br eq 1
+      set brn = fb
+      set vsrc = vi
+      set isrc = ii
+      set ynode = fbin
+    else
+      set brn = gate
+      set vsrc = vig
+      set isrc = iig
+      set ynode = gin
+    end
+    alter $vsrc acmag = 1
+    alter $isrc acmag = 0
+    ac dec 40 10 1g
+    set pa = "$curplot"
+    alter $vsrc acmag = 0
+    alter $isrc acmag = 1
+    ac dec 40 10 1g
+    alter $isrc acmag = 0
+    let gp1 = @m.xbg.x1.xmpr.msky130_fd_pr__pfet_01v8_lvt[id]
+    let gp2 = @m.xbg.x1.xsu.xi4n.msky130_fd_pr__nfet_01v8[vgs]
+    let same = (abs(gp1 - $fp1) lt 0.01 * abs($fp1)) and (abs(gp2 - $fp2) lt 0.01)
+    if same lt 0.5
+      echo "ldo_loop: load $ua uA, break $brn: the ac analysis found another operating point"
+      set okv = 0
+      set allok = 0
+    end
+    let vy1 = {$pa}.v($ynode)
+    let iv1 = {$pa}.i($vsrc)
+    let vy2 = v($ynode)
+    let iv2 = i($vsrc)
+    let t = -1/(1-1/(2*(iv1*vy2 - vy1*iv2) + vy1 + iv2))
+    let tdb = db(t)
+    let tph = 180/pi*cph(t)
+    * every crossing of |T| = 1; the least margin of them, and the lowest
+    * crossing
+    let n = length(tdb)
+    let pmb = 1000
+    let ugf = 0
+    let i = 1
+    while i lt n
+      if tdb[i-1] * tdb[i] le 0
+        let fr = tdb[i-1] / (tdb[i-1] - tdb[i])
+        let phx = tph[i-1] + fr * (tph[i] - tph[i-1])
+        let pmx = 180 + phx
+        let pmx = pmx - 360 * floor((pmx + 180) / 360)
+        let pmx = abs(pmx)
+        if pmx lt pmb
+          let pmb = pmx
+        end
+        if ugf eq 0
+          let ugf = real(frequency[i])
+        end
+      end
+      let i = i + 1
+    end
+    if ugf eq 0
+      echo "ldo_loop: load $ua uA, break $brn: no crossing of unity"
+      let pmb = 0
+      set allok = 0
+    end
+    echo "pm_{$ua}ua_{$brn}_deg = $&pmb"
+    echo "ugf_{$ua}ua_{$brn}_hz = $&ugf"
+    if $br eq 1
+      set ugfb = "$&ugf"
+    end
+    if pmb lt $pmu
+      set pmu = "$&pmb"
+    end
   end
-  let vy1 = {$pa}.v(fbin)
-  let iv1 = {$pa}.i(vi)
-  let vy2 = v(fbin)
-  let iv2 = i(vi)
-  let t = -1/(1-1/(2*(iv1*vy2 - vy1*iv2) + vy1 + iv2))
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  meas ac ugf when tdb=0 fall=1
-  meas ac phu find tph when tdb=0 fall=1
-  let pm = 180 + phu
+  let pm = $pmu
+  let ugf = $ugfb
   if $okv lt 0.5
     let pm = 0
   end

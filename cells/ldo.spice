@@ -1,10 +1,10 @@
 * LDO regulator
 
 .subckt ldo VRECT VREF VOUT IB VSS
-X1 VRECT VREF VOUT IB VSS FB FB ldo_core
+X1 VRECT VREF VOUT IB VSS FB FB GATE GATE ldo_core
 .ends ldo
 
-.subckt ldo_core VRECT VREF VOUT IB VSS FBOUT FBIN
+.subckt ldo_core VRECT VREF VOUT IB VSS FBOUT FBIN GATE GIN
 
 * bias
 * IB's 1 uA into two lvt units of W/L 2/2, copied in 0.5 uA units; VSG ~0.55 V
@@ -34,33 +34,32 @@ XMT3 TAIL IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=
 XM1 N1 VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM2 N2 FBIN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* folding sinks, 3 x 1 uA a side
-* 2.25 uA is left in each cascode branch, so the feedback current through
-* the compensation capacitor reaches the gate through a fast buffer
-XM9A N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM9B N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM9C N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM10A N2 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM10B N2 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM10C N2 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* folding sinks, 3 x 0.5 uA each
+* 0.75 uA is left in each cascode branch
+XM9A N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9B N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9C N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM10A N2 BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM10B N2 BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM10C N2 BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS cascodes
-* W/L 6/0.5 in weak inversion: VDS ~0.1 V, so GATE swings down to ~0.25 V
-XM11 GATE BNC N1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM12 D2 BNC N2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* W/L 2/0.5 in weak inversion: VDS ~0.1 V, so GATE swings down to ~0.25 V
+XM11 GATE BNC N1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM12 D2 BNC N2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascode mirror
 * diode side on FBIN's branch: FBIN low leaves less in D2, GATE falls, the
 * pass device turns on
-XM5 S5 D2 VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM6 S6 D2 VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM7 D2 BP S5 VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM8 GATE BP S6 VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM5 S5 D2 VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6 S6 D2 VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7 D2 BP S5 VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8 GATE BP S6 VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pass device
 * 300 uA at VSD 0.25 V with the gate at 0.2 V, ss -20 C, VRECT 1.45 V:
 * W 40 gave 164 uA there, W 100 gives ~400 uA; L 0.35 for ro and leakage
-XMP VOUT GATE VRECT VRECT sky130_fd_pr__pfet_01v8 w=10 l=0.35 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP VOUT GIN VRECT VRECT sky130_fd_pr__pfet_01v8 w=10 l=0.35 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * divider, 4 x 50 kOhm
 * ratio 2 exactly; its 5.9 uA is the pass device's least current, which
@@ -70,17 +69,10 @@ XRT2 RM1 FBOUT VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XRB1 FBOUT RM2 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XRB2 RM2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 
-* cascode compensation
-* 5.4 pF from VOUT into the folding node, not onto the gate: above the
-* loop's crossing the gate then rides on VRECT through the pass device's
-* own capacitance, instead of on VOUT through a Miller capacitor, and the
-* pass current holds against the supply. Slew 1.5 uA / 5.4 pF, 0.28 V/us:
-* faster, VOUT followed the reference's overshoot at carrier onset.
-XCC N1 VOUT sky130_fd_pr__cap_mim_m3_1 w=52 l=52 m=1
-* 0.1 pF more from the gate to VRECT: without it, as the amplifier's bias
-* came up at power-up the gate fell faster than the loop could follow and
-* VOUT jumped to VRECT (1.55 V at ss -20 C)
-XCG GATE VRECT sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1
+* Miller compensation
+* 7.2 pF puts the crossing near 100 kHz, below the zero-load output pole;
+* bottom plate on VOUT, the low-impedance side
+XCC GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=60 l=60 m=1
 
 * estimated wire loads
 CW1 GATE VSS 20f
