@@ -1100,3 +1100,45 @@ Best figure with every row met: 9.53 us at ss_cold.
 The next step is a reference that follows a VRECT ramp before RDY without
 the loop (the attempt at a VRECT-referenced bus above, with a start-up
 path of its own).
+
+## The LDO's cascode compensation, taken back
+
+Runs on the schematic blocks and the extracted rectifier, after the clamp
+and the reader-command changes were put together (commit 8a2db7e); "dev"
+marks a scratch copy of a bench with a variant LDO.
+
+- **lim_step_damping read 0.0036 at tt (lim_loop, no storage, 1 mA).** The
+  step of the stand-in's current lifted VRECT 9 mV, which then decayed
+  without a ring; on top rode a 0.15-0.3 mV ring near 9 MHz that the
+  bench's hysteresis (2 % of the first excursion) took for the loop's own.
+  With a 2 ns step (dev) the ring stayed, damped to half in each period,
+  and it was larger on VOUT (1.5 mV): the LDO's, excited through VRECT.
+- **The LDO's cascode compensation had 6-11 deg at its pass gate.** The
+  loop bench broke the loop at the divider only (88-92 deg). A second probe
+  at the pass gate (dev, tt) read 60 / 97 / 11 / 6 deg at 0 / 10 / 100 /
+  300 uA, crossing at 8-11 MHz: the local loop from VOUT through the 5.4 pF
+  into the folding node, the NMOS cascode, the gate and the pass device
+  back to VOUT. Its gain-bandwidth is (Cc / C_gate) (gm_pass / C_L), far
+  above the cascode's pole gm_c / Cc (2.25 uA in weak inversion into
+  5.4 pF, near 2 MHz). Variants (dev, gate break at tt, start-up at
+  ss_cold): Cc 1.2 pF with the tail cut to 0.335 uA (same slew) and 0.5 pF
+  from the gate to VRECT met 52 / 74 / 82 / 60 deg and the command at tt
+  (0.94 %), but started in 11.4 us, since the larger gate capacitance and
+  the smaller Cc took away the early jump of VOUT that had shortened the
+  start-up; the same with a 0.5 uA tail (slew 0.42 V/us) started in 8.9 us
+  but onset_hold read 2.6 % (tt), 3.7 % (ss_cold) and VOUT at ff_hot was
+  never within 1 %; Cc 0.6-0.8 pF with 0.1 pF on the gate started in
+  9.9-10.3 us and left VOUT 4-6 mV low (less loop gain). Fix for now: the
+  Miller-compensated LDO back (54-89 deg at both breaks, tt), with the
+  pair's bulk on its tail kept, and the loop bench judging the pass-gate
+  break as well, at every crossing, so that the row sees every loop. The
+  reader command then misses its VOUT row (pending), as the gate follows
+  VOUT above the crossing.
+- **lim_coarse_pm read 0 with 8.2 nF at tt and ff_hot (clamp_loop).** The
+  operating point is not unique, and with the storage ngspice's fallback
+  transient (10 us) ended with VRECT still charging: at tt the 10 uA point
+  settled at VRECT 1.06 V with the shunt off, at ff_hot the 1 mA point's
+  ac analysis found another state. Fix: with storage the bench takes its
+  point from a 400 us power-up (RDY is tied low there, so the power-up ends
+  in the coarse clamp's state); the margins it then reads are the coarse
+  loop's own (pending).
