@@ -4,7 +4,7 @@ CONFIG  := signoff/nanoharvest.toml
 OUTSIDE := benches/outside_ci.toml
 PYTHON  ?= python3
 
-.PHONY: chain test pytest signoff layout dnw-net layout-plot sim-% corners-% onset onset-stress brownout command-rf crossings plots minutes tune-lmatch clean
+.PHONY: chain test pytest signoff layout dnw-net layout-plot sim-% corners-% onset onset-stress brownout command-rf command-feed command-curve crossings plots minutes tune-lmatch clean
 
 # The main job: the whole chain, carrier in, 1.20 V out, at typical.
 chain:
@@ -67,6 +67,25 @@ brownout:
 CORNERS ?= tt,ss_cold,ff_hot
 command-rf: layout
 	signoff sim $(OUTSIDE) command_rf --corner $(CORNERS) --samples 0
+
+# The least feed that carries a reader command, on the model fitted at each
+# corner in turn (run records); the transistors at tt and 100 uA each side
+# of it. A load that no feed carries fails the target.
+FEED_RUNS ?= build/signoff/command_feed
+command-feed: layout
+	status=0; for c in tt ss_cold ff_hot; do \
+	  MODEL_WORKERS=2 nice signoff sim $(OUTSIDE) command_feed --corner $$c --samples 0 -j 1 --out $(FEED_RUNS)_$$c || status=1; \
+	done; \
+	$(PYTHON) model/command_feed.py gather $(foreach c,tt ss_cold ff_hot,$(FEED_RUNS)_$(c)) && exit $$status
+
+# The command bench's curve at the three corners, two at a time, drawn into
+# doc/plots/command.png.
+CURVE_RUN ?= build/signoff/command_curve
+command-curve: layout
+	test -x build/venv/bin/python || python3 -m venv build/venv
+	build/venv/bin/pip install -q --disable-pip-version-check matplotlib
+	nice signoff sim $(OUTSIDE) command_curve --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(CURVE_RUN)
+	build/venv/bin/python doc/command_curve.py --draw $(CURVE_RUN) doc/plots/command.png
 
 # The plan's crossed corners (benches/crossings.toml), outside CI, no mismatch.
 CROSSED := ss_cold_rclow,ff_hot_rchigh,ff_hot_145,ss_hot_145,ff_cold_175,sf_cold_145,fs_hot_145
