@@ -19,7 +19,7 @@ RESULT = "curve.json"
 FIGURES = ("started_at_command", "measures_ran", "vout_err_pct", "rdy_high", "vrect_max_v", "vrect_min_v",
            "vout_min_v", "vout_max_v")
 # drawn from this long before the delimiter to the bench's end
-LEAD = 20e-6
+SHOWN_BEFORE = 20e-6
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set ngbehavior=hsa
@@ -86,7 +86,7 @@ def simulate():
     wave = read_wrdata(os.path.join(work, WAVE), ("vrect", "vout", "rdy", "env"))
     data = {"corner": corner, "commit": commit, "date": datetime.date.today().isoformat(),
             "figures": {k: figs[k] for k in FIGURES}, "command_from_s": t_from,
-            "wave": thin(wave, t_from - LEAD)}
+            "wave": thin(wave, t_from - SHOWN_BEFORE)}
     with open(os.path.join(work, RESULT), "w") as f:
         json.dump(data, f)
     for k in FIGURES:

@@ -119,7 +119,9 @@ Other targets: `make layout` (the rectifier's GDS into build/layout/),
 results are in the run records: `make onset`, `make onset-stress`,
 `make brownout`, `make minutes`, `make tune-lmatch`, `make plots` (the
 datasheet's curves), `make model-records` (the model's VOUT and turn-on
-against available power) and `make yield` (trim yield over model draws).
+against available power), `make yield` (trim yield over model draws),
+`make command-feed` (the least feed that carries a reader command, on the
+model) and `make command-curve` (the command bench's curve).
 
 ## Tools this project needs
 

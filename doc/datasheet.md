@@ -189,6 +189,88 @@ pass and stay within 2 %; the rest are refused, their VOUT at code 16
   and VOUT reads 1.1983, 1.2010 and 1.1915 V at 195-200 us (rows
   onset_rf_peak and onset_rf_reach, met).
 
+## Storage for reader commands
+
+A reader sends its commands by cutting the carrier to 1 % of its power.
+Each command opens with a 12.5 us delimiter, and every PIE symbol holds a
+low pulse of up to 13.1 us at Tari 25 us (the runs below use 1.5 us edges).
+In a low pulse the rectifier gives almost nothing, so your load and the
+macro's own current are drawn from the storage on VRECT. The macro holds
+only 29.6 pF there, so you must place a capacitor C_S from VRECT to VSS
+outside the macro:
+
+    C_S >= (I_load + I_Q) t_low / ((V_clamp,low - V_min) x 0.8)
+
+| Term | Value | Meaning |
+|---|---|---|
+| t_low | 13.1 us | the longest low pulse, 0.525 Tari at Tari 25 us |
+| I_Q | 20 uA | the macro's own current (row iq) |
+| V_clamp,low | 1.79 V | the clamp, 3 sigma low |
+| V_min | 1.45 V | the lowest VRECT of the operating range |
+| 0.8 | | allows for a capacitor 20 % under its value |
+
+Each microamp drawn costs 48 pF. The design value is 6.8 nF for 100 uA,
+where the rule gives 5.8 nF. The limiter's loops are judged with C_S from
+none to 8.2 nF, so do not place more than 8.2 nF.
+
+| Load on VOUT during a command | C_S by the rule | Place |
+|---|---|---|
+| 10 uA | 1.4 nF | 1.5-8.2 nF |
+| 100 uA | 5.8 nF | 6.8 nF (design value) or 8.2 nF |
+| 150 uA | 8.2 nF | 8.2 nF |
+| 300 uA | 15.4 nF | Not covered. Hold the load at 150 uA or less during commands. |
+
+The table below gives the least available power (from a 50 Ohm source
+through the L-match) with which the macro carries a command, with 6.8 nF
+on VRECT and 100 pF on VOUT. A command is carried when VOUT stays within
+2 % of 1.20 V and RDY stays high from the delimiter to 40 us after the last
+of four data-0 symbols, starting from the settled state on that carrier.
+The figures come from the Verilog-A model fitted at each corner, found in
+steps of 0.16 dB (`make command-feed`, commit 3a1a04a, run records). In
+parentheses is the rectifier's current into VRECT at the 1.85 V clamp.
+
+| Load | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 10 uA | -6.56 dBm (28 uA) | -5.78 dBm (26 uA) | -7.50 dBm (21 uA) |
+| 100 uA | -1.09 dBm (228 uA) | -0.62 dBm (224 uA) | -1.41 dBm (231 uA) |
+| 300 uA | none up to +10 dBm | none up to +10 dBm | none up to +10 dBm |
+
+Note that these are least figures, not operating points. At each of them
+VRECT falls to 1.20-1.27 V in the command, below its operating range, and
+the model is optimistic there. At tt and 100 uA the transistors (schematic
+blocks, extracted rectifier) carry the command from -0.94 dBm, one step
+above the model, with VOUT 1.8 % from 1.20 V. For VRECT to stay above
+1.45 V through the command at tt and 100 uA, allow about +0.2 dBm (the
+transistors' VRECT fell to 1.416 V at -0.47 dBm and to 1.572 V at
++0.16 dBm). At 300 uA no feed carries a command with 6.8 nF, because each
+low pulse takes 0.69 V from the capacitor.
+
+The command bench (rows command_vout, command_rdy and command_vrect) powers
+the macro up from the rectifier at +3 dBm, as its Norton equivalent (a
+current source with its output resistance, from the extracted rectifier
+with its L-match, scaled to zero in each low pulse), with 6.8 nF on VRECT,
+100 uA and 100 pF, and then sends the command. `signoff sim
+signoff/nanoharvest.toml command` on commit 3a1a04a (schematic blocks with
+wire loads, extracted rectifier) read:
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| VOUT's worst error from the delimiter to 40 us after the last symbol | 0.62 % | 0.57 % | 1.37 % | 2 % |
+| VOUT before the command | 1.1993 V | 1.2002 V | 1.1907 V | |
+| RDY above 0.9 VRECT throughout | yes | yes | yes | |
+| VRECT's highest | 1.860 V | 1.861 V | 1.850 V | 1.95 V |
+| VRECT's lowest | 1.561 V | 1.561 V | 1.548 V | |
+
+![reader command](plots/command.png)
+
+(`make command-curve`, commit 3a1a04a: the command bench with its
+waveforms written, the same figures; schematic blocks, extracted rectifier)
+
+VRECT falls by about 0.3 V in each low pulse and is back at the clamp about
+5 us after the carrier returns. VOUT dips by about 7 mV in each low pulse
+and rises by up to 6 mV on the return. At ff_hot most of the 1.37 % is
+VOUT's own offset at that corner, 0.78 % before the command.
+
 ## Curves
 
 The curves come from `make plots` on the sources of commit 9ad4f4f (48

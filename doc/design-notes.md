@@ -1100,3 +1100,34 @@ Best figure with every row met: 9.53 us at ss_cold.
 The next step is a reference that follows a VRECT ramp before RDY without
 the loop (the attempt at a VRECT-referenced bus above, with a start-up
 path of its own).
+
+## Reader commands: storage and the least feed
+
+The least feed that carries a reader command comes from the model
+(`make command-feed`, run records), with 6.8 nF on VRECT.
+
+- **No feed carries a command at 300 uA (model, every corner).** In each
+  13.1 us low pulse, and half of each 1.5 us edge, the load and the macro
+  draw about 320 uA with no feed for about 14.6 us, which takes 0.69 V from
+  6.8 nF. VRECT falls from the clamp to 1.21-1.25 V, and VOUT leaves its
+  band whatever the feed between the pulses (+10 dBm: 10.0 % low at tt,
+  32.7 % at ss_cold, 9.0 % at ff_hot). Cause: the storage. The rule asks
+  15.4 nF at 300 uA. Fix: none in the macro. A C_S above 8.2 nF lies
+  outside what the limiter's loops are judged with, so the datasheet limits
+  the load during commands to the 150 uA that 8.2 nF carries by the rule.
+- **With 1 ms of power-up VRECT had not settled at 10 uA (model, tt).**
+  Near the least feed at 10 uA the feed meets the macro's draw below the
+  clamp, where 6.8 nF settles against the rectifier's 22 uS with a time
+  constant of about 0.25 ms. At 1 ms VRECT still rose 3-4 mV over the 50 us
+  before the command, and at -6.72 dBm it started the command at 1.370 V
+  against 1.384 V after 10 ms. Fix: the model's power-up is 4 ms, and a
+  point is decided only where VRECT has settled within 0.5 mV over the
+  50 us before the command, or where VOUT is already out of its band.
+- **The model carries a command at 100 uA one step (0.16 dB) below the
+  transistors (tt).** At the least feed VRECT falls to about 1.24 V in the
+  command, below the operating range. There the transistors' VOUT sags by
+  degrees (1.80 % at VRECT 1.275 V, 3.18 % at 1.231 V), while the model's
+  stays within 0.5 % to 1.243 V and then drops away. Its LDO's dropout has
+  a sharper knee, and it carries no supply rejection. Not refitted: the
+  datasheet gives the transistors' figure at tt and 100 uA, and the model's
+  elsewhere as the model's.
