@@ -236,10 +236,11 @@ parentheses is the rectifier's current into VRECT at the 1.85 V clamp.
 | 300 uA | none up to +10 dBm | none up to +10 dBm | none up to +10 dBm |
 
 Note that these are least figures, not operating points. At each of them
-VRECT falls to 1.20-1.27 V in the command, below its operating range, and
-the model is optimistic there. At tt and 100 uA the transistors (schematic
-blocks, extracted rectifier) carry the command from -0.94 dBm, one step
-above the model, with VOUT 1.8 % from 1.20 V. For VRECT to stay above
+VRECT falls to 1.20-1.27 V in the command, below its operating range,
+where the model was checked against the transistors at one point only. At
+tt and 100 uA the transistors (schematic blocks, extracted rectifier)
+carry the command from -0.94 dBm, one step above the model, with VOUT
+1.8 % from 1.20 V. For VRECT to stay above
 1.45 V through the command at tt and 100 uA, allow about +0.2 dBm (the
 transistors' VRECT fell to 1.416 V at -0.47 dBm and to 1.572 V at
 +0.16 dBm). At 300 uA no feed carries a command with 6.8 nF, because each
