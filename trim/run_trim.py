@@ -195,7 +195,11 @@ class Instrument:
         rg = self._mean("xdut.xlim.x1.rg", a, b)
         rdy = self._extreme("xdut.rdy", a, b, min)
         state = {"RDY high": rdy > 0.9 * base, "hand-over over": rg > base - 0.05,
-                 "fine loop holds VRECT": abs(tap - ref) < 0.01,
+                 # the OTA's offset (4 mV sigma at the tap) and the fine
+                 # loop's finite gain (up to 13 mV at the tap from 10 uA to
+                 # 2 mA) set tap - VREF; 30 mV is over five sigma of both,
+                 # and RG and RDY tell the coarse clamp's state apart
+                 "fine loop holds VRECT": abs(tap - ref) < 0.03,
                  "VRECT settled": abs(slope) < PRESET_SLOPE}
         missing = [what for what, ok in state.items() if not ok]
         if missing:
