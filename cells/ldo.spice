@@ -34,27 +34,28 @@ XMT3 TAIL IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=
 XM1 N1 VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM2 N2 FBIN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* folding sinks, 3 x 0.5 uA each
-* 0.75 uA is left in each cascode branch
-XM9A N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM9B N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM9C N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM10A N2 BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM10B N2 BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM10C N2 BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* folding sinks, 3 x 1 uA a side
+* 2.25 uA is left in each cascode branch, so the feedback current through
+* the compensation capacitor reaches the gate through a fast buffer
+XM9A N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM9B N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM9C N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM10A N2 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM10B N2 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM10C N2 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS cascodes
-* W/L 2/0.5 in weak inversion: VDS ~0.1 V, so GATE swings down to ~0.25 V
-XM11 GATE BNC N1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM12 D2 BNC N2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W/L 6/0.5 in weak inversion: VDS ~0.1 V, so GATE swings down to ~0.25 V
+XM11 GATE BNC N1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM12 D2 BNC N2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * cascode mirror
 * diode side on FBIN's branch: FBIN low leaves less in D2, GATE falls, the
 * pass device turns on
-XM5 S5 D2 VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6 S6 D2 VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM7 D2 BP S5 VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM8 GATE BP S6 VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5 S5 D2 VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM6 S6 D2 VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM7 D2 BP S5 VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM8 GATE BP S6 VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * pass device
 * 300 uA at VSD 0.25 V with the gate at 0.2 V, ss -20 C, VRECT 1.45 V:
@@ -69,17 +70,44 @@ XRT2 RM1 FBOUT VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XRB1 FBOUT RM2 VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 XRB2 RM2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 
-* Miller compensation
-* 7.2 pF puts the crossing near 100 kHz, below the zero-load output pole;
-* bottom plate on VOUT, the low-impedance side
-XCC GATE VOUT sky130_fd_pr__cap_mim_m3_1 w=60 l=60 m=1
+* cascode compensation
+* 3 pF from VOUT into the folding node, not onto the gate: above the
+* loop's crossing the gate rides on VRECT, so the pass current holds
+* against the supply. Slew 1.5 uA / 3 pF, 0.5 V/us, for start-up; the
+* brake below keeps it off VREF's overshoot at carrier onset. The local
+* loop VOUT -> CC -> cascode -> gate -> pass crosses at 4-9 MHz, so the
+* cascode's pole gm/CC (2.25 uA in weak inversion, ~3 MHz) needs the gate
+* lead below
+XCC N1 VOUT sky130_fd_pr__cap_mim_m3_1 w=39 l=39 m=1
+* gate lead: 1.5 pF to VRECT through 40 kOhm, a zero near 2.7 MHz in the
+* local loop (6 deg left at 300 uA without it; 0.1 pF alone let VOUT jump
+* to VRECT at power-up)
+XRG GIN NG VSS sky130_fd_pr__res_high_po_0p35 l=40 mult=1 m=1
+XCG NG VRECT sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 m=1
+
+* onset brake
+* while VRECT rises (carrier onset, VREF 10-25 % high), CR's current
+* CR dVRECT/dt, mirrored x3 off the tail, holds VOUT back: 0.15 V/us gives
+* 0.45 uA into XMRD, 1.35 uA off the tail. Static, and at the command's
+* return (~0.07 V/us), XR sits at VSS and XMRB is off. RR (~5 MOhm)
+* empties XR after power-up, so the diode's slow tail does not brake the
+* slew; 2 MOhm took too much of CR's current at ff 85 C.
+XCR XR VRECT sky130_fd_pr__cap_mim_m3_1 w=39 l=39 m=1
+XMRD XR XR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB TAIL XR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRR1 XR RR1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=170 mult=1 m=1
+XRR2 RR1 RR2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=170 mult=1 m=1
+XRR3 RR2 RR3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=170 mult=1 m=1
+XRR4 RR3 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=170 mult=1 m=1
 
 * estimated wire loads
-CW1 GATE VSS 20f
+CW1 GIN VSS 20f
 CW2 VOUT VSS 50f
 CW3 FBOUT VSS 10f
 CW4 FBIN VSS 5f
 CW5 N1 VSS 5f
 CW6 N2 VSS 5f
 CW7 D2 VSS 5f
+CW8 XR VSS 5f
+CW9 NG VSS 5f
 .ends ldo_core
