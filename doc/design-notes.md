@@ -1100,3 +1100,63 @@ Best figure with every row met: 9.53 us at ss_cold.
 The next step is a reference that follows a VRECT ramp before RDY without
 the loop (the attempt at a VRECT-referenced bus above, with a start-up
 path of its own).
+
+## The LDO's pass gate and the onset brake
+
+Runs on the schematic blocks and the extracted rectifier unless marked
+"dev": a variant's cell in a scratch copy, either through the benches or
+through two scratch decks, the LDO alone with an ideal 0.6 V reference and
+a 1 uA bias sink (both Tian breaks, loads 0, 10, 100 and 300 uA), and the
+start-up and onset decks reading VOUT, VREF and the gate each microsecond.
+The dev start-up deck counts from 1.20 V, not from the final value, and
+reads about 0.9 us above the bench.
+
+- **The cascode compensation's local loop (ldo).** With 5.4 pF from VOUT
+  into the folding node and 0.1 pF on the gate, the loop VOUT -> CC ->
+  cascode -> gate -> pass -> VOUT crossed at 8.4-11.9 MHz and the loop
+  bench read 41 / 26 / 9 / 5 deg at the pass-gate break (0 / 10 / 100 /
+  300 uA, tt): the cascode's gm at 2.25 uA over CC is a pole near 1.8 MHz
+  inside that loop, whose crossing scales as gm_pass CC / (C_gate C_L).
+  The Miller capacitor that replaced it held the gate on VOUT above the
+  loop's crossing, and the command bench read VOUT 5.4 % off. Fix: a lead
+  on the gate, 1.5 pF to VRECT through 40 kOhm (a zero near 2.7 MHz, below
+  the local crossing, the pole above it), with CC at 3 pF: loop bench
+  51.5 / 57.0 / 48.1 deg least (tt / ss_cold / ff_hot, both breaks, every
+  crossing); the fault with 0.7 pF reads 19.0 deg at tt.
+- **Start-up against onset_hold (ldo).** Both rows are set by the LDO's
+  slew, the tail over CC. At ff_hot in the 0.2 mA onset the bias mirrors
+  run high with VREF while VRECT ramps (the LDO's bias diode 24 mV above
+  its final VSG, about 1.8 times its current in weak inversion), so the LDO slews at
+  0.5-0.6 V/us there against 0.24-0.3 V/us in the start-up at ss_cold;
+  VOUT reached its band while VREF was still high. Three attempts:
+  1. The gate lead alone (2 pF, 30 kOhm) with CC at 5.4 pF (benches):
+     command_vout 0.63 %, onset_hold 0.99 % (tt), but startup 11.44 us at
+     ss_cold: the gate capacitance removed the power-up jump that had
+     shortened the earlier start-up. A smaller CC traded one row for the other (dev,
+     1.5 pF, 40 kOhm lead): 4.8 pF, start-up deck 11.0 us, onset_hold
+     1.14 % at ff_hot, 0.2 mA; 4.2 pF, 10.3 us and 2.9 %; 3.6 pF, 9.6 us
+     and 6.5 %.
+  2. A filter on the tail's gate (1 MOhm, 1 pF to VRECT), so that the tail
+     does not follow the bias's overshoot (dev, 4.2 pF): onset_hold 1.00 %
+     at ff_hot, start-up deck 13.7 us; with 300 kOhm and 3.6 pF 11.1 us
+     and 1.13 %, no better than a larger CC.
+  3. An onset brake: 3 pF from VRECT into a diode-connected nfet, mirrored
+     x3 off the tail, so that a rising VRECT takes the tail's current while
+     the reference has not settled, and CC at 3 pF for start-up. With the
+     diode alone (dev) the node kept 0.55-0.6 V for microseconds after the
+     power-up ramp and still braked the slew (start-up deck 10.2 us); with
+     1-2 MOhm to VSS beside it the resistor took too much of the
+     capacitor's current at ff_hot (onset_hold 2.8-6.5 %); an RC alone
+     (4 pF, 1 MOhm) builds up too slowly (4.4-9.6 %). With about 5 MOhm
+     (four xhigh_po units): startup 6.51 / 8.39 / 5.38 us, onset_hold
+     0.98 / 0.97 / 1.18 %, onset_reach 0.20 / 0.02 / 1.09 %, onset_peak
+     1.863 V, command_vout 0.57-1.38 % (tt / ss_cold / ff_hot). Kept.
+  Static, the brake's node sits at VSS; through the command (dev, tt and
+  ff_hot) it stayed within -0.18 and +0.15 V, below the mirror's
+  threshold. On commit 712edbf, schematic blocks and extracted rectifier,
+  no mismatch unless stated: startup_samples 7.31-9.54 us at ss_cold and
+  at most 7.20 us at tt and ff_hot (20 samples a corner), chain_vout
+  0.78 % (ff_hot), chain_vrect 1.861 V, dropout 1.187 V, iq 24.5 uA at tt
+  (22.2-27.8 uA over the corners), startup_slow 0.0013 %,
+  startup_offset 0.0021 % and psrr 28.2-33.3 dB at 10 kHz (stretch,
+  40 dB).
