@@ -80,18 +80,18 @@ XRB2 RM2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 * lead below
 XCC N1 VOUT sky130_fd_pr__cap_mim_m3_1 w=39 l=39 m=1
 * gate lead: 1.5 pF to VRECT through 40 kOhm, a zero near 2.7 MHz in the
-* local loop (6 deg left at 300 uA without it; 0.1 pF alone let VOUT jump
-* to VRECT at power-up)
+* local loop, its pole above the crossing (with 0.1 pF on the gate alone
+* and 5.4 pF, 5 deg at 300 uA); the gate also holds at VRECT at power-up
 XRG GIN NG VSS sky130_fd_pr__res_high_po_0p35 l=40 mult=1 m=1
 XCG NG VRECT sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 m=1
 
 * onset brake
 * while VRECT rises (carrier onset, VREF 10-25 % high), CR's current
 * CR dVRECT/dt, mirrored x3 off the tail, holds VOUT back: 0.15 V/us gives
-* 0.45 uA into XMRD, 1.35 uA off the tail. Static, and at the command's
-* return (~0.07 V/us), XR sits at VSS and XMRB is off. RR (~5 MOhm)
-* empties XR after power-up, so the diode's slow tail does not brake the
-* slew; 2 MOhm took too much of CR's current at ff 85 C.
+* 0.45 uA into XMRD, 1.35 uA off the tail. Static XR sits at VSS; at the
+* command's return (~0.07 V/us) it stays under 0.15 V, XMRB off. RR
+* (~5 MOhm) empties XR after power-up, so the diode's slow tail does not
+* brake the slew; 2 MOhm took too much of CR's current at ff 85 C.
 XCR XR VRECT sky130_fd_pr__cap_mim_m3_1 w=39 l=39 m=1
 XMRD XR XR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRB TAIL XR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -1132,8 +1132,8 @@ reads about 0.9 us above the bench.
   1. The gate lead alone (2 pF, 30 kOhm) with CC at 5.4 pF (benches):
      command_vout 0.63 %, onset_hold 0.99 % (tt), but startup 11.44 us at
      ss_cold: the gate capacitance removed the power-up jump that had
-     shortened the earlier start-up. A smaller CC traded one row for the other (dev,
-     1.5 pF, 40 kOhm lead): 4.8 pF, start-up deck 11.0 us, onset_hold
+     shortened the earlier start-up. A smaller CC traded one row for the
+     other (dev, 1.5 pF, 40 kOhm lead): 4.8 pF, start-up deck 11.0 us, onset_hold
      1.14 % at ff_hot, 0.2 mA; 4.2 pF, 10.3 us and 2.9 %; 3.6 pF, 9.6 us
      and 6.5 %.
   2. A filter on the tail's gate (1 MOhm, 1 pF to VRECT), so that the tail
