@@ -156,7 +156,7 @@ model) and `make command-curve` (the command bench's curve).
 | bandgap | VRECT VREF IB_LDO IB_LIM RDY TRIM4..0 VSS | Current-mode core, pnp_05v5 1:8 in a 3 x 3 array: I = VBE1/R2 + VT ln 8/R1, VREF = I R3(code), R2/R1 = 42/4. One res_high_po unit (0.69 x 60 um, 28.8 kOhm) for R1 = 4, R2 = 42, R3 = 18.5 units plus trim. Trim segment at R3's ground end, binary segments of a unit/8, step 0.61 % at code 16, nodes below 0.12 V, each shorted by an NMOS transmission gate (w 48) driven from VRECT through level shifters with 50 nA pull-downs. IB_LDO sinks 1.0 uA, IB_LIM 0.5 uA. The VREF and bias mirrors take the op-amp's bus through 3 MOhm against 3 pF to VRECT (a pole near 18 kHz, bypassed while RDY is low), so above it VREF holds while the loop cannot follow the supply. | core 3 x 1 uA, bias 2 uA (op-amp and start-up apart) |
 | bgr_opamp | INP INN OUT VDD VSS IB | Two-stage Miller op-amp: lvt NMOS pair on 0.25 uA, PMOS common source on 1.4 uA into a 9-unit resistor (500 kOhm), 0.6 pF with a 230 kOhm zero resistor, GBW = gm1/CC about 0.6 MHz; a bias-free trickle of about 80 nA keeps a tail while the core is off. | 2 uA |
 | bgr_startup | VDD VB VC NB VA PG RDY VSS | Kicks node A with about 1 uA until V(R1) = VB - VC exceeds a PTAT threshold (the PNP branch conducts). RDY rises a delay later: 1 pF charged by a 56 nA copy of the core current, about 14 us; any loss of V(R1) empties it and drops RDY at once. | 0.6 uA |
-| ldo | VRECT VREF VOUT IB VSS | VOUT = 2 VREF: folded-cascode error amplifier (lvt PMOS pair W/L 10/1 on 1.5 uA, its bulk on its tail; folding sinks 3 uA a side), pfet_01v8 pass W 100 L 0.35, 4 x 50 kOhm divider (5.9 uA, the pass device's least current), cascode compensation: 3 pF from VOUT into the folding node, and a lead on the pass gate, 1.5 pF to VRECT through 40 kOhm, for the local loop through the gate. Onset brake: 3 pF from VRECT into an nfet diode, mirrored x3 off the tail, slows VOUT while VRECT rises and the reference runs high; about 5 MOhm empties it after power-up. | 14.7 uA |
+| ldo | VRECT VREF VOUT IB VSS | VOUT = 2 VREF: folded-cascode error amplifier (lvt PMOS pair W/L 10/1 on 1.5 uA, its bulk on its tail; folding sinks 3 uA a side), pfet_01v8 pass W 100 L 0.35, 4 x 50 kOhm divider (5.9 uA, the pass device's least current), cascode compensation: 3 pF from VOUT into the folding node, and a lead on the pass gate, 1.5 pF to VRECT through 40 kOhm, for the local loop through the gate. Onset brake: 3 pF from VRECT into an nfet diode, mirrored x3 off the tail, slows VOUT while VRECT rises and the reference runs high; 4 MOhm of res_high_po empties it after power-up. | 14.7 uA |
 | nanoharvest | the macro's ports | Top level: instances and the wire loads between blocks. | 20.1 uA in all (`iq`) |
 
 ## Trimming

@@ -1221,10 +1221,17 @@ reads about 0.9 us above the bench.
      power-up ramp and still braked the slew (start-up deck 10.2 us); with
      1-2 MOhm to VSS beside it the resistor took too much of the
      capacitor's current at ff_hot (onset_hold 2.8-6.5 %); an RC alone
-     (4 pF, 1 MOhm) builds up too slowly (4.4-9.6 %). With about 5 MOhm
+     (4 pF, 1 MOhm) builds up too slowly (4.4-9.6 %). With 3.9 MOhm
      (four xhigh_po units): startup 6.51 / 8.39 / 5.38 us, onset_hold
      0.98 / 0.97 / 1.18 %, onset_reach 0.20 / 0.02 / 1.09 %, onset_peak
-     1.863 V, command_vout 0.57-1.38 % (tt / ss_cold / ff_hot). Kept.
+     1.863 V, command_vout 0.57-1.38 % (tt / ss_cold / ff_hot). Kept,
+     with the xhigh_po units (to which this kit's models give no
+     temperature coefficient, and which can set a false operating point)
+     replaced by 18 res_high_po units of 0.35 x 200 um, 4.0 MOhm: startup
+     5.20-8.29 us, onset_hold 0.98-1.19 %, onset_reach 0.02-1.09 %,
+     onset_peak 1.863 V, command_vout 0.57-1.38 %, ldo_pm 48.1-57.0 deg
+     (signoff sim of startup, onset_dc, command and ldo_loop at the three
+     corners, no mismatch).
   Static, the brake's node sits at VSS; through the command (dev, tt and
   ff_hot) it stayed within -0.18 and +0.15 V, below the mirror's
   threshold. On commit 712edbf, schematic blocks and extracted rectifier,
