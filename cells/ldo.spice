@@ -13,12 +13,12 @@ XMB1 IB IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.
 XMB2 IB IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB3 BN IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA into BN
 XMB4 BNC IB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA into BNC
-XMNB BN BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NMOS unit, 0.5 uA
+XMNB BN BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half a sink, 0.5 uA
 * wide-swing cascode bias: W/L a 1/60 of the cascodes' lifts VGS ~0.15 V,
 * which leaves ~0.15 V across the folding sinks
 XMNC BNC BNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * PMOS cascode bias: a long lvt diode, VSG ~0.15 V above the cascodes'
-XMB5 BP BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB5 BP BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPC BP BP VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tail, 3 x 0.5 uA
@@ -36,13 +36,17 @@ XM2 N2 FBIN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.5
 
 * folding sinks, 3 x 1 uA a side
 * 2.25 uA is left in each cascode branch, so the feedback current through
-* the compensation capacitor reaches the gate through a fast buffer
-XM9A N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM9B N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM9C N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM10A N2 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM10B N2 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM10C N2 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the compensation capacitor reaches the gate through a fast buffer.
+* W/L 4/4, 16 um2 a device: the sinks carry four times the pair's current,
+* so their mismatch was the LDO's largest offset term, and the offset moves
+* the trimmed VREF and the clamp with it (2/2: 10.5 mV at the input,
+* clamp sigma 35 mV; 4/4: 5.6 mV, 21 mV). 6/6 slowed the start-up (BN)
+XM9A N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM9B N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM9C N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM10A N2 BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM10B N2 BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM10C N2 BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NMOS cascodes
 * W/L 6/0.5 in weak inversion: VDS ~0.1 V, so GATE swings down to ~0.25 V
@@ -51,9 +55,9 @@ XM12 D2 BNC N2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps
 
 * cascode mirror
 * diode side on FBIN's branch: FBIN low leaves less in D2, GATE falls, the
-* pass device turns on
-XM5 S5 D2 VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM6 S6 D2 VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* pass device turns on. W/L 12/4, 48 um2 a device, for the offset as the sinks
+XM5 S5 D2 VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM6 S6 D2 VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM7 D2 BP S5 VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM8 GATE BP S6 VRECT sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
