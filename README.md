@@ -152,11 +152,11 @@ model) and `make command-curve` (the command bench's curve).
 | Block | Ports | What it does | Current at tt, 1.6 V |
 |---|---|---|---|
 | rectifier | RFP RFN VRECT VSS | Three differential SVC stages (VSS to S1, S1 to S2, S2 to VRECT). Each half-cell has a 3.2 pF MIM coupling capacitor, an nfet_01v8_lvt to the stage's low node and a pfet_01v8 to its high node; both gates ride on the opposite half-cell's node. The NMOS of stages 2 and 3 sit in isolated p-wells on their stage's low node, over a deep n-well on VRECT. Storage: 3.2 pF on S1 and S2, 29.6 pF on VRECT. | none (reverse leakage only) |
-| limiter | VRECT VREF IB RDY VSS | Fine loop with RDY high: VRECT = VREF (25 + 12)/12 = 1.850 V, a 37-unit res_high_po divider into a PMOS-input five-transistor OTA (lvt pair W/L 16/1 in weak inversion, NMOS mirror W/L 2/4, 0.4 uA tail) driving an nfet_01v8 shunt (W 200, L 0.5), a 2.9 pF lead across the upper string and 2 pF Miller capacitance from the shunt gate to VRECT. Below the clamp a follower holds the shunt gate just under its threshold (a replica of four shunt fingers at 0.1 uA), so a returning carrier meets a conducting shunt. Coarse clamp with RDY low: a two-element diode stack mirrored x5 onto the shunt gate against a sink, 1.47 V (ff_hot) to 1.83 V (ss_cold). Hand-over: RG rises at about 13 mV/us after RDY; while it is low a pfet takes the OTA's whole tail, and as it rises the tail moves to the pair while the coarse sink fades, then RG puts the stack's third element back. | 2.5 uA below the clamp |
+| limiter | VRECT VREF IB RDY VSS | Fine loop with RDY high: VRECT = VREF (25 + 12)/12 = 1.850 V, a 37-unit res_high_po divider into a PMOS-input five-transistor OTA (lvt pair W/L 16/1 in weak inversion, NMOS mirror W/L 2/4, 0.4 uA tail) driving an nfet_01v8 shunt (W 200, L 0.5), a 2.9 pF lead across the upper string and 2 pF Miller capacitance from the shunt gate to VRECT. Below the clamp a follower holds the shunt gate just under its threshold (a replica of four shunt fingers at 0.1 uA), so a returning carrier meets a conducting shunt. Coarse clamp with RDY low: a three-element diode stack with its first element bypassed, mirrored x5 onto the shunt gate against a sink, 1.47 V (ff_hot) to 1.83 V (ss_cold). Hand-over: RG rises at about 13 mV/us after RDY; while it is low a pfet takes the OTA's whole tail, and as it rises the tail moves to the pair while the coarse sink fades, then RG ends the bypass and the stack's first element is back. | 2.5 uA below the clamp |
 | bandgap | VRECT VREF IB_LDO IB_LIM RDY TRIM4..0 VSS | Current-mode core, pnp_05v5 1:8 in a 3 x 3 array: I = VBE1/R2 + VT ln 8/R1, VREF = I R3(code), R2/R1 = 42/4. One res_high_po unit (0.69 x 60 um, 28.8 kOhm) for R1 = 4, R2 = 42, R3 = 18.5 units plus trim. Trim segment at R3's ground end, binary segments of a unit/8, step 0.61 % at code 16, nodes below 0.12 V, each shorted by an NMOS transmission gate (w 48) driven from VRECT through level shifters with 50 nA pull-downs. IB_LDO sinks 1.0 uA, IB_LIM 0.5 uA. The VREF and bias mirrors take the op-amp's bus through 3 MOhm against 3 pF to VRECT (a pole near 18 kHz, bypassed while RDY is low), so above it VREF holds while the loop cannot follow the supply. | core 3 x 1 uA, bias 2 uA (op-amp and start-up apart) |
 | bgr_opamp | INP INN OUT VDD VSS IB | Two-stage Miller op-amp: lvt NMOS pair on 0.25 uA, PMOS common source on 1.4 uA into a 9-unit resistor (500 kOhm), 0.6 pF with a 230 kOhm zero resistor, GBW = gm1/CC about 0.6 MHz; a bias-free trickle of about 80 nA keeps a tail while the core is off. | 2 uA |
 | bgr_startup | VDD VB VC NB VA PG RDY VSS | Kicks node A with about 1 uA until V(R1) = VB - VC exceeds a PTAT threshold (the PNP branch conducts). RDY rises a delay later: 1 pF charged by a 56 nA copy of the core current, about 14 us; any loss of V(R1) empties it and drops RDY at once. | 0.6 uA |
-| ldo | VRECT VREF VOUT IB VSS | VOUT = 2 VREF: folded-cascode error amplifier (lvt PMOS pair W/L 10/1 on 1.5 uA, its bulk on its tail; folding sinks 3 uA a side), pfet_01v8 pass W 100 L 0.35, 4 x 50 kOhm divider (5.9 uA, the pass device's least current), cascode compensation: 3 pF from VOUT into the folding node, and a lead on the pass gate, 1.5 pF to VRECT through 40 kOhm, for the local loop through the gate. Onset brake: 3 pF from VRECT into an nfet diode, mirrored x3 off the tail, slows VOUT while VRECT rises and the reference runs high; 4 MOhm of res_high_po empties it after power-up. | 14.7 uA |
+| ldo | VRECT VREF VOUT IB VSS | VOUT = 2 VREF: folded-cascode error amplifier (lvt PMOS pair W/L 10/1 on 1.5 uA, its bulk on its tail; folding sinks 3 uA a side, W/L 4/4, and a 12/4 cascode mirror, for the offset that moves the trimmed VREF and the clamp), pfet_01v8 pass W 100 L 0.35, 4 x 50 kOhm divider (5.9 uA, the pass device's least current), cascode compensation: 3 pF from VOUT into the folding node, and a lead on the pass gate, 1.5 pF to VRECT through 40 kOhm, for the local loop through the gate. Onset brake: 3 pF from VRECT into an nfet diode, mirrored x3 off the tail, slows VOUT while VRECT rises and the reference runs high; 4 MOhm of res_high_po empties it after power-up. | 14.7 uA |
 | nanoharvest | the macro's ports | Top level: instances and the wire loads between blocks. | 20.1 uA in all (`iq`) |
 
 ## Trimming

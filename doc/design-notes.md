@@ -1241,3 +1241,26 @@ reads about 0.9 us above the bench.
   (22.2-27.8 uA over the corners), startup_slow 0.0013 %,
   startup_offset 0.0021 % and psrr 28.2-33.3 dB at 10 kHz (stretch,
   40 dB).
+
+## The LDO's offset and the clamp
+
+Runs on the schematic blocks and the extracted rectifier.
+
+- **clamp read 1.952 V and clamp_rise_peak 1.981 V at tt, sample 10
+  (whole run on commit afd321e, 20 samples a corner).** The LDO with its
+  gate lead carries 3 uA in each folding sink and 2.25 uA in each cascode
+  branch, against 0.75 uA in each input device, so the sinks' and the
+  mirror's mismatch reach the input multiplied by their current ratio.
+  The trim bench's split of each sample's clamp read the LDO's offset at
+  10.5 / 12.2 / 9.0 mV standard deviation (tt / ss_cold / ff_hot; sample
+  10 at tt -24.5 mV) and the clamp's at 35.0 / 37.9 / 30.6 mV: VOUT =
+  2 VREF is trimmed, so the LDO's offset moves VREF, and the clamp is
+  3.09 VREF. Fix: the folding sinks at W/L 4/4 and the cascode mirror at
+  12/4, four times their area at the same current density (their bias
+  diodes with them). Trim bench, 20 samples a corner: the LDO's offset
+  5.6 / 6.3 / 5.2 mV, the clamp's standard deviation 21.2 / 24.0 /
+  19.8 mV, clamp at most 1.919 V, clamp_rise_peak at most 1.948 V; the
+  start-up at ss_cold 8.78 us (8.29 us before), startup_samples 9.62 us at
+  worst. The sinks at 6/6 (nine times) slowed the start-up through their
+  bias node: 9.77 us at ss_cold, 6 of 20 samples over 10 us. Not kept.
+  The clamp's 20 mV budget is met at ff_hot only.
