@@ -6,7 +6,10 @@ simulation, and reported faults with a failing case each. The first round
 gave R1 to R8, the second R9 to R15 and six cases of its own (S1 to S6),
 and a reading of the third revision (the drawn rectifier's p-wells, the
 LDO's cascode compensation, the limiter's hand-over and lead capacitor)
-gave N1 to N7.
+gave N1 to N7. The third round (R16 to R26) came from runs beyond the rows
+and a reading of plan revision 3; a fresh reading of the revision's block
+changes (the limiter's floor and hand-over, the filtered reference bus, the
+LDO's compensation, the storage pin) gave C1 to C8.
 Each row gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. High means a binding row or the
 silicon would fail; medium, a figure that no row saw; low, a record or a
@@ -226,3 +229,159 @@ run" is the run named in the README's results.
      - The onset run lasts 200 us; minutes per bench are in the run
        records.
      - ``make onset``, ``make minutes``
+   * - R16
+     - VOUT leaves its 2 % band at the limiter's hand-over: 4.1 % at tt,
+       5.7 % at ss_cold (``onset_hold``), 2.2-7.8 % at five of six
+       crossings.
+     - High
+     - The slow hand-over back (RG charged at about 13 mV/us, the coarse
+       sink fading with RG), with the OTA's tail steered in as RG rises
+       and the loop benches' points from a power-up (R17); the LDO's
+       onset brake keeps VOUT off the reference's overshoot while VRECT
+       rises. ``onset_hold`` 0.98-1.19 % at the three corners, both feeds.
+     - Row ``onset_hold``; ``make crossings`` (run records)
+   * - R17
+     - ``lim_pm`` and ``lim_step_damping`` read 0 at sf -20 C 1.45 V and
+       fs 85 C 1.45 V: no started operating point at 100 uA and 1 mA.
+     - High
+     - Each loop bench takes its point from ngspice's transient operating
+       point (``optran``) over a power-up past the hand-over, checks the
+       started state (RDY high, RG up, tap at VREF) and prints no figure
+       otherwise; with storage the coarse loop's bench powers up for
+       400 us.
+     - Rows ``lim_pm``, ``lim_step_damping``, ``lim_coarse_pm``,
+       ``ldo_pm``; ``make crossings``
+   * - R18
+     - Start-up has no margin for mismatch: 11 of 20 ss_cold samples over
+       10 us (worst 11.3 us); 10.24 and 10.67 us at two crossings.
+     - High
+     - The start-up's kick comes on early in the ramp; the LDO's cascode
+       compensation at 3 pF with a gate lead slews 1.5 uA / 3 pF. Rows
+       ``startup_samples`` and ``onset_peak_samples`` over 20 fixed-seed
+       samples a corner.
+     - Rows ``startup``, ``startup_samples``, ``onset_peak_samples``;
+       ``make crossings``
+   * - R19
+     - The clamp spreads with sigma 32-36 mV and a 1 to 2 mA step
+       overshoots it by 56-65 mV, to 2.01 V.
+     - High
+     - Sources measured per sample (the limiter's OTA, the LDO's offset
+       through the trimmed VREF, the divider); the OTA's pair and mirror
+       at four times their area, the LDO's folding sinks and mirror at
+       four times their area. Overshoot judged where a carrier makes it
+       (R24). Sigma and overshoot per corner: design notes, clamp under
+       mismatch.
+     - Rows ``clamp``, ``clamp_rise_peak``, ``clamp_return_peak``; the
+       step as a printed figure (pending ``clamp_step_peak``)
+   * - R20
+     - One 2 us gap browns the macro out at 100 uA; with 4.7 nF a command
+       moves VOUT -4.6 % and +10 to +13 %.
+     - High
+     - VRECT is the storage pin, C_S by the rule (6.8 nF at 100 uA); the
+       LDO's cascode compensation with its gate lead, the reference's
+       filtered bus; the command bench from power-up.
+     - Rows ``command_vout``, ``command_rdy``, ``command_vrect``;
+       ``lim_pm``, ``lim_step_damping`` and ``lim_coarse_pm`` with 8.2 nF;
+       ``make command-rf`` (run records)
+   * - R21
+     - The review record still listed S5 and S6 as not built.
+     - Low
+     - S5 and S6 give what was built; this round added.
+     - This record
+   * - R22
+     - The command row's first draft spent the whole 2 % band on the
+       swing.
+     - High
+     - The swing gets 1 %; each path's rejection at VOUT by the storage
+       and the filtered reference bus.
+     - Row ``command_vout`` at every corner
+   * - R23
+     - 4.7 nF does not carry a 13.1 us low pulse at ss_cold.
+     - High
+     - C_S from the rule with 1.45 V at the end, the clamp 3 sigma low
+       and the capacitor 20 % under: 6.8 nF; loops judged to 8.2 nF.
+     - Rows ``command_*`` with 6.8 nF; loop rows with 8.2 nF
+   * - R24
+     - A 40 mV overshoot cannot hold against a 100 ns step of 1 mA.
+     - High
+     - The overshoot judged on a reader's 1.5 us edge without C_S and on
+       the carrier's return with 6.8 nF, over 20 samples a corner; the
+       100 ns step printed.
+     - Rows ``clamp_rise_peak``, ``clamp_return_peak``
+   * - R25
+     - On the carrier's return the shunt's gate slews up from VSS.
+     - Medium
+     - A follower holds the OTA's output at a floor just below the
+       shunt's threshold while VRECT is under the clamp.
+     - Row ``clamp_return_peak`` over 20 samples a corner
+   * - R26
+     - The onset time with C_S ignored the load.
+     - Low
+     - The onset rows keep no C_S; the command bench powers up for long
+       enough with 6.8 nF and checks that VRECT has settled before the
+       command.
+     - The command bench's power-up
+   * - C1
+     - The floor follower and the hand-over's order could turn the shunt
+       on under the clamp, and RG is not reset when RDY is lost.
+     - High
+     - The floor sits a replica's threshold less n Vt ln(I_tail / I_F)
+       below the shunt's gate; RG is emptied at once by RDY's fall, which
+       brings the coarse clamp, its sink and the idle OTA back.
+     - Rows ``iq``, ``onset_hold``, ``command_rdy``
+   * - C2
+     - A clamp sigma of 26-31 mV and 20 samples (about 1.9 sigma at the
+       worst of them) leave no room for mean plus three sigma plus
+       overshoot under 1.95 V.
+     - High
+     - Offsets cut at their source (R19); the peaks judged per sample.
+       Not built: a 200-sample clamp run, and a budget row of mean plus
+       three sigma (pending).
+     - Rows ``clamp``, ``clamp_rise_peak``, ``clamp_return_peak``;
+       pending ``clamp_samples``
+   * - C3
+     - The storage rule covers one low pulse, not a command: below about
+       293 uA of feed between pulses a command runs VRECT down pulse by
+       pulse; a reader's slow edges (8.25 us) ask 9.4 nF.
+     - High
+     - The least feed that carries a whole command comes from the model
+       at 10, 100 and 300 uA (datasheet, storage for reader commands).
+       Not built: a command with slow edges and a longer command.
+     - ``make command-feed`` (run records); pending ``command_long``
+   * - C4
+     - The floor sits about 0.3 V below the working gate, so the return
+       still slews.
+     - High
+     - Judged rather than argued: the return peak over 20 samples a
+       corner with 6.8 nF.
+     - Row ``clamp_return_peak``
+   * - C5
+     - The rule gives 16.8 nF at 300 uA, outside the 8.2 nF the loops are
+       judged with.
+     - Medium
+     - The datasheet limits the load during commands to what 8.2 nF
+       carries by the rule (about 150 uA); no feed carries a command at
+       300 uA with 6.8 nF (model). Not built: loops judged at 17 nF.
+     - ``make command-feed``; pending ``command_storage_300ua``
+   * - C6
+     - The chain row's presets with the reference's 9 us filter node may
+       settle slowly.
+     - Medium
+     - Presets from the DC solution, the filter node included, and the
+       VOUT slope printed and judged before a figure is taken.
+     - Rows ``chain_vout``, ``chain_vrect``
+   * - C7
+     - The model carries no C_S and no start-up sequence with storage.
+     - Medium
+     - The model's storage is a parameter (C_S added at VRECT in the
+       command-feed runs); the start-up with C_S is not compared with the
+       transistors.
+     - ``make command-feed``; pending ``model_storage_turn_on``
+   * - C8
+     - Records: "two-element" stack against a third element; the lift
+       switch armed in operation; the LDO's load range from 0 uA.
+     - Low
+     - The README's block table names the stack's three elements and the
+       bypassed one; the LDO's loop is judged at 0, 10, 100 and 300 uA.
+       The start-up's lift switch in operation: no run judges it.
+     - ``ldo_loop`` (0-300 uA)

@@ -51,16 +51,18 @@ the ratings below.
 
 | Quantity | Rating | Largest simulated | Run |
 |---|---|---|---|
-| Voltage across any terminal pair of any rectifier device, carrier on | 1.95 V | 1.857 V (tt), 1.858 V (ss_cold), 1.849 V (ff_hot), in every case VRECT to VSS | row rectifier_stress (whole chain at +3 and +6 dBm, 100 uA, cycles 201-300) in the whole run of commit b652c58, extracted rectifier |
+| Voltage across any terminal pair of any rectifier device, carrier on | 1.95 V | 1.865 V at worst (ss_cold, +6 dBm), in every case VRECT to VSS | row rectifier_stress (whole chain at +3 and +6 dBm, 100 uA, cycles 201-300) in the whole run named under Characteristics, extracted rectifier |
 | Voltage across any terminal pair of any rectifier device, carrier switched on from zero, first 30 us | 1.95 V | 1.49-1.83 V, VRECT to VSS at the coarse clamp | `make onset-stress`, commit 9ad4f4f (ss_cold at +3 dBm from the voided run's log, run records), extracted rectifier |
-| VRECT | 1.95 V | 1.855 V at carrier onset (row onset_peak), 1.947 V at the clamp of the worst trimmed mismatch sample (row clamp) | whole run of commit b652c58, extracted rectifier |
-| Available carrier power | +6 dBm, the highest power at which device stress was simulated | 1.858 V at +6 dBm | row rectifier_stress |
+| VRECT | 1.95 V | 1.863 V at carrier onset (row onset_peak), 1.919 V at the clamp of the worst trimmed mismatch sample (row clamp), 1.948 V at its peak on a reader's 1.5 us rise of the feed (row clamp_rise_peak), 1.907 V on the carrier's return after a low pulse with 6.8 nF (row clamp_return_peak) | whole run named under Characteristics, 20 mismatch samples a corner, extracted rectifier |
+| Available carrier power | +6 dBm, the highest power at which device stress was simulated | 1.865 V at +6 dBm | row rectifier_stress |
 
 Note that a fast step of the current into VRECT (1 to 2 mA in 100 ns) at a
-trimmed part's clamp lifts VRECT to 1.86-2.01 V for under a microsecond
-(trim bench, whole run of commit b652c58). This is an open item without a
-row of its own. A carrier changes far more slowly than this step, but
-avoid such a step when you feed VRECT from a current source on the tester.
+trimmed part's clamp lifts VRECT to 1.87-1.99 V for under a microsecond
+(trim bench, the whole run named under Characteristics). This is an open
+item without a row of its own. A reader's edges (1.5 us) and the carrier's
+return after a low pulse are judged by rows (clamp_rise_peak,
+clamp_return_peak, both within 1.95 V at every sample), but avoid a faster
+step when you feed VRECT from a current source on the tester.
 
 ## Characteristics
 
@@ -168,15 +170,20 @@ pass and stay within 2 %; the rest are refused, their VOUT at code 16
   (ss_cold), from operating points of the limiter alone with RDY low and
   10 uA-1 mA fed in.
 - The bandgap's start-up releases when its PNP branch conducts, and RDY
-  rises after a further delay, 13.9 us (tt), 19.5 us (ss_cold) and 9.7 us
-  (ff_hot) after the start of a 1 us ramp in the `startup` bench.
-- At RDY the fine loop takes the shunt and the coarse clamp's sink is cut.
-  A slow ramp (about 13 mV/us) then puts the stack's third element back, so
-  VRECT climbs to its 1.85 V regulation. At the cut the coarse level falls,
-  and VOUT with it: 4.1 % (tt), 5.7 % (ss_cold) and 1.5 % (ff_hot) below
-  1.20 V after it had been within 1 % (row onset_hold, missed and pending).
-  RDY is not a pin, so allow for this dip, which comes 10-40 us after the
-  carrier arrives (see Carrier onset under Curves).
+  rises after a further delay, 13.4 us (tt), 19.0 us (ss_cold) and 9.1 us
+  (ff_hot) after the start of a 1 us ramp in the `startup` bench (whole run
+  named under Characteristics). VOUT is within 2 % of its final value
+  from 6.8, 8.8 and 5.6 us, and over 20 mismatch samples a corner by
+  7.3, 9.6 and 5.8 us at the latest (rows startup, startup_samples).
+- At RDY the limiter hands VRECT from the coarse clamp to the fine loop
+  slowly: a ramp of about 13 mV/us moves the limiter's OTA in while the
+  coarse clamp's sink fades, then ends the bypass of the stack's first
+  element, so VRECT climbs to its 1.85 V regulation without a step. While
+  VRECT rises at onset, the LDO's onset brake holds VOUT back from the
+  reference's overshoot. Fed from zero by 1 mA or 0.2 mA, VOUT stays
+  within 0.99 % (tt), 1.00 % (ss_cold) and 0.99 % (ff_hot) of 1.20 V from
+  its first entry into 1 % until 200 us (row onset_hold, whole run named
+  under Characteristics; the figure is counted from 1 %).
 - A brown-out of VRECT to 0.8 V for 10 us drops RDY and re-arms the
   start-up. VOUT returns to within 0.03 % of its value 110 us after the dip
   (`make brownout`, each corner, run before the limiter's lead was cut to
@@ -226,12 +233,12 @@ on VRECT and 100 pF on VOUT. A command is carried when VOUT stays within
 2 % of 1.20 V and RDY stays high from the delimiter to 40 us after the last
 of four data-0 symbols, starting from the settled state on that carrier.
 The figures come from the Verilog-A model fitted at each corner, found in
-steps of 0.16 dB (`make command-feed`, commit 3a1a04a, run records). In
+steps of 0.16 dB (`make command-feed`, commit b2a555c, run records). In
 parentheses is the rectifier's current into VRECT at the 1.85 V clamp.
 
 | Load | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 10 uA | -6.56 dBm (28 uA) | -5.78 dBm (26 uA) | -7.50 dBm (21 uA) |
+| 10 uA | -6.56 dBm (28 uA) | -5.78 dBm (26 uA) | -7.34 dBm (24 uA) |
 | 100 uA | -1.09 dBm (228 uA) | -0.62 dBm (224 uA) | -1.41 dBm (231 uA) |
 | 300 uA | none up to +10 dBm | none up to +10 dBm | none up to +10 dBm |
 
@@ -240,9 +247,9 @@ VRECT falls to 1.20-1.27 V in the command, below its operating range,
 where the model was checked against the transistors at one point only. At
 tt and 100 uA the transistors (schematic blocks, extracted rectifier)
 carry the command from -0.94 dBm, one step above the model, with VOUT
-1.8 % from 1.20 V. For VRECT to stay above
+1.76 % from 1.20 V. For VRECT to stay above
 1.45 V through the command at tt and 100 uA, allow about +0.2 dBm (the
-transistors' VRECT fell to 1.416 V at -0.47 dBm and to 1.572 V at
+transistors' VRECT fell to 1.409 V at -0.47 dBm and to 1.569 V at
 +0.16 dBm). At 300 uA no feed carries a command with 6.8 nF, because each
 low pulse takes 0.69 V from the capacitor.
 
@@ -250,27 +257,30 @@ The command bench (rows command_vout, command_rdy and command_vrect) powers
 the macro up from the rectifier at +3 dBm, as its Norton equivalent (a
 current source with its output resistance, from the extracted rectifier
 with its L-match, scaled to zero in each low pulse), with 6.8 nF on VRECT,
-100 uA and 100 pF, and then sends the command. `signoff sim
-signoff/nanoharvest.toml command` on commit 3a1a04a (schematic blocks with
-wire loads, extracted rectifier) read:
+100 uA and 100 pF, and then sends the command. The whole run named under
+Characteristics (schematic blocks with wire loads, extracted rectifier)
+read:
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| VOUT's worst error from the delimiter to 40 us after the last symbol | 0.62 % | 0.57 % | 1.37 % | 2 % |
-| VOUT before the command | 1.1993 V | 1.2002 V | 1.1907 V | |
+| VOUT's worst error from the delimiter to 40 us after the last symbol | 0.58 % | 0.55 % | 1.14 % | 2 % |
+| VOUT before the command | 1.1999 V | 1.2005 V | 1.1937 V | |
 | RDY above 0.9 VRECT throughout | yes | yes | yes | |
 | VRECT's highest | 1.860 V | 1.861 V | 1.850 V | 1.95 V |
-| VRECT's lowest | 1.561 V | 1.561 V | 1.548 V | |
+| VRECT's lowest | 1.560 V | 1.561 V | 1.545 V | |
 
 ![reader command](plots/command.png)
 
-(`make command-curve`, commit 3a1a04a: the command bench with its
+(`make command-curve`, commit b2a555c: the command bench with its
 waveforms written, the same figures; schematic blocks, extracted rectifier)
 
 VRECT falls by about 0.3 V in each low pulse and is back at the clamp about
 5 us after the carrier returns. VOUT dips by about 7 mV in each low pulse
-and rises by up to 6 mV on the return. At ff_hot most of the 1.37 % is
-VOUT's own offset at that corner, 0.78 % before the command.
+and rises by up to 6 mV on the return. At ff_hot most of the 1.14 % is
+VOUT's own offset at that corner, 0.53 % before the command. Over 20
+mismatch samples a corner, one low pulse with 6.8 nF from a settled clamp
+at 2 mA peaks at 1.907 V (tt), 1.899 V (ss_cold) and 1.901 V (ff_hot) on
+the carrier's return (row clamp_return_peak).
 
 ## Curves
 

@@ -1264,3 +1264,25 @@ Runs on the schematic blocks and the extracted rectifier.
   worst. The sinks at 6/6 (nine times) slowed the start-up through their
   bias node: 9.77 us at ss_cold, 6 of 20 samples over 10 us. Not kept.
   The clamp's 20 mV budget is met at ff_hot only.
+
+## The model's turn-on and the LDO's onset brake
+
+- **model_turn_on read 3.14 us at ss_cold (whole run on commit 7c5e78c;
+  0.52 us at tt, 0.77 us at ff_hot).** From the 1 mA onset the
+  transistors turned on at 14.66 us and the model at 11.52 us; from
+  0.2 mA they agreed within 0.8 us. The LDO's onset brake takes its
+  tail while VRECT climbs faster than about 0.17 V/us, and from 1 mA at
+  ss_cold VRECT climbs at about 0.2 V/us from VREF's start (7.6 us) to
+  the coarse level (9.7 us). With the brake's capacitor cut to 2 fF (dev
+  run of the model bench's onset deck, ss_cold, 1 mA) the transistors
+  turned on at 12.04 us, 0.52 us from the model, so the brake is the
+  cause. The model's LDO settles as one lag fitted from the two onsets
+  and carries no brake; at the low feed the LDO is still in dropout while
+  VRECT climbs, so the two onsets alone do not separate a brake from the
+  settling. Not mended (pending).
+- **lim_coarse_pm read 0 at ss_cold (whole run on commit 7c5e78c).**
+  Without storage at 2 mA the coarse clamp bench's second ac analysis,
+  started from the first's solution, converged to another state, and the
+  bench's fingerprint check refused the point. Fix: each ac from a reset
+  circuit, as the bench's op is; ss_cold then reads 69.4 deg without
+  storage and 11.8 deg with 8.2 nF (the figure of the pending row).

@@ -481,62 +481,63 @@ rectifier and the schematic blocks). Then, with 6.8 nF on VRECT and 10,
   one step below it. Where they disagree, the same bisection runs on the
   transistors over the 2.5 dB above, to the same step.
 
-The run was on the sources of commit 3a1a04a, 2026-12-25, 21 minutes for
-the three corners beside other work (tt 14.5 minutes, nine of them the
-transistor runs of about 2.5 minutes each; ss_cold 3.0, ff_hot 3.7). Each
-model point took 1-5 s. The target ends with an error, because at 300 uA
-no feed up to +10 dBm carries the command at any corner, so those
-searches give no figure. The tables are the run's own (`python3
+The run was on the sources of commit b2a555c (the LDO with its gate lead,
+onset brake and folding sinks at W/L 4/4), 2026-12-25, 27 minutes for the
+three corners beside other work (tt 19.9 minutes, most of them the
+transistor runs; ss_cold 3.6, ff_hot 3.2). The target ends with an error,
+because at 300 uA no feed up to +10 dBm carries the command at any corner,
+so those searches give no figure. The tables are the run's own (`python3
 model/command_feed.py gather`). Figures are from the model, each corner's
 from its own fit, except the column of the transistors:
 
 | Corner | Load | Least feed (dBm) | Its current at 1.85 V (uA) | VOUT's worst error (%) | VRECT's lowest (V) | VRECT at the command (V), drift over 50 us (mV) | One step below (dBm) | There |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10uA | -6.56 | 28 | 0.45 | 1.221 | 1.545, +0.0 | -6.72 | does not carry, VOUT 11.38 %, VRECT down to 1.077 V, RDY high |
-| tt | 100uA | -1.09 | 228 | 0.46 | 1.243 | 1.859, -0.0 | -1.25 | does not carry, VOUT 4.14 %, VRECT down to 1.201 V, RDY high |
-| tt | 300uA | none | | | | | | undecided: no feed up to +10 carries the command; at +10.00 dBm does not carry, VOUT 10.02 %, VRECT down to 1.229 V, RDY high |
-| ss_cold | 10uA | -5.78 | 26 | 0.58 | 1.273 | 1.577, +0.0 | -5.94 | does not carry, VOUT 3.35 %, VRECT down to 1.176 V, RDY high |
-| ss_cold | 100uA | -0.62 | 224 | 1.87 | 1.255 | 1.861, +0.0 | -0.78 | does not carry, VOUT 7.34 %, VRECT down to 1.210 V, RDY high |
-| ss_cold | 300uA | none | | | | | | undecided: no feed up to +10 carries the command; at +10.00 dBm does not carry, VOUT 32.72 %, VRECT down to 1.252 V, RDY high |
-| ff_hot | 10uA | -7.50 | 21 | 1.54 | 1.198 | 1.520, +0.0 | -7.66 | does not carry, VOUT 5.24 %, VRECT down to 1.147 V, RDY high |
-| ff_hot | 100uA | -1.41 | 231 | 1.40 | 1.250 | 1.848, +0.0 | -1.56 | does not carry, VOUT 2.67 %, VRECT down to 1.211 V, RDY high |
-| ff_hot | 300uA | none | | | | | | undecided: no feed up to +10 carries the command; at +10.00 dBm does not carry, VOUT 8.98 %, VRECT down to 1.215 V, RDY high |
+| tt | 10uA | -6.56 | 28 | 0.65 | 1.200 | 1.528, +0.0 | -6.72 | does not carry, VOUT 13.04 %, VRECT down to 1.058 V, RDY high |
+| tt | 100uA | -1.09 | 228 | 0.77 | 1.236 | 1.859, +0.0 | -1.25 | does not carry, VOUT 4.80 %, VRECT down to 1.194 V, RDY high |
+| tt | 300uA | none | | | | | | undecided: no feed up to +10 carries the command; at +10.00 dBm does not carry, VOUT 10.15 %, VRECT down to 1.228 V, RDY high |
+| ss_cold | 10uA | -5.78 | 26 | 0.54 | 1.273 | 1.577, +0.0 | -5.94 | does not carry, VOUT 3.32 %, VRECT down to 1.176 V, RDY high |
+| ss_cold | 100uA | -0.62 | 224 | 1.52 | 1.255 | 1.861, +0.0 | -0.78 | does not carry, VOUT 6.92 %, VRECT down to 1.210 V, RDY high |
+| ss_cold | 300uA | none | | | | | | undecided: no feed up to +10 carries the command; at +10.00 dBm does not carry, VOUT 31.04 %, VRECT down to 1.249 V, RDY high |
+| ff_hot | 10uA | -7.34 | 24 | 1.21 | 1.225 | 1.559, +0.0 | -7.50 | does not carry, VOUT 3.11 %, VRECT down to 1.172 V, RDY high |
+| ff_hot | 100uA | -1.41 | 231 | 1.21 | 1.233 | 1.848, +0.0 | -1.56 | does not carry, VOUT 4.15 %, VRECT down to 1.195 V, RDY high |
+| ff_hot | 300uA | none | | | | | | undecided: no feed up to +10 carries the command; at +10.00 dBm does not carry, VOUT 9.43 %, VRECT down to 1.212 V, RDY high |
 
 | Corner, load | Feed (dBm) | Model | Transistors |
 |---|---|---|---|
-| tt, 100uA | -1.09 | carries, VOUT 0.46 %, VRECT down to 1.243 V, RDY high | does not carry, VOUT 3.18 %, VRECT down to 1.231 V, RDY high |
-| tt, 100uA | -1.25 | does not carry, VOUT 4.14 %, VRECT down to 1.201 V, RDY high | does not carry, VOUT 5.40 %, VRECT down to 1.189 V, RDY high |
-| tt, 100uA | -0.94 | not run | carries, VOUT 1.80 %, VRECT down to 1.275 V, RDY high |
-| tt, 100uA | -0.78 | not run | carries, VOUT 1.04 %, VRECT down to 1.321 V, RDY high |
-| tt, 100uA | -0.47 | not run | carries, VOUT 0.69 %, VRECT down to 1.416 V, RDY high |
-| tt, 100uA | +0.16 | not run | carries, VOUT 0.60 %, VRECT down to 1.572 V, RDY high |
-| tt, 100uA | +1.41 | not run | carries, VOUT 0.61 %, VRECT down to 1.566 V, RDY high |
+| tt, 100uA | -1.09 | carries, VOUT 0.77 %, VRECT down to 1.236 V, RDY high | does not carry, VOUT 3.18 %, VRECT down to 1.224 V, RDY high |
+| tt, 100uA | -1.25 | does not carry, VOUT 4.80 %, VRECT down to 1.194 V, RDY high | does not carry, VOUT 5.88 %, VRECT down to 1.182 V, RDY high |
+| tt, 100uA | -0.94 | not run | carries, VOUT 1.76 %, VRECT down to 1.268 V, RDY high |
+| tt, 100uA | -0.78 | not run | carries, VOUT 1.02 %, VRECT down to 1.313 V, RDY high |
+| tt, 100uA | -0.47 | not run | carries, VOUT 0.66 %, VRECT down to 1.409 V, RDY high |
+| tt, 100uA | +0.16 | not run | carries, VOUT 0.56 %, VRECT down to 1.569 V, RDY high |
+| tt, 100uA | +1.41 | not run | carries, VOUT 0.57 %, VRECT down to 1.565 V, RDY high |
 
 Transistors' least feed at tt, 100uA: -0.94 dBm (237 uA at 1.85 V); -1.09 dBm does not carry.
 
 - At the model's least feed at tt and 100 uA the transistors do not carry
   the command, and one step below it neither carries it. The transistors
   carry it from -0.94 dBm, one step above the model. As VRECT falls in the
-  command, the transistors' VOUT sags by degrees (0.69 % at VRECT's lowest
-  1.416 V, 1.04 % at 1.321 V, 1.80 % at 1.275 V, 3.18 % at 1.231 V), while
-  the model's stays within 0.5 % down to 1.243 V and then drops away
-  (4.14 % at 1.201 V).
+  command, the transistors' VOUT sags by degrees (0.66 % at VRECT's lowest
+  1.409 V, 1.02 % at 1.313 V, 1.76 % at 1.268 V, 3.18 % at 1.224 V), while
+  the model's stays within 0.8 % down to 1.236 V and then drops away
+  (4.80 % at 1.194 V).
 - At every least feed VRECT falls to 1.20-1.27 V in the command, below the
   1.45 V of the operating range, where the model has not been held to the
   transistors. On the transistors at tt and 100 uA VRECT stays above
-  1.45 V from a feed between -0.47 dBm (lowest 1.416 V) and +0.16 dBm
-  (1.572 V).
+  1.45 V from a feed between -0.47 dBm (lowest 1.409 V) and +0.16 dBm
+  (1.569 V).
 - At 10 uA the least feed holds VRECT below the clamp before the command
-  (1.52-1.58 V), where the feed meets the macro's draw. Its current at the
-  clamp (21-28 uA) is under the 30 uA drawn, as the rectifier gives more at
-  a lower VRECT.
+  (1.53-1.58 V), where the feed meets the macro's draw. Its current at the
+  clamp (24-28 uA) is under the macro's own draw and the load, as the
+  rectifier gives more at a lower VRECT.
 - At 300 uA the load and the macro draw about 320 uA for about 14.6 us
   without feed in each low pulse (13.1 us and half of each edge), which
   takes 0.69 V from 6.8 nF, so VOUT leaves its band whatever the feed
   between the pulses (design notes, reader commands).
-- ss_cold, 100 uA: the least feed carries the command with VOUT 1.87 %
-  from 1.20 V, close to the band's edge, as the model's VOUT falls steeply
-  below VRECT 1.26 V there.
+- Against the run on commit 3a1a04a (the LDO's first cascode
+  compensation), the least feeds moved by at most one step (ff_hot, 10 uA:
+  -7.34 dBm, was -7.50 dBm); the transistors' least feed at tt and 100 uA
+  is the same, -0.94 dBm.
 - Not run: the transistors at 10 uA and at ss_cold and ff_hot. The model's
   rectifier takes no current without a carrier. The transistor deck keeps
   the extracted rectifier on VRECT with its RF port idle, as the command
