@@ -120,10 +120,14 @@ foreach ua 10 100 1000 1500 2000
   set fp0 = "$&ish"
   set fp1 = "$&fp1"
   set fp2 = "$&fp2"
+  * each ac from a reset circuit, as the op above: from the previous
+  * analysis's solution an ac could converge to another state
+  reset
   alter VIS acmag = 1
   alter IIS acmag = 0
   ac dec 40 10 1g
   set pa = "$curplot"
+  reset
   alter VIS acmag = 0
   alter IIS acmag = 1
   ac dec 40 10 1g

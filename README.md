@@ -142,7 +142,7 @@ model) and `make command-curve` (the command bench's curve).
 | Port | Direction | Function |
 |---|---|---|
 | RFP, RFN | in | differential carrier from the off-macro L-match |
-| VRECT | inout | rectified node and the macro's only supply, 1.45-1.85 V in operation; pinned out for test |
+| VRECT | inout | rectified node and the macro's only supply, 1.45-1.85 V in operation; the storage pin: C_S from VRECT to VSS outside the macro carries reader commands (6.8 nF for 100 uA; the datasheet's storage section) |
 | VOUT | out | regulated 1.20 V rail, 0-300 uA; its 100 pF sits outside |
 | TRIM4..TRIM0 | in | trim code from the external fuse bank at VOUT levels; 16 is mid; a low or unpowered pin reads 0 (code 0, the lowest VREF) |
 | VSS | - | ground and substrate |

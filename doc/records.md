@@ -96,6 +96,62 @@ printed 100 at ss_hot_145: VOUT still moving 0.22 %).
 - startup at sf_cold_145: the LDO's slew, as at ss_cold.
 - iq at ss_hot_145: the hand-over's clamp current, as above.
 
+### Seven crossings on the present design
+
+The same benches at the seven crossings, once each, no mismatch, on the
+sources of commit b2a555c (schematic blocks, extracted rectifier; the LDO
+with its gate lead, onset brake and folding sinks at W/L 4/4, the
+limiter's floor and tail steering), 2026-12-25, 25 minutes with four runs
+at a time beside other work (`make crossings`' benches, `signoff sim
+benches/crossings.toml ... -j 4`).
+
+| Row | ss_cold_rclow | ff_hot_rchigh | ff_hot_145 | ss_hot_145 | ff_cold_175 | sf_cold_145 | fs_hot_145 |
+|---|---|---|---|---|---|---|---|
+| chain_vout (%) | 0.060 | 0.49 | 0.50 | 0.093 | 0.19 | 0.30 | 0.37 |
+| chain_vrect (V) | 1.859 | 1.850 | 1.859 | 1.863 | 1.855 | 1.854 | 1.864 |
+| startup (us) | 5.63 | 8.08 | 5.59 | 8.87 | 5.36 | 9.37 | 5.41 |
+| startup_slow (%) | 0.0003 | 0.0028 | 0.0000 | 0.0023 | 0.0005 | 0.0008 | 0.0001 |
+| dropout (V) | 1.192 | 1.191 | 1.190 | 1.196 | 1.196 | 1.192 | 1.191 |
+| ldo_pm (deg) | 51.7 | 51.8 | 47.6 | 54.0 | 48.2 | 56.8 | 48.2 |
+| iq (uA) | 29.1 | 22.2 | 28.8 | **10666** | 29.5 | 21.4 | 29.4 |
+| psrr_stretch (dB) | 27.4 | 32.3 | 29.7 | 28.3 | 33.7 | 27.3 | 29.2 |
+| trim_reach_down / up (%) | 9.69 / 9.06 | 9.68 / 9.12 | 9.68 / 9.05 | 9.69 / 9.05 | 9.67 / 9.13 | 9.69 / 9.05 | 9.70 / 9.10 |
+| trim_node (V) | 0.113 | 0.113 | 0.113 | 0.113 | 0.113 | 0.113 | 0.113 |
+| trim_ron (%) | 0.63 | 0.43 | 0.67 | 0.60 | 0.32 | 0.38 | 0.75 |
+| bgr_pm (deg) | **42.8** | 57.6 | 48.1 | 62.2 | **43.6** | 53.6 | 53.6 |
+| lim_pm (deg) | 53.1 | 52.3 | 51.9 | **0** | 51.5 | 52.3 | 53.2 |
+| lim_step_damping | 0.75 | 0.69 | 0.69 | **0** | 0.42 | 0.74 | 0.56 |
+| lim_shunt_reach (mA) | 18.9 | 8.49 | 8.87 | 11.7 | 18.9 | 27.6 | 5.77 |
+| onset_peak (V) | 1.860 | 1.854 | 1.854 | 1.742 | 1.859 | 1.854 | 1.862 |
+| onset_reach (%) | 0.15 | 0.70 | 0.85 | 0.37 | 0.28 | 0.31 | 0.70 |
+| onset_hold (%) | **13.05** | 1.00 | 0.99 | **2.96** | 0.98 | 0.99 | **2.12** |
+
+The loop rows now carry 8.2 nF on VRECT as well as none (the worse
+figure), so lim_pm and lim_step_damping read lower than in the table
+above.
+
+- onset_hold at ss_cold_rclow: from the 0.2 mA source VREF overshoots to
+  0.81 V at 12 us while VRECT climbs at only about 0.07 V/us (1.27 V at
+  11 us, 1.34 V at 12 us), below the rate at which the LDO's onset brake
+  takes its tail, so VOUT follows VREF to 1.35 V (12.5 % high) at 13 us,
+  then settles within 1 % by 15 us, before RDY (21 us); from RDY on
+  0.16 % (dev rerun of the bench's deck printing each microsecond). At
+  ss_hot_145 (2.96 %) and fs_hot_145 (2.12 %) the excess is also from the
+  0.2 mA source; from RDY on 0.37 % and 0.79 %.
+- lim_pm and lim_step_damping at ss_hot_145 read 0: with 8.2 nF and 10 uA
+  of shunt current the bench's second ac analysis found another state (an
+  ac from a reset circuit, as the op is, then matched it: dev rerun, and
+  the bench since), and the step's transient still did not start from the
+  checked state, so the bench prints no figure; without storage 86-93 deg
+  and no ring at every current.
+- iq at ss_hot_145: the hand-over's clamp current, as above (RG slow at
+  ss, 85 C).
+- bgr_pm at ss_cold_rclow and ff_cold_175: 42.8 and 43.6 deg (47.3 and
+  61.8 deg on commit cc1de51; the reference's bus filter, its op-amp's
+  compensation and the LDO have changed since, and the loss is not
+  traced to one of them).
+- startup at sf_cold_145: 9.37 us, met (10.03 us on cc1de51).
+
 ## Carrier onset from zero (`make onset`, outside CI)
 
 The whole macro from zero with a +3 dBm carrier switched on at t = 0
@@ -549,10 +605,10 @@ Transistors' least feed at tt, 100uA: -0.94 dBm (237 uA at 1.85 V); -1.09 dBm do
 `make command-curve` runs the command bench (benches/command.sp) as it
 stands at tt, ss_cold and ff_hot, two at a time, with one more control
 block that writes its waveforms, and draws doc/plots/command.png
-(doc/command_curve.py). The run was on the sources of commit 3a1a04a,
-2026-12-25, 3.1 minutes for the three corners (schematic blocks with wire
-loads, extracted rectifier). It printed the same figures as `signoff sim
-signoff/nanoharvest.toml command --corner tt,ss_cold,ff_hot` on the same
-commit (3 minutes): VOUT within 0.62 %, 0.57 % and 1.37 % of 1.20 V, RDY
-high throughout, VRECT between 1.561 and 1.860 V (tt), 1.561 and 1.861 V
-(ss_cold), 1.548 and 1.850 V (ff_hot).
+(doc/command_curve.py). The run was on the sources of commit b2a555c,
+2026-12-25, 3.8 minutes for the three corners (schematic blocks with wire
+loads, extracted rectifier). It printed the same figures as the command
+rows of the whole run on commit 7c5e78c (the same circuits): VOUT within
+0.58 %, 0.55 % and 1.14 % of 1.20 V, RDY high throughout, VRECT between
+1.560 and 1.860 V (tt), 1.561 and 1.861 V (ss_cold), 1.545 and 1.850 V
+(ff_hot).
