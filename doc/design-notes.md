@@ -1286,3 +1286,25 @@ Runs on the schematic blocks and the extracted rectifier.
   bench's fingerprint check refused the point. Fix: each ac from a reset
   circuit, as the bench's op is; ss_cold then reads 69.4 deg without
   storage and 11.8 deg with 8.2 nF (the figure of the pending row).
+
+## Crossings on the present design
+
+`make crossings`' benches at the seven crossings on commit b2a555c (run
+records, seven crossings on the present design).
+
+- **onset_hold 13.05 % at ss_cold_rclow (0.2 mA source).** VREF
+  overshoots to 0.81 V at 12 us while VRECT climbs at only about
+  0.07 V/us, below the rate (about 0.17 V/us) at which the LDO's onset
+  brake takes its tail, so VOUT follows VREF to 1.35 V and settles before
+  RDY. The brake reads VRECT's rise as the sign that the reference is not
+  settled; with a slow rise and an early reference that sign is missing.
+  Not mended (pending, crossings): a brake keyed to RDY or to the
+  reference's own settling is the next attempt.
+- **lim_pm and lim_step_damping read 0 at ss_hot_145.** With 8.2 nF and
+  10 uA of shunt current the loop bench's second ac analysis converged to
+  another state; an ac from a reset circuit (kept in the bench, as in the
+  coarse clamp's) matched the checked state, but the step's transient
+  still started elsewhere, so the bench prints no figure there. Not
+  mended (pending, crossings).
+- **bgr_pm 42.8 / 43.6 deg at ss_cold_rclow / ff_cold_175.** Lower than
+  on commit cc1de51 (47.3 / 61.8 deg); not traced (pending, crossings).
