@@ -38,9 +38,9 @@ XM2 N2 FBIN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.5
 * 2.25 uA is left in each cascode branch, so the feedback current through
 * the compensation capacitor reaches the gate through a fast buffer.
 * W/L 4/4, 16 um2 a device: the sinks carry four times the pair's current,
-* so their mismatch was the LDO's largest offset term, and the offset moves
-* the trimmed VREF and the clamp with it (2/2: 10.5 mV at the input,
-* clamp sigma 35 mV; 4/4: 5.6 mV, 21 mV). 6/6 slowed the start-up (BN)
+* so their mismatch is the LDO's largest offset term, and the offset moves
+* the trimmed VREF and the clamp (3.09 VREF) with it: ~5.6 mV at the input.
+* Larger sinks load BN and slow the start-up
 XM9A N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM9B N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM9C N1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -84,8 +84,8 @@ XRB2 RM2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=50 mult=1 m=1
 * lead below
 XCC N1 VOUT sky130_fd_pr__cap_mim_m3_1 w=39 l=39 m=1
 * gate lead: 1.5 pF to VRECT through 40 kOhm, a zero near 2.7 MHz in the
-* local loop, its pole above the crossing (with 0.1 pF on the gate alone
-* and 5.4 pF, 5 deg at 300 uA); the gate also holds at VRECT at power-up
+* local loop, its pole above the crossing, for the margin at 100-300 uA;
+* the gate also holds at VRECT at power-up
 XRG GIN NG VSS sky130_fd_pr__res_high_po_0p35 l=40 mult=1 m=1
 XCG NG VRECT sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 m=1
 
@@ -95,7 +95,7 @@ XCG NG VRECT sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 m=1
 * 0.45 uA into XMRD, 1.35 uA off the tail. Static XR sits at VSS; at the
 * command's return (~0.07 V/us) it stays under 0.15 V, XMRB off. RR
 * (~4 MOhm) empties XR after power-up, so the diode's slow tail does not
-* brake the slew; 2 MOhm took too much of CR's current at ff 85 C.
+* brake the slew; much less would take CR's current at ff 85 C.
 XCR XR VRECT sky130_fd_pr__cap_mim_m3_1 w=39 l=39 m=1
 XMRD XR XR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRB TAIL XR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
