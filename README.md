@@ -37,53 +37,62 @@ shunt, and a slow ramp lifts the coarse clamp above it, so VRECT climbs to
 
 The whole run is `make test` (`signoff run signoff/rectifier.toml`, then
 `signoff run signoff/nanoharvest.toml`), here `.ci/run` in a fresh clone of
-commit 3cd5f70 with an empty HOME (later commits change documents and
-rows of the pending list that signoff does not judge), 2026-12-25, 21
-minutes on 8 cores, pytest included, with three carrier-onset runs of the
-run records on the machine at the lowest priority. The drawn rectifier's
+commit 3bd4f2d with an empty HOME (later commits change documents, the
+pending list and comments in the LDO's cell, no circuit), 2026-12-25,
+39 minutes on 8 cores with nothing else running, pytest included: over
+the 30 minutes set for CI (pending, ci_minutes). The drawn rectifier's
 configuration ended SIGNOFF PASS (DRC, LVS, extraction, PCE at every
 corner, its layout fault). The macro's ended SIGNOFF OPEN, so nothing is
-signed off: the one failure, the project's own row onset_hold, is on the
-pending list; the stretch row psrr_stretch is missed and gates nothing.
-Both planted circuit faults were caught. The table is the run's
-spec/table.md, with a last column saying what each row ran on: the
-rectifier alone from its extracted layout (C only), the macro with its
-schematic blocks (estimated wire loads) and the extracted rectifier, or
-the Verilog-A model against those. The trim, trim_verdict and clamp rows
-are 20 fixed-seed mismatch samples at each corner.
+signed off: the two failures, the project's own rows lim_coarse_pm (with
+8.2 nF on VRECT) and model_turn_on (ss_cold), are on the pending list; the
+stretch row psrr_stretch is missed and gates nothing. Both planted
+circuit faults were caught. The table is the run's spec/table.md, with a
+last column saying what each row ran on: the rectifier alone from its
+extracted layout (C only), the macro with its schematic blocks (estimated
+wire loads) and the extracted rectifier, or the Verilog-A model against
+those. The rows over samples (trim, trim_verdict, startup_samples,
+onset_peak_samples and the clamp rows) are 20 fixed-seed mismatch samples
+at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
 | rectifier PCE at 0 dBm available, 915 MHz, into 10 kOhm, mean of cycles 201-300, extracted once drawn | at least 15 | 55.504 | % | ff_hot | 55.504 | 63.304 | met | extracted |
 | stretch: rectifier PCE at 0 dBm, extracted, typical | at least 30 | 63.304 | % | tt | 63.304 | 63.304 | met (stretch) | extracted |
-| whole chain at +3 dBm, 100 uA: worst \|VOUT - 1.20 V\| over cycles 201-300, typical | at most 2 | 0.13792 | % | tt | 0.13792 | 0.13792 | met on the schematic | schematic, extracted rectifier |
-| whole chain at +3 dBm, 100 uA, code chosen at typical: worst \|VOUT - 1.20 V\| over cycles 201-300 | at most 2 | 0.69958 | % | ff_hot | 0.00675 | 0.69958 | met on the schematic | schematic, extracted rectifier |
-| whole chain at +3 dBm, 100 uA: highest rectified node over cycles 201-300 | at most 1.95 | 1.8542 | V | ss_cold | 1.8446 | 1.8542 | met on the schematic | schematic, extracted rectifier |
-| reference and LDO: time from the start of a 1 us ramp of VRECT to 1.6 V until VOUT stays within 2% of its final value, 100 uA | at most 10 | 9.9005 | us | ss_cold | 6.3379 | 9.9005 | met on the schematic | schematic, extracted rectifier |
-| self-biased start-up: VRECT ramps to the corner's supply in 1 ms; \|VOUT - final\| 50 us after the ramp ends, 100 uA | at most 2 | 0.0002519 | % | ff_hot | 0.00016704 | 0.0002519 | met on the schematic | schematic, extracted rectifier |
-| each mismatch sample trimmed by the production procedure at 27 C and 1.6 V, then worst \|VOUT - 1.20 V\| over VRECT 1.45-1.75 V and -20 to 85 C, 100 uA | at most 2 | 0.9038 | % | ff_hot sample 8 | 0.2584 | 0.9038 | met on the schematic | schematic, extracted rectifier |
-| VOUT at VRECT = 1.45 V and 300 uA, code chosen at typical | at least 1.176 | 1.1877 | V | ff_hot | 1.1877 | 1.1961 | met on the schematic | schematic, extracted rectifier |
-| LDO loop phase margin, least over loads from 0 to 300 uA, 100 pF | at least 45 | 49.683 | deg | ff_hot | 49.683 | 59.88 | met on the schematic | schematic |
-| quiescent current of reference, start-up, LDO and limiter at 1.6 V, no load, from a transient | at most 40 | 20.105 | uA | tt | 20.105 | 20.105 | met on the schematic | schematic, extracted rectifier |
-| stretch: supply rejection from VRECT to VOUT at 10 kHz, 100 uA | at least 40 | 15.876 | dB | ss_cold | 15.876 | 20.114 | missed on the schematic (stretch) | schematic, extracted rectifier |
-| trim segment: VOUT at mid code less VOUT at the lowest code, as % of mid code | at least 8 | 9.6881 | % | ss_cold | 9.6881 | 9.7121 | met on the schematic | schematic |
-| trim segment: VOUT at the highest code less VOUT at mid code, as % of mid code | at least 8 | 9.0563 | % | ss_cold | 9.0563 | 9.0835 | met on the schematic | schematic |
-| trim segment: highest voltage on any of its nodes, over all codes | at most 0.5 | 0.11315 | V | tt | 0.1128 | 0.11315 | met on the schematic | schematic |
+| whole chain at +3 dBm, 100 uA: worst \|VOUT - 1.20 V\| over cycles 201-300, typical | at most 2 | 0.0065833 | % | tt | 0.0065833 | 0.0065833 | met on the schematic | schematic, extracted rectifier |
+| whole chain at +3 dBm, 100 uA, code chosen at typical: worst \|VOUT - 1.20 V\| over cycles 201-300 | at most 2 | 0.5255 | % | ff_hot | 0.0065833 | 0.5255 | met on the schematic | schematic, extracted rectifier |
+| whole chain at +3 dBm, 100 uA: highest rectified node over cycles 201-300 | at most 1.95 | 1.8611 | V | ss_cold | 1.8511 | 1.8611 | met on the schematic | schematic, extracted rectifier |
+| reference and LDO: time from the start of a 1 us ramp of VRECT to 1.6 V until VOUT stays within 2% of its final value, 100 uA | at most 10 | 8.7835 | us | ss_cold | 5.5884 | 8.7835 | met on the schematic | schematic, extracted rectifier |
+| self-biased start-up: VRECT ramps to the corner's supply in 1 ms; \|VOUT - final\| 50 us after the ramp ends, 100 uA | at most 2 | 0.0013353 | % | ss_cold | 0.00041706 | 0.0013353 | met on the schematic | schematic, extracted rectifier |
+| each mismatch sample trimmed by the production procedure at 27 C and 1.6 V, then worst \|VOUT - 1.20 V\| over VRECT 1.45-1.75 V and -20 to 85 C, 100 uA | at most 2 | 0.791 | % | ff_hot sample 2 | 0.1368 | 0.791 | met on the schematic | schematic, extracted rectifier |
+| VOUT at VRECT = 1.45 V and 300 uA, code chosen at typical | at least 1.176 | 1.1901 | V | ff_hot | 1.1901 | 1.1978 | met on the schematic | schematic, extracted rectifier |
+| LDO loop phase margin, least over loads from 0 to 300 uA, 100 pF | at least 45 | 47.112 | deg | ff_hot | 47.112 | 56.554 | met on the schematic | schematic |
+| quiescent current of reference, start-up, LDO and limiter at 1.6 V, no load, from a transient | at most 40 | 25.017 | uA | tt | 25.017 | 25.017 | met on the schematic | schematic, extracted rectifier |
+| stretch: supply rejection from VRECT to VOUT at 10 kHz, 100 uA | at least 40 | 28.483 | dB | ss_cold | 28.483 | 33.228 | missed on the schematic (stretch) | schematic, extracted rectifier |
+| trim segment: VOUT at mid code less VOUT at the lowest code, as % of mid code | at least 8 | 9.6627 | % | ff_hot | 9.6627 | 9.6829 | met on the schematic | schematic |
+| trim segment: VOUT at the highest code less VOUT at mid code, as % of mid code | at least 8 | 9.0525 | % | ss_cold | 9.0525 | 9.1146 | met on the schematic | schematic |
+| trim segment: highest voltage on any of its nodes, over all codes | at most 0.5 | 0.11338 | V | tt | 0.11299 | 0.11338 | met on the schematic | schematic |
 | trim segment: largest transmission-gate on-resistance as % of the smallest step's resistance | at most 1 | 0.57381 | % | ff_hot | 0.4751 | 0.57381 | met on the schematic | schematic |
-| bandgap op-amp loop phase margin | at least 45 | 57.48 | deg | ss_cold | 57.48 | 63.587 | met on the schematic | schematic |
-| limiter loop phase margin, least over shunt currents from 10 uA to 1 mA at the clamp | at least 45 | 80.788 | deg | ss_cold | 80.788 | 97.864 | met on the schematic | schematic |
-| Verilog-A model against the transistors: worst \|VOUT difference\| across available power and load, parameters from block benches at the same corner | at most 15 | 9.509 | mV | ff_hot | 1.15 | 9.509 | met on the schematic | model, against schematic blocks and extracted rectifier |
-| limiter fine loop: damping ratio of VRECT's ring after a 10 % step of the rectifier stand-in's current, least over shunt currents 10 uA, 100 uA, 1, 1.5 and 2 mA at the clamp (0.42 is the damping of a 45 deg margin, a ring falling to 23 % each half period) | at least 0.42 | 1 |  | tt | 1 | 1 | met on the schematic | schematic |
-| coarse clamp (RDY low) loop phase margin at the shunt-gate break, least over shunt currents 10 uA, 100 uA, 1 mA and 2 mA, every crossing of unity | at least 45 | 59.419 | deg | ss_cold | 59.419 | 84.653 | met on the schematic | schematic |
-| shunt current at VRECT = 1.85 V with its gate driven fully on by the fine loop (tap 0.1 V above its own at the OTA), started bandgap | at least 2.5 | 11.586 | mA | ff_hot | 11.586 | 19.095 | met on the schematic | schematic |
+| bandgap op-amp loop phase margin | at least 45 | 46.653 | deg | ff_hot | 46.653 | 53.631 | met on the schematic | schematic |
+| limiter loop phase margin, least over shunt currents from 10 uA to 1 mA at the clamp | at least 45 | 52.11 | deg | ff_hot | 52.11 | 53.016 | met on the schematic | schematic |
+| Verilog-A model against the transistors: worst \|VOUT difference\| across available power and load, parameters from block benches at the same corner | at most 15 | 9.146 | mV | ff_hot | 2.37 | 9.146 | met on the schematic | model, against schematic blocks and extracted rectifier |
+| limiter fine loop: damping ratio of VRECT's ring after a 10 % step of the rectifier stand-in's current, least over shunt currents 10 uA, 100 uA, 1, 1.5 and 2 mA at the clamp, with no storage on VRECT and with 8.2 nF (0.42 is the damping of a 45 deg margin, a ring falling to 23 % each half period) | at least 0.42 | 0.63763 |  | ff_hot | 0.63763 | 0.74526 | met on the schematic | schematic |
+| coarse clamp (RDY low) loop phase margin at the shunt-gate break, least over shunt currents 10 uA, 100 uA, 1 mA and 2 mA, every crossing of unity, with no storage on VRECT and with 8.2 nF | at least 45 | 11.758 | deg | ss_cold | 11.758 | 17.891 | missed on the schematic | schematic |
+| shunt current at VRECT = 1.85 V with its gate driven fully on by the fine loop (tap 0.1 V above its own at the OTA), started bandgap | at least 2.5 | 8.8735 | mA | ff_hot | 8.8735 | 25.196 | met on the schematic | schematic |
 | each mismatch sample through the production trim step at 27 C and 1.6 V, 100 uA: 1 when it passes (the verify reading within 0.5 % of 1.20 V, within 1.8 mV of its prediction and 0.5 mV of an earlier reading of its code), 0 when it fails or is refused (a reading outside 0.90-1.50 V, a bit that moves VOUT by less than 1 mV, no code predicted within 0.5 %) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | schematic, extracted rectifier |
-| self-biased start-up from a 1 ms ramp of VRECT to the corner's supply at -20 C, op-amp offset +3 mV and -3 mV: worse \|VOUT - final\| 50 us after the ramp, final from the started solution with the same offset, 100 uA | at most 2 | 0.00032476 | % | ff_hot temp=-20 | 0.00016216 | 0.00032476 | met on the schematic | schematic, extracted rectifier |
-| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF: highest VRECT | at most 1.95 | 1.8547 | V | tt | 1.8468 | 1.8547 | met on the schematic | schematic, extracted rectifier |
-| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF, code chosen at typical: worse \|VOUT - 1.20 V\| over 45-50 us | at most 2 | 0.85125 | % | ff_hot | 0.22 | 0.85125 | met on the schematic | schematic, extracted rectifier |
-| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF, code chosen at typical: worse \|VOUT - 1.20 V\| from the first time VOUT is within 1 % of 1.20 V to 200 us (counted from 1 %, so the figure reads at least about 1 % and shows the margin to the 2 % limit) | at most 2 | 5.7443 | % | ss_cold | 1.5214 | 5.7443 | missed on the schematic | schematic, extracted rectifier |
-| each mismatch sample at its trimmed code and the corner's temperature, VRECT fed from zero by 1 mA, then 2 mA, into the macro and its storage, 100 uA + 100 pF: VRECT at the clamp, settled, RDY high; the higher of the two | at most 1.95 | 1.9466 | V | tt sample 10 | 1.8 | 1.9466 | met on the schematic | schematic, extracted rectifier |
-| onset from zero, the rectifier's output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF: the larger \|difference\| of the turn-on times (VOUT first within 2 % of 1.20 V), Verilog-A model against the transistors | at most 2 | 1.509 | us | ff_hot | 0.334 | 1.509 | met on the schematic | model, against schematic blocks and extracted rectifier |
-| whole chain at +3 and +6 dBm, 100 uA: largest voltage across any terminal pair of any rectifier device over cycles 201-300 | at most 1.95 | 1.8577 | V | ss_cold arf=1.262 | 1.8446 | 1.8577 | met on the schematic | schematic, extracted rectifier |
+| self-biased start-up from a 1 ms ramp of VRECT to the corner's supply at -20 C, op-amp offset +3 mV and -3 mV: worse \|VOUT - final\| 50 us after the ramp, final from the started solution with the same offset, 100 uA | at most 2 | 0.0020255 | % | ss_cold temp=-20 | 0.00043057 | 0.0020255 | met on the schematic | schematic, extracted rectifier |
+| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF: highest VRECT | at most 1.95 | 1.8632 | V | tt | 1.8538 | 1.8632 | met on the schematic | schematic, extracted rectifier |
+| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF, code chosen at typical: worse \|VOUT - 1.20 V\| over 45-50 us | at most 2 | 0.84567 | % | ff_hot | 0.055167 | 0.84567 | met on the schematic | schematic, extracted rectifier |
+| carrier onset from zero, rectifier output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF, code chosen at typical: worse \|VOUT - 1.20 V\| from the first time VOUT is within 1 % of 1.20 V to 200 us (counted from 1 %, so the figure reads at least about 1 % and shows the margin to the 2 % limit) | at most 2 | 0.99753 | % | ss_cold | 0.99123 | 0.99753 | met on the schematic | schematic, extracted rectifier |
+| each mismatch sample, code chosen at typical: time from the start of a 1 us ramp of VRECT to 1.6 V until VOUT stays within 2 % of its final value (its mean over 45-50 us, or over 395-400 us where it still moves by 0.2 % over 40-50 us), 100 uA | at most 10 | 9.6168 | us | ss_cold sample 19 | 5.2086 | 9.6168 | met on the schematic | schematic, extracted rectifier |
+| each mismatch sample, code chosen at typical: carrier onset from zero, rectifier output as a 1 mA current source, 100 uA + 100 pF: highest VRECT from zero until 10 us or more after RDY (the coarse clamp, RDY and the hand-over's start; the settled clamp of each sample, at its trimmed code, is row clamp) | at most 1.95 | 1.8542 | V | ss_cold sample 16 | 1.4546 | 1.8542 | met on the schematic | schematic, extracted rectifier |
+| each mismatch sample at its trimmed code and the corner's temperature, 100 uA + 100 pF, after a start from zero by the rectifier's stand-in: VRECT at the clamp, settled, RDY high, fed by 1 mA and by 2 mA into the macro's own storage; the higher of the two | at most 1.95 | 1.9187 | V | tt sample 10 | 1.8053 | 1.9187 | met on the schematic | schematic, extracted rectifier |
+| each mismatch sample at its trimmed code and the corner's temperature, no storage on VRECT, 100 uA + 100 pF: highest VRECT after the clamp feed rises from 1 mA (settled) to 2 mA in 1.5 us, a reader's modulation edge | at most 1.95 | 1.9479 | V | tt sample 10 | 1.8313 | 1.9479 | met on the schematic | schematic, extracted rectifier |
+| each mismatch sample at its trimmed code and the corner's temperature, 6.8 nF on VRECT (the tag's storage, off the macro), 100 uA + 100 pF, fed by the rectifier's stand-in at +3 dBm (its current at the 1.85 V clamp, 521 / 486 / 521 uA, and output resistance) from zero to the settled clamp: highest VRECT after the stand-in's current falls to zero in 1.5 us, stays off 13.1 us and returns in 1.5 us | at most 1.95 | 1.9069 | V | tt sample 10 | 1.7888 | 1.9069 | met on the schematic | schematic, extracted rectifier |
+| onset from zero, the rectifier's output as a 1 mA or 0.2 mA current source, 100 uA + 100 pF: the larger \|difference\| of the turn-on times (VOUT first within 2 % of 1.20 V), Verilog-A model against the transistors | at most 2 | 3.136 | us | ss_cold | 0.517 | 3.136 | missed on the schematic | model, against schematic blocks and extracted rectifier |
+| whole chain at +3 and +6 dBm, 100 uA: largest voltage across any terminal pair of any rectifier device over cycles 201-300 | at most 1.95 | 1.8651 | V | ss_cold arf=1.262 | 1.8511 | 1.8651 | met on the schematic | schematic, extracted rectifier |
+| reader command with 6.8 nF on VRECT, the rectifier at +3 dBm as a current source with its output resistance, cut to zero in each low pulse (1.5 us edges): a 12.5 us delimiter and four data-0 symbols at Tari 25 us with 13.1 us low pulses, 100 uA + 100 pF, code chosen at typical: worst \|VOUT - 1.20 V\| from the delimiter to 40 us after the last symbol | at most 2 | 1.1387 | % | ff_hot | 0.54583 | 1.1387 | met on the schematic | schematic, extracted rectifier |
+| the same reader command: 1 when RDY stays above 0.9 VRECT from the delimiter to 40 us after the last symbol, else 0 | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic, extracted rectifier |
+| the same reader command: highest VRECT from the delimiter to 40 us after the last symbol | at most 1.95 | 1.8606 | V | ss_cold | 1.85 | 1.8606 | met on the schematic | schematic, extracted rectifier |
 
 The rectifier's own configuration judged its locked row on the extracted
 layout in the same run:

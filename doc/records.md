@@ -202,40 +202,39 @@ An earlier run on commit 94a266b (schematic rectifier, first-cut limiter,
 ## Minutes per bench
 
 In the whole run of the README's Results (`.ci/run` in a fresh clone of
-commit 3cd5f70, empty HOME, 21 minutes in all; 2026-12-25), signoff ran
-the benches' corners and samples side by side on the 8 cores, so these
-are the wall-clock spans from each bench's first run to its last, read
-from the run folders' file times, and they overlap. Three carrier-onset
-runs of the run records were on the machine throughout, at the lowest
-priority. The rectifier's own configuration (DRC 17 s, LVS 3 s,
-extraction 3 s, its pce bench 37 s and its layout fault 4 s) ran first;
-the macro's spec check took 19.6 minutes and its two faults 26 s.
+commit 3bd4f2d, empty HOME, 39 minutes in all, nothing else on the
+machine; 2026-12-25), signoff ran the benches' corners and samples side by
+side on the 8 cores, so these are the wall-clock spans from each bench's
+first run to its last, read from the run folders' file times, and they
+overlap. The rectifier's own configuration (DRC 24 s, LVS 4 s, extraction
+4 s, its pce bench 49 s and its layout fault 7 s) ran first; the macro's
+spec check took 35.5 minutes and its two faults 2.1 minutes.
 
 | Bench | Minutes | Bench | Minutes |
 |---|---|---|---|
-| pce | 0.6 | ldo_loop | 0.4 |
-| chain | 0.8 | bgr_loop | 0.1 |
-| startup | 0.5 | lim_loop | 1.4 |
-| startup_slow | 0.4 | clamp_loop | 0.8 |
-| startup_offset | 0.7 | psrr | 0.1 |
-| onset_dc | 1.3 | trim_dc | 0.1 |
-| dropout | 0.2 | trim (60 samples) | 4.7 |
-| iq | 0.3 | stress | 2.7 |
-| model (3 corners) | 14.3 | | |
+| pce | 0.7 | bgr_loop | 0.7 |
+| chain | 1.2 | lim_loop | 23.7 |
+| startup (with 60 samples) | 32.5 | clamp_loop | 10.9 |
+| startup_slow | 0.6 | psrr | 0.6 |
+| startup_offset | 2.2 | trim_dc | 0.3 |
+| onset_dc | 7.5 | trim (60 samples) | 8.3 |
+| onset_early (60 samples) | 1.0 | stress | 1.3 |
+| dropout | 0.4 | command | 2.1 |
+| iq | 0.6 | model (3 corners) | 23.5 |
+| ldo_loop | 3.4 | | |
 
-signoff starts the benches in the order of their rows, so the model
-bench, the last locked row, starts when the trim samples have left the
-cores, here 5.3 minutes in, and it is the last to end. Against the run on
-commit 8c2d275 (31 minutes: trim 9.1, model 19.8), two cuts of work came
-in: the trim's verify reading now comes from the 27 C sweep's power-up
-(one of six power-ups a sample fewer) and the model's points below
-regulation read their presets after 900 cycles, not 1000 (design notes,
-trim procedure). Those account for about a tenth of each bench's work.
-Benches that neither touched (pce, chain, stress) also took about half
-their spans of that run, so the machine ran faster or carried less
-beside CI than it did then; the 21 minutes are this run's, not a margin
-to count on. `make minutes`, which times each bench alone, was not rerun
-on this design.
+The run misses the 30 minutes set for CI (pending, ci_minutes). Its long
+poles are the limiter's loop bench and the model bench, each about 24
+minutes at three corners, one corner a core: a loop point whose Newton
+steps fail (most of them here) takes its operating point from a 400 us
+power-up (ngspice's transient operating point), with and without 8.2 nF
+on VRECT, and each ac starts again from a reset circuit; the
+model bench fits and compares at each corner in turn. The start-up
+bench's span (32.5 minutes) is its 60 samples queued behind them, not its
+own work. Against the run on commit 3cd5f70 (21 minutes), the loop
+benches with storage, the clamp rows' extra runs in the trim bench
+(8.3 minutes, was 4.7) and the rows over samples came in. `make minutes`,
+which times each bench alone, was not rerun on this design.
 
 ## Rectifier, drawn and extracted
 
