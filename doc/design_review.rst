@@ -9,7 +9,10 @@ LDO's cascode compensation, the limiter's hand-over and lead capacitor)
 gave N1 to N7. The third round (R16 to R26) came from runs beyond the rows
 and a reading of plan revision 3; a fresh reading of the revision's block
 changes (the limiter's floor and hand-over, the filtered reference bus, the
-LDO's compensation, the storage pin) gave C1 to C8.
+LDO's compensation, the storage pin) gave C1 to C8; a fresh reading of
+the LDO's final change (cascode compensation with a gate lead, the onset
+brake, the sizing for offset; estimates from the netlist, no simulation)
+gave L1 to L6.
 Each row gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. High means a binding row or the
 silicon would fail; medium, a figure that no row saw; low, a record or a
@@ -360,7 +363,7 @@ run" is the run named in the README's results.
        judged with.
      - Medium
      - The datasheet limits the load during commands to what 8.2 nF
-       carries by the rule (about 150 uA); no feed carries a command at
+       carries by the rule (about 145 uA); no feed carries a command at
        300 uA with 6.8 nF (model). Not built: loops judged at 17 nF.
      - ``make command-feed``; pending ``command_storage_300ua``
    * - C6
@@ -385,3 +388,61 @@ run" is the run named in the README's results.
        bypassed one; the LDO's loop is judged at 0, 10, 100 and 300 uA.
        The start-up's lift switch in operation: no run judges it.
      - ``ldo_loop`` (0-300 uA)
+   * - L1
+     - The LDO's offset through the trimmed VREF breaks the clamp's
+       budget; estimated 8.6 mV sigma at the input, with the lvt pair the
+       largest term, so the clamp reaches 1.97-2.0 V at three sigma.
+     - High
+     - Measured per sample rather than estimated: 5.6 / 6.3 / 5.2 mV
+       (tt / ss_cold / ff_hot) after the sinks and mirror went to four
+       times their area; clamp at most 1.919 V and clamp_rise_peak
+       1.948 V over 20 samples a corner. The clamp's sigma (21.2 / 24.0 /
+       19.8 mV) still misses its 20 mV at two corners; the split between
+       pair, mirror and sinks is not measured.
+     - Rows ``clamp``, ``clamp_rise_peak``, ``clamp_return_peak``; the
+       trim bench's clamp_ldo_offset_mv; pending ``clamp_sigma``,
+       ``clamp_samples``
+   * - L2
+     - The onset brake senses VRECT's rise, but VREF overshoots when
+       VRECT hardly moves (on the coarse clamp, or slowly with C_S), so
+       VOUT follows VREF's overshoot at the new 0.5 V/us slew.
+     - High
+     - Seen at one crossing: ss_cold_rclow from 0.2 mA, VOUT to 1.35 V
+       before RDY (onset_hold 13.05 %); at the three corners onset_hold
+       reads 0.99-1.00 % without C_S. Not mended; onset with C_S not run.
+       Through the command the brake's node stayed within -0.18 and
+       +0.15 V (dev runs, tt and ff_hot).
+     - Row ``onset_hold``; ``make crossings``; pending ``crossings``,
+       ``onset_with_storage``
+   * - L3
+     - The gate lead adds 1.5 pF to the gate, so a 0 to 300 uA load step
+       could dip VOUT by up to about 15 % and its release overshoot for
+       microseconds; no run applies the step to this LDO.
+     - Medium
+     - Not run: the datasheet's load-step curve is from an earlier LDO.
+     - Pending ``ldo_load_step``
+   * - L4
+     - Near VRECT 1.45 V at ss -20 C the NMOS cascode leaves saturation
+       (its wide-swing bias diode runs in strong inversion), and the
+       compensation turns Miller-like again, losing supply rejection at
+       the bottom of a low pulse.
+     - Medium
+     - Not run: the command row's VRECT stays above 1.545 V with 6.8 nF;
+       dropout (1.197 V at ss_cold, 300 uA) is met.
+     - Pending ``ldo_low_vrect``
+   * - L5
+     - A brown-out return can leave the pass gate lifted by CG while the
+       bias is down, or fire the brake, with VOUT unregulated for
+       microseconds.
+     - Medium
+     - Not rerun: ``make brownout`` ran on an earlier design.
+     - Pending ``brownout``
+   * - L6
+     - The LDO draws about 14.4-15.5 uA against its 14 uA budget, and the
+       storage rule took I_Q as 20 uA.
+     - Low
+     - The rule now takes the row iq's 25 uA (6.0 nF at 100 uA, 145 uA
+       at most with 8.2 nF); the LDO's own current is over its budget
+       (pending); the macro's iq, 25.0 uA, is within its 40 uA row and
+       the 26 uA budget.
+     - Row ``iq``; pending ``ldo_budget``

@@ -220,21 +220,21 @@ outside the macro:
 | Term | Value | Meaning |
 |---|---|---|
 | t_low | 13.1 us | the longest low pulse, 0.525 Tari at Tari 25 us |
-| I_Q | 20 uA | the macro's own current (row iq) |
+| I_Q | 25 uA | the macro's own current (row iq, 25.0 uA at tt in the whole run) |
 | V_clamp,low | 1.79 V | the clamp, 3 sigma low |
 | V_min | 1.45 V | the lowest VRECT of the operating range |
 | 0.8 | | allows for a capacitor 20 % under its value |
 
 Each microamp drawn costs 48 pF. The design value is 6.8 nF for 100 uA,
-where the rule gives 5.8 nF. The limiter's loops are judged with C_S from
+where the rule gives 6.0 nF. The limiter's loops are judged with C_S from
 none to 8.2 nF, so do not place more than 8.2 nF.
 
 | Load on VOUT during a command | C_S by the rule | Place |
 |---|---|---|
-| 10 uA | 1.4 nF | 1.5-8.2 nF |
-| 100 uA | 5.8 nF | 6.8 nF (design value) or 8.2 nF |
-| 150 uA | 8.2 nF | 8.2 nF |
-| 300 uA | 15.4 nF | Not covered. Hold the load at 150 uA or less during commands. |
+| 10 uA | 1.7 nF | 1.8-8.2 nF |
+| 100 uA | 6.0 nF | 6.8 nF (design value) or 8.2 nF |
+| 145 uA | 8.2 nF | 8.2 nF |
+| 300 uA | 15.7 nF | Not covered. Hold the load at 145 uA or less during commands. |
 
 The table below gives the least available power (from a 50 Ohm source
 through the L-match) with which the macro carries a command, with 6.8 nF
