@@ -37,10 +37,11 @@ shunt, and a slow ramp lifts the coarse clamp above it, so VRECT climbs to
 
 The whole run is `make test` (`signoff run signoff/rectifier.toml`, then
 `signoff run signoff/nanoharvest.toml`), here `.ci/run` in a fresh clone of
-commit 3bd4f2d with an empty HOME (later commits change documents, the
-pending list and comments in the LDO's cell, no circuit), 2026-12-25,
-39 minutes on 8 cores with nothing else running, pytest included: over
-the 30 minutes set for CI (pending, ci_minutes). The drawn rectifier's
+commit cec0832 with an empty HOME (later commits change documents only),
+2026-12-25, 34 minutes on 8 cores with nothing else running, pytest
+included: over the 30 minutes set for CI (pending, ci_minutes; an
+earlier run of the same circuits on commit 3bd4f2d took 39 minutes and
+gave the same figures). The drawn rectifier's
 configuration ended SIGNOFF PASS (DRC, LVS, extraction, PCE at every
 corner, its layout fault). The macro's ended SIGNOFF OPEN, so nothing is
 signed off: the two failures, the project's own rows lim_coarse_pm (with

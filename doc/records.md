@@ -202,39 +202,42 @@ An earlier run on commit 94a266b (schematic rectifier, first-cut limiter,
 ## Minutes per bench
 
 In the whole run of the README's Results (`.ci/run` in a fresh clone of
-commit 3bd4f2d, empty HOME, 39 minutes in all, nothing else on the
+commit cec0832, empty HOME, 34 minutes in all, nothing else on the
 machine; 2026-12-25), signoff ran the benches' corners and samples side by
 side on the 8 cores, so these are the wall-clock spans from each bench's
 first run to its last, read from the run folders' file times, and they
-overlap. The rectifier's own configuration (DRC 24 s, LVS 4 s, extraction
-4 s, its pce bench 49 s and its layout fault 7 s) ran first; the macro's
-spec check took 35.5 minutes and its two faults 2.1 minutes.
+overlap. The rectifier's own configuration (DRC 25 s, LVS 4 s, extraction
+4 s, its pce bench 56 s and its layout fault 6 s) ran first; the macro's
+spec check took 30.4 minutes and its two faults 1.8 minutes. The same
+run on commit 3bd4f2d (the same circuits and benches) took 39 minutes,
+spec 35.5 minutes, with lim_loop 23.7 and model 23.5 minutes: the spans
+move by a sixth between two runs on an idle machine.
 
 | Bench | Minutes | Bench | Minutes |
 |---|---|---|---|
-| pce | 0.7 | bgr_loop | 0.7 |
-| chain | 1.2 | lim_loop | 23.7 |
-| startup (with 60 samples) | 32.5 | clamp_loop | 10.9 |
-| startup_slow | 0.6 | psrr | 0.6 |
-| startup_offset | 2.2 | trim_dc | 0.3 |
-| onset_dc | 7.5 | trim (60 samples) | 8.3 |
-| onset_early (60 samples) | 1.0 | stress | 1.3 |
-| dropout | 0.4 | command | 2.1 |
-| iq | 0.6 | model (3 corners) | 23.5 |
-| ldo_loop | 3.4 | | |
+| pce | 0.8 | bgr_loop | 0.7 |
+| chain | 1.2 | lim_loop | 18.8 |
+| startup (with 60 samples) | 27.9 | clamp_loop | 9.4 |
+| startup_slow | 0.5 | psrr | 0.4 |
+| startup_offset | 2.8 | trim_dc | 0.2 |
+| onset_dc | 4.5 | trim (60 samples) | 8.6 |
+| onset_early (60 samples) | 0.8 | stress | 1.0 |
+| dropout | 0.2 | command | 1.8 |
+| iq | 0.5 | model (3 corners) | 18.6 |
+| ldo_loop | 3.0 | | |
 
 The run misses the 30 minutes set for CI (pending, ci_minutes). Its long
-poles are the limiter's loop bench and the model bench, each about 24
+poles are the limiter's loop bench and the model bench, each about 19
 minutes at three corners, one corner a core: a loop point whose Newton
 steps fail (most of them here) takes its operating point from a 400 us
 power-up (ngspice's transient operating point), with and without 8.2 nF
-on VRECT, and each ac starts again from a reset circuit; the
-model bench fits and compares at each corner in turn. The start-up
-bench's span (32.5 minutes) is its 60 samples queued behind them, not its
-own work. Against the run on commit 3cd5f70 (21 minutes), the loop
-benches with storage, the clamp rows' extra runs in the trim bench
-(8.3 minutes, was 4.7) and the rows over samples came in. `make minutes`,
-which times each bench alone, was not rerun on this design.
+on VRECT, and each ac starts again from a reset circuit; the model bench
+fits and compares at each corner in turn. The start-up bench's span
+(27.9 minutes) is its 60 samples queued behind them, not its own work.
+Against the run on commit 3cd5f70 (21 minutes), the loop benches with
+storage, the clamp rows' extra runs in the trim bench (8.6 minutes, was
+4.7) and the rows over samples came in. `make minutes`, which times each
+bench alone, was not rerun on this design.
 
 ## Rectifier, drawn and extracted
 
