@@ -9,6 +9,7 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+from model.command_feed import sources_commit  # noqa: E402
 from trim.spice import Session, SpiceError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -139,15 +140,6 @@ def arf_of_dbm(dbm):
 
 def say(text):
     print(text, flush=True)
-
-
-def sources_commit():
-    """The commit the sources ran on, marked if they differ from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                          capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=ROOT,
-                           capture_output=True, text=True, check=True).stdout.strip()
-    return head + (" with uncommitted changes" if dirty else "")
 
 
 def code_typ():
@@ -551,7 +543,7 @@ def simulate():
     work = os.environ["SIGNOFF_DIR"]
     started_at = time.time()
     b = Bench(work)
-    data = {"corner": corner, "commit": sources_commit(), "code": code_typ()}
+    data = {"corner": corner, "commit": sources_commit(SOURCES), "code": code_typ()}
     say(f"plots {corner}: sources of commit {data['commit']}")
     data["pce"] = pce_curves(b)
     data.update(macro_curves(b, corner, data["code"]))

@@ -196,11 +196,11 @@ def norton(rect, pav):
 
 # ---- one corner ---------------------------------------------------------------
 
-def sources_commit():
-    """The commit the sources ran on, marked if they differ from it."""
+def sources_commit(sources=SOURCES):
+    """The commit the sources ran on, marked if those paths differ from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                           capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", *sources], cwd=ROOT,
                            capture_output=True, text=True, check=True).stdout.strip()
     return head + (" with uncommitted changes" if dirty else "")
 
