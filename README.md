@@ -37,11 +37,11 @@ shunt, and a slow ramp lifts the coarse clamp above it, so VRECT climbs to
 
 The whole run is `make test` (`signoff run signoff/rectifier.toml`, then
 `signoff run signoff/nanoharvest.toml`), here `.ci/run` in a fresh clone of
-commit cec0832 with an empty HOME (later commits change documents only),
-2026-12-25, 34 minutes on 8 cores with nothing else running, pytest
-included: over the 30 minutes set for CI (pending, ci_minutes; an
-earlier run of the same circuits on commit 3bd4f2d took 39 minutes and
-gave the same figures). The drawn rectifier's
+commit 5f76539 with an empty HOME (later commits change documents only),
+2026-12-25, 25 minutes on 8 cores with nothing else running, pytest
+included. Two earlier runs of the same circuits and benches, on commits
+3bd4f2d and cec0832, gave the same figures in 39 and 34 minutes, so the
+30 minutes set for CI is not met with a margin (pending, ci_minutes). The drawn rectifier's
 configuration ended SIGNOFF PASS (DRC, LVS, extraction, PCE at every
 corner, its layout fault). The macro's ended SIGNOFF OPEN, so nothing is
 signed off: the two failures, the project's own rows lim_coarse_pm (with

@@ -201,9 +201,8 @@ An earlier run on commit 94a266b (schematic rectifier, first-cut limiter,
 
 ## Minutes per bench
 
-In the whole run of the README's Results (`.ci/run` in a fresh clone of
-commit cec0832, empty HOME, 34 minutes in all, nothing else on the
-machine; 2026-12-25), signoff ran the benches' corners and samples side by
+In a whole run on commit cec0832 (`.ci/run` in a fresh clone, empty
+HOME, 34 minutes in all, nothing else on the machine; 2026-12-25), signoff ran the benches' corners and samples side by
 side on the 8 cores, so these are the wall-clock spans from each bench's
 first run to its last, read from the run folders' file times, and they
 overlap. The rectifier's own configuration (DRC 25 s, LVS 4 s, extraction
@@ -211,7 +210,10 @@ overlap. The rectifier's own configuration (DRC 25 s, LVS 4 s, extraction
 spec check took 30.4 minutes and its two faults 1.8 minutes. The same
 run on commit 3bd4f2d (the same circuits and benches) took 39 minutes,
 spec 35.5 minutes, with lim_loop 23.7 and model 23.5 minutes: the spans
-move by a sixth between two runs on an idle machine.
+move by a sixth between two runs on an idle machine. The run of the
+README's Results, on commit 5f76539 (the same circuits and benches), took
+25 minutes: spec 21.7 minutes, lim_loop 14.1, model 12.9, clamp_loop 7.7,
+trim 5.4 and the start-up bench's samples 19.3.
 
 | Bench | Minutes | Bench | Minutes |
 |---|---|---|---|
