@@ -6,7 +6,7 @@ simulation, and reported faults with a failing case each. The first round
 gave R1 to R8, the second R9 to R15 and six cases of its own (S1 to S6),
 and a reading of the third revision (the drawn rectifier's p-wells, the
 LDO's cascode compensation, the limiter's hand-over and lead capacitor)
-gave N1 to N7. The third round (R16 to R26) came from runs beyond the rows
+gave N1 to N7. The third round (R16 to R27) came from runs beyond the rows
 and a reading of plan revision 3; a fresh reading of the revision's block
 changes (the limiter's floor and hand-over, the filtered reference bus, the
 LDO's compensation, the storage pin) gave C1 to C8; a fresh reading of
@@ -324,6 +324,13 @@ run" is the run named in the README's results.
        enough with 6.8 nF and checks that VRECT has settled before the
        command.
      - The command bench's power-up
+   * - R27
+     - The bandgap loop bench's operating point came from ngspice's
+       transient fallback, not a DC solution: bgr_pm moved 10 deg with
+       1 % more load.
+     - Medium
+     - Nodesets from a settled power-up.
+     - Rows ``bgr_pm``, ``bgr_pm_load_spread``
    * - C1
      - The floor follower and the hand-over's order could turn the shunt
        on under the clamp, and RG is not reset when RDY is lost.

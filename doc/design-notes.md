@@ -1306,5 +1306,38 @@ records, seven crossings on the present design).
   coarse clamp's) matched the checked state, but the step's transient
   still started elsewhere, so the bench prints no figure there. Not
   mended (pending, crossings).
-- **bgr_pm 42.8 / 43.6 deg at ss_cold_rclow / ff_cold_175.** Lower than
-  on commit cc1de51 (47.3 / 61.8 deg); not traced (pending, crossings).
+- **bgr_pm 42.8 / 43.6 deg at ss_cold_rclow / ff_cold_175.** Read from
+  ngspice's transient operating point, not a DC solution (next section).
+  From the settled started state the bench reads 39.4 / 33.6 deg there
+  (commit 02b979b). Not mended (pending, crossings).
+
+## The bandgap loop bench's operating point
+
+- **bgr_pm moved by up to 10 deg with a 1 % change of the load.** The
+  bandgap loop bench at ss_cold read 53.63 deg with 12 kOhm on VOUT and
+  48.17 deg with 11.9 kOhm, at ff_cold_175 43.62 and 33.62 deg; the loop's
+  own devices kept their operating point within 0.02 %. Cause: from the
+  bench's 12 hints Newton's iteration failed, and the op came from source
+  stepping (11.9 kOhm: a DC solution) or from ngspice's transient
+  operating point (12 kOhm). The latter's end is no DC solution: the
+  limiter's coarse stack (K1 0.909 V against 0.961 V at DC, PB 264 against
+  259 mV), the ready delay (RN, K) and the devices' body nodes (uV) sit
+  where the transient left them, and the loop gain read 1 dB lower. The
+  same deck with the transient operating point forced (`optran 0 0 0`)
+  read 56.62 deg after 400 us and 56.62 deg after 4 ms, so a longer
+  transient does not mend it. Row `bgr_pm_load_spread` (the two loads
+  within 0.5 deg) showed it: 3.89 / 5.46 / 3.44 deg at tt / ss_cold /
+  ff_hot, 10.0 deg at ff_cold_175 (commit aac467c). Fix (commit
+  02b979b): each load is powered up from zero (400 us), the last values
+  of 103 nodes become nodesets, and Newton's iteration converges from
+  them to the DC solution, VREF and VOUT within 1.1-17 uV of the
+  power-up's. With 65 nodes, without the trim switches' nodes, Newton's
+  iteration failed at ff_cold_175 and the transient operating point gave
+  a state with VREF at 0 (caught by the started-state check). Figures:
+  bgr_pm 46.75 / 48.17 / 46.65 deg (tt / ss_cold / ff_hot), 39.4 to
+  58.2 deg at the crossings, the spread at most 0.0002 deg at all ten;
+  no run's log names gmin stepping, source stepping or the transient
+  operating point. ngspice 45 cannot be told to skip its transient
+  operating point, and a deck cannot read which way the op was found:
+  the log says so ("Transient op started"), and the spread row sees a
+  change of way between the two loads.

@@ -27,7 +27,7 @@ stretch row):
 | trim_reach_down / up (%) | 9.69 / 9.05 | 9.71 / 9.08 | 9.69 / 9.05 | 9.69 / 9.05 | 9.71 / 9.09 |
 | trim_node (V) | 0.113 | 0.113 | 0.112 | 0.113 | 0.113 |
 | trim_ron (%) | 0.63 | 0.43 | 0.67 | 0.60 | 0.32 |
-| bgr_pm (deg) | 47.3 | 71.3 | 57.9 | 64.4 | 59.5 |
+| bgr_pm (deg) | 47.3 * | 71.3 * | 57.9 * | 64.4 * | 59.5 * |
 | lim_pm (deg) | 88.0 | 92.0 | 87.2 | 86.0 | 87.3 |
 | lim_step_damping | 0.62 | 1 (no ring) | 0.75 | 1 (no ring) | 0.64 |
 | lim_shunt_reach (mA) | 19.1 | 11.2 | 11.6 | 14.2 | 22.5 |
@@ -35,6 +35,11 @@ stretch row):
 | onset_reach (%) | 0.17 | 0.84 | 0.85 | 0.42 | 0.36 |
 | onset_hold (%) | **5.58** | **2.51** | 1.52 | 1.00 | **7.07** |
 
+- \* bgr_pm here and in the next table: the bandgap loop bench before
+  commit 02b979b, whose operating point could come from ngspice's
+  transient operating point, not a DC solution; such a figure can be off
+  by up to 10 deg (design notes, the bandgap loop bench's operating
+  point).
 - startup at ss_hot_145: the RDY-low clamp (1.50 V) holds the 1.6 V, 10 Ohm
   feed until the hand-over; VOUT's rise is the LDO's slew, about 0.13 V/us.
 - iq at ss_hot_145: RG, which ends the hand-over, climbs at about 7 mV/us
@@ -74,7 +79,7 @@ printed 100 at ss_hot_145: VOUT still moving 0.22 %).
 | trim_reach_down / up (%) | 9.69 / 9.05 | 9.71 / 9.08 | 9.69 / 9.05 | 9.69 / 9.05 | 9.71 / 9.09 | 9.69 / 9.06 | 9.68 / 9.04 |
 | trim_node (V) | 0.113 | 0.113 | 0.112 | 0.113 | 0.113 | 0.113 | 0.113 |
 | trim_ron (%) | 0.63 | 0.43 | 0.67 | 0.60 | 0.32 | 0.38 | 0.75 |
-| bgr_pm (deg) | 47.3 | 73.6 | 60.3 | 66.7 | 61.8 | 55.7 | 60.1 |
+| bgr_pm (deg) | 47.3 * | 73.6 * | 60.3 * | 66.7 * | 61.8 * | 55.7 * | 60.1 * |
 | lim_pm (deg) | 87.4 | 91.3 | 86.9 | 85.0 | 87.5 | 80.6 | 83.5 |
 | lim_step_damping | 0.63 | 1 (no ring) | 0.75 | 1 (no ring) | 0.64 | 1 (no ring) | 1 (no ring) |
 | lim_shunt_reach (mA) | 19.1 | 11.2 | 11.6 | 14.2 | 22.5 | 25.4 | 8.07 |
@@ -118,7 +123,7 @@ benches/crossings.toml ... -j 4`).
 | trim_reach_down / up (%) | 9.69 / 9.06 | 9.68 / 9.12 | 9.68 / 9.05 | 9.69 / 9.05 | 9.67 / 9.13 | 9.69 / 9.05 | 9.70 / 9.10 |
 | trim_node (V) | 0.113 | 0.113 | 0.113 | 0.113 | 0.113 | 0.113 | 0.113 |
 | trim_ron (%) | 0.63 | 0.43 | 0.67 | 0.60 | 0.32 | 0.38 | 0.75 |
-| bgr_pm (deg) | **42.8** | 57.6 | 48.1 | 62.2 | **43.6** | 53.6 | 53.6 |
+| bgr_pm (deg) | **39.4** | 53.4 | 48.0 | 58.2 | **33.6** | 47.3 | 51.0 |
 | lim_pm (deg) | 53.1 | 52.3 | 51.9 | **0** | 51.5 | 52.3 | 53.2 |
 | lim_step_damping | 0.75 | 0.69 | 0.69 | **0** | 0.42 | 0.74 | 0.56 |
 | lim_shunt_reach (mA) | 18.9 | 8.49 | 8.87 | 11.7 | 18.9 | 27.6 | 5.77 |
@@ -146,10 +151,14 @@ above.
   and no ring at every current.
 - iq at ss_hot_145: the hand-over's clamp current, as above (RG slow at
   ss, 85 C).
-- bgr_pm at ss_cold_rclow and ff_cold_175: 42.8 and 43.6 deg (47.3 and
-  61.8 deg on commit cc1de51; the reference's bus filter, its op-amp's
-  compensation and the LDO have changed since, and the loss is not
-  traced to one of them).
+- bgr_pm: from the bandgap loop bench of commit 02b979b, whose operating
+  point is the settled started state (`signoff sim benches/crossings.toml
+  bgr_loop --samples 0` at the seven crossings, 2026-12-26, same
+  circuits as the rest of the table); the bench of commit b2a555c read
+  42.8 / 57.6 / 48.1 / 62.2 / 43.6 / 53.6 / 53.6 deg from ngspice's
+  transient operating point (design notes, the bandgap loop bench's
+  operating point). bgr_pm_load_spread at most 0.0002 deg at each
+  crossing. Missed at ss_cold_rclow and ff_cold_175.
 - startup at sf_cold_145: 9.37 us, met (10.03 us on cc1de51).
 
 ## Carrier onset from zero (`make onset`, outside CI)
