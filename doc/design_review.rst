@@ -416,7 +416,7 @@ run" is the run named in the README's results.
      - High
      - Seen at one crossing: ss_cold_rclow from 0.2 mA, VOUT to 1.35 V
        before RDY (onset_hold 13.05 %); at the three corners onset_hold
-       reads 0.99-1.00 % without C_S. Not mended; onset with C_S not run.
+       reads 0.99-1.00 % without C_S. Not mended; onset with C_S fails.
        Through the command the brake's node stayed within -0.18 and
        +0.15 V (dev runs, tt and ff_hot).
      - Row ``onset_hold``; ``make crossings``; pending ``crossings``,

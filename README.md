@@ -179,7 +179,8 @@ DC solution):
 2. Read the step of each of bits 0-3 by setting it on top of code 16, and
    the step of bit 4 by clearing it (code 0).
 3. Predict VOUT(c) = VOUT(16) + sum of (b_i(c) - b_i(16)) s_i over the
-   bits, with each step s_i used with the sign it was measured with.
+   bits, where s_i is VOUT with bit i set less VOUT with it clear (for
+   bit 4, VOUT(16) - VOUT(0)).
 4. Choose the code whose prediction is nearest 1.20 V, the lower code on a
    tie. Readings and predictions are compared in whole nanovolts, so a tie
    stays a tie whatever the rounding of the sums.

@@ -53,8 +53,11 @@ the ratings below.
 |---|---|---|---|
 | Voltage across any terminal pair of any rectifier device, carrier on | 1.95 V | 1.865 V at worst (ss_cold, +6 dBm), in every case VRECT to VSS | row rectifier_stress (whole chain at +3 and +6 dBm, 100 uA, cycles 201-300) in the whole run named under Characteristics, extracted rectifier |
 | Voltage across any terminal pair of any rectifier device, carrier switched on from zero, first 30 us | 1.95 V | 1.49-1.83 V, VRECT to VSS at the coarse clamp | `make onset-stress`, commit 9ad4f4f (ss_cold at +3 dBm from the voided run's log, run records), extracted rectifier |
-| VRECT | 1.95 V | 1.863 V at carrier onset (row onset_peak), 1.919 V at the clamp of the worst trimmed mismatch sample (row clamp), 1.948 V at its peak on a reader's 1.5 us rise of the feed (row clamp_rise_peak), 1.907 V on the carrier's return after a low pulse with 6.8 nF (row clamp_return_peak) | whole run named under Characteristics, 20 mismatch samples a corner, extracted rectifier |
-| Available carrier power | +6 dBm, the highest power at which device stress was simulated | 1.865 V at +6 dBm | row rectifier_stress |
+| VRECT | 1.95 V | 1.863 V at carrier onset (row onset_peak) with no storage on VRECT, 1.919 V at the clamp of the worst trimmed mismatch sample (row clamp), 1.948 V at its peak on a reader's 1.5 us rise of the feed (row clamp_rise_peak), 1.907 V on the carrier's return after a low pulse with 6.8 nF (row clamp_return_peak) | whole run named under Characteristics, 20 mismatch samples a corner, extracted rectifier |
+| Available carrier power | +6 dBm, the highest power at which device stress was simulated (at onset with storage on VRECT, +6 dBm fails the VRECT rating at ss_cold) | 1.865 V at +6 dBm | row rectifier_stress |
+
+With 6.8 nF on VRECT, a carrier switched on at +6 dBm lifts VRECT above
+1.95 V at ss_cold before RDY, so this case fails the rating.
 
 Note that a fast step of the current into VRECT (1 to 2 mA in 100 ns) at a
 trimmed part's clamp lifts VRECT to 1.87-1.99 V for under a microsecond
@@ -183,7 +186,8 @@ pass and stay within 2 %; the rest are refused, their VOUT at code 16
   (ff_hot) after the start of a 1 us ramp in the `startup` bench (whole run
   named under Characteristics). VOUT is within 2 % of its final value
   from 6.8, 8.8 and 5.6 us, and over 20 mismatch samples a corner by
-  7.3, 9.6 and 5.8 us at the latest (rows startup, startup_samples).
+  7.3, 9.6 and 5.8 us at the latest (rows startup, startup_samples), with
+  12 kOhm (100 uA at 1.20 V) and 100 pF on VOUT.
 - At RDY the limiter hands VRECT from the coarse clamp to the fine loop
   slowly: a ramp of about 13 mV/us moves the limiter's OTA in while the
   coarse clamp's sink fades, then ends the bypass of the stack's first
@@ -192,7 +196,10 @@ pass and stay within 2 %; the rest are refused, their VOUT at code 16
   reference's overshoot. Fed from zero by 1 mA or 0.2 mA, VOUT stays
   within 0.99 % (tt), 1.00 % (ss_cold) and 0.99 % (ff_hot) of 1.20 V from
   its first entry into 1 % until 200 us (row onset_hold, whole run named
-  under Characteristics; the figure is counted from 1 %).
+  under Characteristics; the figure is counted from 1 %). These are
+  without storage on VRECT. With 6.8-8.2 nF on VRECT, or with a carrier
+  that rises over several hundred microseconds, VOUT leaves its 2 % band
+  after RDY before it settles.
 - A brown-out of VRECT to 0.8 V for 10 us drops RDY and re-arms the
   start-up. VOUT returns to within 0.03 % of its value 110 us after the dip
   (`make brownout`, each corner, run before the limiter's lead was cut to
@@ -353,11 +360,15 @@ two runs from different presets).
 (`make plots`, commit 9ad4f4f, schematic blocks and extracted rectifier)
 
 VRECT is ramped from zero to 1.6 V in 1 us through 10 Ohm at each corner,
-with 100 uA and 100 pF on VOUT. VOUT stays within 2 % of its final value
-from 7.6 us (tt), 10.0 us (ss_cold) and 6.4 us (ff_hot) after the start of
-the ramp. It overshoots by 12 mV at ff_hot and not at all at the other
-corners. RDY rises about 14 us (tt), 20 us (ss_cold) and 10 us (ff_hot)
-after the start.
+with 12 kOhm (100 uA at 1.20 V) and 100 pF on VOUT. VOUT stays within 2 %
+of its final value from 7.6 us (tt), 10.0 us (ss_cold) and 6.4 us
+(ff_hot) after the start of the ramp. It overshoots by 12 mV at ff_hot and
+not at all at the other corners. RDY rises about 14 us (tt), 20 us
+(ss_cold) and 10 us (ff_hot) after the start. The rows startup and
+startup_samples use the same load. A load that keeps drawing its full
+current while VOUT is near 0 V, such as an ideal current sink, pulls VOUT
+below ground during the ramp, and the start-up then fails the 10 us row
+at ss_cold.
 
 ### Carrier onset
 
