@@ -1340,4 +1340,6 @@ records, seven crossings on the present design).
   operating point. ngspice 45 cannot be told to skip its transient
   operating point, and a deck cannot read which way the op was found:
   the log says so ("Transient op started"), and the spread row sees a
-  change of way between the two loads.
+  change of way between the two loads. The other loop benches take some or
+  all of their operating points the same way (lim_loop all 43 at ss_cold);
+  not mended (pending, loop_benches_op).
