@@ -37,11 +37,11 @@ shunt, and a slow ramp lifts the coarse clamp above it, so VRECT climbs to
 
 The whole run is `make test` (`signoff run signoff/rectifier.toml`, then
 `signoff run signoff/nanoharvest.toml`), here `.ci/run` in a fresh clone of
-commit 5f76539 with an empty HOME (later commits change documents only),
-2026-12-25, 25 minutes on 8 cores with nothing else running, pytest
-included. Two earlier runs of the same circuits and benches, on commits
-3bd4f2d and cec0832, gave the same figures in 39 and 34 minutes, so the
-30 minutes set for CI is not met with a margin (pending, ci_minutes). The drawn rectifier's
+commit 097bc32 with an empty HOME (later commits change documents only),
+2026-12-26, 30 minutes (1788 s) on 8 cores with nothing else running,
+pytest included. Runs of the same circuits on commits 3bd4f2d, cec0832
+and 5f76539 took 39, 34 and 25 minutes, so the 30 minutes set for CI is
+not met with a margin (pending, ci_minutes). The drawn rectifier's
 configuration ended SIGNOFF PASS (DRC, LVS, extraction, PCE at every
 corner, its layout fault). The macro's ended SIGNOFF OPEN, so nothing is
 signed off: the two failures, the project's own rows lim_coarse_pm (with
@@ -73,9 +73,10 @@ at each corner.
 | trim segment: VOUT at the highest code less VOUT at mid code, as % of mid code | at least 8 | 9.0525 | % | ss_cold | 9.0525 | 9.1146 | met on the schematic | schematic |
 | trim segment: highest voltage on any of its nodes, over all codes | at most 0.5 | 0.11338 | V | tt | 0.11299 | 0.11338 | met on the schematic | schematic |
 | trim segment: largest transmission-gate on-resistance as % of the smallest step's resistance | at most 1 | 0.57381 | % | ff_hot | 0.4751 | 0.57381 | met on the schematic | schematic |
-| bandgap op-amp loop phase margin | at least 45 | 46.653 | deg | ff_hot | 46.653 | 53.631 | met on the schematic | schematic |
+| bandgap op-amp loop phase margin | at least 45 | 46.653 | deg | ff_hot | 46.653 | 48.172 | met on the schematic | schematic |
 | limiter loop phase margin, least over shunt currents from 10 uA to 1 mA at the clamp | at least 45 | 52.11 | deg | ff_hot | 52.11 | 53.016 | met on the schematic | schematic |
 | Verilog-A model against the transistors: worst \|VOUT difference\| across available power and load, parameters from block benches at the same corner | at most 15 | 9.146 | mV | ff_hot | 2.37 | 9.146 | met on the schematic | model, against schematic blocks and extracted rectifier |
+| bandgap op-amp loop phase margin with 12 kOhm and with 11.9 kOhm on VOUT: their difference | at most 0.5 | 0.0001 | deg | tt | 1.4211e-14 | 0.0001 | met on the schematic | schematic |
 | limiter fine loop: damping ratio of VRECT's ring after a 10 % step of the rectifier stand-in's current, least over shunt currents 10 uA, 100 uA, 1, 1.5 and 2 mA at the clamp, with no storage on VRECT and with 8.2 nF (0.42 is the damping of a 45 deg margin, a ring falling to 23 % each half period) | at least 0.42 | 0.63763 |  | ff_hot | 0.63763 | 0.74526 | met on the schematic | schematic |
 | coarse clamp (RDY low) loop phase margin at the shunt-gate break, least over shunt currents 10 uA, 100 uA, 1 mA and 2 mA, every crossing of unity, with no storage on VRECT and with 8.2 nF | at least 45 | 11.758 | deg | ss_cold | 11.758 | 17.891 | missed on the schematic | schematic |
 | shunt current at VRECT = 1.85 V with its gate driven fully on by the fine loop (tap 0.1 V above its own at the OTA), started bandgap | at least 2.5 | 8.8735 | mA | ff_hot | 8.8735 | 25.196 | met on the schematic | schematic |
@@ -104,9 +105,9 @@ layout in the same run:
 
 At ss_cold it read 61.268 %.
 
-Rows of the project's own (from lim_step_damping on) follow the design
-reviews. What is not met or not built is listed, with its reason, in
-`signoff/pending`, which CI prints. Failures met in the design, with cause
+Rows of the project's own (from the bandgap loop's load spread on)
+follow the design reviews. What is not met or not built is listed, with
+its reason, in `signoff/pending`, which CI prints. Failures met in the design, with cause
 and fix, are in the design notes; the review findings and the runs that
 cover them in the design review; runs kept outside CI in the run records.
 

@@ -219,10 +219,14 @@ overlap. The rectifier's own configuration (DRC 25 s, LVS 4 s, extraction
 spec check took 30.4 minutes and its two faults 1.8 minutes. The same
 run on commit 3bd4f2d (the same circuits and benches) took 39 minutes,
 spec 35.5 minutes, with lim_loop 23.7 and model 23.5 minutes: the spans
-move by a sixth between two runs on an idle machine. The run of the
-README's Results, on commit 5f76539 (the same circuits and benches), took
-25 minutes: spec 21.7 minutes, lim_loop 14.1, model 12.9, clamp_loop 7.7,
-trim 5.4 and the start-up bench's samples 19.3.
+move by a sixth between two runs on an idle machine. A run on
+commit 5f76539 (the same circuits and benches) took 25 minutes: spec 21.7
+minutes, lim_loop 14.1, model 12.9, clamp_loop 7.7, trim 5.4 and the
+start-up bench's samples 19.3. The run of the README's Results, on commit
+097bc32 (the bandgap loop bench from a settled power-up, under a minute
+at three corners; the rest the same), took 30 minutes (1788 s): spec 26.4
+minutes, lim_loop 17.0, model 16.6, clamp_loop 9.7 and the start-up
+bench's samples 24.0; 2026-12-26.
 
 | Bench | Minutes | Bench | Minutes |
 |---|---|---|---|
